@@ -1,0 +1,12 @@
+.include "$ROOT/cells/gulvo_core.spice"
+.include "$ROOT/cells/gulvo_window.spice"
+.include "$ROOT/cells/gulvo_analog.spice"
+
+* regulator in mission mode: tester pins open, sequencer outputs held low as in reset
+.subckt bench_mission VIN VREF IBIAS VOUT FB FBIN
+XANALOG VIN 0 0 VOUT VREF IBIAS atb test_en trst_n tck 0 0 0 0 0 0 flag_hi flag_lo FB FBIN gulvo_analog
+Rtesten test_en 0 1g
+Rtrst trst_n 0 1g
+Rtck tck 0 1g
+XPAD atb bench_pad
+.ends bench_mission

@@ -1,0 +1,32 @@
+* bench sources and loads shared by every deck
+
+* supply through 0.2 Ohm, ramped from zero over ramp after delay
+.subckt bench_supply VIN params: level=1.2 ramp=10u delay=0
+Vsupply src 0 PWL(0 0 {delay} 0 {delay+ramp} {level})
+Rsource src VIN 0.2
+.ends bench_supply
+
+* 0.45 V reference through 10 kOhm
+.subckt bench_reference VREF params: level=0.45 ramp=10u delay=0
+Vreference src 0 PWL(0 0 {delay} 0 {delay+ramp} {level})
+Rsource src VREF 10k
+.ends bench_reference
+
+* 1 uA bench current into IBIAS, 100 MOhm across the source
+.subckt bench_bias IBIAS params: level=1u ramp=10u delay=0
+Ibias 0 IBIAS PWL(0 0 {delay} 0 {delay+ramp} {level})
+Rshunt IBIAS 0 100meg
+.ends bench_bias
+
+* island: current sink plus routing capacitance
+.subckt bench_island VOUT params: iload=0.1m cpar=100p
+Iisland VOUT 0 {iload}
+Cpar VOUT 0 {cpar}
+.ends bench_island
+
+* ATB pad: 2 pF on chip, 1 kOhm and 50 pF of tester
+.subckt bench_pad ATB
+Cpad ATB 0 2p
+Rtester ATB tester 1k
+Ctester tester 0 50p
+.ends bench_pad

@@ -1,0 +1,38 @@
+gulvo whole circuit in mission mode, tester pins open
+.include "$ROOT/benches/common.inc"
+.include "$ROOT/benches/analog.inc"
+.include "$ROOT/benches/seq.inc"
+XSUPPLY vin bench_supply level={vdd} ramp=10u
+XREF vref bench_reference ramp=10u
+XBIAS ibias bench_bias ramp=10u
+
+XANALOG vin 0 sgnd vout vref ibias atb test_en trst_n tck sink_en0 sink_en1 sink_en2 win_en check mux_sel
++ flag_hi flag_lo fb fb gulvo_analog
+XSEQUENCER tck trst_n test_en flag_hi flag_lo sink_en0 sink_en1 sink_en2 win_en check mux_sel tdo done
++ vin gulvo_seq_spice vhigh={vdd}
+Vsink_meter sgnd 0 0
+XPAD atb bench_pad
+
+* tester pins open
+Rtest_en test_en 0 1g
+Rtrst_n trst_n 0 1g
+Rtck tck 0 1g
+
+* island at 0.1 mA, then 5 mA
+Iisland vout 0 PWL(0 0.1m 60u 0.1m 61u 5m)
+Cpar vout 0 100p
+
+.save v(vout) v(sink_en0) v(sink_en1) v(sink_en2) v(win_en) v(check) v(mux_sel) v(tdo) v(atb) i(vsink_meter)
+.control
+tran 20n 100u
+meas tran vout_light avg v(vout) from=50u to=60u
+meas tran vout_heavy avg v(vout) from=90u to=100u
+echo "vout_v = $&vout_light"
+echo "vout_v = $&vout_heavy"
+let outputs = max(max(max(v(sink_en0), v(sink_en1)), max(v(sink_en2), v(win_en))), max(max(v(check), v(mux_sel)), v(tdo)))
+meas tran test_outputs_max_v max outputs from=20u to=100u
+meas tran sink_off_a avg i(vsink_meter) from=50u to=60u
+let sink_off = sink_off_a * 1e6
+echo "sink_off_ua = $&sink_off"
+.endc
+.end

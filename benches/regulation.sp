@@ -1,0 +1,20 @@
+gulvo regulation over load
+.include "$ROOT/benches/common.inc"
+.include "$ROOT/benches/analog.inc"
+Vsupply vin_src 0 {vdd}
+Rsupply vin_src vin 0.2
+Vreference vref_src 0 0.45
+Rreference vref_src vref 10k
+Ibias 0 ibias 1u
+Rbias ibias 0 100meg
+XREG vin vref ibias vout fb fb bench_mission
+Iisland vout 0 0.1m
+Cpar vout 0 100p
+.control
+foreach load 0.1m 0.5m 1m 2m 3m 4m 5m
+  alter iisland dc = $load
+  op
+  echo "vout_v = $&v(vout)"
+end
+.endc
+.end

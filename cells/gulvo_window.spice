@@ -1,0 +1,34 @@
+.subckt gulvo_window VIN VSS VREF THI TLO IB1 IB2 EN CHECK FLAG_HI FLAG_LO
+
+* local check drivers
+XPcheckb CHECKB CHECK VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNcheckb CHECKB CHECK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XPcheckt CHECKT CHECKB VIN VIN sg13_lv_pmos w=0.3u l=0.13u ng=1
+XNcheckt CHECKT CHECKB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* high input, THI in use, TLO in check
+* The taps sit near 0.45 V, where the PMOS half is nearly off at 1.14 V and the NMOS half carries the signal.
+XNhigh_thi HIGH_IN CHECKB THI VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPhigh_thi HIGH_IN CHECKT THI VIN sg13_lv_pmos w=1u l=0.13u ng=1
+XNhigh_tlo HIGH_IN CHECKT TLO VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPhigh_tlo HIGH_IN CHECKB TLO VIN sg13_lv_pmos w=1u l=0.13u ng=1
+
+* low input, TLO in use, THI in check
+XNlow_tlo LOW_IN CHECKB TLO VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPlow_tlo LOW_IN CHECKT TLO VIN sg13_lv_pmos w=1u l=0.13u ng=1
+XNlow_thi LOW_IN CHECKT THI VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XPlow_thi LOW_IN CHECKB THI VIN sg13_lv_pmos w=1u l=0.13u ng=1
+
+* input routing estimate
+XChigh_wire HIGH_IN VSS cparasitic c=5f
+XClow_wire LOW_IN VSS cparasitic c=5f
+
+* The taps alone would put the thresholds at 0.953 and 0.853 V, off the centres of their guard bands.
+* Each comparator is skewed to trip early, by 4.7 mV (high) and 2.3 mV (low), which centres them at 0.943 and 0.857 V.
+
+* FLAG_HI when the high input is above VREF
+Xhigh VIN VSS HIGH_IN VREF IB1 EN FLAG_HI gulvo_comp inn_width=31.05u
+* FLAG_LO when the low input is below VREF
+Xlow VIN VSS VREF LOW_IN IB2 EN FLAG_LO gulvo_comp inn_width=29.01u
+
+.ends gulvo_window
