@@ -14,7 +14,8 @@ Xbias ibias bench_bias ramp=2u delay=0.1u
 Vbiasin vin bias_vin 0
 Xbias_dut bias_vin 0 ibias win_en sink_on ib_ota ib_cmp1 ib_cmp2 ib_snk gulvo_bias
 Vsnk ib_snk ibs 0
-Xsink_dut vin 0 vout sgnd ibs en0 en1 en2 gulvo_sink
+Vsinkin vin sink_vin 0
+Xsink_dut sink_vin 0 vout sgnd ibs en0 en1 en2 gulvo_sink
 Vsgnd sgnd 0 0
 
 * ota and comparator bias inputs: their own pmos diodes
@@ -44,7 +45,7 @@ Ven2 en2_src 0 PWL(0 0 {t2} 0 {t2+edge} {vdd} {t2+23u} {vdd} {t2+23u+edge} 0
 + {t2again} 0 {t2again+edge} {vdd} {toff} {vdd} {toff+edge} 0)
 Ren2 en2_src en2 1k
 
-.save i(vsgnd) i(vbiasin) i(vota) i(vcmp1) i(vcmp2) i(vsnk) v(vin) v(xsink_dut.gate2) v(xbias_dut.hold)
+.save i(vsgnd) i(vbiasin) i(vsinkin) i(vota) i(vcmp1) i(vcmp2) i(vsnk) v(vin) v(xsink_dut.gate2) v(xbias_dut.hold)
 
 .control
 tran 20n 175u
@@ -57,11 +58,17 @@ meas tran ota_mission find i(vota) at=19u
 meas tran off_mission find isink at=19u
 meas tran off_idle find isink at=29u
 meas tran cmp_off find i(vcmp1) at=19u
+meas tran bias_own avg i(vbiasin) from=15u to=19u
+meas tran sink_own avg i(vsinkin) from=15u to=19u
 let iq_mission_ua = iq_avg*1e6
-let sink_off_ua = off_mission*1e6
-let sink_idle_ua = off_idle*1e6
+let bias_supply_na = bias_own*1e9
+let sink_supply_na = sink_own*1e9
+let sink_off_ua = abs(off_mission)*1e6
+let sink_idle_ua = abs(off_idle)*1e6
 let ib_cmp_off_na = cmp_off*1e9
 echo "iq_mission_ua = $&iq_mission_ua"
+echo "bias_supply_na = $&bias_supply_na"
+echo "sink_supply_na = $&sink_supply_na"
 echo "sink_off_ua = $&sink_off_ua"
 echo "sink_idle_ua = $&sink_idle_ua"
 echo "ib_cmp_off_na = $&ib_cmp_off_na"

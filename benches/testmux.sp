@@ -6,7 +6,8 @@ test mux: on resistance, off leakage, break-before-make
 
 Xsupply vin bench_supply level={vdd} ramp=2u delay=0.1u
 Vout vout 0 0.9
-Xdut vin 0 vout sel en atb gulvo_testmux
+Vmuxin vin mux_vin 0
+Xdut mux_vin 0 vout sel en atb gulvo_testmux
 Xpad atb bench_pad
 
 * pad forced through 20 kOhm: 0 and VIN with the mux off, then near each path's level
@@ -20,7 +21,7 @@ Ren en_src en 1k
 Vsel sel_src 0 PWL(0 0 60u 0 {60u+edge} {vdd} 80u {vdd} {80u+edge} 0)
 Rsel sel_src sel 1k
 
-.save v(vin) v(vout) v(atb) v(force) i(vout) v(xdut.pgate_out) v(xdut.ngate_out) v(xdut.pgate_gnd) v(xdut.ngate_gnd)
+.save i(vmuxin) v(vin) v(vout) v(atb) v(force) i(vout) v(xdut.pgate_out) v(xdut.ngate_out) v(xdut.pgate_gnd) v(xdut.ngate_gnd)
 
 .control
 tran 0.1n 90u 0 1n
@@ -31,6 +32,9 @@ let leak_na = leak_low*1e9
 echo "leak_na = $&leak_na"
 let leak_na = leak_high*1e9
 echo "leak_na = $&leak_na"
+meas tran mux_supply avg i(vmuxin) from=15u to=19u
+let supply_na = mux_supply*1e9
+echo "supply_na = $&supply_na"
 
 * on resistance from the forced current
 let ron_out = (v(vout) - v(atb)) / ((v(atb) - v(force))/20k)
