@@ -20,9 +20,14 @@ Rreset reset_source TRST_N 1k
 Creset TRST_N 0 1p
 
 * window flags follow the test outputs as a working detector would
-Bflag_high high_source 0 V = {fail_step == 1 ? 0 : 1} * v(CHECK)
-Bflag_low low_source 0 V = {fail_step == 1 ? 0 : 1} * max(v(CHECK), max({fail_step == 2} * v(SINK_EN0),
-+ max({fail_step == 3} * v(SINK_EN1), {fail_step == 4} * v(SINK_EN2))))
+* A comparison in braces on a B line reads as 0 in ngspice 45, so the selections are params.
+.param detector_alive={fail_step == 1 ? 0 : 1}
+.param low_code_fails={fail_step == 2 ? 1 : 0}
+.param mid_code_fails={fail_step == 3 ? 1 : 0}
+.param high_code_fails={fail_step == 4 ? 1 : 0}
+Bflag_high high_source 0 V = detector_alive * v(CHECK)
+Bflag_low low_source 0 V = detector_alive * max(v(CHECK), max(low_code_fails * v(SINK_EN0),
++ max(mid_code_fails * v(SINK_EN1), high_code_fails * v(SINK_EN2))))
 Rflag_high high_source FLAG_HI 1k
 Rflag_low low_source FLAG_LO 1k
 

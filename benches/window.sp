@@ -70,10 +70,10 @@ let vth_hi = (hi_rising + hi_falling)/2
 let vth_lo = (lo_falling + lo_rising)/2
 let check_ok = (check_hi gt half) and (check_lo gt half)
 let idle_ok = (idle_hi lt half) and (idle_lo lt half)
-* input difference INP - INN at each trip; the designed part is about -3.8 mV
+* input difference INP - INN at each trip, designed -4.6 mV (high) and -2.3 mV (low)
 let trip_hi = 1000*(vth_hi*thi_idle/vout_idle - vref_idle)
 let trip_lo = 1000*(vref_idle - vth_lo*tlo_idle/vout_idle)
-let off_ua = -1e6*supply_off
+let off_na = -1e9*supply_off
 let on_ua = -1e6*supply_on
 
 * steps of 10 mV overdrive at the comparator input, referred to VOUT
@@ -90,7 +90,7 @@ echo "trip_hi_mv = $&trip_hi"
 echo "trip_lo_mv = $&trip_lo"
 echo "check_ok = $&check_ok"
 echo "idle_ok = $&idle_ok"
-echo "supply_off_ua = $&off_ua"
+echo "supply_off_na = $&off_na"
 echo "supply_on_ua = $&on_ua"
 
 alterparam sweep=0

@@ -27,12 +27,12 @@ def read_wave(path):
 
 
 def settle_time(time, value, band, start=0.0, tail=0.05):
-    """Last time outside the band around the final value, less start; None if never inside at the end."""
+    """Last time outside the band around the final value, less start; None if the final window leaves the band."""
     span = time[-1] - time[0]
     final_window = time >= time[-1] - tail * span
     final = float(np.mean(value[final_window]))
     outside = np.abs(value - final) > band * abs(final)
-    if outside[-1]:
+    if np.any(outside[final_window]):
         return None, final
     if not np.any(outside):
         return max(time[0] - start, 0.0), final
@@ -51,7 +51,7 @@ def main(argv):
     time, value = read_wave(args.wave)
     settled, final = settle_time(time, value, args.band, args.start)
     if settled is None:
-        raise SystemExit(f"settle: the waveform is still outside the band at its end (final {final:.4f})")
+        raise SystemExit(f"settle: the waveform leaves the band in its last part (final {final:.4f})")
     print(f"{args.settle_name} = {settled * 1e6:.3f}")
     print(f"{args.peak_name} = {np.max(value):.5f}")
     return 0
