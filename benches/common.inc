@@ -1,19 +1,19 @@
 * bench sources and loads shared by every deck
 
 * supply through 0.2 Ohm, ramped from zero over ramp after delay
-.subckt bench_supply VIN params: level=1.2 ramp=10u delay=0
+.subckt bench_supply VIN params: level=1.2 ramp=10u delay=10n
 Vsupply src 0 PWL(0 0 {delay} 0 {delay+ramp} {level})
 Rsource src VIN 0.2
 .ends bench_supply
 
 * 0.45 V reference through 10 kOhm
-.subckt bench_reference VREF params: level=0.45 ramp=10u delay=0
+.subckt bench_reference VREF params: level=0.45 ramp=10u delay=10n
 Vreference src 0 PWL(0 0 {delay} 0 {delay+ramp} {level})
 Rsource src VREF 10k
 .ends bench_reference
 
 * 1 uA bench current into IBIAS, 100 MOhm across the source
-.subckt bench_bias IBIAS params: level=1u ramp=10u delay=0
+.subckt bench_bias IBIAS params: level=1u ramp=10u delay=10n
 Ibias 0 IBIAS PWL(0 0 {delay} 0 {delay+ramp} {level})
 Rshunt IBIAS 0 100meg
 .ends bench_bias

@@ -50,8 +50,8 @@ echo "sink_err_pct = $&error1"
 echo "sink_err_pct = $&error2"
 
 * VOUT over the whole test, from test entry to the end
-meas tran vout_test_max max v(vout) from=30u to=135u
-meas tran vout_test_min min v(vout) from=30u to=135u
+meas tran vout_test_max_v max v(vout) from=30u to=135u
+meas tran vout_test_min_v min v(vout) from=30u to=135u
 
 * ota tail current: mission mode, then during each code
 let tail = -@n.xanalog.xcore.xota.xmt.nsg13_lv_pmos[ids]

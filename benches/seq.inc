@@ -29,7 +29,9 @@ Xbuffer7 done_a DONE VIN gulvo_seq_buffer
 * two inverters, so a pin is driven by transistors from the rail and not by the bridge
 .subckt gulvo_seq_buffer IN OUT VIN
 XN1 middle IN 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+* pmos twice the nmos for a centred trip point
 XP1 middle IN VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
+* output stage about 3x, like a small library buffer
 XN2 OUT middle 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XP2 OUT middle VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1
 .ends gulvo_seq_buffer

@@ -6,7 +6,7 @@ gulvo_seq in d_cosim: one self-test sequence from the tester pins
 * 0 good part, 1 dead detector, 2 to 4 VOUT out of window at that code
 .param fail_step=0
 
-Xsupply VIN bench_supply level={vdd} ramp=1u
+Xsupply VIN bench_supply level={vdd} ramp=1u delay=10n
 
 * tester pins through 1 kOhm with 5 ns edges
 Vclock tck_source 0 PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
@@ -20,7 +20,7 @@ Rreset reset_source TRST_N 1k
 Creset TRST_N 0 1p
 
 * window flags follow the test outputs as a working detector would
-* A comparison in braces on a B line reads as 0 in ngspice 45, so the selections are params.
+* ngspice 45 misreads brace expressions inside a B-source product, so the selections are params.
 .param detector_alive={fail_step == 1 ? 0 : 1}
 .param low_code_fails={fail_step == 2 ? 1 : 0}
 .param mid_code_fails={fail_step == 3 ? 1 : 0}

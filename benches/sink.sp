@@ -1,4 +1,4 @@
-sink and bias: codes, ramps, off current, bias currents per mode
+sink and bias bench
 .include "$ROOT/benches/common.inc"
 .option method=gear reltol=1e-4
 

@@ -1,4 +1,4 @@
-test mux: on resistance, off leakage, break-before-make
+test mux bench
 .include "$ROOT/benches/common.inc"
 .option method=gear reltol=1e-4
 

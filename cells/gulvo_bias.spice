@@ -1,7 +1,7 @@
 .subckt gulvo_bias VIN VSS IBIAS WIN_EN SINK_ON IB_OTA IB_CMP1 IB_CMP2 IB_SNK
 
 * reference diode
-* long channel, so the copies see little of their drain voltage
+* long channel for the copies' output resistance
 XMD IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=8u
 
 * ota copy, always on
@@ -11,8 +11,7 @@ XRF IBIAS ota_gate VSS rhigh w=0.5u l=42u b=7
 XCF ota_gate VSS cap_cmim w=26u l=26u
 XMOTA IB_OTA ota_gate VSS VSS sg13_lv_nmos w=1u l=8u
 
-* comparator copies
-* switched in the drain, so the shared gate line never moves with WIN_EN
+* comparator copies, drain switched
 XMCMP1 cmp1 IBIAS VSS VSS sg13_lv_nmos w=1u l=8u
 XSCMP1 IB_CMP1 WIN_EN cmp1 VSS sg13_lv_nmos w=0.5u l=0.13u
 XMCMP2 cmp2 IBIAS VSS VSS sg13_lv_nmos w=1u l=8u
@@ -29,7 +28,7 @@ XPOUT IB_SNK pgate VIN VIN sg13_lv_pmos w=48u l=4u ng=48
 XPOFF pgate sink_hold VIN VIN sg13_lv_pmos w=0.5u l=0.13u
 
 * sink off delay
-* SINK_ON falls together with the sink's leg enables. The 50 uA is held for about 10 us
+* SINK_ON falls together with the sink's leg enables. The 50 uA is held for about 8 us
 * after SINK_ON falls, so the legs' gates ramp down before their mirror loses its bias.
 XIONP sink_on_b SINK_ON VIN VIN sg13_lv_pmos w=1u l=0.13u
 XIONN sink_on_b SINK_ON VSS VSS sg13_lv_nmos w=0.5u l=0.13u

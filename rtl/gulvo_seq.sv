@@ -19,6 +19,7 @@ module gulvo_seq #(
   localparam int FRAME_BITS = 5;
   localparam int COUNT_BITS = $clog2(SETTLE + 2) > 3 ? $clog2(SETTLE + 2) : 3;
 
+  // each step's code is its failing-step number in the frame
   typedef enum logic [2:0] {
     START     = 3'd0,
     DETECTOR  = 3'd1,

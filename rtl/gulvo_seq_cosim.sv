@@ -1,3 +1,5 @@
+`timescale 1ns / 1ps
+
 // The pins travel as one vector each way because vlnggen reorders the ports of the top
 // module. Element 0 of a d_cosim port list is the vector's most significant bit.
 module gulvo_seq_cosim #(
