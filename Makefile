@@ -7,13 +7,24 @@ BUILD := build
 SEQ_SOURCES := rtl/gulvo_seq.sv
 COSIM_LIB := $(BUILD)/cosim/gulvo_seq_cosim.so
 
-BUILD_TARGETS := $(COSIM_LIB)
+BUILD_TARGETS := $(COSIM_LIB) $(BUILD)/divider.checked
 
-.PHONY: all cosim logic logic-reset logic-bench test clean
+.PHONY: main all cosim logic logic-reset logic-bench unit signoff test clean
+
+main: all
+	signoff sim signoff/gulvo.toml function --corner tt
+	signoff sim signoff/gulvo.toml selftest --corner tt
 
 all: $(BUILD_TARGETS)
 
 cosim: $(COSIM_LIB)
+
+# the divider netlist is generated; the committed copy must equal a fresh one
+$(BUILD)/divider.checked: cells/gulvo_divider.py cells/gulvo_divider.spice
+	mkdir -p $(@D)
+	$(PYTHON) cells/gulvo_divider.py $(BUILD)/gulvo_divider.spice
+	cmp $(BUILD)/gulvo_divider.spice cells/gulvo_divider.spice
+	touch $@
 
 # vlnggen names its library after the first .v file it is given, so the wrapper goes in
 # through a .v link; it writes its objects into the working folder.
@@ -38,8 +49,19 @@ $(BUILD)/logic/%.vvp: tests/logic/%.sv $(SEQ_SOURCES)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $(SEQ_SOURCES) $<
 
-test:
+unit:
 	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole; the verdict is the last line of each
+signoff: all
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+
+test: all unit signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
 
 clean:
 	rm -rf $(BUILD)/cosim $(BUILD)/logic
