@@ -17,28 +17,42 @@ XS1 src1 gate1 SGND VSS sg13_lv_nmos w=20u l=0.13u ng=20
 XM2 VOUT IBS src2 VSS sg13_lv_nmos w=400u l=2u ng=100
 XS2 src2 gate2 SGND VSS sg13_lv_nmos w=100u l=0.13u ng=100
 
+* ramp bias
+* four reference units in series take a 32nd of the reference, and the copies a 16th of that
+XRN1 ramp_p IBS stack1 VSS sg13_lv_nmos w=0.5u l=2u
+XRN2 stack1 IBS stack2 VSS sg13_lv_nmos w=0.5u l=2u
+XRN3 stack2 IBS stack3 VSS sg13_lv_nmos w=0.5u l=2u
+XRN4 stack3 IBS VSS VSS sg13_lv_nmos w=0.5u l=2u
+XRP ramp_p ramp_p VIN VIN sg13_lv_pmos w=2u l=2u
+XRC ramp_n ramp_p VIN VIN sg13_lv_pmos w=0.5u l=8u
+XRD ramp_n ramp_n VSS VSS sg13_lv_nmos w=0.5u l=8u
+
 * switch gate ramps
-* 2.4 MOhm and 1 pF give a time constant near 2.5 us, so a leg's current turns over
-* about 1 us and the regulator loop can follow
-XB0AP en0_b EN0 VIN VIN sg13_lv_pmos w=1u l=0.13u
-XB0AN en0_b EN0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XB0BP drive0 en0_b VIN VIN sg13_lv_pmos w=1u l=0.13u
-XB0BN drive0 en0_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XR0 drive0 gate0 VSS rhigh w=0.5u l=102u b=7
-XC0 gate0 VSS cap_cmim w=26u l=26u
+* Each gate is charged and discharged by about 0.1 uA, so it slews near 0.08 V/us. In the
+* switch's weak inversion that makes the leg current grow or decay at a fixed rate per volt,
+* which the regulator follows at light load as well as at 5 mA.
+XE0P en0_b EN0 VIN VIN sg13_lv_pmos w=1u l=0.13u
+XE0N en0_b EN0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XU0 up0 ramp_p VIN VIN sg13_lv_pmos w=0.5u l=8u
+XUS0 gate0 en0_b up0 VIN sg13_lv_pmos w=0.5u l=0.13u
+XDS0 gate0 en0_b down0 VSS sg13_lv_nmos w=0.5u l=0.13u
+XD0 down0 ramp_n VSS VSS sg13_lv_nmos w=0.5u l=8u
+XC0 gate0 VSS cap_cmim w=28u l=28u
 
-XB1AP en1_b EN1 VIN VIN sg13_lv_pmos w=1u l=0.13u
-XB1AN en1_b EN1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XB1BP drive1 en1_b VIN VIN sg13_lv_pmos w=1u l=0.13u
-XB1BN drive1 en1_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XR1 drive1 gate1 VSS rhigh w=0.5u l=102u b=7
-XC1 gate1 VSS cap_cmim w=26u l=26u
+XE1P en1_b EN1 VIN VIN sg13_lv_pmos w=1u l=0.13u
+XE1N en1_b EN1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XU1 up1 ramp_p VIN VIN sg13_lv_pmos w=0.5u l=8u
+XUS1 gate1 en1_b up1 VIN sg13_lv_pmos w=0.5u l=0.13u
+XDS1 gate1 en1_b down1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XD1 down1 ramp_n VSS VSS sg13_lv_nmos w=0.5u l=8u
+XC1 gate1 VSS cap_cmim w=27u l=27u
 
-XB2AP en2_b EN2 VIN VIN sg13_lv_pmos w=1u l=0.13u
-XB2AN en2_b EN2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XB2BP drive2 en2_b VIN VIN sg13_lv_pmos w=1u l=0.13u
-XB2BN drive2 en2_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XR2 drive2 gate2 VSS rhigh w=0.5u l=102u b=7
-XC2 gate2 VSS cap_cmim w=26u l=26u
+XE2P en2_b EN2 VIN VIN sg13_lv_pmos w=1u l=0.13u
+XE2N en2_b EN2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XU2 up2 ramp_p VIN VIN sg13_lv_pmos w=0.5u l=8u
+XUS2 gate2 en2_b up2 VIN sg13_lv_pmos w=0.5u l=0.13u
+XDS2 gate2 en2_b down2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XD2 down2 ramp_n VSS VSS sg13_lv_nmos w=0.5u l=8u
+XC2 gate2 VSS cap_cmim w=25u l=25u
 
 .ends gulvo_sink
