@@ -9,7 +9,7 @@ COSIM_LIB := $(BUILD)/cosim/gulvo_seq_cosim.so
 
 BUILD_TARGETS := $(COSIM_LIB) $(BUILD)/divider.checked
 
-.PHONY: main all cosim logic logic-reset logic-bench unit signoff test clean
+.PHONY: main all cosim logic logic-reset logic-bench unit signoff test plots clean
 
 main: all
 	signoff sim signoff/gulvo.toml function --corner tt
@@ -65,3 +65,7 @@ test: all unit signoff
 
 clean:
 	rm -rf $(BUILD)/cosim $(BUILD)/logic
+
+# datasheet curves, committed with this generator
+plots: all
+	$(PYTHON) scripts/plot_datasheet.py

@@ -30,3 +30,13 @@ Cpad ATB 0 2p
 Rtester ATB tester 1k
 Ctester tester 0 50p
 .ends bench_pad
+
+* steady supply, reference and bias, for DC, AC and load-step benches
+.subckt bench_steady VIN VREF IBIAS params: level=1.2
+Vsupply vin_src 0 {level}
+Rsupply vin_src VIN 0.2
+Vreference vref_src 0 0.45
+Rreference vref_src VREF 10k
+Ibias 0 IBIAS 1u
+Rbias IBIAS 0 100meg
+.ends bench_steady

@@ -2,12 +2,7 @@ gulvo loop gain by a tian probe between FB and FBIN
 .include "$ROOT/benches/common.inc"
 .include "$ROOT/benches/analog.inc"
 .param iload=0.1m cpar=100p vac=1 iac=0
-Vsupply vin_src 0 {vdd}
-Rsupply vin_src vin 0.2
-Vreference vref_src 0 0.45
-Rreference vref_src vref 10k
-Ibias 0 ibias 1u
-Rbias ibias 0 100meg
+XSOURCES vin vref ibias bench_steady level={vdd}
 XREG vin vref ibias vout fb fbin bench_mission
 Iisland vout 0 {iload}
 Cpar vout 0 {cpar}
