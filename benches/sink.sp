@@ -127,6 +127,10 @@ let ib_ota_swing_pct = 100*vecmax(swing)
 echo "ib_ota_swing_pct = $&ib_ota_swing_pct"
 let ib_cmp_ua = cmp1_on*1e6
 echo "ib_cmp_ua = $&ib_cmp_ua"
+let cmp_level = 0.9*cmp1_on
+meas tran cmp_up when i(vcmp1)=$&cmp_level rise=1 from=20u
+let ib_cmp_delay_us = cmp_up*1e6 - 20
+echo "ib_cmp_delay_us = $&ib_cmp_delay_us"
 let ib_snk_ua = snk_on*1e6
 echo "ib_snk_ua = $&ib_snk_ua"
 
