@@ -1,18 +1,24 @@
-gulvo regulation over load
+gulvo regulation over load, from a powered-up transient
 .include "$ROOT/benches/common.inc"
 .include "$ROOT/benches/analog.inc"
-XSOURCES vin vref ibias bench_steady level={vdd}
+XSUPPLY vin bench_supply level={vdd} ramp=10u
+XREF vref bench_reference ramp=10u
+XBIAS ibias bench_bias ramp=10u
 XREG vin vref ibias vout fb fb bench_mission
-Iisland vout 0 0.1m
+
+* 0.1 mA while powering up, then 0.1 to 5 mA over 98 us, slow against the loop
+Iisland vout 0 PWL(0 0 10u 0.1m 40u 0.1m 138u 5m)
 Cpar vout 0 100p
 
-* starting point near regulation, for the operating point of every mismatch sample
-.nodeset v(vout)=0.9 v(fb)=0.45 v(xreg.xanalog.xcore.gate)=0.6
+.save v(vout)
 .control
-foreach load 0.1m 0.5m 1m 2m 3m 4m 5m
-  alter iisland dc = $load
-  op
-  echo "vout_v = $&v(vout)"
-end
+tran 50n 140u
+meas tran vout_v find v(vout) at=40u
+meas tran vout_v find v(vout) at=48u
+meas tran vout_v find v(vout) at=58u
+meas tran vout_v find v(vout) at=78u
+meas tran vout_v find v(vout) at=98u
+meas tran vout_v find v(vout) at=118u
+meas tran vout_v find v(vout) at=138u
 .endc
 .end

@@ -7,7 +7,7 @@ XMD IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=8u
 * ota copy, always on
 * its gate is filtered from the shared line, which the switched copies kick by
 * tens of millivolts for a few hundred nanoseconds when their drains swing
-XRF IBIAS ota_gate VSS rhigh w=0.5u l=340u b=0
+XRF IBIAS ota_gate VSS rhigh w=0.5u l=42u b=7
 XCF ota_gate VSS cap_cmim w=26u l=26u
 XMOTA IB_OTA ota_gate VSS VSS sg13_lv_nmos w=1u l=8u
 
