@@ -18,10 +18,10 @@ Ibias 0 IBIAS PWL(0 0 {delay} 0 {delay+ramp} {level})
 Rshunt IBIAS 0 100meg
 .ends bench_bias
 
-* island: current sink plus routing capacitance; its current rises with the supply ramp,
-* because a bare current source would pull an unpowered VOUT below ground
-.subckt bench_island VOUT params: iload=0.1m cpar=100p ramp=10u
-Iisland VOUT 0 PWL(0 0 {ramp} {iload})
+* island: a current sink above 0.1 V that turns resistive towards 0 V, as a powered-down island
+* does; a bare current source would pull an unpowered VOUT below ground
+.subckt bench_island VOUT params: iload=0.1m cpar=100p
+Bisland VOUT 0 I = iload * tanh(v(VOUT) / 0.05)
 Cpar VOUT 0 {cpar}
 .ends bench_island
 
