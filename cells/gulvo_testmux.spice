@@ -63,7 +63,7 @@ XFG2P done_gnd late_gnd_b VIN VIN sg13_lv_pmos w=0.5u l=1u
 XFG2N done_gnd late_gnd_b VSS VSS sg13_lv_nmos w=0.5u l=1u
 
 * vout path, the pmos carries it with 0.9 V of gate drive
-* longer nmos to cut its off leakage when hot
+* minimum-length nmos, since longer ones leak more when hot
 XTPO VOUT pgate_out ATB VIN sg13_lv_pmos w=1.1u l=0.13u
 XTNO VOUT ngate_out ATB VSS sg13_lv_nmos w=0.5u l=0.13u
 
