@@ -35,11 +35,30 @@ stability bench breaks the loop there with a Tian probe.
 ## Results
 
 Every figure below comes from the schematic (transistor netlists of the kit's devices, junction areas computed by
-the kit's device models, estimated wire loads), made by RESULTS_RUN. No block is drawn yet, so no figure comes
+the kit's device models, estimated wire loads), made by `signoff run signoff/gulvo.toml` in `.ci/run` on a clean clone. No block is drawn yet, so no figure comes
 from an extracted layout, and the model does not exist yet. Worst over the corners tt (1.2 V, 27 C),
 slow_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 100 C, bcs).
 
-RESULTS_TABLE
+| row | limit | worst figure | where |
+|---|---|---|---|
+| quiescent current, test mode off, pins open | at most 30 uA | 14.1 uA | tt (the only corner specified) |
+| VOUT at 5 mA, VIN 1.14 V, 0 and 100 C (dropout) | at least 0.88 V | 0.898 V | slow_cold, 100 C |
+| VOUT over line and 0.1 to 5 mA (accuracy) | 0.864 to 0.936 V | 0.8979 to 0.9008 V | all |
+| the same, 30 mismatch samples at every corner | 0.864 to 0.936 V | 0.8896 to 0.9081 V | slow_cold, 1.14 V |
+| phase margin, 0.1 to 5 mA, 20 to 100 pF, Tian probe | at least 45 deg | 65.6 deg | tt, 0.1 mA, 100 pF |
+| start-up, settled within 2 % from the ramp's start | at most 50 us | 9.8 us | slow_cold, 5 mA, 20 pF |
+| start-up, highest VOUT | at most 0.95 V | 0.915 V | fast_hot, 0.1 mA, 100 pF |
+| self-test of the whole circuit reports PASS | PASS | PASS | all |
+| each sink code, measured on SGND during the self-test | within 15 % | 3.2 % | slow_cold |
+| whole circuit in mission mode, VOUT at 0.1 and 5 mA | 0.864 to 0.936 V | 0.8987 to 0.9008 V | all |
+| undershoot, 0.5 to 5 mA in 1 us into 100 pF (stretch) | at most 150 mV | 72 mV | fast_hot |
+| logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus |
+| model agreement, flow slack and routing | | not built yet | |
+
+The project's own rows guard the review findings: VOUT stays within 0.861 to 0.932 V through the self-test and
+within 0.897 to 0.932 V when the tester aborts it at the 5 mA code; the window thresholds referred to VOUT lie
+within 0.854 to 0.861 V (low) and 0.939 to 0.948 V (high) over 30 mismatch samples; the error amplifier keeps
+42.5 dB of gain with its output at 0.25 V.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -47,16 +66,16 @@ Rows that are not met, and parts not built yet, are listed in signoff/pending, w
 
 The pass device is sized by W/L = I_LOAD_MAX / (mu Cox V_DO (V_IN_MIN - V_OEA_MIN - |V_TH| - V_DO/2)) from
 Man, Mok and Chan, "Design of Area-Efficient, Low-Quiescent-Current LDOs for Chip-Level Power Management",
-section II. The kit figures at ss and 0 C, taken from a DC sweep of a W = 100 um, L = 0.13 um sg13_lv_pmos at
-V_SD = 0.26 V, are mu Cox = 84 uA/V2 and |V_TH| = 0.53 V. With I_LOAD_MAX = 5 mA, V_IN_MIN = 1.14 V,
+section II. The kit figures at slow_cold, from the pass_sizing bench (a W = 100 um, L = 0.13 um sg13_lv_pmos in its
+linear region at V_SD = 0.26 V), are mu Cox = 84 uA/V2 and |V_TH| = 0.53 V. With I_LOAD_MAX = 5 mA, V_IN_MIN = 1.14 V,
 V_DO = 0.26 V (VOUT at its 0.88 V limit) and V_OEA_MIN = 0.25 V from the ota bench at slow_cold, the equation gives
-W/L = 980 (W = 127 um at L = 0.13 um). A device sized for saturation at the same dropout, W/L = 2 I / (mu Cox V_DO^2),
-would need W/L = 1750 (W = 228 um). The drawn width is 180 um (W/L = 1385), widened from the equation's
+W/L = 976 (W = 127 um at L = 0.13 um). A device sized for saturation at the same dropout, W/L = 2 I / (mu Cox V_DO^2),
+would need W/L = 1753 (W = 228 um). The schematic's width is 180 um (W/L = 1385), widened from the equation's
 127 um until the gate sits at 0.25 V or more at 1.14 V, 5 mA, ss, at 0 and 100 C; the dropout bench gives 0.32 and
 0.34 V there.
 
 C_C >= 2 beta g_ma C_PAR / g_mp at 0.1 mA and 100 pF, with beta = 0.5 and g_ma and g_mp from operating points of
-the regulator at 0.1 mA: g_ma = 49 uS and g_mp = 2.29 mS at tt (41.6 uS and 1.93 mS at fast_hot) give
+the regulator at 0.1 mA, read from the input pair and pass device during design (no bench prints them yet): g_ma = 49 uS and g_mp = 2.29 mS at tt (41.6 uS and 1.93 mS at fast_hot) give
 C_C >= 2.2 pF. C_C is 5.5 pF (4 cap_cmim units of 30.3 um by 30.3 um, 4.95 pF at bcs), because the other phase
 terms (the OTA's mirror poles near 6 MHz, the FB node) need a lower crossover, 0.5 to 0.75 MHz.
 
