@@ -71,16 +71,16 @@ linear region at V_SD = 0.26 V), are mu Cox = 84 uA/V2 and |V_TH| = 0.53 V. With
 V_DO = 0.26 V (VOUT at its 0.88 V limit) and V_OEA_MIN = 0.25 V from the ota bench at slow_cold, the equation gives
 W/L = 976 (W = 127 um at L = 0.13 um). A device sized for saturation at the same dropout, W/L = 2 I / (mu Cox V_DO^2),
 would need W/L = 1753 (W = 228 um). The schematic's width is 180 um (W/L = 1385), widened from the equation's
-127 um until the gate sits at 0.25 V or more at 1.14 V, 5 mA, ss, at 0 and 100 C; the dropout bench gives 0.32 and
+127 um until the gate sits at 0.25 V or more at 1.14 V, 5 mA, ss, at 0 and 100 C; the dropout bench gives 0.31 and
 0.34 V there.
 
-C_C >= 2 beta g_ma C_PAR / g_mp at 0.1 mA and 100 pF, with beta = 0.5 and g_ma and g_mp from operating points of
-the regulator at 0.1 mA, read from the input pair and pass device during design (no bench prints them yet): g_ma = 49 uS and g_mp = 2.29 mS at tt (41.6 uS and 1.93 mS at fast_hot) give
-C_C >= 2.2 pF. C_C is 5.5 pF (4 cap_cmim units of 30.3 um by 30.3 um, 4.95 pF at bcs), because the other phase
+C_C >= 2 beta g_ma C_PAR / g_mp at 0.1 mA and 100 pF, with beta = 0.5 and g_ma and g_mp from the regulator's
+operating point at 0.1 mA (miller bench): g_ma = 50.6 uS and g_mp = 2.29 mS at tt give C_C >= 2.21 pF, and the
+largest over the corners is 2.27 pF at fast_hot (43.7 uS, 1.93 mS). C_C is 5.5 pF (4 cap_cmim units of 30.3 um by 30.3 um, 4.95 pF at bcs), because the other phase
 terms (the OTA's mirror poles near 6 MHz, the FB node) need a lower crossover, 0.5 to 0.75 MHz.
 
 Minimum load. The same rule read the other way gives the least g_mp that keeps the pole split:
-g_mp >= 2 beta g_ma C_PAR / C_C = 49 uS x 100 pF / 4.95 pF = 1.0 mS, which the pass device reaches near 45 uA
+g_mp >= 2 beta g_ma C_PAR / C_C = 50.6 uS x 100 pF / 4.95 pF = 1.0 mS, which the pass device reaches near 45 uA
 (g_mp / I_D about 22 /V at 0.1 mA). The minimum load is set at 0.1 mA, twice that.
 
 ## Production test

@@ -10,7 +10,7 @@ Figures are the worst over tt, slow_cold and fast_hot unless a corner is named.
 | R1 | Phase margin near 36 to 40 deg at 0.1 mA, 100 pF, fast_hot with a 3 to 4 pF C_C and g_ma up to 100 uS | high | C_C 5.5 pF (4 cap_cmim units), g_ma near 50 uS, the four phase terms budgeted | row phase_margin (stability bench, Tian probe, 0.1/1/5 mA by 20/100 pF at every corner), which also prints ugf_hz; the ota bench prints both mirror poles | met: 65.6 deg (tt, 0.1 mA, 100 pF); crossover 0.5 to 0.75 MHz; mirror poles 5.4 MHz and above |
 | R2 | One 1 uA bench current split among four bias inputs, so the OTA bias moves when test blocks switch | high | gulvo_bias: one diode, separate mirrored outputs, the OTA copy filtered and always on, the sink fed from a switched 1 uA copy multiplied by 48 | row ota_tail_shift (selftest bench, OTA tail current at the 0.1 and 5 mA codes against mission mode, at most 5 %); the sink bench prints the transient swing of the OTA copy | met: 0.02 % |
 | R3 | A quiescent bench with the island's load counted, or with no load and a ringing loop | medium | iq = I(VIN) + I(IBIAS) - I(island), island at 0.1 mA and 100 pF, averaged over the end of a transient | row quiescent (quiescent bench, tester pins open) | met: 14.1 uA at tt |
-| R4 | Output stage of the OTA mis-sized, no gain left at dropout | high | output pair in weak inversion with NMOS cascodes; pass device widened until its gate sits at 0.25 V or more at 1.14 V, 5 mA, ss, 0 and 100 C | row dropout (prints gate_v), row ota_gain_low_output (ota bench, gain with the output at 0.25 V, at least 40 dB), the ota bench prints v_oea_min_v | met: 0.898 V (slow_cold, 100 C), gate 0.32 V or more; gain 42.5 dB (fast_hot) |
+| R4 | Output stage of the OTA mis-sized, no gain left at dropout | high | output pair in weak inversion with NMOS cascodes; pass device widened until its gate sits at 0.25 V or more at 1.14 V, 5 mA, ss, 0 and 100 C | row dropout (prints gate_v), row ota_gain_low_output (ota bench, gain with the output at 0.25 V, at least 40 dB), the ota bench prints v_oea_min_v | met: 0.898 V (slow_cold, 100 C), gate 0.31 V or more; gain 42.5 dB (fast_hot) |
 | R5 | VREF switched to the test pad is kicked by the pad's charge | high | VREF never leaves the core: ATB carries VOUT or VSS, break-before-make, 2 to 5 kOhm | selftest bench with the pad model (2 pF, 1 kOhm, 50 pF), rows selftest_vout_low and selftest_vout_high; rows testmux_ron and testmux_leak | met: VOUT within 0.861 to 0.932 V through the self-test |
 | R6 | Tester pins float in mission mode | medium | weak pull-downs on TEST_EN, TRST_N and TCK in gulvo_analog | function bench with the pins open through 1 GOhm: rows function_typical, function and mission_outputs; quiescent row with the pins open | met: VOUT 0.8987 to 0.9008 V, outputs at most 9.2 uV |
 | R7 | A 5 mA leg that turns off in nanoseconds lifts VOUT towards VIN | high | each leg's switch gate ramps through rhigh and cap_cmim, both ways and on the reset path; the 50 uA reference is held about 8 us after SINK_ON falls | selftest bench (VOUT over the whole test); selftest_abort bench drops TEST_EN, then TRST_N, at the 5 mA code: rows abort_peak and abort_low | met: VOUT within 0.897 to 0.932 V after either abort |
