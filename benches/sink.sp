@@ -26,8 +26,8 @@ Xcmp1_load ib_cmp1 ib_cmp1 cmp1_top vin sg13_lv_pmos w=2u l=2u
 Vcmp2 vin cmp2_top 0
 Xcmp2_load ib_cmp2 ib_cmp2 cmp2_top vin sg13_lv_pmos w=2u l=2u
 
-* regulator output held by the bench, stepped to 0.85 and 0.95 V in each code
-Vout vout 0 PWL(0 0.9
+* regulator output held by the bench, raised with the supply, stepped to 0.85 and 0.95 V in each code
+Vout vout 0 PWL(0 0 2.1u 0.9
 + {t0+16u} 0.9 {t0+16.1u} 0.85 {t0+19u} 0.85 {t0+19.1u} 0.95 {t0+22u} 0.95 {t0+22.1u} 0.9
 + {t1+16u} 0.9 {t1+16.1u} 0.85 {t1+19u} 0.85 {t1+19.1u} 0.95 {t1+22u} 0.95 {t1+22.1u} 0.9
 + {t2+16u} 0.9 {t2+16.1u} 0.85 {t2+19u} 0.85 {t2+19.1u} 0.95 {t2+22u} 0.95 {t2+22.1u} 0.9)

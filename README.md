@@ -57,10 +57,14 @@ slow_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32
 
 The project's own rows guard the review findings: VOUT stays within 0.861 to 0.932 V through the self-test and
 within 0.897 to 0.932 V when the tester aborts it at the 5 mA code; the window thresholds referred to VOUT lie
-within 0.854 to 0.861 V (low) and 0.939 to 0.948 V (high) over 30 mismatch samples; the error amplifier keeps
+within 0.854 to 0.861 V (low) and 0.938 to 0.948 V (high) over 30 mismatch samples at every corner; the error amplifier keeps
 42.5 dB of gain with its output at 0.25 V.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
+
+![start-up](docs/startup.png)
+![load step](docs/load_step.png)
+![loop gain](docs/loop_gain.png)
 
 ## Pass device and Miller capacitor
 
@@ -119,7 +123,8 @@ off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 | command | what it does |
 |---|---|
 | `make` | builds the sequencer's Verilator library and runs the whole circuit at typical: the function bench (VOUT at 0.1 and 5 mA) and the selftest bench (decoded frame, sink codes, VOUT over the test) |
-| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (about 10 minutes on 8 cores) |
+| `make plots` | redraws the curves in docs/ from typical-corner runs (scripts/plot_datasheet.py generates every PNG there) |
 
 signoff/gulvo.toml includes signoff/gulvo.limits.toml, an equal copy of the locked limits. Its own rows guard the
 review findings (docs/review.md). Planted faults are patches under tests/faults/ that signoff applies to a copy.

@@ -16,7 +16,7 @@ Figures are the worst over tt, slow_cold and fast_hot unless a corner is named.
 | R7 | A 5 mA leg that turns off in nanoseconds lifts VOUT towards VIN | high | each leg's switch gate ramps through rhigh and cap_cmim, both ways and on the reset path; the 50 uA reference is held about 8 us after SINK_ON falls | selftest bench (VOUT over the whole test); selftest_abort bench drops TEST_EN, then TRST_N, at the 5 mA code: rows abort_peak and abort_low | met: VOUT within 0.897 to 0.932 V after either abort |
 | R8 | A dead window detector reports PASS | high | a detector check step first: CHECK swaps THI and TLO, both flags must read 1; a comparator with no bias or disabled holds its output low | window bench: rows window_check and window_starved (starved and disabled cases read 0); the logic bench's dead-comparator case gives FAIL at step 1 | met |
 | R9 | Divider mismatch missing from the accuracy budget | high | rhigh units W 2 um, L 12 um (36 units, 300 kOhm); OTA input pair 24 um x 1 um | row accuracy_mismatch (30 fixed-seed samples at every corner, 1.14 and 1.32 V) | met: 0.8896 to 0.9081 V |
-| R10 | Window thresholds do not fit the 14 mV guard band | high | taps at 17, 18 and 19 of 36 units; each comparator carries a designed input offset (INN half widened) that centres its VOUT-referred threshold at 0.943 and 0.857 V | rows window_low and window_high (window bench with the real divider, 30 samples at every corner) | met: 0.854 to 0.861 V, 0.939 to 0.948 V |
+| R10 | Window thresholds do not fit the 14 mV guard band | high | taps at 17, 18 and 19 of 36 units; each comparator carries a designed input offset (INN half widened) that centres its VOUT-referred threshold at 0.943 and 0.857 V | rows window_low and window_high (window bench with the real divider, 30 samples at every corner) | met: 0.854 to 0.861 V, 0.938 to 0.948 V |
 | R11 | Sink legs leak and a 1:5000 mirror loads the bias line | medium | the sink's own 50 uA reference, legs of 2, 20 and 100 units, series short-channel switches | row quiescent (sink off), row sink_off (function bench at tt), sink bench prints sink_off_ua at every corner; rows selftest_sink and sink_codes | met: 0.0012 uA at tt, 0.12 uA at fast_hot (not bounded there) |
 | R12 | Reset released asynchronously | medium | reset asserted asynchronously by TRST_N or TEST_EN, released through a two-flop synchroniser | rows logic_reset (Icarus, release at ten phases of TCK, no unknown output) and logic_bench | met: 0 unknown outputs, 0 failures |
 
