@@ -1,17 +1,7 @@
 gulvo self-test of the whole circuit driven from the tester pins
 .include "$ROOT/benches/common.inc"
-.include "$ROOT/benches/analog.inc"
-.include "$ROOT/benches/seq.inc"
-XSUPPLY vin bench_supply level={vdd} ramp=10u
-XREF vref bench_reference ramp=10u
-XBIAS ibias bench_bias ramp=10u
-
-XANALOG vin 0 sgnd vout vref ibias atb test_en trst_n tck sink_en0 sink_en1 sink_en2 win_en check mux_sel
-+ flag_hi flag_lo fb fb gulvo_analog
-XSEQUENCER tck trst_n test_en flag_hi flag_lo sink_en0 sink_en1 sink_en2 win_en check mux_sel tdo done
-+ vin gulvo_seq_spice vhigh={vdd}
-Vsink_meter sgnd 0 0
-XPAD atb bench_pad
+.include "$ROOT/benches/whole.inc"
+XWHOLE vin vout 0 test_en trst_n tck tdo done mux_sel sink_en0 sink_en1 sink_en2 win_en check atb bench_whole
 XISLAND vout bench_island iload=0.1m cpar=100p
 
 * tester pins through 1 kOhm with 5 ns edges, TCK at 1 MHz
@@ -22,14 +12,13 @@ Rtest test_source test_en 1k
 Vreset reset_source 0 PWL(0 0 32.3u 0 32.305u {vdd})
 Rreset reset_source trst_n 1k
 
-.save v(vin) v(vout) v(atb) v(tck) v(tdo) v(mux_sel) v(done) v(sink_en0) v(sink_en1) v(sink_en2) v(win_en) i(vsink_meter)
-+ @n.xanalog.xcore.xota.xmt.nsg13_lv_pmos[ids]
+.save v(vin) v(vout) v(tck) v(tdo) v(mux_sel) v(done) v(sink_en0) v(sink_en1) v(sink_en2) v(win_en) i(v.xwhole.vsink_meter)
++ @n.xwhole.xanalog.xcore.xota.xmt.nsg13_lv_pmos[ids]
 .control
 tran 20n 135u
 set wr_singlescale
 set wr_vecnames
 wrdata seq_tdo.txt v(tck) v(tdo) v(mux_sel) v(done)
-wrdata vout.txt v(vout) i(vsink_meter) v(sink_en0) v(win_en) v(atb)
 
 * sink current over the last 4 us of each code
 let threshold = 0.5 * v(vin)[length(v(vin)) - 1]
@@ -39,9 +28,9 @@ meas tran code2_end when v(sink_en2)=$&threshold fall=1
 let code0_start = code0_end - 4u
 let code1_start = code1_end - 4u
 let code2_start = code2_end - 4u
-meas tran sink0 avg i(vsink_meter) from=$&code0_start to=$&code0_end
-meas tran sink1 avg i(vsink_meter) from=$&code1_start to=$&code1_end
-meas tran sink2 avg i(vsink_meter) from=$&code2_start to=$&code2_end
+meas tran sink0 avg i(v.xwhole.vsink_meter) from=$&code0_start to=$&code0_end
+meas tran sink1 avg i(v.xwhole.vsink_meter) from=$&code1_start to=$&code1_end
+meas tran sink2 avg i(v.xwhole.vsink_meter) from=$&code2_start to=$&code2_end
 let error0 = abs(sink0 / 0.1m - 1) * 100
 let error1 = abs(sink1 / 1m - 1) * 100
 let error2 = abs(sink2 / 5m - 1) * 100
@@ -54,7 +43,7 @@ meas tran vout_test_max_v max v(vout) from=30u to=135u
 meas tran vout_test_min_v min v(vout) from=30u to=135u
 
 * ota tail current: mission mode, then during each code
-let tail = -@n.xanalog.xcore.xota.xmt.nsg13_lv_pmos[ids]
+let tail = -@n.xwhole.xanalog.xcore.xota.xmt.nsg13_lv_pmos[ids]
 meas tran tail_mission avg tail from=25u to=30u
 meas tran tail_code0 avg tail from=$&code0_start to=$&code0_end
 meas tran tail_code2 avg tail from=$&code2_start to=$&code2_end

@@ -1,7 +1,7 @@
 # Design review
 
 The plan was reviewed twice before design work, by reading the requirements and the plan only. The first round
-found R1 to R12, the second S1 to S4. Each finding has a test or run in the project. The status column gives what
+found R1 to R12, the second S1 to S4 (its cases are written out in doc/design_review.rst). Each finding has a test or run in the project. The status column gives what
 the last whole `signoff run signoff/gulvo.toml` showed, on the schematic (no part of the design is drawn yet).
 Figures are the worst over tt, slow_cold and fast_hot unless a corner is named.
 
@@ -25,6 +25,6 @@ Figures are the worst over tt, slow_cold and fast_hot unless a corner is named.
 | id | failing case | severity | fix | test or run | status |
 |---|---|---|---|---|---|
 | S1 | The drawn core has no configuration of kind analog, so its layout rows could pass on schematics | high | the core will get signoff/gulvo_core.toml of kind analog with DRC, LVS and the extracted dropout and phase_margin rows | listed in signoff/pending (core_layout, core_analog_configuration) | open: the core is not drawn yet |
-| S2 | SINK_ON cuts the sink's bias at once and defeats the 1 us current ramp when the tester drops TEST_EN at the 5 mA code | high | SINK_ON is TEST_EN; gulvo_bias holds the 50 uA reference for about 8 us after it falls, longer than the legs' turn-off | selftest_abort bench: rows abort_peak and abort_low | met: VOUT within 0.897 to 0.932 V after either abort |
+| S2 | SINK_ON cuts the sink's bias at once and defeats the 1 us current ramp when the tester drops TEST_EN at the 5 mA code | high | SINK_ON is TEST_EN; gulvo_bias holds the 50 uA reference after it falls (17.8 us at tt, ib_snk_hold_us of the sink bench), longer than the legs' turn-off | selftest_abort bench: rows abort_peak and abort_low | met: VOUT within 0.897 to 0.932 V after either abort |
 | S3 | The self-test reports PASS when a sink leg is open, because nothing proves that the load was applied | high | the production test reads the SGND current at each code while the sequencer settles (datasheet, production test) | planted fault sink_leg_unbiased (5 mA leg's gate on VSS): the self-test still reads PASS and row selftest_sink fails, as the tester's current check would | caught |
 | S4 | The SGND current includes the sink's 50 uA reference | medium | the sink's reference diode returns to VSS; only the legs return to SGND | row selftest_sink (sink current through SGND at each code), row sink_codes (block bench) | met: 3.2 % through SGND, 3.4 % in the block bench |
