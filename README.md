@@ -127,7 +127,8 @@ off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 | `make plots` | redraws the curves in docs/ from typical-corner runs (scripts/plot_datasheet.py generates every PNG there) |
 
 signoff/gulvo.toml includes signoff/gulvo.limits.toml, an equal copy of the locked limits. Its own rows guard the
-review findings (docs/review.md). Planted faults are patches under tests/faults/ that signoff applies to a copy.
+review findings (docs/review.md; the second review's cases in doc/design_review.rst). Planted faults are
+patches under tests/faults/ that signoff applies to a copy.
 Design failures met on the way are kept in notes/.
 
 | folder | contents |
