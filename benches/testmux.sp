@@ -54,23 +54,23 @@ meas tran out_n_off when v(xdut.ngate_out)=$&low fall=1 from=59.9u
 meas tran out_p_off when v(xdut.pgate_out)=$&high rise=1 from=59.9u
 meas tran gnd_p_on when v(xdut.pgate_gnd)=$&high fall=1 from=59.9u
 meas tran gnd_n_on when v(xdut.ngate_gnd)=$&low rise=1 from=59.9u
-let first_on = (gnd_p_on + gnd_n_on - abs(gnd_p_on - gnd_n_on))/2
-let last_off = (out_n_off + out_p_off + abs(out_n_off - out_p_off))/2
+let first_on = min(gnd_p_on, gnd_n_on)
+let last_off = max(out_n_off, out_p_off)
 let gap_ns = (first_on - last_off)*1e9
 echo "bbm_gap_ns = $&gap_ns"
 meas tran gnd_n_off when v(xdut.ngate_gnd)=$&low fall=1 from=79.9u
 meas tran gnd_p_off when v(xdut.pgate_gnd)=$&high rise=1 from=79.9u
 meas tran out_p_on when v(xdut.pgate_out)=$&high fall=1 from=79.9u
 meas tran out_n_on when v(xdut.ngate_out)=$&low rise=1 from=79.9u
-let first_on = (out_p_on + out_n_on - abs(out_p_on - out_n_on))/2
-let last_off = (gnd_n_off + gnd_p_off + abs(gnd_n_off - gnd_p_off))/2
+let first_on = min(out_p_on, out_n_on)
+let last_off = max(gnd_n_off, gnd_p_off)
 let gap_ns = (first_on - last_off)*1e9
 echo "bbm_gap_ns = $&gap_ns"
 
 * vout path turn-on, from the enable edge until both gates are within 10 % of their rails
 meas tran out_p_full when v(xdut.pgate_out)=$&low fall=1 from=40u
 meas tran out_n_full when v(xdut.ngate_out)=$&high rise=1 from=40u
-let last_full = (out_p_full + out_n_full + abs(out_p_full - out_n_full))/2
+let last_full = max(out_p_full, out_n_full)
 let turn_on_us = (last_full - 40u)*1e6
 echo "out_turn_on_us = $&turn_on_us"
 .endc

@@ -47,13 +47,15 @@ def run_loop(tmp_path, flip_probe=False):
     return out
 
 
-def test_known_loop_margin(tmp_path):
+def analytic_margin():
     frequency = np.logspace(1, 8, 200001)
     gain = analytic_loop(frequency)
     index = np.argmax(np.abs(gain) < 1)
-    expected_pm = 180 + math.degrees(np.angle(gain[index]))
-    expected_ugf = frequency[index]
+    return 180 + math.degrees(np.angle(gain[index])), frequency[index]
 
+
+def test_known_loop_margin(tmp_path):
+    expected_pm, expected_ugf = analytic_margin()
     measured = loopgain.read_runs(run_loop(tmp_path))
     pm, ugf, gm, dc_db = loopgain.margins(measured[0], loopgain.loop_gain(*measured[1:]))
     assert abs(pm - expected_pm) < 0.5
@@ -67,7 +69,7 @@ def test_flipped_probe_is_not_the_same_loop(tmp_path):
         pm, *_ = loopgain.margins(measured[0], loopgain.loop_gain(*measured[1:]))
     except SystemExit:
         return
-    assert abs(pm - 58.1) > 5
+    assert abs(pm - analytic_margin()[0]) > 5
 
 
 def test_loopgain_rejects_missing_and_garbled(tmp_path):
