@@ -9,7 +9,7 @@ COSIM_LIB := $(BUILD)/cosim/gulvo_seq_cosim.so
 
 BUILD_TARGETS := $(COSIM_LIB) $(BUILD)/divider.checked
 
-.PHONY: main all cosim logic logic-reset logic-bench unit signoff test plots clean
+.PHONY: main all cosim logic logic-reset logic-bench unit signoff test plots crossings clean
 
 main: all
 	signoff sim signoff/gulvo.toml function --corner tt
@@ -69,3 +69,8 @@ clean:
 # datasheet curves, committed with this generator
 plots: all
 	$(PYTHON) scripts/plot_datasheet.py
+
+# each block's short bench at the corner crossings, outside CI (docs/crossings.md)
+crossings: all
+	signoff sim sweeps/crossings.toml ota sink window testmux regulation dropout stability \
+		--corner slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0 --out $(BUILD)/crossings

@@ -1,59 +1,122 @@
-Second design review of the plan
-================================
+Design review
+=============
 
-The plan and the specification were read a second time before the circuit was
-drawn; nothing was simulated for the review itself. Each case below held for the
-plan. What each now has in the project, with its test or run and its last figure,
-stands in the review table, ``docs/review.md``, as S1 to S4.
+The plan was reviewed twice before the circuit was designed, by reading the
+requirements and the plan only. The first round found R1 to R12, the second S1
+to S4. Every finding held, and the plan was changed for each. What each test or
+run shows today is kept in the review table ``docs/review.md``.
 
-S1. The drawn core had no analog configuration
-----------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
 
-The plan's one configuration includes the locked limits and so is of kind
-models, which judges the schematic. An LVS mismatch in the drawn core, or a few
-ohms of strap in VOUT (5 Ohm costs 25 mV at 5 mA), would leave dropout and
-phase_margin passing on ``cells/*.spice`` and CI green, although both rows are
-specified on the extracted layout with zero DRC errors and an LVS match.
-
-Rule for the drawn core: it gets ``signoff/gulvo_core.toml`` of kind analog with
-its layout, DRC and LVS, and runs dropout and phase_margin on the extracted
-netlist at the locked limits. The core is not drawn yet; the case stands in
-``signoff/pending`` as ``core_layout`` and ``core_analog_configuration``.
-
-S2. SINK_ON could cut the sink's bias before its legs ramp off
---------------------------------------------------------------
-
-If SINK_ON falls with SINK_EN when the tester drops TEST_EN in the 5 mA code,
-the sink's reference stops at once, its diode pulls the mirror gates down in
-tens of nanoseconds, and 5 mA leaves a 100 pF island in a few hundred
-nanoseconds while the pass device still delivers it: VOUT steps towards VIN.
-
-Fix: SINK_ON is TEST_EN, and ``gulvo_bias`` holds the sink's 50 uA reference after
-SINK_ON falls (17.8 us at tt, ``ib_snk_hold_us`` of the sink bench), longer than
-the legs take to ramp off.
-The ``selftest_abort`` bench aborts from the 5 mA code first by TEST_EN and then
-by TRST_N; rows ``abort_peak`` and ``abort_low`` bound VOUT at every corner.
-
-S3. A PASS could be read with a sink that never loaded the regulator
---------------------------------------------------------------------
-
-The detector check needs no load. A part with an open 5 mA leg and a weak pass
-device sees both flags at 0 in the 5 mA code, because VOUT never moves, and
-sends PASS.
-
-Fix: the production test reads the current at the SGND pin while the sequencer
-settles at each code and compares it with the code's current before it accepts
-PASS (README, production test). Planted fault ``sink_leg_unbiased`` ties the
-5 mA leg's gate low; the frame still reads PASS and row ``selftest_sink``, the
-tester's current check, fails.
-
-S4. The SGND current included the sink's reference
---------------------------------------------------
-
-With SGND the sink's only ground, its 50 uA reference returned there with the
-leg current: +50 % at the 0.1 mA code, and a leg 19 % short read as 14 %.
-
-Fix: ``gulvo_sink`` has a VSS port; its reference diode returns to VSS and only
-the legs return to SGND. Row ``selftest_sink`` prints the magnitude of the
-error for each code, measured through SGND in the whole-circuit bench; row
-``sink_codes`` does the same in the block bench.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Phase margin of 36 to 40 deg at 0.1 mA, 100 pF, fast_hot, with a 3 to
+       4 pF C_C and g_ma up to 100 uS.
+     - high
+     - C_C of 5.5 pF, g_ma near 50 uS, every phase term budgeted.
+     - row ``phase_margin``; row ``miller_rule``
+   * - R2
+     - One 1 uA bench current is shared by four bias inputs, so the OTA bias
+       moves when a test block switches.
+     - high
+     - ``gulvo_bias`` has one diode and separate copies; the OTA copy is
+       filtered and always on.
+     - row ``ota_tail_shift``
+   * - R3
+     - The quiescent bench counts the island's load, or runs with no load and
+       a ringing loop.
+     - medium
+     - Supply and bias current less the island's, island at 0.1 mA and
+       100 pF, averaged at the end of a transient.
+     - row ``quiescent``
+   * - R4
+     - The OTA's output stage leaves no gain at dropout.
+     - high
+     - Output pair in weak inversion with NMOS cascodes; the pass device is
+       widened until its gate stays at 0.25 V or more.
+     - rows ``dropout``, ``ota_gain_low_output``, ``pass_width``
+   * - R5
+     - VREF switched to the test pad is kicked by the pad's charge, and the
+       loop follows it.
+     - high
+     - VREF stays in the core; ATB carries VOUT or VSS, break-before-make,
+       2 to 5 kOhm.
+     - rows ``selftest_vout_low``, ``selftest_vout_high``, ``testmux_ron``,
+       ``testmux_leak``, ``testmux_bbm``
+   * - R6
+     - Tester pins float in mission mode.
+     - medium
+     - Weak pull-downs on TEST_EN, TRST_N and TCK.
+     - rows ``function``, ``mission_outputs``, ``quiescent``
+   * - R7
+     - A 5 mA leg turning off in nanoseconds lifts VOUT towards VIN.
+     - high
+     - Every leg's switch gate is ramped by a small current both ways, on
+       the reset path too.
+     - rows ``selftest_vout_high``, ``abort_peak``, ``abort_low``
+   * - R8
+     - A dead window detector reports PASS.
+     - high
+     - A detector check step first (CHECK swaps the taps, both flags must read
+       1); a comparator without bias holds its output low.
+     - rows ``window_check``, ``window_starved``, ``logic_bench``
+   * - R9
+     - Divider mismatch is missing from the accuracy budget.
+     - high
+     - Large rhigh units and a large OTA input pair.
+     - row ``accuracy_mismatch``
+   * - R10
+     - The window thresholds do not fit the 14 mV guard band.
+     - high
+     - Taps at 17, 18 and 19 of 36 units, with a designed input offset in each
+       comparator.
+     - rows ``window_low``, ``window_high``
+   * - R11
+     - Sink legs leak, and a 1:5000 mirror loads the bias line.
+     - medium
+     - The sink's own 50 uA reference; legs of 2, 20 and 100 units with series
+       switches.
+     - rows ``sink_off``, ``sink_codes``, ``selftest_sink``
+   * - R12
+     - The sequencer's reset is released asynchronously.
+     - medium
+     - Reset asserted asynchronously, released through a two-flop
+       synchroniser.
+     - rows ``logic_reset``, ``logic_bench``; fault ``reset_ignores_test_en``
+   * - S1
+     - The drawn core has no configuration of kind analog. An LVS mismatch or
+       5 Ohm of strap in VOUT (25 mV at 5 mA) would leave dropout and
+       phase_margin passing on the schematic.
+     - high
+     - The drawn core gets ``signoff/gulvo_core.toml`` of kind analog with
+       DRC, LVS and the extracted dropout and phase_margin rows at the locked
+       limits.
+     - not built yet; ``core_layout`` and ``core_analog_configuration`` in
+       ``signoff/pending``
+   * - S2
+     - SINK_ON falls with the leg enables when the tester drops TEST_EN in the
+       5 mA code, so the sink's bias stops before the legs have ramped off and
+       VOUT steps towards VIN.
+     - high
+     - SINK_ON is TEST_EN, and ``gulvo_bias`` holds the sink's 50 uA for
+       longer than the legs take to ramp off.
+     - rows ``abort_peak``, ``abort_low`` (aborts by TEST_EN and by TRST_N)
+   * - S3
+     - A part with an open 5 mA leg and a weak pass device reads PASS, because
+       VOUT never leaves the window when no load is applied.
+     - high
+     - The production test reads the SGND current at each code before it
+       accepts PASS.
+     - row ``selftest_sink``; fault ``sink_leg_unbiased``
+   * - S4
+     - The SGND current includes the sink's 50 uA reference, +50 % at the
+       0.1 mA code.
+     - medium
+     - The sink's reference returns to VSS, and only the legs return to SGND.
+     - rows ``selftest_sink``, ``sink_codes``

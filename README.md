@@ -35,8 +35,8 @@ stability bench breaks the loop there with a Tian probe.
 ## Results
 
 Every figure below comes from the schematic (transistor netlists of the kit's devices, junction areas computed by
-the kit's device models, estimated wire loads), made by `signoff run signoff/gulvo.toml` in `.ci/run` on a clean clone. No block is drawn yet, so no figure comes
-from an extracted layout, and the model does not exist yet. Worst over the corners tt (1.2 V, 27 C),
+the kit's device models, estimated wire loads), made by `signoff run signoff/gulvo.toml` in `.ci/run` on a
+clean clone. No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. Worst over the corners tt (1.2 V, 27 C),
 slow_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 100 C, bcs).
 
 | row | limit | worst figure | where |
@@ -55,12 +55,13 @@ slow_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus |
 | model agreement, flow slack and routing | | not built yet | |
 
-The project's own rows guard the review findings: VOUT stays within 0.861 to 0.932 V through the self-test and
+In the same run, the project's own rows guard the review findings: VOUT stays within 0.861 to 0.932 V through the self-test and
 within 0.897 to 0.932 V when the tester aborts it at the 5 mA code; the window thresholds referred to VOUT lie
 within 0.854 to 0.861 V (low) and 0.938 to 0.948 V (high) over 30 mismatch samples at every corner; the error amplifier keeps
 42.5 dB of gain with its output at 0.25 V.
 
-Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
+Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints. The curves below
+are drawn by `make plots` from `signoff sim` runs at tt, on the schematic.
 
 ![start-up](docs/startup.png)
 ![load step](docs/load_step.png)
@@ -70,7 +71,7 @@ Rows that are not met, and parts not built yet, are listed in signoff/pending, w
 
 The pass device is sized by W/L = I_LOAD_MAX / (mu Cox V_DO (V_IN_MIN - V_OEA_MIN - |V_TH| - V_DO/2)) from
 Man, Mok and Chan, "Design of Area-Efficient, Low-Quiescent-Current LDOs for Chip-Level Power Management",
-section II. The kit figures at slow_cold, from the pass_sizing bench (a W = 100 um, L = 0.13 um sg13_lv_pmos in its
+section II. The kit figures at slow_cold come from the pass_sizing bench in the same signoff run, on the schematic (a W = 100 um, L = 0.13 um sg13_lv_pmos in its
 linear region at V_SD = 0.26 V), are mu Cox = 84 uA/V2 and |V_TH| = 0.53 V. With I_LOAD_MAX = 5 mA, V_IN_MIN = 1.14 V,
 V_DO = 0.26 V (VOUT at its 0.88 V limit) and V_OEA_MIN = 0.25 V from the ota bench at slow_cold, the equation gives
 W/L = 976 (W = 127 um at L = 0.13 um). A device sized for saturation at the same dropout, W/L = 2 I / (mu Cox V_DO^2),
@@ -79,7 +80,7 @@ would need W/L = 1753 (W = 228 um). The schematic's width is 180 um (W/L = 1385)
 0.34 V there.
 
 C_C >= 2 beta g_ma C_PAR / g_mp at 0.1 mA and 100 pF, with beta = 0.5 and g_ma and g_mp from the regulator's
-operating point at 0.1 mA (miller bench): g_ma = 50.6 uS and g_mp = 2.29 mS at tt give C_C >= 2.21 pF, and the
+operating point at 0.1 mA (miller bench, same run, schematic): g_ma = 50.6 uS and g_mp = 2.29 mS at tt give C_C >= 2.21 pF, and the
 largest over the corners is 2.27 pF at fast_hot (43.7 uS, 1.93 mS). C_C is 5.5 pF (4 cap_cmim units of 30.3 um by 30.3 um, 4.95 pF at bcs), because the other phase
 terms (the OTA's mirror poles near 6 MHz, the FB node) need a lower crossover, 0.5 to 0.75 MHz.
 
@@ -123,18 +124,22 @@ off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 | command | what it does |
 |---|---|
 | `make` | builds the sequencer's Verilator library and runs the whole circuit at typical: the function bench (VOUT at 0.1 and 5 mA) and the selftest bench (decoded frame, sink codes, VOUT over the test) |
-| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (about 10 minutes on 8 cores) |
+| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (about 7 minutes on 8 cores) |
+| `make crossings` | runs each block's short bench at the corner crossings, outside CI (docs/crossings.md) |
 | `make plots` | redraws the curves in docs/ from typical-corner runs (scripts/plot_datasheet.py generates every PNG there) |
 
 signoff/gulvo.toml includes signoff/gulvo.limits.toml, an equal copy of the locked limits. Its own rows guard the
-review findings (docs/review.md; the second review's cases in doc/design_review.rst). Planted faults are
-patches under tests/faults/ that signoff applies to a copy.
+review findings. doc/design_review.rst lists the findings with their fixes, and docs/review.md gives each one's
+test and what it shows. Planted faults are patches under tests/faults/ that signoff applies to a copy.
 Design failures met on the way are kept in notes/.
 
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file; gulvo_divider.spice is generated by gulvo_divider.py |
-| benches/ | ngspice decks; common.inc holds the bench sources and loads, analog.inc the parent cells |
+| benches/ | ngspice decks; common.inc holds the bench sources and loads, analog.inc the parent cells, whole.inc the whole circuit with its logic |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | scripts/ | measurements: loop gain from the Tian probe, settling time, TDO decoding |
+| sweeps/ | configurations for runs outside CI: the corner crossings |
+| doc/ | the design review's findings |
+| docs/ | the review table with each finding's status, the crossing record, datasheet curves |
 | tests/ | pytest tests of the measurements, the logic's Icarus tests, cases and planted faults |
