@@ -16,8 +16,9 @@ Vdrive drive 0 DC 0 AC 1
 let gains = vector(23)
 let levels = vector(23) * 0.05 + 0.05
 let index = 0
-foreach level 0.05 0.10 0.15 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15
-  alterparam vtarget = $level
+while index < length(levels)
+  let level = levels[index]
+  alterparam vtarget = $&level
   reset
   ac lin 1 10 10
   let gain = db(v(out))
