@@ -70,7 +70,7 @@ clean:
 plots: all
 	$(PYTHON) scripts/plot_datasheet.py
 
-# each block's short bench at the corner crossings, outside CI (docs/crossings.md)
+# each block's short bench at the corner crossings, outside CI (doc/crossings.md)
 crossings: all
 	signoff sim sweeps/crossings.toml ota sink window testmux regulation dropout stability \
 		--corner slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0 --out $(BUILD)/crossings

@@ -41,3 +41,13 @@ Rreference vref_src VREF 10k
 Ibias 0 IBIAS 1u
 Rbias IBIAS 0 100meg
 .ends bench_steady
+
+* the core's own sources: supply, reference, and 1 uA taken from the error amplifier's bias input
+.subckt bench_core_sources VIN VREF IBN params: level=1.2
+Vsupply vin_src 0 {level}
+Rsupply vin_src VIN 0.2
+Vreference vref_src 0 0.45
+Rreference vref_src VREF 10k
+Ibias IBN 0 1u
+Rbias IBN 0 100meg
+.ends bench_core_sources

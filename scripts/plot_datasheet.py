@@ -2,7 +2,7 @@
 """Draws the datasheet's curves from typical-corner runs of the benches.
 
 Runs `signoff sim` for the start-up, load-step and stability benches at tt and
-writes docs/startup.png, docs/load_step.png and docs/loop_gain.png.
+writes doc/startup.png, doc/load_step.png and doc/loop_gain.png.
 """
 import glob
 import os
@@ -53,7 +53,7 @@ def startup():
     axis.set_xlim(0, 40)
     axis.legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig("docs/startup.png")
+    fig.savefig("doc/startup.png")
 
 
 def load_step():
@@ -63,7 +63,7 @@ def load_step():
     axis.plot(data[:, 0] * 1e6, data[:, 1])
     axis.set_xlim(10, 60)
     fig.tight_layout()
-    fig.savefig("docs/load_step.png")
+    fig.savefig("doc/load_step.png")
 
 
 def loop_gain():
@@ -84,7 +84,7 @@ def loop_gain():
     magnitude.set_ylim(-40, 70)
     phase.set_ylim(-200, 20)
     fig.tight_layout()
-    fig.savefig("docs/loop_gain.png")
+    fig.savefig("doc/loop_gain.png")
 
 
 def main():

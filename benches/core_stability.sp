@@ -1,0 +1,29 @@
+gulvo core alone, loop gain by a tian probe between FB and FBIN
+.include "$ROOT/benches/common.inc"
+.include "$ROOT/cells/gulvo_comp.spice"
+.include "$ROOT/cells/gulvo_window.spice"
+.param iload=0.1m cpar=100p vac=1 iac=0
+XSOURCES vin vref ibn bench_core_sources level={vdd}
+XCORE vin 0 vref ibn fb fbin vout tlo thi gulvo_core
+Iisland vout 0 {iload}
+Cpar vout 0 {cpar}
+
+* next stage: the window detector, off as in mission mode
+XWINDOW vin 0 vref thi tlo ib_cmp1 ib_cmp2 0 0 flag_hi flag_lo gulvo_window
+
+* probe: voltage in series, current into the amplifier side
+Vprobe fb fbin DC 0 AC {vac}
+Iprobe 0 fbin DC 0 AC {iac}
+
+.control
+ac dec 20 100 1g
+let voltage_run_v = v(fbin)
+let voltage_run_i = i(vprobe)
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 100 1g
+set wr_singlescale
+wrdata tian.txt ac1.voltage_run_v ac1.voltage_run_i v(fbin) i(vprobe)
+.endc
+.end

@@ -63,9 +63,9 @@ within 0.854 to 0.861 V (low) and 0.938 to 0.948 V (high) over 30 mismatch sampl
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints. The curves below
 are drawn by `make plots` from `signoff sim` runs at tt, on the schematic.
 
-![start-up](docs/startup.png)
-![load step](docs/load_step.png)
-![loop gain](docs/loop_gain.png)
+![start-up](doc/startup.png)
+![load step](doc/load_step.png)
+![loop gain](doc/loop_gain.png)
 
 ## Pass device and Miller capacitor
 
@@ -125,8 +125,8 @@ off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 |---|---|
 | `make` | builds the sequencer's Verilator library and runs the whole circuit at typical: the function bench (VOUT at 0.1 and 5 mA) and the selftest bench (decoded frame, sink codes, VOUT over the test) |
 | `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (about 7 minutes on 8 cores) |
-| `make crossings` | runs each block's short bench at the corner crossings, outside CI (docs/crossings.md) |
-| `make plots` | redraws the curves in docs/ from typical-corner runs (scripts/plot_datasheet.py generates every PNG there) |
+| `make crossings` | runs each block's short bench at the corner crossings, outside CI (doc/crossings.md) |
+| `make plots` | redraws the curves in doc/ from typical-corner runs (scripts/plot_datasheet.py generates every PNG there) |
 
 signoff/gulvo.toml includes signoff/gulvo.limits.toml, an equal copy of the locked limits. Its own rows guard the
 review findings. doc/design_review.rst lists the findings with their fixes, and docs/review.md gives each one's
