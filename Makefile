@@ -7,9 +7,12 @@ BUILD := build
 SEQ_SOURCES := rtl/gulvo_seq.sv
 COSIM_LIB := $(BUILD)/cosim/gulvo_seq_cosim.so
 
-BUILD_TARGETS := $(COSIM_LIB) $(BUILD)/divider.checked
+LAYOUT := $(BUILD)/layout/gulvo_core.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: main all cosim logic logic-reset logic-bench unit signoff test plots crossings clean
+BUILD_TARGETS := $(COSIM_LIB) $(BUILD)/divider.checked $(LAYOUT)
+
+.PHONY: main all cosim layout logic logic-reset logic-bench unit signoff test plots crossings clean
 
 main: all
 	signoff sim signoff/gulvo.toml function --corner tt
@@ -18,6 +21,18 @@ main: all
 all: $(BUILD_TARGETS)
 
 cosim: $(COSIM_LIB)
+
+layout: $(LAYOUT)
+
+# Magic saves its cells in the working folder, so it runs in the build folder; a Tcl error in batch
+# mode does not set Magic's exit code, so the script's last line writes the GDS and the rule checks for it.
+$(LAYOUT): layout/gulvo_core.tcl layout/fix_gds.py
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gulvo_core.tcl > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	@test -f $@ || { cat $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
+	$(PYTHON) layout/fix_gds.py $@
 
 # the divider netlist is generated; the committed copy must equal a fresh one
 $(BUILD)/divider.checked: cells/gulvo_divider.py cells/gulvo_divider.spice
@@ -64,11 +79,12 @@ test: all unit signoff
 	@cat signoff/pending
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/logic
+	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/layout
 
 # datasheet curves, committed with this generator
 plots: all
 	$(PYTHON) scripts/plot_datasheet.py
+	$(PYTHON) scripts/plot_layout.py $(LAYOUT) doc/gulvo_core_layout.png
 
 # each block's short bench at the corner crossings, outside CI (doc/crossings.md)
 crossings: all

@@ -1,4 +1,4 @@
-.include "$ROOT/cells/gulvo_core.spice"
+* gulvo_core comes from the configuration: its extracted layout, or its schematic under --schematic
 .include "$ROOT/cells/gulvo_window.spice"
 .include "$ROOT/cells/gulvo_analog.spice"
 

@@ -1,16 +1,23 @@
-gulvo miller capacitor rule at the minimum load
+gulvo miller capacitor rule at the minimum load, on the core's schematic
+* g_ma and g_mp are the gm of single devices, which only the schematic names: the drawn core is
+* extracted flat with its fingers renumbered, so this block bench builds the core's loop from the
+* amplifier, pass device and divider schematics, with the sources of the core's own bench
 .include "$ROOT/benches/common.inc"
-.include "$ROOT/benches/analog.inc"
-XSOURCES vin vref ibias bench_steady level={vdd}
-XREG vin vref ibias vout fb fb bench_mission
+.include "$ROOT/cells/gulvo_ota.spice"
+.include "$ROOT/cells/gulvo_pass.spice"
+.include "$ROOT/cells/gulvo_divider.spice"
+XSOURCES vin vref ibn bench_core_sources level={vdd}
+XOTA vin 0 vref fb ibn gate gulvo_ota
+XPASS vin gate vout gulvo_pass
+XDIV vout tlo fb thi 0 gulvo_divider
 Iisland vout 0 0.1m
 Cpar vout 0 100p
-.nodeset v(vout)=0.9 v(fb)=0.45 v(xreg.xanalog.xcore.gate)=0.6
+.nodeset v(vout)=0.9 v(fb)=0.45 v(gate)=0.6
 .control
 op
 * g_ma is the input device's gm, the output mirrors being 1:1
-let g_ma = @n.xreg.xanalog.xcore.xota.xm2.nsg13_lv_pmos[gm]
-let g_mp = @n.xreg.xanalog.xcore.xpass.xmp.nsg13_lv_pmos[gm]
+let g_ma = @n.xota.xm2.nsg13_lv_pmos[gm]
+let g_mp = @n.xpass.xmp.nsg13_lv_pmos[gm]
 let g_ma_us = g_ma * 1e6
 let g_mp_ms = g_mp * 1e3
 let cc_min = 2 * 0.5 * g_ma * 100p / g_mp * 1e12

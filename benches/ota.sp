@@ -1,4 +1,6 @@
 gulvo error amplifier: gain against output level, headroom and mirror poles
+* the error amplifier alone, from its schematic; in the regulator it is part of the drawn core, simulated extracted
+.include "$ROOT/cells/gulvo_ota.spice"
 .param vtarget=0.6
 Vsupply vin 0 {vdd}
 Vinn inn 0 0.45

@@ -13,7 +13,7 @@ Vreset reset_source 0 PWL(0 0 32.3u 0 32.305u {vdd})
 Rreset reset_source trst_n 1k
 
 .save v(vin) v(vout) v(tck) v(tdo) v(mux_sel) v(done) v(sink_en0) v(sink_en1) v(sink_en2) v(win_en) i(v.xwhole.vsink_meter)
-+ @n.xwhole.xanalog.xcore.xota.xmt.nsg13_lv_pmos[ids]
++ @n.xwhole.xanalog.xbias.xmota.nsg13_lv_nmos[ids]
 .control
 tran 20n 135u
 set wr_singlescale
@@ -42,8 +42,9 @@ echo "sink_err_pct = $&error2"
 meas tran vout_test_max_v max v(vout) from=30u to=135u
 meas tran vout_test_min_v min v(vout) from=30u to=135u
 
-* ota tail current: mission mode, then during each code
-let tail = -@n.xwhole.xanalog.xcore.xota.xmt.nsg13_lv_pmos[ids]
+* ota bias: the current that the bias copy draws from the core's IBN, which the amplifier's tail mirrors
+* four times; the tail itself is inside the drawn core, extracted flat with its devices renumbered
+let tail = @n.xwhole.xanalog.xbias.xmota.nsg13_lv_nmos[ids]
 meas tran tail_mission avg tail from=25u to=30u
 meas tran tail_code0 avg tail from=$&code0_start to=$&code0_end
 meas tran tail_code2 avg tail from=$&code2_start to=$&code2_end

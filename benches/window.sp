@@ -1,6 +1,8 @@
 gulvo window detector: thresholds, check, response, supply current
 .include "$ROOT/benches/common.inc"
 .include "$ROOT/cells/gulvo_window.spice"
+* the divider from its schematic; in the regulator it is part of the drawn core, simulated extracted
+.include "$ROOT/cells/gulvo_divider.spice"
 
 .option method=gear reltol=1e-4
 

@@ -1,0 +1,717 @@
+# shared drawing helpers: coordinates in um, snapped to the 5 nm grid
+proc lay_grid {args} {
+    lmap v $args {expr {round($v * 200) / 200.0}}
+}
+
+proc lay_paint {layer x1 y1 x2 y2} {
+    box values {*}[lmap v [lay_grid $x1 $y1 $x2 $y2] {format %.3fum $v}]
+    paint $layer
+}
+
+# an empty section cell, open for drawing, with no pins yet
+proc lay_new_cell {cell} {
+    load $cell -silent
+    box values -2000um -2000um 2000um 2000um
+    select area
+    delete
+    box values 0 0 0 0
+    set ::pins($cell) [dict create]
+}
+
+# a section's pin: a label on the Metal3 already drawn there, kept for the level above
+proc lay_pin {cell name x1 y1 x2 y2} {
+    box values {*}[lmap v [lay_grid $x1 $y1 $x2 $y2] {format %.3fum $v}]
+    label $name c metal3
+    select area label
+    port make
+    select clear
+    dict set ::pins($cell) $name [lay_grid $x1 $y1 $x2 $y2]
+}
+
+proc ota_box {x1 y1 x2 y2} {
+    set r {}
+    foreach v [list $x1 $y1 $x2 $y2] {
+        lappend r [format %.3fum [expr {round($v * 200.0) / 200.0}]]
+    }
+    box values {*}$r
+}
+
+proc ota_paint {layer x1 y1 x2 y2} {
+    ota_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc ota_via {layer x y} {
+    ota_paint $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# one finger with its diffusion centred at (cx, cy); the generator centres the cell on its poly
+proc ota_fet {type w l tc bc name cx cy} {
+    set key $type/$w/$l/$tc/$bc
+    if {![info exists ::ota_defs($key)]} {
+        set p [sg13g2::sg13_lv_${type}_defaults]
+        dict set p w $w
+        dict set p l $l
+        dict set p topc $tc
+        dict set p botc $bc
+        box values 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_$type ota_tmp {*}$p
+        set ::ota_defs($key) [instance list celldef ota_tmp]
+        select cell ota_tmp
+        delete
+    }
+    set et [expr {$tc ? 0.37 : 0.18}]
+    set eb [expr {$bc ? 0.37 : 0.18}]
+    set oy [expr {$cy - ($eb - $et) / 2.0}]
+    box values 0 0 0 0
+    getcell $::ota_defs($key) child 0 0 parent [format %.3fum $cx] [format %.3fum $oy]
+    identify $name
+}
+
+# fingers sharing one diffusion from its left edge x0; returns the contact column centres
+proc ota_group {type w l tc bc x0 cy names} {
+    set p [expr {$l + 0.38}]
+    set i 0
+    foreach n $names {
+        ota_fet $type $w $l $tc $bc $n [expr {$x0 + $l / 2.0 + 0.34 + $i * $p}] $cy
+        incr i
+    }
+    set cols {}
+    for {set j 0} {$j <= $i} {incr j} {
+        lappend cols [expr {$x0 + 0.15 + $j * $p}]
+    }
+    return $cols
+}
+
+# gate centres of the fingers right of the given columns
+proc ota_gates {cols l} {
+    set g {}
+    foreach x [lrange $cols 0 end-1] {
+        lappend g [expr {$x + $l / 2.0 + 0.19}]
+    }
+    return $g
+}
+
+proc ota_pick {xs nets net} {
+    set r {}
+    foreach x $xs n $nets {
+        if {$n eq $net} {lappend r $x}
+    }
+    return $r
+}
+
+# metal3 track from xa to xb, via2 on every x in xs
+proc ota_track {y h xa xb xs} {
+    foreach x $xs {
+        if {$x - 0.15 < $xa} {set xa [expr {$x - 0.15}]}
+        if {$x + 0.15 > $xb} {set xb [expr {$x + 0.15}]}
+    }
+    ota_paint metal3 $xa [expr {$y - $h / 2.0}] $xb [expr {$y + $h / 2.0}]
+    foreach x $xs {ota_via via2 $x $y}
+}
+
+# vertical metal2 from ya to yb, via2 on every y in ys
+proc ota_trunk {x ya yb ys} {
+    ota_paint metal2 [expr {$x - 0.15}] [expr {$ya - 0.15}] [expr {$x + 0.15}] [expr {$yb + 0.15}]
+    foreach y $ys {ota_via via2 $x $y}
+}
+
+# tie strip: diffusion x1..x2, metal1 on from a trunk at xm (via1 there) or from x1
+proc ota_tap {diff cont x1 x2 yc {xm {}}} {
+    ota_paint $diff $x1 [expr {$yc - 0.18}] $x2 [expr {$yc + 0.18}]
+    ota_paint $cont [expr {$x1 + 0.1}] [expr {$yc - 0.08}] [expr {$x2 - 0.1}] [expr {$yc + 0.08}]
+    if {$xm eq {}} {
+        ota_paint metal1 $x1 [expr {$yc - 0.18}] $x2 [expr {$yc + 0.18}]
+    } else {
+        ota_paint metal1 [expr {$xm - 0.15}] [expr {$yc - 0.18}] $x2 [expr {$yc + 0.18}]
+        ota_via via1 $xm $yc
+    }
+}
+
+# a dummy is covered by metal1 down or up to its tie strip
+proc ota_dummy {x0 l ya yb} {
+    ota_paint metal1 $x0 $ya [expr {$x0 + $l + 0.68}] $yb
+}
+
+proc ota_pin {name x1 y1 x2 y2} {
+    ota_paint metal3 $x1 $y1 $x2 $y2
+    dict set ::pins(gulvo_ota) $name [list $x1 $y1 $x2 $y2]
+}
+
+proc draw_gulvo_ota {} {
+    load gulvo_ota
+    # start empty even when a saved copy was read
+    box values -100um -100um 200um 200um
+    select area
+    delete
+    select clear
+    box values 0 0 0 0
+    array unset ::ota_defs
+    set ::pins(gulvo_ota) [dict create]
+
+    set W 36.5
+    set H 42.7
+    set xc 3.0
+    set xe [expr {$xc + 28.02}]
+    # left trunks: supplies (VSS below, VIN above), casc, c5, c6
+    set t1 0.5
+    set t2 1.1
+    set t3 1.7
+    set t4 2.3
+    # right trunks: INN, d1, d2, d5, OUT; pins beyond them
+    set r1 31.6
+    set r2 32.2
+    set r3 32.8
+    set r4 33.4
+    set r5 34.0
+    set xp 34.5
+    set tm [expr {$xc + 15.2}]
+
+    # rows, bottom to top
+    set y_tc 1.0
+    set y_nc 3.68
+    set y_cd 5.18
+    set y_tb 6.63
+    set y_34 9.31
+    set y_56 14.35
+    set y_ta 17.03
+    set y_nb 18.48
+    set y_pb 20.16
+    set y_r2 22.48
+    set y_r1 29.52
+    set y_pm 37.51
+    set y_nt 42.18
+
+    # cascodes XM5C/XM6C (A B B A) and the cascode bias diode XMCD
+    set cd [ota_group nmos 1 6 1 0 $xc $y_cd {XMCD}]
+    set ncd1 [expr {$xc + 7.28}]
+    set nca1 [expr {$xc + 9.38}]
+    set ncb [expr {$xc + 11.48}]
+    set nca2 [expr {$xc + 14.96}]
+    set ncd2 [expr {$xc + 17.06}]
+    ota_group nmos 4 1 1 0 $ncd1 $y_nc {DNC0}
+    set a1 [ota_group nmos 4 1 1 0 $nca1 $y_nc {XM5C_0}]
+    set bb [ota_group nmos 4 1 1 0 $ncb $y_nc {XM6C_0 XM6C_1}]
+    set a2 [ota_group nmos 4 1 1 0 $nca2 $y_nc {XM5C_1}]
+    ota_group nmos 4 1 1 0 $ncd2 $y_nc {DNC1}
+    set nccols [concat $a1 $bb $a2]
+    set ncnets {d5 c5 c6 OUT c6 c5 d5}
+    set ncg [concat [ota_gates $a1 1] [ota_gates $bb 1] [ota_gates $a2 1]]
+
+    # output pair XM5/XM6 above, diode loads XM3/XM4 below, gates facing (A B B A each)
+    set nd1 $xc
+    set nab [expr {$xc + 5.10}]
+    set nd2 [expr {$xc + 23.34}]
+    ota_group nmos 4 4 0 1 $nd1 $y_56 {DN56_0}
+    set c56 [ota_group nmos 4 4 0 1 $nab $y_56 {XM5_0 XM6_0 XM6_1 XM5_1}]
+    ota_group nmos 4 4 0 1 $nd2 $y_56 {DN56_1}
+    ota_group nmos 4 4 1 0 $nd1 $y_34 {DN34_0}
+    set c34 [ota_group nmos 4 4 1 0 $nab $y_34 {XM3_0 XM4_0 XM4_1 XM3_1}]
+    ota_group nmos 4 4 1 0 $nd2 $y_34 {DN34_1}
+    set n56 {c5 VSS c6 VSS c5}
+    set n34 {d1 VSS d2 VSS d1}
+    set ng [ota_gates $c34 4]
+    set gnets {d1 d2 d2 d1}
+
+    # tail and bias mirror: XMB, XMT x4, XMBC side by side
+    set cpb [ota_group pmos 2 2 1 0 $xc $y_pb {XMB XMT_0 XMT_1 XMT_2 XMT_3 XMBC}]
+    set npb {IBN VIN tail VIN tail VIN casc}
+
+    # input pair: A B B A over B A A B, dummies at each row end
+    set pd1 [expr {$xc + 15.8}]
+    set pab [expr {$xc + 17.9}]
+    set pd2 [expr {$xc + 24.14}]
+    foreach y [list $y_r1 $y_r2] r {1 2} {
+        ota_group pmos 6 1 1 1 $pd1 $y "DP${r}_0"
+        ota_group pmos 6 1 1 1 $pd2 $y "DP${r}_1"
+    }
+    set cr1 [ota_group pmos 6 1 1 1 $pab $y_r1 {XM1_0 XM2_0 XM2_1 XM1_1}]
+    set cr2 [ota_group pmos 6 1 1 1 $pab $y_r2 {XM2_2 XM1_2 XM1_3 XM2_3}]
+    set nr1 {d1 tail d2 tail d1}
+    set nr2 {d2 tail d1 tail d2}
+    set gr [ota_gates $cr1 1]
+
+    # pmos mirror XM7/XM8 (A B B A)
+    ota_group pmos 8 4 0 1 $nd1 $y_pm {DPM_0}
+    set cpm [ota_group pmos 8 4 0 1 $nab $y_pm {XM7_0 XM8_0 XM8_1 XM7_1}]
+    ota_group pmos 8 4 0 1 $nd2 $y_pm {DPM_1}
+    set npm {d5 VIN OUT VIN d5}
+    set gpm [ota_gates $cpm 4]
+
+    # wells and ties
+    ota_paint nwell [expr {$xc - 0.5}] 18.0 [expr {$xe + 0.5}] $H
+    ota_tap psd psc [expr {$xc - 0.2}] [expr {$xe + 0.2}] $y_tc $t1
+    ota_tap psd psc [expr {$xc - 0.2}] [expr {$xe + 0.2}] $y_tb $t1
+    ota_tap psd psc [expr {$xc - 0.2}] [expr {$xe + 0.2}] $y_ta $t1
+    ota_tap nsd nsc [expr {$xc - 0.2}] [expr {$xe + 0.2}] $y_nb $t1
+    ota_tap nsd nsc [expr {$xc - 0.2}] [expr {$xe + 0.2}] $y_nt
+
+    # dummies and supply columns in metal1 to the ties
+    ota_dummy $ncd1 1 [expr {$y_tc - 0.1}] [expr {$y_nc + 2.325}]
+    ota_dummy $ncd2 1 [expr {$y_tc - 0.1}] [expr {$y_nc + 2.325}]
+    ota_paint metal1 [expr {[lindex $cd 1] - 0.15}] [expr {$y_tc - 0.1}] \
+        [expr {[lindex $cd 1] + 0.15}] [expr {$y_cd + 0.3}]
+    ota_paint metal1 [expr {[lindex $cd 0] - 0.15}] [expr {$y_cd + 0.2}] \
+        [expr {[lindex $cd 0] + 0.45}] [expr {$y_cd + 0.825}]
+    foreach x [list $nd1 $nd2] {
+        ota_dummy $x 4 [expr {$y_tb - 0.1}] [expr {$y_ta + 0.1}]
+    }
+    foreach x [ota_pick $c56 $n56 VSS] {
+        ota_paint metal1 [expr {$x - 0.15}] [expr {$y_56 + 1.8}] [expr {$x + 0.15}] [expr {$y_ta + 0.1}]
+    }
+    foreach x [ota_pick $c34 $n34 VSS] {
+        ota_paint metal1 [expr {$x - 0.15}] [expr {$y_tb - 0.1}] [expr {$x + 0.15}] [expr {$y_34 - 1.8}]
+    }
+    foreach x [ota_pick $cpb $npb VIN] {
+        ota_paint metal1 [expr {$x - 0.15}] [expr {$y_nb - 0.1}] [expr {$x + 0.15}] [expr {$y_pb - 0.8}]
+    }
+    foreach x [list $pd1 $pd2] {
+        ota_dummy $x 1 [expr {$y_nb - 0.1}] [expr {$y_r1 + 3.325}]
+    }
+    foreach x [list $nd1 $nd2] {
+        ota_dummy $x 4 [expr {$y_pm - 4.325}] [expr {$y_nt + 0.1}]
+    }
+    foreach x [ota_pick $cpm $npm VIN] {
+        ota_paint metal1 [expr {$x - 0.15}] [expr {$y_pm + 3.8}] [expr {$x + 0.15}] [expr {$y_nt + 0.1}]
+    }
+
+    # gates of the nmos mirrors joined across the gap, A to A and B to B
+    foreach x $ng {
+        ota_paint metal2 [expr {$x - 1.89}] [expr {$y_34 + 2.075}] [expr {$x + 1.89}] [expr {$y_56 - 2.075}]
+    }
+
+    # supplies
+    ota_pin VIN 0 40.0 $W $H
+    ota_pin VSS 0 0 $W 2.0
+    foreach x [ota_pick $cpm $npm VIN] {
+        ota_via via2 $x 40.5
+        ota_via via2 $x 41.0
+    }
+    ota_trunk $t1 0.4 $y_ta {0.4}
+    ota_trunk $t1 $y_nb 41.5 {41.5}
+    foreach y [list $y_tc $y_tb $y_ta $y_nb] {ota_via via1 $t1 $y}
+
+    # left nets: casc, c5, c6
+    set xg [concat [lindex [ota_gates $cd 6] 0] $ncg]
+    ota_track 5.9 0.29 [expr {$t2 - 0.15}] [lindex $xg end] $xg
+    ota_track 20.1 0.3 [expr {$t2 - 0.15}] [lindex $cpb end] [ota_pick $cpb $npb casc]
+    ota_trunk $t2 5.9 20.1 {5.9 20.1}
+    ota_track 2.6 0.3 [expr {$t3 - 0.15}] [lindex $nccols end-1] [ota_pick $nccols $ncnets c5]
+    ota_track 13.6 0.3 [expr {$t3 - 0.15}] [lindex $c56 end] [ota_pick $c56 $n56 c5]
+    ota_trunk $t3 2.6 13.6 {2.6 13.6}
+    ota_track 3.3 0.3 [expr {$t4 - 0.15}] [lindex $nccols 4] [ota_pick $nccols $ncnets c6]
+    ota_track 14.6 0.3 [expr {$t4 - 0.15}] [lindex $c56 2] [ota_pick $c56 $n56 c6]
+    ota_trunk $t4 3.3 14.6 {3.3 14.6}
+
+    # IBN: XMB drain and every bias gate, out to its pin
+    ota_paint metal3 0 20.55 [expr {[lindex $cpb end] + 0.1}] 21.525
+    ota_via via2 [lindex $cpb 0] 20.8
+    foreach x [ota_gates $cpb 2] {ota_via via2 $x 21.38}
+    ota_pin IBN 0 20.55 2.0 22.55
+
+    # tail: XMT drains to the pair's sources
+    ota_track 19.45 0.3 [lindex $cpb 2] [expr {$tm + 0.15}] [ota_pick $cpb $npb tail]
+    ota_track 22.5 0.3 [expr {$tm - 0.15}] [lindex $cr2 3] [ota_pick $cr2 $nr2 tail]
+    ota_track 29.5 0.3 [expr {$tm - 0.15}] [lindex $cr1 3] [ota_pick $cr1 $nr1 tail]
+    ota_trunk $tm 19.45 29.5 {19.45 22.5 29.5}
+
+    # input gates: INP between the rows, INN above and below
+    ota_paint metal3 [expr {[lindex $gr 0] - 0.4}] 25.555 $W 26.445
+    foreach i {1 2} {ota_via via2 [lindex $gr $i] 26.3}
+    foreach i {0 3} {ota_via via2 [lindex $gr $i] 25.7}
+    ota_pin INP $xp 25.0 $W 27.0
+    ota_track 32.74 0.29 [lindex $gr 0] $W [list [lindex $gr 0] [lindex $gr 3]]
+    ota_track 19.26 0.29 [lindex $gr 1] [expr {$r1 + 0.15}] [list [lindex $gr 1] [lindex $gr 2]]
+    ota_trunk $r1 19.26 32.74 {19.26 32.74}
+    ota_pin INN $xp 31.74 $W 33.74
+
+    # d1 and d2: pair drains, diode loads and the mirror gates
+    ota_track 27.5 0.3 [lindex $cr1 0] [expr {$r2 + 0.15}] [ota_pick $cr1 $nr1 d1]
+    ota_track 24.5 0.3 [lindex $cr2 2] [expr {$r2 + 0.15}] [ota_pick $cr2 $nr2 d1]
+    ota_track 8.3 0.3 [lindex $c34 0] [expr {$r2 + 0.15}] [ota_pick $c34 $n34 d1]
+    ota_track 12.13 0.29 [lindex $ng 0] [expr {$r2 + 0.15}] [ota_pick $ng $gnets d1]
+    ota_trunk $r2 8.3 27.5 {8.3 12.13 24.5 27.5}
+    ota_track 31.5 0.3 [lindex $cr1 2] [expr {$r3 + 0.15}] [ota_pick $cr1 $nr1 d2]
+    ota_track 20.5 0.3 [lindex $cr2 0] [expr {$r3 + 0.15}] [ota_pick $cr2 $nr2 d2]
+    ota_track 9.3 0.3 [lindex $c34 2] [expr {$r3 + 0.15}] [ota_pick $c34 $n34 d2]
+    ota_track 11.53 0.29 [lindex $ng 1] [expr {$r3 + 0.15}] [ota_pick $ng $gnets d2]
+    ota_trunk $r3 9.3 31.5 {9.3 11.53 20.5 31.5}
+
+    # d5: mirror diode and the XM5C drain; OUT: XM8 and XM6C drains
+    # the diode's drains reach their own gate pads in metal2, off the wide mirror
+    set yp [expr {$y_pm - 4.22}]
+    ota_paint metal2 [expr {[lindex $cpm 0] - 0.1}] [expr {$yp - 0.145}] [lindex $gpm 0] [expr {$y_pm - 3.9}]
+    ota_paint metal2 [lindex $gpm 3] [expr {$yp - 0.145}] [expr {[lindex $cpm 4] + 0.1}] [expr {$y_pm - 3.9}]
+    ota_track $yp 0.29 [lindex $gpm 0] [expr {$r4 + 0.15}] $gpm
+    ota_track 4.0 0.3 [lindex $nccols 0] [expr {$r4 + 0.15}] [ota_pick $nccols $ncnets d5]
+    ota_trunk $r4 4.0 $yp [list 4.0 $yp]
+    ota_track 35.2 0.3 [lindex $cpm 2] $W [ota_pick $cpm $npm OUT]
+    ota_track 4.7 0.3 [lindex $nccols 3] [expr {$r5 + 0.15}] [ota_pick $nccols $ncnets OUT]
+    ota_trunk $r5 4.7 35.2 {4.7 35.2}
+    ota_pin OUT $xp 34.2 $W 36.2
+
+    # ports in the subcircuit's order
+    foreach name {VIN VSS INN INP IBN OUT} {
+        ota_box {*}[dict get $::pins(gulvo_ota) $name]
+        label $name c metal3
+        select area label
+        port make
+        select clear
+    }
+    set defs {}
+    foreach {k d} [array get ::ota_defs] {lappend defs $d}
+    writeall force gulvo_ota {*}$defs
+}
+proc gulvo_pass_place {name cx cy} {
+    # generated cells are symmetric, so the middle of the bounding box is the device's centre
+    set saved [units]
+    units microns
+    select cell $name
+    set bb [box values]
+    set dx [expr {$cx - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+    set dy [expr {$cy - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
+    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
+    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
+    select clear
+    units {*}$saved
+}
+
+proc draw_gulvo_pass {} {
+    lay_new_cell gulvo_pass
+
+    # pass device: 90 fingers of 2 um in one row, centred under the capacitor array
+    set xc 31.8
+    set yd 4.7
+    set pitch 0.51
+    set p [sg13g2::sg13_lv_pmos_defaults]
+    dict set p w 2
+    dict set p l 0.13
+    dict set p nf 90
+    dict set p topc 1
+    dict set p botc 1
+    dict set p viagate 0
+    dict set p doports 0
+    magic::gencell sg13g2::sg13_lv_pmos XMP {*}$p
+    gulvo_pass_place XMP $xc $yd
+
+    # capacitor: 2 x 2 cap_cmim, bottom plates on VOUT, top plates on GATE
+    set c [sg13g2::cap_cmim_defaults]
+    dict set c w 30.3
+    dict set c l 30.3
+    # the generator clips w and l to 30 um unless its limits are raised; MIM.g allows 5625 um2 a device
+    dict set c wmax 30.3
+    dict set c lmax 30.3
+    dict set c nx 2
+    dict set c ny 2
+    dict set c doports 0
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim XC {*}$c
+    set yc [expr {9.5 + 31.8}]
+    gulvo_pass_place XC $xc $yc
+    lay_paint metal5 [expr {$xc - 0.3}] 9.5 [expr {$xc + 0.3}] [expr {$yc + 31.8}]
+
+    # straps 3 um wide: 5 mA is 1.7 mA/um against 2 mA/um on Metal2 and Metal3
+    # limits at 105 C: Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, Via1 to Via4 0.4 mA a cut
+    # (SG13G2 Process Specification, 2.15 Maximum Current Densities); a finger's Metal1 and Metal2 carry 0.11 mA
+    set x1 8.4
+    set x2 55.2
+    foreach layer {metal2 metal3} {
+        lay_paint $layer $x1 0 $x2 3.0
+        lay_paint $layer $x1 6.5 $x2 9.5
+    }
+    lay_paint via2 [expr {$x1 + 0.2}] 0.2 [expr {$x2 - 0.2}] 2.8
+    lay_paint metal3 $x2 6.5 63.6 9.5
+    foreach layer {metal4 metal5} {
+        lay_paint $layer $x1 6.5 $x2 9.6
+    }
+    foreach layer {via2 via3} {
+        lay_paint $layer [expr {$x1 + 0.2}] 6.7 [expr {$x2 - 0.2}] 9.3
+    }
+    lay_paint via4 [expr {$x1 + 0.2}] 6.7 [expr {$x2 - 0.2}] 9.0
+
+    # fingers to straps: even diffusion strips are sources, odd ones drains
+    for {set k 0} {$k <= 90} {incr k} {
+        set x [expr {$xc + ($k - 45) * $pitch}]
+        if {$k % 2 == 0} {
+            lay_paint metal2 [expr {$x - 0.1}] 2.9 [expr {$x + 0.1}] [expr {$yd + 0.8}]
+        } else {
+            lay_paint metal2 [expr {$x - 0.1}] [expr {$yd - 0.8}] [expr {$x + 0.1}] 6.6
+        }
+    }
+
+    # nwell tie strip under the VIN strap
+    lay_paint nwell 8.39 2.1 55.21 [expr {$yd + 1.31}]
+    lay_paint nsd 8.9 2.45 54.7 2.95
+    lay_paint nsc 9.1 2.62 54.5 2.78
+    lay_paint metal1 9.0 2.5 54.6 2.9
+    lay_paint via1 9.2 2.6 54.4 2.8
+
+    # gate bars over both rows of poly contacts, joined at both ends
+    set gl [expr {$xc - 24.4}]
+    set gr [expr {$xc + 24.4}]
+    lay_paint metal1 $gl [expr {$yd - 1.325}] $gr [expr {$yd - 1.115}]
+    lay_paint metal1 $gl [expr {$yd + 1.115}] $gr [expr {$yd + 1.325}]
+    foreach x [list $gl [expr {$gr - 0.5}]] {
+        lay_paint metal1 $x [expr {$yd - 1.325}] [expr {$x + 0.5}] [expr {$yd + 1.325}]
+        lay_paint metal2 [expr {$x - 0.1}] 3.9 [expr {$x + 0.6}] 5.5
+        lay_paint via1 [expr {$x + 0.15}] 4.0 [expr {$x + 0.35}] 5.4
+        lay_paint via2 [expr {$x + 0.05}] 4.0 [expr {$x + 0.45}] 5.4
+    }
+
+    # GATE rail feeds both ends of the gate bars and both columns of top plates
+    lay_paint metal3 0 3.6 63.6 5.6
+    foreach x {0.8 61.0} {
+        lay_paint metal4 [expr {$x - 0.5}] 3.6 [expr {$x + 2.3}] 5.6
+        lay_paint metal5 [expr {$x - 0.5}] 3.6 [expr {$x + 2.3}] 5.6
+        lay_paint via3 [expr {$x - 0.3}] 3.8 [expr {$x + 2.1}] 5.4
+        lay_paint via4 [expr {$x - 0.3}] 3.8 [expr {$x + 2.1}] 5.4
+        lay_paint metal6 $x 3.6 [expr {$x + 1.8}] 11.0
+        lay_paint via5 [expr {$x + 0.4}] 4.0 [expr {$x + 1.4}] 5.2
+    }
+
+    lay_pin gulvo_pass VIN $x1 0 $x2 3.0
+    lay_pin gulvo_pass GATE 0 3.6 2.5 5.6
+    lay_pin gulvo_pass VOUT 60.6 6.5 63.6 9.5
+
+    writeall force [instance list celldef XMP] [instance list celldef XC] gulvo_pass
+}
+
+proc draw_gulvo_divider {} {
+    lay_new_cell gulvo_divider
+
+    # 38 units in one row: dummy, 36 units, dummy; column i sits at x0 + i * pitch
+    set x0 4.3
+    set pitch 2.48
+    set yr 9.2
+    set r [sg13g2::rhigh_defaults]
+    dict set r w 2
+    dict set r l 12
+    dict set r nx 38
+    dict set r bar 0
+    dict set r guard 0
+    dict set r vias 0
+    dict set r doports 0
+    magic::gencell sg13g2::rhigh XR {*}$r
+    set saved [units]
+    units microns
+    select cell XR
+    set bb [box values]
+    set dx [expr {$x0 + 18.5 * $pitch - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+    set dy [expr {$yr - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
+    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
+    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
+    select clear
+    units {*}$saved
+
+    # head pads, 0.3 um tall so that a via fits
+    set top [list [expr {$yr + 6.14}] [expr {$yr + 6.44}]]
+    set bot [list [expr {$yr - 6.44}] [expr {$yr - 6.14}]]
+    for {set i 0} {$i < 38} {incr i} {
+        set x [expr {$x0 + $i * $pitch}]
+        foreach y [list $top $bot] {
+            lay_paint metal1 [expr {$x - 0.98}] [lindex $y 0] [expr {$x + 0.98}] [lindex $y 1]
+        }
+    }
+
+    # lower half L, upper half U, in groups L U U L: both halves have their centroid at the row's middle
+    set lower {}
+    set upper {}
+    for {set p 0} {$p < 36} {incr p} {
+        if {[lsearch {0 3} [expr {$p % 4}]] >= 0} {lappend lower [expr {$p + 1}]} else {set upper [linsert $upper 0 [expr {$p + 1}]]}
+    }
+
+    # series string from VSS: units 1 to 18 left to right on L, 19 to 36 right to left on U
+    # unit k's upper node is its top head for odd k within each half
+    set chain [concat $lower $upper]
+    for {set k 0} {$k < 35} {incr k} {
+        set a [lindex $chain $k]
+        set b [lindex $chain [expr {$k + 1}]]
+        set y [expr {$k % 2 == 0 ? $top : $bot}]
+        set xa [expr {$x0 + $a * $pitch}]
+        set xb [expr {$x0 + $b * $pitch}]
+        if {$xa > $xb} {set t $xa; set xa $xb; set xb $t}
+        if {abs($a - $b) == 1} {
+            lay_paint metal1 [expr {$xa - 0.98}] [lindex $y 0] [expr {$xb + 0.98}] [lindex $y 1]
+        } else {
+            lay_paint metal2 [expr {$xa - 0.6}] [lindex $y 0] [expr {$xb + 0.6}] [lindex $y 1]
+            foreach x [list $xa $xb] {
+                lay_paint via1 [expr {$x - 0.5}] [expr {[lindex $y 0] + 0.05}] [expr {$x + 0.5}] [expr {[lindex $y 1] - 0.05}]
+            }
+        }
+    }
+
+    # substrate ties above and below the row, joined at both ends, no resistor more than 8 um from one
+    set xe [expr {$x0 + 37 * $pitch + 1.3}]
+    set ytie [expr {$yr + 7.8}]
+    foreach y [list 0.5 $ytie] {
+        lay_paint psd 2.65 $y [expr {$xe + 0.35}] [expr {$y + 0.5}]
+        lay_paint psc 2.85 [expr {$y + 0.17}] [expr {$xe + 0.15}] [expr {$y + 0.33}]
+        lay_paint metal1 2.6 [expr {$y - 0.1}] [expr {$xe + 0.4}] [expr {$y + 0.6}]
+    }
+    foreach x [list 2.6 $xe] {
+        lay_paint metal1 $x 0.4 [expr {$x + 0.4}] [expr {$ytie + 0.6}]
+    }
+    foreach y [list $top $bot] {
+        lay_paint metal1 2.6 [lindex $y 0] [expr {$x0 + 0.98}] [lindex $y 1]
+        lay_paint metal1 [expr {$x0 + 37 * $pitch - 0.98}] [lindex $y 0] [expr {$xe + 0.4}] [lindex $y 1]
+    }
+    set x1 [expr {$x0 + $pitch}]
+    lay_paint metal1 [expr {$x1 - 0.3}] 0.4 [expr {$x1 + 0.3}] [lindex $bot 1]
+    foreach layer {metal2 metal3} {
+        lay_paint $layer 2.6 0 [expr {$xe + 0.4}] 2.0
+    }
+    lay_paint via1 2.8 0.6 [expr {$xe + 0.2}] 0.9
+    lay_paint via2 2.8 0.2 [expr {$xe + 0.2}] 1.8
+
+    # taps and ends out to the pins: VOUT left, FB THI TLO right
+    set w [expr {$xe + 2.6}]
+    set xv [expr {$x0 + 2 * $pitch}]
+    lay_paint via1 [expr {$xv - 0.5}] [expr {[lindex $bot 0] + 0.05}] [expr {$xv + 0.5}] [expr {[lindex $bot 1] - 0.05}]
+    lay_paint metal2 0 [lindex $bot 0] [expr {$xv + 0.6}] [lindex $bot 1]
+    set xf [expr {$x0 + 36 * $pitch}]
+    lay_paint via1 [expr {$xf - 0.5}] [expr {[lindex $bot 0] + 0.05}] [expr {$xf + 0.5}] [expr {[lindex $bot 1] - 0.05}]
+    lay_paint metal2 [expr {$xf - 0.6}] [lindex $bot 0] $w [lindex $bot 1]
+    lay_paint metal2 [expr {$xf - 0.6}] [lindex $top 0] $w [lindex $top 1]
+    set xt [expr {$x0 + 35 * $pitch}]
+    set yt [expr {$yr + 6.9}]
+    lay_paint metal1 [expr {$xt - 0.3}] [lindex $top 0] [expr {$xt + 0.3}] [expr {$yt + 0.4}]
+    lay_paint via1 [expr {$xt - 0.15}] [expr {$yt + 0.1}] [expr {$xt + 0.15}] [expr {$yt + 0.3}]
+    lay_paint metal2 [expr {$xt - 0.3}] $yt $w [expr {$yt + 0.4}]
+
+    # name, pin's lower-left corner, bottom of its via row
+    set xp [expr {$w - 2.0}]
+    set pins [list VOUT 0 [lindex $bot 0] [lindex $bot 0] \
+        TLO $xp $yt $yt \
+        FB $xp [lindex $bot 0] [lindex $bot 0] \
+        THI $xp [expr {[lindex $top 1] - 2.0}] [expr {[lindex $top 1] - 0.4}]]
+    foreach {name x y yv} $pins {
+        lay_paint metal2 $x $yv [expr {$x + 2.0}] [expr {$yv + 0.4}]
+        lay_paint via2 [expr {$x + 0.2}] [expr {$yv + 0.1}] [expr {$x + 1.8}] [expr {$yv + 0.3}]
+        lay_paint metal3 $x $y [expr {$x + 2.0}] [expr {$y + 2.0}]
+        lay_pin gulvo_divider $name $x $y [expr {$x + 2.0}] [expr {$y + 2.0}]
+    }
+    lay_pin gulvo_divider VSS 2.6 0 [expr {$xe + 0.4}] 2.0
+
+    writeall force [instance list celldef XR] gulvo_divider
+}
+
+# a section's lower-left corner at (x, y), flipped left to right when asked
+proc core_place {cell name x y {flip 0}} {
+    box values 0 0 0 0
+    getcell $cell
+    identify $name
+    select cell $name
+    if {$flip} {sideways}
+    set saved [units]
+    units microns
+    set bb [box values]
+    units {*}$saved
+    set dx [expr {$x - [lindex $bb 0]}]
+    set dy [expr {$y - [lindex $bb 1]}]
+    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
+    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
+    select clear
+}
+
+# a section's pin rectangle moved to where the section sits
+proc core_pin {cell port x y {flip 0} {width 0}} {
+    lassign [dict get $::pins($cell) $port] x1 y1 x2 y2
+    if {$flip} {
+        lassign [list [expr {$width - $x2}] [expr {$width - $x1}]] x1 x2
+    }
+    return [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+}
+
+proc core_port {name layer rect} {
+    lay_paint $layer {*}$rect
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc draw_gulvo_core {} {
+    draw_gulvo_ota
+    draw_gulvo_pass
+    draw_gulvo_divider
+
+    load gulvo_core -silent
+    box values -2000um -2000um 2000um 2000um
+    select area
+    delete
+    select clear
+
+    # floorplan: divider row along the bottom, taps at the left edge; error amplifier and pass device above it
+    set divider_width 99.96
+    core_place gulvo_divider XDIV 0 0 1
+    set ota_x 0
+    set ota_y 22.0
+    core_place gulvo_ota XOTA $ota_x $ota_y
+    set pass_x 44.0
+    set pass_y 22.0
+    core_place gulvo_pass XPASS $pass_x $pass_y
+
+    set div_vout [core_pin gulvo_divider VOUT 0 0 1 $divider_width]
+    set div_vss [core_pin gulvo_divider VSS 0 0 1 $divider_width]
+    set ota_vin [core_pin gulvo_ota VIN $ota_x $ota_y]
+    set ota_vss [core_pin gulvo_ota VSS $ota_x $ota_y]
+    set ota_inn [core_pin gulvo_ota INN $ota_x $ota_y]
+    set ota_inp [core_pin gulvo_ota INP $ota_x $ota_y]
+    set ota_out [core_pin gulvo_ota OUT $ota_x $ota_y]
+    set pass_vin [core_pin gulvo_pass VIN $pass_x $pass_y]
+    set pass_gate [core_pin gulvo_pass GATE $pass_x $pass_y]
+    set pass_vout [core_pin gulvo_pass VOUT $pass_x $pass_y]
+
+    # VIN: 3 um of Metal4 over both supply straps and down the gap beside the error amplifier, 1.7 mA/um at 5 mA
+    lassign $ota_vin x1 y1 x2 y2
+    lay_paint metal4 $x1 $y1 43.0 $y2
+    lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.3}] [expr {$x2 - 0.4}] [expr {$y2 - 0.3}]
+    lay_paint metal4 40.0 [lindex $pass_vin 1] 43.0 $y2
+    lassign $pass_vin x1 y1 x2 y2
+    lay_paint metal4 40.0 $y1 [expr {$x2 - 4.0}] $y2
+    lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.3}] [expr {$x2 - 4.4}] [expr {$y2 - 0.3}]
+
+    # VSS: the two straps joined at the left edge
+    lassign $div_vss x1 y1 x2 y2
+    set vss_x [expr {$x1 + 0.8}]
+    lay_paint metal4 $vss_x $y1 [expr {$vss_x + 2.0}] [lindex $ota_vss 3]
+    lay_paint via3 [expr {$vss_x + 0.3}] [expr {$y1 + 0.3}] [expr {$vss_x + 1.7}] [expr {$y2 - 0.3}]
+    lay_paint via3 [expr {$vss_x + 0.3}] [expr {[lindex $ota_vss 1] + 0.3}] [expr {$vss_x + 1.7}] [expr {[lindex $ota_vss 3] - 0.3}]
+
+    # VOUT: the divider's top end rises on Metal4 into the pass device's drain strap
+    lassign $div_vout x1 y1 x2 y2
+    lay_paint metal4 $x1 $y1 $x2 [lindex $pass_vout 3]
+    lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+
+    # GATE: Metal3 from the amplifier's output down the gap into the pass device's gate rail
+    lassign $ota_out x1 y1 x2 y2
+    set gate_y1 [expr {[lindex $pass_gate 1] + 0.5}]
+    set gate_y2 [expr {[lindex $pass_gate 3] - 0.5}]
+    lay_paint metal3 $x1 [expr {$y1 + 0.5}] 38.5 [expr {$y2 - 0.5}]
+    lay_paint metal3 37.5 $gate_y1 38.5 [expr {$y2 - 0.5}]
+    lay_paint metal3 37.5 $gate_y1 [lindex $pass_gate 2] $gate_y2
+
+    # amplifier inputs brought over the amplifier to the left edge on Metal4
+    foreach rect [list $ota_inn $ota_inp] {
+        lassign $rect x1 y1 x2 y2
+        lay_paint metal4 0 [expr {$y1 + 0.5}] $x2 [expr {$y2 - 0.5}]
+        lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.5}] [expr {$x2 - 0.4}] [expr {$y2 - 0.5}]
+    }
+
+    # ports in the schematic's order
+    core_port VIN metal4 [list 0 [lindex $ota_vin 1] 2.0 [lindex $ota_vin 3]]
+    core_port VSS metal3 [list 0 [lindex $ota_vss 1] 2.0 [lindex $ota_vss 3]]
+    core_port VREF metal4 [list 0 [expr {[lindex $ota_inn 1] + 0.5}] 2.0 [expr {[lindex $ota_inn 3] - 0.5}]]
+    core_port IBN metal3 [core_pin gulvo_ota IBN $ota_x $ota_y]
+    core_port FB metal3 [core_pin gulvo_divider FB 0 0 1 $divider_width]
+    core_port FBIN metal4 [list 0 [expr {[lindex $ota_inp 1] + 0.5}] 2.0 [expr {[lindex $ota_inp 3] - 0.5}]]
+    core_port VOUT metal3 $pass_vout
+    core_port TLO metal3 [core_pin gulvo_divider TLO 0 0 1 $divider_width]
+    core_port THI metal3 [core_pin gulvo_divider THI 0 0 1 $divider_width]
+
+    save gulvo_core
+}
+
+draw_gulvo_core
+gds write gulvo_core.gds
+quit -noprompt
