@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Settling time and peak of a waveform written by wrdata (time, value).
+"""Settling time, peak and final value of a waveform written by wrdata (time, value).
 
-The final value is the mean over the last settle window share of the run;
-settle_us is the last time the value stands outside final +- band, counted
-from the start time given. Prints PREFIX_us and PREFIX_peak_v (or the names given).
+The final value is the mean over the last 5 % of the run; settle_us is the last time the
+value stands outside final +- band, counted from the start time given. Prints settle_us,
+vout_peak_v and vout_final_v (or the names given).
 """
 import argparse
 import sys
@@ -47,6 +47,7 @@ def main(argv):
     parser.add_argument("--start", type=float, default=0.0, help="time the settling is counted from, s")
     parser.add_argument("--settle-name", default="settle_us")
     parser.add_argument("--peak-name", default="vout_peak_v")
+    parser.add_argument("--final-name", default="vout_final_v")
     args = parser.parse_args(argv[1:])
     time, value = read_wave(args.wave)
     settled, final = settle_time(time, value, args.band, args.start)
@@ -54,6 +55,7 @@ def main(argv):
         raise SystemExit(f"settle: the waveform leaves the band in its last part (final {final:.4f})")
     print(f"{args.settle_name} = {settled * 1e6:.3f}")
     print(f"{args.peak_name} = {np.max(value):.5f}")
+    print(f"{args.final_name} = {final:.5f}")
     return 0
 
 

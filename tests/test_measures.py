@@ -134,3 +134,31 @@ def test_settle_script_fails_on_bad_input(tmp_path):
     np.savetxt(good, np.column_stack([wave_time, wave]))
     result = subprocess.run([sys.executable, script, str(good)], capture_output=True, text=True, check=True)
     assert "settle_us = " in result.stdout and "vout_peak_v = 0.99" in result.stdout
+
+
+ACCURACY_BAND = (0.864, 0.936)
+
+
+def settle_figures(path):
+    script = os.path.join(ROOT, "scripts", "settle.py")
+    result = subprocess.run([sys.executable, script, str(path)], capture_output=True, text=True, check=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+@pytest.mark.parametrize("final", [0.9, 0.45])
+def test_settle_prints_the_final_value(tmp_path, final):
+    time, value = exponential_wave(2e-6, final=final, overshoot=0.1)
+    wave = tmp_path / "wave.txt"
+    np.savetxt(wave, np.column_stack([time, value]))
+    assert settle_figures(wave)["vout_final_v"] == pytest.approx(final, abs=0.5e-3)
+
+
+def test_start_up_to_the_wrong_voltage_is_seen():
+    figures = settle_figures(os.path.join(CASES, "startup_low_final.txt"))
+    assert figures["settle_us"] < 50 and figures["vout_peak_v"] < 0.95
+    assert figures["vout_final_v"] == pytest.approx(0.80, abs=1e-3)
+    assert not ACCURACY_BAND[0] <= figures["vout_final_v"] <= ACCURACY_BAND[1]
