@@ -20,6 +20,10 @@ meas tran first_code2 when v(sink_en2)=$&threshold rise=1
 meas tran second_code2 when v(sink_en2)=$&threshold rise=2
 meas tran sink_before_first avg i(v.xwhole.vsink_meter) from=102u to=104u
 meas tran sink_before_second avg i(v.xwhole.vsink_meter) from=185u to=187u
+let abort_first_ma = sink_before_first * 1000
+let abort_second_ma = sink_before_second * 1000
+echo "abort_sink_ma = $&abort_first_ma"
+echo "abort_sink_ma = $&abort_second_ma"
 meas tran vout_abort_max_v max v(vout) from=104u to=115u
 meas tran vout_abort_max_v max v(vout) from=187u to=210u
 meas tran vout_abort_min_v min v(vout) from=104u to=115u
