@@ -8,10 +8,12 @@ XPoff IBN EN VIN VIN sg13_lv_pmos w=0.5u l=0.13u ng=1
 * tail, 1 uA
 XPtail TAIL IBN VIN VIN sg13_lv_pmos w=2u l=4u ng=1
 
-* input pair, own well at TAIL, weak inversion
+* input pair, wells on VIN, weak inversion
+* Wells on TAIL swing with it when the bias turns on, and their gate-to-bulk capacitance kicked the
+* window taps beside FB, so VOUT dipped to 0.861 V at slow_cold. On VIN they stay still.
 * A wider INN half (inn_width) makes OUT switch before INP reaches INN, by about 39 mV times ln(inn_width/27.5u).
-XPinp X INP TAIL TAIL sg13_lv_pmos w=27.5u l=4u ng=11
-XPinn D INN TAIL TAIL sg13_lv_pmos w={inn_width} l=4u ng=11
+XPinp X INP TAIL VIN sg13_lv_pmos w=27.5u l=4u ng=11
+XPinn D INN TAIL VIN sg13_lv_pmos w={inn_width} l=4u ng=11
 
 * mirror load, low W/L and large for matching
 XNdiode D D VSS VSS sg13_lv_nmos w=3u l=30u ng=1

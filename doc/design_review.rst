@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice before the circuit was designed, by reading the
 requirements and the plan only. The first round found R1 to R12, the second S1
-to S4. Every finding held, and the plan was changed for each. What each test or
+to S4. Every finding held, and the plan was changed for each. A review of the
+first cut, with single bench runs on the schematic, added C1 to C4. What each test or
 run shows today is kept in the review table ``docs/review.md``.
 
 .. list-table::
@@ -120,3 +121,36 @@ run shows today is kept in the review table ``docs/review.md``.
      - medium
      - The sink's reference returns to VSS, and only the legs return to SGND.
      - rows ``selftest_sink``, ``sink_codes``
+   * - C1
+     - A start-up that ends at 0.80 V passes both start-up rows, because the
+       settling band is taken around the waveform's own final value.
+     - medium
+     - The start-up measurement also prints the final VOUT, the mean of the
+       last 5 us, held to 0.864 to 0.936 V.
+     - row ``startup_final``; the 0.80 V start-up case in the measurement
+       tests
+   * - C2
+     - A 0.1 to 5 to 0.1 mA step in 1 us lifts VOUT to 1.06 V for about
+       1 us at fast_hot with 20 pF, because the error amplifier's few
+       microamps slew GATE through C_C.
+     - medium
+     - None in the circuit. The cure is the fast-transient boost path, which
+       is later work. The load step bench runs the step at 20 and 100 pF.
+     - stretch row ``load_release`` (150 mV), unmet at fast_hot
+   * - C3
+     - When WIN_EN rises, the comparators' tails and the input-pair wells
+       tied to them kick THI and TLO next to FB. VOUT falls to 0.861 V at
+       slow_cold and 0.8595 V at ss, 1.32 V, 0 C.
+     - high
+     - Input-pair wells on VIN. The comparator inputs are parked on VREF
+       while WIN_EN is low, so their gates do not load the taps in mission
+       mode. Row ``selftest_vout_low`` raised from 0.85 to 0.864 V.
+     - row ``selftest_vout_low``; one selftest run of 30 mismatch samples
+       at ss, 1.32 V, 0 C, recorded in the notes
+   * - C4
+     - The function bench leaves DONE out of the test outputs, and the abort
+       bench would pass if the 5 mA code were never reached.
+     - low
+     - DONE is counted. The abort bench prints the SGND current over the 2 us
+       before each abort, held to 4.25 to 5.75 mA.
+     - rows ``mission_outputs``, ``abort_code_reached``
