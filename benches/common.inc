@@ -51,3 +51,29 @@ Rreference vref_src VREF 10k
 Ibias IBN 0 1u
 Rbias IBN 0 100meg
 .ends bench_core_sources
+
+* the core's neighbours in mission mode, for benches of the drawn core alone
+* THI and TLO: the window detector's tap switches, off with WIN_EN low, their far sides on the comparator inputs,
+* which are parked on VREF (devices as in cells/gulvo_window.spice); wire loads as estimated in cells/gulvo_analog.spice.
+* Left out: the sink's and the test mux's off devices on VOUT, under 1 pF beside C_PAR; the stability_whole and
+* dropout_whole benches simulate them with the whole analog part.
+.subckt bench_core_next VIN VREF VOUT THI TLO IBN
+XNhigh_thi vref_hi 0 THI 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XPhigh_thi vref_hi VIN THI VIN sg13_lv_pmos w=1u l=0.13u ng=1
+XNlow_thi vref_lo 0 THI 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XPlow_thi vref_lo VIN THI VIN sg13_lv_pmos w=1u l=0.13u ng=1
+XNhigh_tlo vref_hi 0 TLO 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XPhigh_tlo vref_hi VIN TLO VIN sg13_lv_pmos w=1u l=0.13u ng=1
+XNlow_tlo vref_lo 0 TLO 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XPlow_tlo vref_lo VIN TLO VIN sg13_lv_pmos w=1u l=0.13u ng=1
+* the parking switches, on, between each comparator input and VREF
+XNhigh_ref vref_hi VIN VREF 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XPhigh_ref vref_hi 0 VREF VIN sg13_lv_pmos w=1u l=0.13u ng=1
+XNlow_ref vref_lo VIN VREF 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XPlow_ref vref_lo 0 VREF VIN sg13_lv_pmos w=1u l=0.13u ng=1
+XWVOUT VOUT 0 cparasitic c=150f
+XWVREF VREF 0 cparasitic c=30f
+XWTHI THI 0 cparasitic c=20f
+XWTLO TLO 0 cparasitic c=20f
+XWIBN IBN 0 cparasitic c=15f
+.ends bench_core_next

@@ -1,24 +1,22 @@
-gulvo regulation over load, from a powered-up transient
+gulvo regulation over load, the drawn core alone with its neighbours in mission mode
+* The core alone has no latches or slow ramps, so its operating point converges from a cold start; the whole
+* analog part is powered up by a transient instead (regulation_whole bench)
 .include "$ROOT/benches/common.inc"
-.include "$ROOT/benches/analog.inc"
-XSUPPLY vin bench_supply level={vdd} ramp=10u
-XREF vref bench_reference ramp=10u
-XBIAS ibias bench_bias ramp=10u
-XREG vin vref ibias vout fb fb bench_mission
-
-* 0.1 mA while powering up, then 0.1 to 5 mA over 98 us, slow against the loop
-Iisland vout 0 PWL(0 0 10u 0.1m 40u 0.1m 138u 5m)
+XSOURCES vin vref ibn bench_core_sources level={vdd}
+XCORE vin 0 vref ibn fb fb vout tlo thi gulvo_core
+XNEXT vin vref vout thi tlo ibn bench_core_next
+Iisland vout 0 0.1m
 Cpar vout 0 100p
 
 .save v(vout)
 .control
-tran 50n 140u
-meas tran vout_v find v(vout) at=40u
-meas tran vout_v find v(vout) at=48u
-meas tran vout_v find v(vout) at=58u
-meas tran vout_v find v(vout) at=78u
-meas tran vout_v find v(vout) at=98u
-meas tran vout_v find v(vout) at=118u
-meas tran vout_v find v(vout) at=138u
+dc Iisland 0.1m 5m 0.1m
+meas dc vout_v find v(vout) at=0.1m
+meas dc vout_v find v(vout) at=0.5m
+meas dc vout_v find v(vout) at=1m
+meas dc vout_v find v(vout) at=2m
+meas dc vout_v find v(vout) at=3m
+meas dc vout_v find v(vout) at=4m
+meas dc vout_v find v(vout) at=5m
 .endc
 .end

@@ -1,9 +1,9 @@
-gulvo loop gain by a tian probe between FB and FBIN
+gulvo loop gain by a tian probe between FB and FBIN, the drawn core alone with its neighbours in mission mode
 .include "$ROOT/benches/common.inc"
-.include "$ROOT/benches/analog.inc"
 .param iload=0.1m cpar=100p vac=1 iac=0
-XSOURCES vin vref ibias bench_steady level={vdd}
-XREG vin vref ibias vout fb fbin bench_mission
+XSOURCES vin vref ibn bench_core_sources level={vdd}
+XCORE vin 0 vref ibn fb fbin vout tlo thi gulvo_core
+XNEXT vin vref vout thi tlo ibn bench_core_next
 Iisland vout 0 {iload}
 Cpar vout 0 {cpar}
 

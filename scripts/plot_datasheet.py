@@ -45,7 +45,7 @@ def figure(title, xlabel, ylabel):
 
 def startup():
     run("startup", "iload=0.1m,5m", "cpar=100p")
-    fig, axis = figure("Start-up, 10 us ramp of VIN, VREF and IBIAS (schematic, tt, 100 pF)", "time (us)", "VOUT (V)")
+    fig, axis = figure("Start-up, 10 us ramp of VIN, VREF and IBIAS (core extracted, tt, 100 pF)", "time (us)", "VOUT (V)")
     for load in ("0.1m", "5m"):
         data = np.loadtxt(os.path.join(run_folder("startup", f"tt*iload_{load}*"), "wave.txt"))
         axis.plot(data[:, 0] * 1e6, data[:, 1], label=f"{load}A")
@@ -59,7 +59,7 @@ def startup():
 def load_step():
     run("load_step")
     data = np.loadtxt(os.path.join(run_folder("load_step", "tt"), "wave.txt"))
-    fig, axis = figure("Load step 0.5 to 5 mA and back, 1 us edges, 100 pF (schematic, tt)", "time (us)", "VOUT (V)")
+    fig, axis = figure("Load step 0.5 to 5 mA and back, 1 us edges, 100 pF (core extracted, tt)", "time (us)", "VOUT (V)")
     axis.plot(data[:, 0] * 1e6, data[:, 1])
     axis.set_xlim(10, 60)
     fig.tight_layout()
@@ -69,7 +69,7 @@ def load_step():
 def loop_gain():
     run("stability", "iload=0.1m,5m", "cpar=100p")
     fig, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    magnitude.set_title("Loop gain by Tian probe, 100 pF (schematic, tt)", fontsize=10)
+    magnitude.set_title("Loop gain by Tian probe, core alone, 100 pF (core extracted, tt)", fontsize=10)
     for load in ("0.1m", "5m"):
         frequency, *runs = loopgain.read_runs(os.path.join(run_folder("stability", f"tt*iload_{load}*"), "tian.txt"))
         gain = loopgain.loop_gain(*runs)

@@ -34,34 +34,56 @@ stability bench breaks the loop there with a Tian probe.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists of the kit's devices, junction areas computed by
-the kit's device models, estimated wire loads), made by `signoff run signoff/gulvo.toml` in `.ci/run` on a
-clean clone. No block is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. Worst over the corners tt (1.2 V, 27 C),
-slow_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 100 C, bcs).
+Figures from the whole `signoff run` of both configurations in signoff/, made by `.ci/run` on a clean clone. In the
+column "extracted", the core (error amplifier, pass device, Miller capacitor and divider) is simulated from its
+drawn layout, extracted with wire resistance and capacitance; where a row's bench holds other blocks too (bias,
+window, sink, test mux, the sequencer through d_cosim), those are schematics, as signoff's status "met on the
+schematic" says. The column "schematic" is `signoff sim signoff/gulvo.toml BENCH --schematic` of the same benches
+and samples, every block a schematic (transistor netlists of the kit's devices, junction areas computed by the
+kit's device models, estimated wire loads between blocks). Worst over the corners tt (1.2 V, 27 C), slow_cold (ss,
+1.14 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 100 C, bcs); notes/extracted_core_figures.md
+gives the cause of each figure that moved by more than 1 mV. The model does not exist yet.
 
-| row | limit | worst figure | where |
-|---|---|---|---|
-| quiescent current, test mode off, pins open | at most 30 uA | 14.1 uA | tt (the only corner specified) |
-| VOUT at 5 mA, VIN 1.14 V, 0 and 100 C (dropout) | at least 0.88 V | 0.898 V | slow_cold, 100 C |
-| VOUT over line and 0.1 to 5 mA (accuracy) | 0.864 to 0.936 V | 0.8979 to 0.9008 V | all |
-| the same, 30 mismatch samples at every corner | 0.864 to 0.936 V | 0.8896 to 0.9081 V | slow_cold, 1.14 V |
-| phase margin, 0.1 to 5 mA, 20 to 100 pF, Tian probe | at least 45 deg | 65.6 deg | tt, 0.1 mA, 100 pF |
-| start-up, settled within 2 % from the ramp's start | at most 50 us | 9.8 us | slow_cold, 5 mA, 20 pF |
-| start-up, highest VOUT | at most 0.95 V | 0.915 V | fast_hot, 0.1 mA, 100 pF |
-| self-test of the whole circuit reports PASS | PASS | PASS | all |
-| each sink code, measured on SGND during the self-test | within 15 % | 3.2 % | slow_cold |
-| whole circuit in mission mode, VOUT at 0.1 and 5 mA | 0.864 to 0.936 V | 0.8987 to 0.9008 V | all |
-| undershoot, 0.5 to 5 mA in 1 us into 100 pF (stretch) | at most 150 mV | 72 mV | fast_hot |
-| logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus |
-| model agreement, flow slack and routing | | not built yet | |
+| row | limit | schematic | extracted | where |
+|---|---|---|---|---|
+| quiescent current, test mode off, pins open | at most 30 uA | 14.1 uA | 14.0 uA | tt (the only corner specified) |
+| VOUT at 5 mA, VIN 1.14 V, 0 and 100 C (dropout), core alone | at least 0.88 V | 0.8983 V | 0.8965 V | slow_cold, 100 C |
+| VOUT over line and 0.1 to 5 mA (accuracy), core alone | 0.864 to 0.936 V | 0.8985 to 0.9007 V | 0.8968 to 0.9006 V | all |
+| the same, 30 mismatch samples at every corner | 0.864 to 0.936 V | 0.8908 to 0.9064 V | 0.8904 to 0.9046 V | all |
+| phase margin, 0.1 to 5 mA, 20 to 100 pF, Tian probe, core alone | at least 45 deg | 70.4 deg | 69.9 deg | fast_hot, 0.1 mA, 100 pF |
+| the core alone, its own configuration (core_phase_margin) | at least 45 deg | 70.7 deg | 70.3 deg | fast_hot, 0.1 mA, 100 pF |
+| start-up, settled within 2 % from the ramp's start | at most 50 us | 9.8 us | 9.8 us | slow_cold, 5 mA, 20 pF |
+| start-up, highest VOUT | at most 0.95 V | 0.916 V | 0.916 V | fast_hot, 0.1 mA, 100 pF |
+| self-test of the whole circuit reports PASS | PASS | PASS | PASS | all |
+| each sink code, measured on SGND during the self-test | within 15 % | 3.2 % | 3.2 % | slow_cold |
+| whole circuit in mission mode, VOUT at 0.1 and 5 mA | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8969 to 0.9006 V | all |
+| undershoot, 0.5 to 5 mA in 1 us into 100 pF (stretch) | at most 150 mV | 68 mV | 73 mV | fast_hot |
+| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus |
+| model agreement, flow slack and routing | | not built yet | | |
 
-In the same run, the project's own rows guard the review findings: VOUT stays within 0.861 to 0.932 V through the self-test and
-within 0.897 to 0.932 V when the tester aborts it at the 5 mA code; the window thresholds referred to VOUT lie
-within 0.854 to 0.861 V (low) and 0.938 to 0.948 V (high) over 30 mismatch samples at every corner; the error amplifier keeps
-42.5 dB of gain with its output at 0.25 V.
+Rows of the project's own, same runs:
+
+| row | limit | schematic | extracted | where |
+|---|---|---|---|---|
+| dropout, phase margin, lowest accuracy figure, in the whole analog part | as above | 0.8983 V, 69.7 deg, 0.8979 V | 0.8965 V, 69.3 deg, 0.8962 V | slow_cold 100 C; fast_hot; slow_cold (schematic), fast_hot (extracted) |
+| VOUT through the self-test | 0.864 to 0.95 V | 0.877 to 0.931 V | 0.875 to 0.933 V | slow_cold, fast_hot |
+| VOUT after the tester aborts at the 5 mA code | 0.85 to 0.95 V | 0.893 to 0.931 V | 0.891 to 0.933 V | fast_hot |
+| start-up, final VOUT | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8969 to 0.9006 V | all |
+| 0.1 to 5 to 0.1 mA in 1 us: release overshoot (stretch) | at most 150 mV | 161 mV | 169 mV | fast_hot, 20 pF, unmet |
+| the same: peak VOUT, undershoot | | | 1.066 V, 103 to 122 mV | fast_hot, 20 pF |
+| window thresholds referred to VOUT, 30 samples at every corner | 0.85 to 0.864, 0.936 to 0.95 V | 0.853 to 0.861, 0.939 to 0.949 V | the same (no core in the bench) | all |
+| error amplifier gain with its output at 0.25 V | at least 40 dB | 42.5 dB | (block bench, schematic) | fast_hot |
+| LU.b: farthest N+ area from a substrate tie | at most 20 um | | 4.5 um (built GDS) | |
+| wide-metal spacing violations | 0 | | 0 (built GDS) | |
+
+The load release is the one figure that misses a bound: when the island falls from 5 mA to 0.1 mA in 1 us, the
+error amplifier's few microamps slew GATE through C_C, and VOUT rises by 146 to 169 mV for about 1 us (155 mV
+at tt, 158 mV at slow_cold, 169 mV at fast_hot at 20 pF; 146 to 158 mV at 100 pF). The 0.1 to 5 mA undershoot is
+103 to 122 mV. The cure, a fast-transient boost path, is later work; the stretch row load_release prints the
+figure and gates nothing.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints. The curves below
-are drawn by `make plots` from `signoff sim` runs at tt, on the schematic.
+are drawn by `make plots` from `signoff sim` runs at tt, with the core extracted.
 
 ![start-up](doc/startup.png)
 ![load step](doc/load_step.png)
@@ -76,17 +98,61 @@ linear region at V_SD = 0.26 V), are mu Cox = 84 uA/V2 and |V_TH| = 0.53 V. With
 V_DO = 0.26 V (VOUT at its 0.88 V limit) and V_OEA_MIN = 0.25 V from the ota bench at slow_cold, the equation gives
 W/L = 976 (W = 127 um at L = 0.13 um). A device sized for saturation at the same dropout, W/L = 2 I / (mu Cox V_DO^2),
 would need W/L = 1753 (W = 228 um). The schematic's width is 180 um (W/L = 1385), widened from the equation's
-127 um until the gate sits at 0.25 V or more at 1.14 V, 5 mA, ss, at 0 and 100 C; the dropout bench gives 0.31 and
-0.34 V there.
+127 um until the gate sits at 0.25 V or more at 1.14 V, 5 mA, ss, at 0 and 100 C; the dropout bench gives 0.30 and
+0.32 V there with the core extracted (0.31 and 0.34 V on the schematic), the straps' resistance taking the rest.
 
 C_C >= 2 beta g_ma C_PAR / g_mp at 0.1 mA and 100 pF, with beta = 0.5 and g_ma and g_mp from the regulator's
-operating point at 0.1 mA (miller bench, same run, schematic): g_ma = 50.6 uS and g_mp = 2.29 mS at tt give C_C >= 2.21 pF, and the
-largest over the corners is 2.27 pF at fast_hot (43.7 uS, 1.93 mS). C_C is 5.5 pF (4 cap_cmim units of 30.3 um by 30.3 um, 4.95 pF at bcs), because the other phase
-terms (the OTA's mirror poles near 6 MHz, the FB node) need a lower crossover, 0.5 to 0.75 MHz.
+operating point at 0.1 mA (miller bench, same run, on the core's schematic, since g_ma and g_mp are single devices'
+gm): g_ma = 49.4 uS and g_mp = 2.29 mS at tt give C_C >= 2.16 pF, and the largest over the corners is 2.18 pF at
+fast_hot (42.0 uS, 1.93 mS). C_C is 5.5 pF (4 cap_cmim units of 30.3 um by 30.3 um, 4.95 pF at bcs), because the
+other phase terms (the OTA's mirror poles near 6 MHz, the FB node) need a lower crossover: 0.43 to 0.60 MHz in the
+stability bench with the core extracted.
 
 Minimum load. The same rule read the other way gives the least g_mp that keeps the pole split:
-g_mp >= 2 beta g_ma C_PAR / C_C = 50.6 uS x 100 pF / 4.95 pF = 1.0 mS, which the pass device reaches near 45 uA
-(g_mp / I_D about 22 /V at 0.1 mA). The minimum load is set at 0.1 mA, twice that.
+g_mp >= 2 beta g_ma C_PAR / C_C = 49.4 uS x 100 pF / 4.95 pF = 1.0 mS at tt (1.06 mS with 52.6 uS at slow_cold),
+which the pass device reaches near 45 uA (g_mp / I_D about 22 /V at 0.1 mA). The minimum load is set at 0.1 mA,
+twice that.
+
+## The drawn core
+
+gulvo_core (error amplifier, pass device, Miller capacitor and divider) is drawn by one Magic Tcl script,
+layout/gulvo_core.tcl, with the kit's device generators; `make layout` runs it in batch and writes
+build/layout/gulvo_core.gds. Devices are placed by coordinates and every wire is drawn by the script.
+
+- Error amplifier: the input pair common-centroid (A B B A over B A A B) with dummies at each row end; the diode
+  loads, output pair, cascodes and the mirror at the output interdigitated with dummies.
+- Pass device: 90 fingers of 2 um by 0.13 um in one row, centred under the capacitor array, its gate fed from
+  both ends. Source and drain straps are 3 um of Metal2 and Metal3, 1.7 mA/um at 5 mA against the kit's 2 mA/um
+  (SG13G2 Process Specification, section 2.15, Maximum Current Densities).
+- C_C: a 2 by 2 array of 30.3 um cap_cmim units, top plates on GATE, bottom plates on VOUT.
+- Divider: 38 rhigh units in one row, the two dummies at its ends; the halves above and below FB are interleaved
+  (groups L U U L) so that both have their centroid in the row's middle.
+- Substrate ties within 20 um of every N+ area (the layout_rules bench measures 4.5 um at the farthest), a tie in
+  every NWell, and every port labelled on metal in the top cell, in the schematic's order.
+
+signoff/gulvo_core.toml (kind analog, the locked limits of the core) holds it to zero DRC errors in the kit's deck,
+an LVS match with netgen, and the row core_phase_margin on its extracted netlist alone, with wire resistance and
+capacitance. The core's area, printed by signoff, is 10,265 um2 against the architecture's budget of 12,000 um2 (a
+goal in that configuration). The drawn core below is drawn from the built GDS by scripts/plot_layout.py.
+
+![drawn core](doc/gulvo_core_layout.png)
+
+Area against a saturation-sized pass device. The pass device row takes 45.9 um by 9.5 um (436 um2) and the
+capacitor array 63.6 um by 63.6 um (4,045 um2). A device sized for saturation at the same dropout, W/L 1753
+(114 fingers, W = 228 um), would make the row 58.1 um long (552 um2), still under the capacitor array, so the
+core's bounding box would stay at about 10,265 um2. Its C_C would not shrink: with that device the rule asks
+2.09 pF at tt and 2.12 pF at fast_hot (miller bench on a scratch copy of the schematic with W = 228 um, at the
+three corners), against 2.16 and 2.18 pF with the drawn device, since g_mp at 0.1 mA is set by the device's
+weak-inversion gm/I_D rather than its width; the 5.5 pF drawn is set by the other phase terms in both cases. In
+this core the saturation-sized device would add 27 % to the pass device's gate capacitance and 116 um2 of device
+area, and nothing to the bounding box.
+
+layout/rules.py measures two of the kit's rules on the built GDS with KLayout's module ("SG13G2 Layout Rules",
+section 7.2.2 for LU.b, sections 5.16, 5.17 and 5.25 for the metal spacings): LU.b, the distance from any part of an N+ area outside a well to a
+substrate tie, and the wide-metal spacing rules on Metal1 to Metal5 and TopMetal2. The layout_rules bench prints
+the farthest LU.b distance and each rule's violation count, held by rows of the project's own to 20 um and 0.
+The planted layout fault core_inputs_swapped (tests/faults/) draws the amplifier's inputs to the wrong ports and
+must fail LVS.
 
 ## Production test
 
@@ -117,20 +183,21 @@ returns to VSS. ATB carries VOUT while the sequencer steps and VSS once it is do
 
 ## Building and checking
 
-The project needs the `signoff` command, the project's sign-off tool, besides ngspice 45, Verilator, Icarus
+The project needs the `signoff` command, the project's sign-off tool, besides ngspice 45, Magic, Netgen, KLayout, Verilator, Icarus
 Verilog and the IHP SG13G2 kit under PDK_ROOT. signoff's last line is its verdict, and only SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
 | `make` | builds the sequencer's Verilator library and runs the whole circuit at typical: the function bench (VOUT at 0.1 and 5 mA) and the selftest bench (decoded frame, sink codes, VOUT over the test) |
-| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (about 7 minutes on 8 cores) |
+| `make layout` | draws the core with Magic in batch (build/layout/gulvo_core.gds) |
+| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (CI_TIME on 8 cores) |
 | `make crossings` | runs each block's short bench at the corner crossings, outside CI (doc/crossings.md) |
 | `make plots` | redraws the curves in doc/ from typical-corner runs (scripts/plot_datasheet.py generates every PNG there) |
 
 signoff/gulvo.toml includes signoff/gulvo.limits.toml, an equal copy of the locked limits. Its own rows guard the
-review findings. doc/design_review.rst lists the findings with their fixes, and docs/review.md gives each one's
-test and what it shows. Planted faults are patches under tests/faults/ that signoff applies to a copy.
+review findings. doc/design_review.rst lists the findings with their failing cases, fixes, tests and what each test
+shows in the last whole run. Planted faults are patches under tests/faults/ that signoff applies to a copy.
 Design failures met on the way are kept in notes/.
 
 | folder | contents |
@@ -140,6 +207,7 @@ Design failures met on the way are kept in notes/.
 | rtl/ | the sequencer and its d_cosim wrapper |
 | scripts/ | measurements: loop gain from the Tian probe, settling time, TDO decoding |
 | sweeps/ | configurations for runs outside CI: the corner crossings |
-| doc/ | the design review's findings |
-| docs/ | the review table with each finding's status, the crossing record, datasheet curves |
+| layout/ | the drawn core's Magic Tcl script, the project's layout-rule measurement |
+| doc/ | the design review with each finding's status, the crossing record, curves and the drawn core |
+| notes/ | design failures met on the way, each with its cause and fix |
 | tests/ | pytest tests of the measurements, the logic's Icarus tests, cases and planted faults |

@@ -12,24 +12,31 @@ rhigh resistors and cap_cmim capacitors. `make crossings` runs the short bench o
 | slow_passives_fast | ss | 1.14 V | 0 C | bcs |
 | fast_passives_slow | ff | 1.32 V | 100 C | wcs |
 
-Every row judged there was met. The figures below are from the last `make crossings`, on the schematic, with no
-mismatch samples (`--samples 0`). The dropout row holds VIN at 1.14 V (at 0 and 100 C) and the accuracy row
-sweeps 1.14 and 1.32 V by themselves, so at the supply crossings they repeat the supplies of the specification's
+Every row judged there was met. The figures below are from the last `make crossings`, with no mismatch samples
+(`--samples 0`). The error amplifier, pass device, Miller capacitor and divider are simulated from the drawn core,
+extracted with wire resistance and capacitance, in the dropout, accuracy and phase_margin rows, whose benches hold
+the core alone with its neighbours in mission mode; the window, test mux and sink benches and the
+error amplifier's gain bench are schematics. The dropout row holds VIN at 1.14 V (at 0 and 100 C) and the accuracy
+row sweeps 1.14 and 1.32 V by themselves, so at the supply crossings they repeat the supplies of the specification's
 corners.
 
 | row | limit | slow_cold_high | fast_hot_low | slow_passives_fast | fast_passives_slow |
 |---|---|---|---|---|---|
-| dropout (V) | at least 0.88 | 0.8983 | 0.8985 | 0.8983 | 0.8985 |
-| accuracy (V) | 0.864 to 0.936 | 0.8979 to 0.9000 | 0.8980 to 0.9008 | 0.8982 to 0.9000 | 0.8976 to 0.9008 |
-| phase_margin (deg) | at least 45 | 65.4 | 66.2 | 66.1 | 66.4 |
+| dropout (V) | at least 0.88 | 0.8965 | 0.8968 | 0.8965 | 0.8968 |
+| accuracy (V) | 0.864 to 0.936 | 0.8969 to 0.8999 | 0.8968 to 0.9006 | 0.8969 to 0.8999 | 0.8968 to 0.9006 |
+| phase_margin (deg) | at least 45 | 71.7 | 70.2 | 70.5 | 71.9 |
 | ota_gain_low_output (dB) | at least 40 | 54.5 | 42.3 | 53.9 | 42.5 |
 | window_check, window_starved | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| window_response (us) | at most 2 | 0.42 | 0.42 | 0.38 | 0.46 |
-| window thresholds, no mismatch (V) | 0.85 to 0.864, 0.936 to 0.95 | 0.857, 0.943 | 0.857, 0.942 | 0.857, 0.943 | 0.857, 0.942 |
+| window_response (us) | at most 2 | 0.44 | 0.43 | 0.39 | 0.47 |
+| window thresholds, no mismatch (V) | 0.85 to 0.864, 0.936 to 0.95 | 0.857, 0.944 | 0.857, 0.942 | 0.857, 0.943 | 0.857, 0.942 |
 | testmux_ron (kOhm) | 2 to 5 | 2.49 to 4.26 | 2.45 to 3.81 | 2.93 to 3.81 | 2.69 to 3.39 |
 | testmux_leak (nA) | at most 10 | 0.0002 | 3.29 | 0.0002 | 3.81 |
 | testmux_bbm (ns) | at least 0 | 5.05 | 5.30 | 6.13 | 4.94 |
 | sink_codes (%) | at most 8 | 1.12 | 0.78 | 3.41 | 3.34 |
+
+The earlier record, with every block a schematic, gave a phase margin of 65.4 to 66.4 deg at these corners, before
+the window's inputs were parked on VREF in mission mode, and a dropout of 0.8983 to 0.8985 V, before the core's
+straps were extracted; the other rows moved by less than 0.05 us, 0.01 kOhm or 0.1 % of their figures.
 
 The whole-circuit benches (function, selftest, selftest_abort, startup) and the mismatch runs were not run at the
 crossings.

@@ -35,6 +35,11 @@ limit of the project's row selftest_vout_low was then raised from 0.85 to 0.864 
 
 One run of 30 mismatch samples at the corner with the deepest dip:
 
-    signoff sim signoff/gulvo.toml selftest --corner slow_cold --at vdd=1.32 --at temp=0 --samples 30 --seed 1 -j 2
+    signoff sim signoff/gulvo.toml selftest --corner slow_cold --at vdd=1.32 --at temp=0 --samples 30 --seed 1 -j 8
 
-MISMATCH_RESULT
+It ran with the core extracted from its drawn layout with wire resistance and capacitance, and the other blocks as
+schematics. Over the 30 samples the self-test read PASS in every one, the lowest VOUT from test entry to the end of
+the frame lay between 0.8729 and 0.8853 V (sigma 2.9 mV, nominal sample 0.8803 V), and the highest between 0.9174
+and 0.9279 V. The sink codes read on SGND stayed within 5.4 % of 0.1, 1 and 5 mA. Every sample stays inside the
+accuracy band's 0.864 V, by 8.9 mV at the worst. An earlier run with the same seed and the core extracted without
+wire resistance gave 0.8744 V at the lowest.
