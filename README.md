@@ -191,7 +191,7 @@ off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 |---|---|
 | `make` | builds the sequencer's Verilator library and runs the whole circuit at typical: the function bench (VOUT at 0.1 and 5 mA) and the selftest bench (decoded frame, sink codes, VOUT over the test) |
 | `make layout` | draws the core with Magic in batch (build/layout/gulvo_core.gds) |
-| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (CI_TIME on 8 cores) |
+| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (20 minutes on 8 cores in the last clean-clone run) |
 | `make crossings` | runs each block's short bench at the corner crossings, outside CI (doc/crossings.md) |
 | `make plots` | redraws the curves in doc/ from typical-corner runs (scripts/plot_datasheet.py generates every PNG there) |
 
