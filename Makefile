@@ -6,13 +6,17 @@ NGSPICE ?= ngspice
 BUILD := build
 SEQ_SOURCES := rtl/gulvo_seq.sv
 COSIM_LIB := $(BUILD)/cosim/gulvo_seq_cosim.so
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/gulvo_seq/base
+FLOW_SOURCES := flow/run.sh flow/config.mk flow/gulvo_seq.sdc flow/make_tracks.tcl flow/fastroute.tcl \
+	flow/corner_report.tcl flow/report.py
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 LAYOUT := $(BUILD)/layout/gulvo_core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 BUILD_TARGETS := $(COSIM_LIB) $(BUILD)/divider.checked $(LAYOUT)
 
-.PHONY: main all cosim layout logic logic-reset logic-bench unit signoff test plots crossings clean
+.PHONY: main all cosim layout logic logic-reset logic-bench logic-gates flow flow-plot unit signoff test plots crossings clean
 
 main: all
 	signoff sim signoff/gulvo.toml function --corner tt
@@ -64,6 +68,41 @@ $(BUILD)/logic/%.vvp: tests/logic/%.sv $(SEQ_SOURCES)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $(SEQ_SOURCES) $<
 
+# the sequencer through the stock ORFS flow, out of tree in build/flow; the flow bench runs the same script
+flow:
+	bash flow/run.sh
+
+$(FLOW_RESULTS)/6_final.v: $(SEQ_SOURCES) $(FLOW_SOURCES)
+	bash flow/run.sh
+
+# the routed sequencer in doc/, committed with this generator
+flow-plot: $(FLOW_RESULTS)/6_final.v
+	$(PYTHON) scripts/plot_layout.py $(FLOW_RESULTS)/6_final.gds doc/flow_layout.png --width 500
+
+# both logic benches on the routed netlist with the kit's cell models, outside CI (doc/flow.md)
+logic-gates: $(BUILD)/logic/reset_test_gates.vvp $(BUILD)/logic/seq_bench_gates.vvp
+	$(VVP) -n $(BUILD)/logic/reset_test_gates.vvp | tee $(BUILD)/logic/reset_test_gates.log
+	$(VVP) -n $(BUILD)/logic/seq_bench_gates.vvp | tee $(BUILD)/logic/seq_bench_gates.log
+	grep -q '^unknown_outputs = 0$$' $(BUILD)/logic/reset_test_gates.log
+	grep -q '^unfinished_runs = 0$$' $(BUILD)/logic/reset_test_gates.log
+	grep -q '^failures = 0$$' $(BUILD)/logic/seq_bench_gates.log
+
+$(BUILD)/logic/%_gates.vvp: tests/logic/%.sv tests/logic/gates_wrapper.sv $(BUILD)/logic/gulvo_seq_gates.v \
+		$(BUILD)/logic/sg13g2_stdcell.v
+	$(IVERILOG) -g2012 -o $@ $(CELL_VERILOG)/sg13g2_udp.v $(BUILD)/logic/sg13g2_stdcell.v \
+		$(BUILD)/logic/gulvo_seq_gates.v tests/logic/gates_wrapper.sv $<
+
+# the netlist's module is renamed so that the wrapper can take the bench's parameter
+$(BUILD)/logic/gulvo_seq_gates.v: $(FLOW_RESULTS)/6_final.v
+	mkdir -p $(@D)
+	sed 's/^module gulvo_seq (/module gulvo_seq_gates (/' $< > $@
+
+# Icarus stops at the kit's ifnone edge-sensitive paths ("sorry: not supported"); every path in the file
+# has zero delay, so a copy without them is compiled
+$(BUILD)/logic/sg13g2_stdcell.v: $(CELL_VERILOG)/sg13g2_stdcell.v
+	mkdir -p $(@D)
+	awk '/^[ \t]*ifnone[ \t]*$$/ {getline; next} {print}' $< > $@
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -79,7 +118,7 @@ test: all unit signoff
 	@cat signoff/pending
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/layout
+	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/layout $(BUILD)/flow
 
 # datasheet curves, committed with this generator
 plots: all
