@@ -26,6 +26,7 @@ foreach capacitance 20p 100p
   alterparam cload=$capacitance
   reset
   tran 10n 60u
+  wrdata wave_min_load_$capacitance v(vout)
   meas tran before avg v(vout) from=15u to=20u
   meas tran lowest min v(vout) from=20u to=40u
   meas tran before_release avg v(vout) from=35u to=40u

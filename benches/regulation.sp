@@ -11,6 +11,8 @@ Cpar vout 0 100p
 .save v(vout)
 .control
 dc Iisland 0.1m 5m 0.1m
+set wr_singlescale
+wrdata regulation.txt v(vout)
 meas dc vout_v find v(vout) at=0.1m
 meas dc vout_v find v(vout) at=0.5m
 meas dc vout_v find v(vout) at=1m

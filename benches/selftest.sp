@@ -13,12 +13,15 @@ Vreset reset_source 0 PWL(0 0 32.3u 0 32.305u {vdd})
 Rreset reset_source trst_n 1k
 
 .save v(vin) v(vout) v(tck) v(tdo) v(mux_sel) v(done) v(sink_en0) v(sink_en1) v(sink_en2) v(win_en) i(v.xwhole.vsink_meter)
++ v(xwhole.flag_hi) v(xwhole.flag_lo)
 + @n.xwhole.xanalog.xbias.xmota.nsg13_lv_nmos[ids]
 .control
 tran 20n 135u
 set wr_singlescale
 set wr_vecnames
 wrdata seq_tdo.txt v(tck) v(tdo) v(mux_sel) v(done)
+* for the datasheet's self-test plot
+wrdata selftest_wave.txt v(vout) i(v.xwhole.vsink_meter) v(xwhole.flag_hi) v(xwhole.flag_lo) v(tdo) v(win_en)
 
 * sink current over the last 4 us of each code
 let threshold = 0.5 * v(vin)[length(v(vin)) - 1]

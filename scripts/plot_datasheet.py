@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's curves from typical-corner runs of the benches.
+"""Draws the datasheet's curves from runs of the benches.
 
-Runs `signoff sim` for the start-up, load-step and stability benches at tt and
-writes doc/startup.png, doc/load_step.png and doc/loop_gain.png.
+Runs `signoff sim` for the regulation bench at tt, slow_cold and fast_hot, and for the start-up,
+load-step, stability and self-test benches at tt, and writes doc/regulation.png, doc/startup.png,
+doc/load_step.png, doc/loop_gain.png and doc/selftest.png. The drawn core is simulated from its
+extracted layout; the other blocks are schematics.
 """
 import glob
 import os
@@ -20,11 +22,22 @@ import loopgain  # noqa: E402
 CONFIG = "signoff/gulvo.toml"
 
 
-def run(bench, *at):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt"]
+CORES = "4"
+
+
+def run(bench, *at, corners="tt"):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "--samples", "0", "-j", CORES]
     for item in at:
         command += ["--at", item]
     subprocess.run(command, check=True, capture_output=True)
+
+
+def load(folder, name, skip=0):
+    path = os.path.join(folder, name)
+    data = np.loadtxt(path, skiprows=skip, ndmin=2)
+    if data.shape[0] < 2:
+        raise SystemExit(f"plot_datasheet: {path} holds no waveform")
+    return data
 
 
 def run_folder(bench, pattern):
@@ -46,9 +59,9 @@ def figure(title, xlabel, ylabel):
 def startup():
     run("startup", "iload=0.1m,5m", "cpar=100p")
     fig, axis = figure("Start-up, 10 us ramp of VIN, VREF and IBIAS (core extracted, tt, 100 pF)", "time (us)", "VOUT (V)")
-    for load in ("0.1m", "5m"):
-        data = np.loadtxt(os.path.join(run_folder("startup", f"tt*iload_{load}*"), "wave.txt"))
-        axis.plot(data[:, 0] * 1e6, data[:, 1], label=f"{load}A")
+    for current in ("0.1m", "5m"):
+        data = load(run_folder("startup", f"tt*iload_{current}*"), "wave.txt")
+        axis.plot(data[:, 0] * 1e6, data[:, 1], label=f"{current}A")
     axis.axhspan(0.882, 0.918, color="green", alpha=0.1, label="2 % of 0.9 V")
     axis.set_xlim(0, 40)
     axis.legend(fontsize=8)
@@ -56,12 +69,29 @@ def startup():
     fig.savefig("doc/startup.png")
 
 
+def regulation():
+    run("regulation", corners="tt,slow_cold,fast_hot")
+    fig, axis = figure("VOUT against load, core alone (core extracted; each corner at its own VIN)", "I_LOAD (mA)", "VOUT (V)")
+    for corner, vin in (("tt", "1.2"), ("slow_cold", "1.14"), ("fast_hot", "1.32")):
+        data = load(run_folder("regulation", f"{corner}_vdd_{vin}"), "regulation.txt")
+        axis.plot(data[:, 0] * 1e3, data[:, 1], label=f"{corner}, {vin} V")
+    axis.set_ylim(0.890, 0.905)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig("doc/regulation.png")
+
+
 def load_step():
     run("load_step")
-    data = np.loadtxt(os.path.join(run_folder("load_step", "tt"), "wave.txt"))
-    fig, axis = figure("Load step 0.5 to 5 mA and back, 1 us edges, 100 pF (core extracted, tt)", "time (us)", "VOUT (V)")
-    axis.plot(data[:, 0] * 1e6, data[:, 1])
-    axis.set_xlim(10, 60)
+    folder = run_folder("load_step", "tt")
+    fig, axis = figure("Load steps to 5 mA and back, 1 us edges (core extracted, tt)", "time (us)", "VOUT (V)")
+    data = load(folder, "wave.txt")
+    axis.plot(data[:, 0] * 1e6, data[:, 1], label="from 0.5 mA, 100 pF")
+    for capacitance in ("20p", "100p"):
+        data = load(folder, f"wave_min_load_{capacitance}")
+        axis.plot(data[:, 0] * 1e6, data[:, 1], label=f"from 0.1 mA, {capacitance[:-1]} pF")
+    axis.set_xlim(15, 50)
+    axis.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig("doc/load_step.png")
 
@@ -87,10 +117,40 @@ def loop_gain():
     fig.savefig("doc/loop_gain.png")
 
 
+def selftest():
+    run("selftest")
+    data = load(run_folder("selftest", "tt"), "selftest_wave.txt", skip=1)
+    time = data[:, 0] * 1e6
+    vout, sink, flag_hi, flag_lo, tdo, win_en = (data[:, k] for k in range(1, 7))
+    fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5.4), dpi=100, sharex=True)
+    top.set_title("Self-test at 0.1 mA island load, tester at 1 MHz (core extracted, tt)", fontsize=10)
+    top.plot(time, vout)
+    top.axhspan(0.864, 0.936, color="green", alpha=0.1, label="accuracy band")
+    top.set_ylabel("VOUT (V)")
+    top.set_ylim(0.85, 0.95)
+    top.set_xlim(25, 135)
+    top.legend(fontsize=8, loc="lower left")
+    middle.plot(time, np.abs(sink) * 1e3)
+    middle.set_ylabel("SGND (mA)")
+    bottom.plot(time, win_en, label="WIN_EN")
+    bottom.plot(time, flag_hi + 1.5, label="FLAG_HI + 1.5 V")
+    bottom.plot(time, flag_lo + 3.0, label="FLAG_LO + 3 V")
+    bottom.plot(time, tdo + 4.5, label="TDO + 4.5 V")
+    bottom.set_ylabel("logic (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(fontsize=7, loc="upper left", ncol=2)
+    for axis in (top, middle, bottom):
+        axis.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig("doc/selftest.png")
+
+
 def main():
+    regulation()
     startup()
     load_step()
     loop_gain()
+    selftest()
     return 0
 
 

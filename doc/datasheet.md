@@ -1,0 +1,187 @@
+# Gulvo datasheet
+
+Gulvo is a capless 0.9 V low-dropout regulator for the always-on islands of an accelerator chip on IHP SG13G2. It
+delivers up to 5 mA from a 1.14 to 1.32 V rail into 20 to 100 pF of routing capacitance, with no external capacitor,
+on 14 uA of quiescent current. A production self-test, driven by a tester over four pins, loads the regulator with an
+on-chip sink at 0.1, 1 and 5 mA, judges VOUT with a window detector and shifts the verdict out on TDO.
+
+Its pass device is an sg13_lv PMOS sized to sit in its linear region at dropout, which keeps its gate capacitance
+small, and a cap_cmim Miller capacitor from its gate to VOUT splits the poles. The error amplifier, pass device,
+Miller capacitor and divider (gulvo_core) are drawn in Magic and checked with the kit's DRC deck and netgen; every
+figure of the core below comes from its extracted layout unless it says otherwise.
+
+Sources of the figures. Each figure names its run and its source:
+
+- **extracted**: the drawn core, extracted with wire resistance and capacitance, in `signoff run
+  signoff/gulvo.toml` and `signoff run signoff/gulvo_core.toml` as run by `.ci/run` on a clean clone (20 minutes on
+  8 cores). Where the bench holds other blocks too (bias, window, sink, test mux, the sequencer through d_cosim),
+  those are schematics.
+- **schematic**: `signoff sim ... --schematic`, or a block bench that includes a schematic itself.
+- **model**: model/gulvo.py, with its parameters from block benches at the same corner (model bench, MODEL_RUN).
+
+Corners: tt (tt devices, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs), fast_hot (ff,
+1.32 V, 100 C, bcs). The mismatch runs draw 30 fixed-seed samples at each corner.
+
+## Block diagram
+
+```
+            VIN (1.14..1.32 V)
+             |
+   +---------+----------------- gulvo_core (drawn) ------------------------+
+   |  VREF --INN--+-----------+   GATE   +-------------+                    |
+   |  IB_OTA -IBN-| gulvo_ota |----------| gulvo_pass  |---+--------------- VOUT --> island
+   |     +--INP---| CM-OTA    |          | PMOS + C_C  |   |                |  (0.1 to 5 mA, C_PAR)
+   |     |        +-----------+          +-------------+   |                |
+   |   FBIN                                   +------------+--+             |
+   |     :                                    | gulvo_divider |  rhigh,     |
+   |    FB <----------------------------------| TLO  FB  THI  |  36 units   |
+   |                                          +--+-------+----+             |
+   +---------------------------------------------|-------|------------------+
+   IBIAS --> gulvo_bias --IB_OTA (always)        v       v
+                 |  |---IB_CMP (WIN_EN) --> gulvo_window (2 x gulvo_comp) --FLAG_HI, FLAG_LO--+
+                 |  +---IB_SNK (TEST_EN) --> gulvo_sink (VOUT -> SGND)                       |
+   TCK, TRST_N, TEST_EN (pulled down) --> gulvo_seq --SINK_EN[2:0], WIN_EN, CHECK, MUX_SEL <---+
+                                    TDO <--'                     gulvo_testmux --> ATB pad (VOUT or VSS)
+```
+
+FB and FBIN are joined at the island's top level; the stability benches break the loop there with a Tian probe.
+
+## Pins and modes
+
+| pin | direction | function |
+|---|---|---|
+| VIN | supply | 1.14 to 1.32 V |
+| VSS | ground | |
+| VOUT | out | 0.9 V to the island, 0.1 to 5 mA, 20 to 100 pF of C_PAR, no external capacitor |
+| VREF | in | 0.45 V reference (the benches feed it through 10 kOhm) |
+| IBIAS | in | 1 uA bias current |
+| TEST_EN | in, pulled down | test mode; low resets the sequencer and turns every test block off |
+| TRST_N | in, pulled down | reset, asserted asynchronously, released through a two-flop synchroniser |
+| TCK | in, pulled down | test clock, 1 MHz |
+| TDO | out | result frame |
+| ATB | analog out | VOUT, then VSS, through 2 to 5 kOhm |
+| SGND | ground | return of the sink's legs only, for the tester's current reading |
+
+Mission mode (TEST_EN low, or the pins left open): the regulator runs alone; the sink, window detector and test mux
+are off and draw no current. Test mode (TEST_EN high): the sequencer runs the self-test below.
+
+## Electrical characteristics
+
+Minimum, typical (tt) and maximum over tt, slow_cold and fast_hot, and over the mismatch run where named.
+"Limit" is the specification's unless the row is marked (own), a row that the project added.
+
+| parameter | conditions | min | typ | max | limit | source, run |
+|---|---|---|---|---|---|---|
+| quiescent current | tt only, test mode off, pins open, divider and the 1 uA bias included | | 14.0 uA | | at most 30 uA | extracted (whole analog part), quiescent bench |
+| VOUT at 5 mA (dropout) | VIN 1.14 V, 0 and 100 C | 0.8965 V | 0.8967 to 0.8970 V | 0.8971 V | at least 0.88 V | extracted, dropout bench (core alone) |
+| VOUT over line and load | VIN 1.14 to 1.32 V, 0.1 to 5 mA | 0.8968 V | 0.8970 to 0.9001 V | 0.9006 V | 0.864 to 0.936 V | extracted, regulation bench (core alone) |
+| the same, mismatch | 30 samples at each corner, 1.14 and 1.32 V | 0.8904 V | | 0.9046 V | 0.864 to 0.936 V | extracted, regulation bench |
+| the same, 3 sigma predicted | tt | | MODEL_SIGMA | | | model |
+| model against transistors | tt, 0.1 to 5 mA | | | MODEL_ERR | at most 5 mV | model and extracted, model bench |
+| phase margin | 0.1, 1, 5 mA by 20, 100 pF | 69.9 deg | 70.8 to 81.4 deg | 82.3 deg | at least 45 deg | extracted, stability bench (core alone, Tian probe) |
+| crossover | the same points | 0.43 MHz | | 0.60 MHz | | extracted, stability bench |
+| phase margin, core alone in its own configuration | 0.1, 5 mA by 20, 100 pF | 70.25 deg | | | at least 45 deg | extracted, gulvo_core.toml |
+| phase margin, whole analog part (own) | as phase margin | 69.3 deg | 70.4 to 81.2 deg | 82.2 deg | at least 45 deg | extracted, stability_whole bench |
+| start-up settling, within 2 % | 10 us ramp of VIN, VREF and IBIAS | 9.65 us | 9.67 to 9.70 us | 9.82 us | at most 50 us | extracted, startup bench |
+| start-up, highest VOUT | the same | | 0.910 to 0.913 V | 0.916 V | at most 0.95 V | extracted, startup bench |
+| start-up, final VOUT (own) | the same, last 5 us | 0.8969 V | | 0.9006 V | 0.864 to 0.936 V | extracted, startup bench |
+| undershoot, 0.5 to 5 mA in 1 us | 100 pF | 68.2 mV | 68.2 mV | 73.0 mV | at most 150 mV (stretch) | extracted, load_step bench |
+| release overshoot, 5 to 0.1 mA in 1 us (own) | 20 and 100 pF | 146 mV | 146 to 155 mV | 169 mV | at most 150 mV (stretch, unmet) | extracted, load_step bench |
+| undershoot, 0.1 to 5 mA in 1 us | 20 and 100 pF | 103 mV | 104 to 108 mV | 122 mV | | extracted, load_step bench |
+| output noise, 10 Hz to 10 MHz | tt, 0.1 mA, estimate | | MODEL_NOISE | | none (estimate) | .noise, model bench |
+| self-test verdict | every corner, 0.1 mA island | PASS | PASS | PASS | PASS | extracted (whole circuit), selftest bench |
+| sink codes on SGND during the self-test | against 0.1, 1, 5 mA | | 0.08 to 0.17 % | 3.2 % | within 15 % | extracted (whole circuit), selftest bench |
+| VOUT through the self-test (own) | 0.1 mA island, ATB pad loaded | 0.875 V | 0.877 to 0.928 V | 0.933 V | 0.864 to 0.95 V | extracted (whole circuit), selftest bench |
+| the same, mismatch (own) | ss, 1.32 V, 0 C, 30 samples | 0.873 V | | 0.928 V | 0.864 V | extracted, one selftest run (notes) |
+| VOUT after a tester abort at 5 mA (own) | TEST_EN, then TRST_N dropped | 0.891 V | | 0.933 V | 0.85 to 0.95 V | extracted (whole circuit), selftest_abort bench |
+| window thresholds referred to VOUT (own) | 30 samples at each corner | 0.853 V | | 0.861 V | 0.85 to 0.864 V | schematic, window bench |
+| | | 0.939 V | | 0.949 V | 0.936 to 0.95 V | schematic, window bench |
+| window response to 10 mV overdrive (own) | | 0.33 us | | 0.45 us | at most 2 us | schematic, window bench |
+| ATB on resistance (own) | VOUT and VSS paths | 2.62 kOhm | 2.87 to 3.11 kOhm | 3.87 kOhm | 2 to 5 kOhm | schematic, testmux bench |
+| sink leakage through SGND in mission mode (own) | tt | | 0.0012 uA | | at most 0.1 uA | schematic, function bench |
+| error amplifier gain at 0.25 V output (own) | | 42.5 dB | 51.6 dB | 53.9 dB | at least 40 dB | schematic, ota bench |
+| sequencer: logic bench failures, unknown outputs after reset | Icarus | | 0, 0 | | 0 | logic_bench, logic_reset |
+| sequencer: worst setup slack, worst hold slack, route violations | stock flow, slow and fast Liberty, 5 % derate | 49.72 ns (slow), 0.128 ns (fast), 0 | | | at least 0 ns, at least 0 ns, 0 | routed layout, OpenRCX; flow bench (doc/flow.md) |
+
+Every row above is met, except the release overshoot, a stretch row of the project's own that gates nothing (see
+Known limitations).
+
+## Curves
+
+![VOUT against load](regulation.png)
+![loop gain](loop_gain.png)
+![start-up](startup.png)
+![load steps](load_step.png)
+![self-test](selftest.png)
+![model phase margin map](model_pm_map.png)
+![drawn core](gulvo_core_layout.png)
+
+Each curve's title names its corner and its source. `make plots` draws all but the phase-margin map from `signoff
+sim` runs (scripts/plot_datasheet.py, scripts/plot_layout.py); `make model-maps` draws the map.
+
+## Pass device and Miller capacitor
+
+The pass device's W/L comes from I_LOAD_MAX / (mu Cox V_DO (V_IN_MIN - V_OEA_MIN - |V_TH| - V_DO/2)) (Man, Mok and
+Chan, "Design of Area-Efficient, Low-Quiescent-Current LDOs for Chip-Level Power Management", section II). At
+slow_cold the pass_sizing bench (schematic) gives mu Cox = 84 uA/V2 and |V_TH| = 0.53 V; with I_LOAD_MAX = 5 mA,
+V_IN_MIN = 1.14 V, V_DO = 0.26 V and V_OEA_MIN = 0.25 V the equation asks W/L = 976. The drawn device is 90 fingers of
+2 um by 0.13 um, W/L = 1385, widened until its gate sits at 0.25 V or more at dropout: the dropout bench reads 0.30 V
+at 0 C and 0.32 V at 100 C (slow_cold, extracted). A saturation-sized device would need W/L = 1753 and 27 % more gate
+capacitance.
+
+C_C is 5.5 pF (a 2 by 2 array of 30.3 um cap_cmim units, 4.95 pF at bcs). The rule C_C >= 2 beta g_ma C_PAR / g_mp,
+with beta = 0.5 and C_PAR = 100 pF at the minimum load of 0.1 mA, asks 2.16 pF at tt (g_ma = 49.4 uS, g_mp =
+2.29 mS) and 2.18 pF at fast_hot (42.0 uS, 1.93 mS), from the miller bench on the core's schematic (g_ma and g_mp
+are single devices' gm, which the flat extracted netlist does not name). The rest of C_C lowers the crossover to
+0.43 to 0.60 MHz, below the error amplifier's mirror poles near 6 MHz.
+
+**Minimum load.** Read the other way, the rule asks g_mp >= 2 beta g_ma C_PAR / C_C. With C_C = 4.95 pF (bcs) and
+C_PAR = 100 pF that is 1.0 mS at tt and 1.06 mS at slow_cold (g_ma = 52.6 uS). With g_mp / I_D near 22 /V at light
+load, the pass device reaches it near 45 uA. MODEL_MINLOAD The minimum load is set at 0.1 mA, twice that, and every
+phase-margin row includes 0.1 mA.
+
+## Production test
+
+The tester raises TEST_EN, releases TRST_N and runs TCK at 1 MHz. The sequencer first checks the window detector
+(CHECK swaps its taps, so both flags must read 1), then steps the sink through 0.1, 1 and 5 mA, samples both flags
+after a settling count at each code, and stops at the first failing step. It then shifts a frame out on TDO, most
+significant bit first, TDO changing on the rising edge of TCK.
+
+| bit | meaning |
+|---|---|
+| 1 | start bit, always 1 |
+| 2 | PASS |
+| 3 to 5 | failing step: 0 none, 1 detector check, 2 to 4 the 0.1, 1 and 5 mA codes |
+
+Tester procedure:
+
+1. Power VIN, VREF and IBIAS; hold TEST_EN and TRST_N low; wait 50 us.
+2. Raise TEST_EN, then release TRST_N (the selftest bench releases it 2.3 us later); run TCK at 1 MHz.
+3. While the sequencer holds each sink code, read the current into SGND, averaged over the last 4 us of the code.
+   Accept only if each code lies within 15 % of 0.1, 1 and 5 mA. The window detector proves that VOUT stayed in its
+   window, not that a load was applied: a part with an open sink leg and a weak pass device would read PASS without
+   this check.
+4. Read the frame on TDO after the last code; accept PASS with failing step 0.
+5. Optionally read VOUT on ATB while the sequencer steps (2 to 5 kOhm in series); ATB carries VSS once it is done.
+6. Drop TEST_EN. The sink's legs ramp off in about a microsecond, whichever pin drops first.
+
+In the selftest bench (extracted, tt), the last sink code ends 77 us after TEST_EN rises, and VOUT stays within
+0.877 to 0.928 V from test entry to the end of the frame.
+
+## Known limitations and open items
+
+- **Load release at the minimum load.** A load that falls from 5 mA to 0.1 mA in 1 us lifts VOUT by 146 to 169 mV
+  (to 1.066 V at fast_hot, 20 pF) for about 1 us, because the error amplifier's few microamps slew GATE through
+  C_C. The project's stretch row at 150 mV is unmet at every corner. The cure is a fast-transient boost path, later
+  work.
+- **Strap drop.** The divider senses VOUT on the pass device's drain strap, not at the port, so VOUT at the port sits
+  1.7 mV lower at 5 mA than at the sense point. Every row that it touches is met with 11 mV or more to spare.
+- **No trim.** VOUT is set by VREF and the divider; the specification's band is held before any trim. A digitally
+  trimmed reference is later work.
+- **Only the core is drawn.** The bias, sink, window detector, test mux and sequencer are schematics (or RTL) in
+  every figure; the sequencer has been through the kit's stock flow (doc/flow.md) but is not placed beside the core.
+  The flow's zero route violations come from its detailed router, which skips the LEF58 enclosure rules that it does
+  not support; the flow's own KLayout DRC and LVS of the sequencer were not run.
+- **Noise** is an estimate from .noise, which ngspice computes at the operating point; the regulator is not clocked
+  in mission mode.
+- OPEN_ITEMS
