@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 BUILD_TARGETS := $(COSIM_LIB) $(BUILD)/divider.checked $(LAYOUT)
 
-.PHONY: main all cosim layout logic logic-reset logic-bench unit signoff test plots crossings clean
+.PHONY: main all cosim layout logic logic-reset logic-bench unit signoff test plots crossings model-maps clean
 
 main: all
 	signoff sim signoff/gulvo.toml function --corner tt
@@ -90,3 +90,12 @@ plots: all
 crossings: all
 	signoff sim sweeps/crossings.toml ota sink window testmux regulation dropout stability \
 		--corner slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0 --out $(BUILD)/crossings
+
+# the model's phase margin and crossover over load and C_PAR at each corner, outside CI (doc/model_maps.md)
+MODEL_CORNERS := tt slow_cold fast_hot
+model-maps: $(LAYOUT)
+	@for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/gulvo.toml model --corner $$corner -j 2 --out $(BUILD)/model/run_$$corner || exit 1; \
+		$(PYTHON) model/maps.py $(BUILD)/model/run_$$corner/spec/model/$$corner $$corner $(BUILD)/model || exit 1; \
+	done
+	$(PYTHON) scripts/plot_model_maps.py $(BUILD)/model doc/model_pm_map.png

@@ -1,0 +1,686 @@
+#!/usr/bin/env python3
+"""Command bench of the behavioural model: block runs, fit, the regulator on transistors, comparison."""
+import csv
+import glob
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import gulvo  # noqa: E402
+import loopgain  # noqa: E402
+
+V_REF = 0.45
+# bench_core_sources in benches/common.inc: 0.2 Ohm in series with the supply
+SUPPLY_RESISTANCE = 0.2
+LINE_STEP = 0.03
+# the amplifier's output is swept to this far below its supply
+OTA_HEADROOM = 0.12
+PASS_DRAIN_LEVELS = [0.84, 0.87, 0.9, 0.93, 0.96]
+PASS_CAP_GATE_LEVELS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
+MISMATCH_COPIES = 100
+MISMATCH_SEED = 7
+DC_LOADS_MA = [0.1, 0.2, 0.3, 0.5, 0.75, 1, 1.5, 2, 2.5, 3, 3.5, 4, 4.5, 5]
+STABILITY_LOADS_MA = [0.1, 1, 5]
+STABILITY_CPAR_PF = [20, 100]
+NOISE_LOAD_MA = 0.1
+NOISE_CPAR_PF = 100
+CAP_FREQUENCY = 1e5
+POLE_FIT_HZ = (2e5, 2e6)
+
+
+class BenchError(Exception):
+    pass
+
+
+# running ngspice
+
+# a singular matrix on the way through gmin stepping is not a failure; a step that gives up is
+FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|doanalyses|timestep too small|no such vector|"
+                     r"gmin stepping failed|source stepping failed|can't find|cannot find|unknown subckt|"
+                     r"unable to find", re.IGNORECASE)
+
+
+def spiceinit(folder):
+    lines = ["set num_threads=1"]
+    osdi = sorted(glob.glob(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi")))
+    if not osdi:
+        raise BenchError("no OSDI models under PDK_ROOT")
+    lines += [f"osdi '{path}'" for path in osdi]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_deck(folder, name, text, timeout=600):
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran past {timeout} s")
+    output = result.stdout + result.stderr
+    with open(log, "w") as handle:
+        handle.write(output)
+    bad = [line for line in output.splitlines() if FAILURE.search(line)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}): {'; '.join(bad[:3])}; see {log}")
+    return output
+
+
+def read_table(path, columns):
+    """A wrdata file with a header line; every value finite, exactly `columns` columns."""
+    try:
+        with open(path) as handle:
+            header = handle.readline()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}")
+    if not header.split() or data.size == 0:
+        raise BenchError(f"{path} is empty")
+    if data.shape[1] != columns:
+        raise BenchError(f"{path} has {data.shape[1]} columns, expected {columns}")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds a value that is not a number")
+    return data
+
+
+def tagged(output, tag, count):
+    """Values echoed by a deck as 'tag value ...'."""
+    rows = []
+    for line in output.splitlines():
+        fields = line.split()
+        if fields and fields[0] == tag:
+            try:
+                rows.append([float(field) for field in fields[1:]])
+            except ValueError:
+                raise BenchError(f"garbled line: {line}")
+    if len(rows) != count:
+        raise BenchError(f"expected {count} lines '{tag}', found {len(rows)}")
+    values = np.array(rows)
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"a '{tag}' value is not a number")
+    return values
+
+
+# decks
+
+def header_lines(header_path):
+    return f'.include "{header_path}"\n'
+
+
+def mismatch_header(header_path, folder):
+    """The corner's header with the kit's mismatch sections of MOS and resistor models."""
+    with open(header_path) as handle:
+        lines = handle.read().splitlines()
+    out, swapped = [], 0
+    for line in lines:
+        match = re.match(r"^\.lib\s+(\S+/corner(MOSlv|RES)\.lib)\s+(\w+)\s*$", line)
+        if match and not match.group(3).endswith("_mismatch"):
+            line = f".lib {match.group(1)} {match.group(3)}_mismatch"
+            swapped += 1
+        line = re.sub(r"seed=\d+", f"seed={MISMATCH_SEED}", line)
+        out.append(line)
+    if swapped != 2:
+        raise BenchError(f"{header_path}: found {swapped} of the 2 model sections to turn mismatch on in")
+    path = os.path.join(folder, "header_mismatch.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(out) + "\n")
+    return path
+
+
+def ota_servo(index, target="target"):
+    # the servo holds the output at the target at DC only; 1 GH is open from 1 kHz up
+    return (f"Ibias{index} ibn{index} 0 1u\n"
+            f"Bservo{index} servo{index} 0 V = 0.45 + v({target}) - v(out{index})\n"
+            f"Lservo{index} servo{index} inp{index} 1e9\n")
+
+
+def ota_ac_levels(supply):
+    """Every 0.1 V from 0.15 V, and the top of the amplifier's sweep at the lowest supply."""
+    top = round(supply - LINE_STEP - OTA_HEADROOM, 3)
+    return [round(level, 3) for level in np.arange(0.15, top - 0.05, 0.1)] + [top]
+
+
+def ota_deck(header, supply):
+    levels = " ".join(f"{level:g}" for level in ota_ac_levels(supply))
+    return f"""gulvo model: error amplifier alone, from its schematic
+{header_lines(header)}.include "{ROOT}/cells/gulvo_ota.spice"
+Vsupply vin 0 {supply}
+Vinn inn 0 {V_REF}
+Vtarget target 0 0.6
+
+* input needed against output level
+XDC vin 0 inn inp1 ibn1 out1 gulvo_ota
+{ota_servo(1)}Cload1 out1 0 1p
+
+* transconductance, output at ac ground through 1 F
+XGM vin 0 inn inp2 ibn2 out2 gulvo_ota
+{ota_servo(2)}Cdrive2 drive2 inp2 1
+Vdrive2 drive2 0 DC 0 AC 1
+Cshort2 out2 sense2 1
+Vsense2 sense2 0 0
+
+* output admittance, inputs at ac ground
+XYO vin 0 inn inp3 ibn3 out3 gulvo_ota
+{ota_servo(3)}Cground3 inp3 0 1
+Cdrive3 drive3 out3 1
+Vdrive3 drive3 0 DC 0 AC 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach step -1 0 1
+  let level = {supply} + $step * {LINE_STEP}
+  let top = level - {OTA_HEADROOM}
+  alter vsupply dc = $&level
+  dc Vtarget 0.1 $&top 0.005
+  wrdata ota_dc_{{$step}}.txt v(out1) v(inp1) v(vin)
+  destroy
+end
+alter vsupply dc = {supply}
+foreach level {levels}
+  alter vtarget dc = $level
+  ac dec 20 1k 100meg
+  wrdata ota_ac_{{$level}}.txt v(out2) i(vsense2) i(vdrive3)
+  destroy
+end
+.endc
+.end
+"""
+
+
+def pass_deck(header, supply):
+    drains = " ".join(f"{level:g}" for level in PASS_DRAIN_LEVELS)
+    gates = " ".join(f"{level:g}" for level in PASS_CAP_GATE_LEVELS if level < supply - 0.1)
+    return f"""gulvo model: pass device with its miller capacitor, from its schematic
+{header_lines(header)}.include "{ROOT}/cells/gulvo_pass.spice"
+Vsupply vin 0 {supply}
+Vgate gate 0 DC 0.6 AC 1
+Vdrain vout 0 0.9
+XPASS vin gate vout gulvo_pass
+.control
+set wr_singlescale
+set wr_vecnames
+foreach drain {drains}
+  alter vdrain dc = $drain
+  dc Vgate 0 {supply - 0.05:.3f} 0.002
+  wrdata pass_dc_{{$drain}}.txt i(vdrain)
+  destroy
+end
+alter vdrain dc = 0.9
+foreach gate {gates}
+  alter vgate dc = $gate
+  ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}
+  wrdata pass_ac_{{$gate}}.txt i(vgate) i(vdrain)
+  destroy
+end
+.endc
+.end
+"""
+
+
+def divider_deck(header, supply):
+    return f"""gulvo model: divider alone, from its schematic, FB loaded by the error amplifier's input
+{header_lines(header)}.include "{ROOT}/cells/gulvo_divider.spice"
+.include "{ROOT}/cells/gulvo_ota.spice"
+Vsupply vin 0 {supply}
+Vout vout 0 DC 0.9 AC 1
+XDIV vout tlo fb thi 0 gulvo_divider
+XOTA vin 0 inn fb ibn out gulvo_ota
+Ibias ibn 0 1u
+* servo on the inverting input holds the amplifier's output at 0.6 V at DC only
+Bservo servo 0 V = v(fb) + v(out) - 0.6
+Lservo servo inn 1e9
+Cload out 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let beta = v(fb) / v(vout)
+let resistance = v(vout) / -i(vout)
+echo "divider_dc $&beta $&resistance"
+ac dec 20 1k 1g
+wrdata divider_ac.txt v(fb)
+.endc
+.end
+"""
+
+
+def cmim_lines(text):
+    """cap_cmim instances of a netlist: (node, node, w, l)."""
+    found = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 4 and fields[0][:1].upper() == "X" and "cap_cmim" in fields:
+            position = fields.index("cap_cmim")
+            values = dict(field.split("=", 1) for field in fields[position + 1:] if "=" in field)
+            if "w" not in values or "l" not in values or position != 3:
+                raise BenchError(f"unread cap_cmim line: {line}")
+            found.append((fields[1], fields[2], values["w"], values["l"]))
+    return found
+
+
+def capacitor_deck(header, groups):
+    """Each group of cap_cmim units between its own driven node and ground, valued at the corner."""
+    lines = [f"gulvo model: cap_cmim units valued by the kit's model at the corner", header_lines(header).strip()]
+    for name, units in groups.items():
+        lines.append(f"V{name} {name} 0 DC 0 AC 1")
+        for index, (_, _, width, length) in enumerate(units):
+            lines.append(f"X{name}{index} {name} 0 cap_cmim w={width} l={length}")
+    lines += [".control", f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}"]
+    for name in groups:
+        lines.append(f"let c_{name} = -imag(i(v{name})) / (2 * pi * {CAP_FREQUENCY:g})")
+        lines.append(f'echo "capacitance $&c_{name}"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def mismatch_deck(header, supply):
+    lines = ["gulvo model: mismatch of the error amplifier and the divider, one draw per copy, from the schematics",
+             header_lines(header).strip(),
+             f'.include "{ROOT}/cells/gulvo_ota.spice"',
+             f'.include "{ROOT}/cells/gulvo_divider.spice"',
+             f"Vsupply vin 0 {supply}", f"Vinp inp 0 {V_REF}", "Vout vout 0 0.9"]
+    # each amplifier follows on its inverting input with a 0.15 V shift, so its output sits near 0.6 V and
+    # INP - INN is its offset
+    for index in range(MISMATCH_COPIES):
+        lines.append(f"XOTA{index} vin 0 inn{index} inp ibn{index} out{index} gulvo_ota")
+        lines.append(f"Ibias{index} ibn{index} 0 1u")
+        lines.append(f"Vshift{index} out{index} inn{index} 0.15")
+        lines.append(f"XDIV{index} vout tlo{index} fb{index} thi{index} 0 gulvo_divider")
+    lines += [".control", "op"]
+    for index in range(MISMATCH_COPIES):
+        lines.append(f"let offset = v(inp) - v(inn{index})")
+        lines.append(f"let beta = v(fb{index}) / v(vout)")
+        lines.append(f'echo "mismatch $&offset $&beta"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+BENCH_RESISTORS = ["rsupply", "rreference", "rbias"]
+
+
+def noise_vectors(divider_instances):
+    return (["onoise_spectrum"] + [f"onoise_n.xcore.{instance}.nr1" for instance in divider_instances]
+            + [f"onoise_r.xsources.{name}" for name in BENCH_RESISTORS])
+
+
+def regulator_deck(header, netlist, supply, divider_instances):
+    """The drawn core as extracted, with the sources and neighbours of benches/regulation.sp and stability.sp."""
+    loads = " ".join(f"{load * 1e-3:g}" for load in DC_LOADS_MA)
+    points = [(load, cpar) for load in STABILITY_LOADS_MA for cpar in STABILITY_CPAR_PF]
+    tian = []
+    for index, (load, cpar) in enumerate(points):
+        tian.append(f"""alterparam iload={load:g}m
+alterparam cpar={cpar:g}p
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 20 100 1g
+wrdata tian_v_{index}.txt v(fbin) i(vprobe)
+destroy
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 20 100 1g
+wrdata tian_i_{index}.txt v(fbin) i(vprobe)
+destroy""")
+    tian = "\n".join(tian)
+    return f"""gulvo model: the regulator on transistors, the drawn core extracted
+{header_lines(header)}.include "{netlist}"
+.include "{ROOT}/benches/common.inc"
+.param iload=1m cpar=100p vac=1 iac=0 supply={supply}
+XSOURCES vin vref ibn bench_core_sources level={{supply}}
+XCORE vin 0 vref ibn fb fbin vout tlo thi gulvo_core
+XNEXT vin vref vout thi tlo ibn bench_core_next
+Iisland vout 0 {{iload}}
+Cpar vout 0 {{cpar}}
+Vprobe fb fbin DC 0 AC {{vac}}
+Iprobe 0 fbin DC 0 AC {{iac}}
+.control
+set wr_singlescale
+set wr_vecnames
+foreach load {loads}
+  alterparam iload=$load
+  reset
+  op
+  let out = v(vout)
+  let supply_pin = v(vin)
+  echo "regulator_dc $load $&out $&supply_pin"
+  destroy
+end
+foreach step -1 1
+  let level = {supply} + $step * {LINE_STEP}
+  alterparam supply=$&level
+  alterparam iload=1m
+  reset
+  op
+  let out = v(vout)
+  let supply_pin = v(vin)
+  echo "regulator_line $&supply_pin $&out"
+  destroy
+end
+alterparam supply={supply}
+{tian}
+alterparam iload={NOISE_LOAD_MA:g}m
+alterparam cpar={NOISE_CPAR_PF:g}p
+alterparam vac=0
+alterparam iac=0
+reset
+noise v(vout) vprobe dec 20 10 10meg 1
+let total = noise2.onoise_total
+echo "regulator_noise $&total"
+setplot noise1
+wrdata noise_spectrum.txt {" ".join(noise_vectors(divider_instances))}
+.endc
+.end
+"""
+
+
+# fits
+
+def complex_columns(data, first):
+    return data[:, first] + 1j * data[:, first + 1]
+
+
+def pole_from_phase(frequency, response):
+    """Single pole whose phase matches the response's over POLE_FIT_HZ: tan(-phi) = f / f_p."""
+    band = (frequency >= POLE_FIT_HZ[0]) & (frequency <= POLE_FIT_HZ[1])
+    if band.sum() < 3:
+        raise BenchError("too few points in the pole fit band")
+    lag = np.tan(-np.angle(response[band] / response[0]))
+    if np.any(lag <= 0):
+        raise BenchError("the response does not lag in the pole fit band")
+    return float(np.sum(frequency[band] ** 2) / np.sum(frequency[band] * lag))
+
+
+def fit_ota(folder, supply):
+    curves = []
+    for step in (-1, 0, 1):
+        data = read_table(os.path.join(folder, f"ota_dc_{step}.txt"), 4)
+        level, needed, v_in = data[:, 1], data[:, 2] - V_REF, data[:, 3]
+        if np.any(np.diff(level) <= 0):
+            raise BenchError(f"error amplifier output does not follow the servo at supply step {step}")
+        curves.append((float(np.mean(v_in)), level, needed))
+    low = max(curve[1][0] for curve in curves)
+    high = min(curve[1][-1] for curve in curves)
+    grid = np.linspace(low, high, 200)
+    table = np.array([np.interp(grid, level, needed) for _, level, needed in curves])
+    g_ma, g_oa, c_oa, poles = [], [], [], []
+    for level in ota_ac_levels(supply):
+        data = read_table(os.path.join(folder, f"ota_ac_{level:g}.txt"), 7)
+        frequency = data[:, 0]
+        transconductance = complex_columns(data, 3)
+        admittance = -complex_columns(data, 5)
+        g_ma.append(transconductance[0].real)
+        g_oa.append(admittance[0].real)
+        at = np.argmin(abs(frequency - CAP_FREQUENCY))
+        c_oa.append(admittance[at].imag / (2 * np.pi * frequency[at]))
+        poles.append(pole_from_phase(frequency, transconductance))
+    if min(g_ma) <= 0 or min(g_oa) <= 0:
+        raise BenchError("error amplifier transconductance or output conductance is not positive")
+    return gulvo.Ota(grid, np.array([curve[0] for curve in curves]), table, np.array(ota_ac_levels(supply)),
+                     np.array(g_ma), np.array(g_oa), float(np.median(c_oa)), float(np.median(poles)))
+
+
+def fit_pass(folder, supply, c_c_schematic):
+    rows, v_sg = [], None
+    for drain in sorted(PASS_DRAIN_LEVELS, reverse=True):
+        data = read_table(os.path.join(folder, f"pass_dc_{drain:g}.txt"), 2)
+        gate_source = supply - data[::-1, 0]
+        keep = gate_source >= 0.1
+        v_sg = gate_source[keep]
+        rows.append(data[::-1, 1][keep])
+    gates = sorted((level for level in PASS_CAP_GATE_LEVELS if level < supply - 0.1), reverse=True)
+    c_gp, c_gd = [], []
+    omega = 2 * np.pi * CAP_FREQUENCY
+    for gate in gates:
+        data = read_table(os.path.join(folder, f"pass_ac_{gate:g}.txt"), 5)
+        total = -data[0, 2] / omega
+        to_drain = data[0, 4] / omega
+        c_gp.append(total - to_drain)
+        c_gd.append(to_drain - c_c_schematic)
+    if min(c_gp) <= 0 or min(c_gd) <= 0:
+        raise BenchError("pass device capacitances are not positive")
+    return gulvo.PassDevice(v_sg, supply - np.array(sorted(PASS_DRAIN_LEVELS, reverse=True)), np.array(rows),
+                            supply - np.array(gates), np.array(c_gp), np.array(c_gd))
+
+
+def fit_divider(folder, output, sigma_beta):
+    beta, resistance = tagged(output, "divider_dc", 1)[0]
+    data = read_table(os.path.join(folder, "divider_ac.txt"), 3)
+    pole = pole_from_phase(data[:, 0], complex_columns(data, 1))
+    if not 0 < beta < 1 or resistance <= 0:
+        raise BenchError(f"divider ratio {beta} or resistance {resistance} out of range")
+    return gulvo.Divider(float(beta), float(resistance), pole, sigma_beta)
+
+
+def net(node):
+    return node.split("__")[0]
+
+
+def core_parasitics(netlist_text):
+    """cap_cmim units of the extracted core and its wiring capacitance around GATE and VOUT."""
+    units = cmim_lines(netlist_text)
+    if not units:
+        raise BenchError("no cap_cmim in the extracted netlist")
+    gate_nets = {net(top) for top, _, _, _ in units}
+    bottom_nets = {net(bottom) for _, bottom, _, _ in units}
+    if len(gate_nets) != 1 or bottom_nets != {"VOUT"}:
+        raise BenchError(f"Miller capacitor between {gate_nets} and {bottom_nets}, expected GATE and VOUT")
+    gate = gate_nets.pop()
+    between, gate_other, out_other = 0.0, 0.0, 0.0
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][:1].upper() != "C":
+            continue
+        if len(fields) != 4:
+            raise BenchError(f"unread capacitor line: {line}")
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise BenchError(f"unread capacitor value: {line}")
+        pair = {net(fields[1]), net(fields[2])}
+        if pair == {gate, "VOUT"}:
+            between += value
+        elif gate in pair:
+            gate_other += value
+        elif "VOUT" in pair:
+            out_other += value
+    return units, between, gate_other, out_other
+
+
+def fit_mismatch(output):
+    values = tagged(output, "mismatch", MISMATCH_COPIES)
+    return float(np.std(values[:, 0], ddof=1)), float(np.std(values[:, 1], ddof=1))
+
+
+def tian_margins(folder, index):
+    voltage = read_table(os.path.join(folder, f"tian_v_{index}.txt"), 5)
+    current = read_table(os.path.join(folder, f"tian_i_{index}.txt"), 5)
+    if voltage.shape != current.shape or np.any(voltage[:, 0] != current[:, 0]):
+        raise BenchError(f"Tian runs {index} do not share their frequencies")
+    runs = [complex_columns(voltage, 1), complex_columns(voltage, 3), complex_columns(current, 1),
+            complex_columns(current, 3)]
+    try:
+        pm, ugf, _, _ = loopgain.margins(voltage[:, 0], loopgain.loop_gain(*runs))
+    except SystemExit as error:
+        raise BenchError(f"Tian run {index}: {error}")
+    return pm, ugf
+
+
+def noise_shares(folder, divider_instances):
+    """Output noise integrated from 10 Hz to 10 MHz, and the shares of the divider's resistors and the bench's sources."""
+    names = noise_vectors(divider_instances)
+    data = read_table(os.path.join(folder, "noise_spectrum.txt"), len(names) + 1)
+    frequency = data[:, 0]
+    if frequency[0] > 10 * 1.001 or frequency[-1] < 10e6 * 0.999:
+        raise BenchError("the noise run does not span 10 Hz to 10 MHz")
+
+    def power(column):
+        return float(np.trapezoid(data[:, column] ** 2, frequency))
+
+    total = power(1)
+    divider = sum(power(2 + index) for index in range(len(divider_instances)))
+    bench = sum(power(2 + len(divider_instances) + index) for index in range(len(BENCH_RESISTORS)))
+    if total <= 0:
+        raise BenchError("the output noise is zero")
+    if divider <= 0:
+        raise BenchError("the divider's resistors make no noise in this run")
+    return math.sqrt(total), 100 * divider / total, 100 * bench / total
+
+
+def rhigh_instances(netlist_text):
+    return [line.split()[0].lower() for line in netlist_text.splitlines()
+            if line[:1].upper() == "X" and " rhigh " in f" {line} "]
+
+
+# the bench
+
+def worst_difference(model_values, transistor_values):
+    model_values, transistor_values = np.asarray(model_values), np.asarray(transistor_values)
+    if model_values.shape != transistor_values.shape or model_values.size == 0:
+        raise BenchError("model and transistor figures do not pair up")
+    return float(np.max(np.abs(model_values - transistor_values)))
+
+
+def worst_signed(values):
+    """The value farthest from zero, its sign kept."""
+    if len(values) == 0:
+        raise BenchError("no values to take the worst of")
+    return float(max(values, key=abs))
+
+
+def label(load_ma, cpar_pf=None):
+    text = f"{load_ma:g}ma" if cpar_pf is None else f"{load_ma:g}ma_{cpar_pf:g}pf"
+    return text.replace(".", "p")
+
+
+def main():
+    started = time.time()
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"signoff's environment is incomplete: {error}")
+    spiceinit(folder)
+    with open(netlist) as handle:
+        netlist_text = handle.read()
+    with open(os.path.join(ROOT, "cells", "gulvo_pass.spice")) as handle:
+        schematic_units = cmim_lines(handle.read())
+
+    # block runs, schematics
+    units, c_between, c_gate_wire, c_out_wire = core_parasitics(netlist_text)
+    capacitance = tagged(run_deck(folder, "capacitors", capacitor_deck(header, {"ext": units, "sch": schematic_units})),
+                         "capacitance", 2)
+    c_c_extracted, c_c_schematic = float(capacitance[0][0]), float(capacitance[1][0])
+    run_deck(folder, "ota", ota_deck(header, supply))
+    run_deck(folder, "pass", pass_deck(header, supply))
+    divider_output = run_deck(folder, "divider", divider_deck(header, supply))
+    sigma_offset, sigma_beta = fit_mismatch(
+        run_deck(folder, "mismatch", mismatch_deck(mismatch_header(header, folder), supply)))
+
+    ota = fit_ota(folder, supply)
+    device = fit_pass(folder, supply, c_c_schematic)
+    divider = fit_divider(folder, divider_output, sigma_beta)
+    core = gulvo.Core(ota, device, divider, c_c_extracted + c_between, c_gate_wire, c_out_wire, V_REF, sigma_offset)
+
+    # the regulator, transistors
+    divider_instances = rhigh_instances(netlist_text)
+    output = run_deck(folder, "regulator", regulator_deck(header, netlist, supply, divider_instances))
+    dc = tagged(output, "regulator_dc", len(DC_LOADS_MA))
+    line = tagged(output, "regulator_line", 2)
+
+    def supply_at(load):
+        return supply - SUPPLY_RESISTANCE * (load + V_REF / divider.beta / divider.resistance)
+
+    model_dc = [gulvo.vout(core, load, supply_at(load)) for load in dc[:, 0]]
+    figures = [("dc_error_mv", 1e3 * worst_difference(model_dc, dc[:, 1]))]
+    figures.append(("model_vout_1ma_v", gulvo.vout(core, 1e-3, supply_at(1e-3))))
+    for load in STABILITY_LOADS_MA:
+        resistance = gulvo.output_resistance(core, load * 1e-3, supply_at(load * 1e-3))
+        figures.append((f"rout_model_{label(load)}_ohm", resistance))
+    slope = -np.gradient(dc[:, 1], dc[:, 0])
+    for load in STABILITY_LOADS_MA:
+        figures.append((f"rout_transistors_{label(load)}_ohm",
+                        float(np.interp(load * 1e-3, dc[:, 0], slope))))
+    figures.append(("line_model_mv_per_v", 1e3 * gulvo.line_regulation(core, 1e-3, supply_at(1e-3))))
+    figures.append(("line_transistors_mv_per_v", 1e3 * (line[1, 1] - line[0, 1]) / (line[1, 0] - line[0, 0])))
+
+    points, differences = [], []
+    index = 0
+    for load in STABILITY_LOADS_MA:
+        for cpar in STABILITY_CPAR_PF:
+            pm_tian, ugf_tian = tian_margins(folder, index)
+            pm_model, ugf_model = gulvo.margins(core, load * 1e-3, cpar * 1e-12, supply_at(load * 1e-3))
+            name = label(load, cpar)
+            figures += [(f"pm_model_{name}_deg", pm_model), (f"pm_tian_{name}_deg", pm_tian),
+                        (f"pm_difference_{name}_deg", pm_model - pm_tian),
+                        (f"ugf_model_{name}_mhz", ugf_model / 1e6), (f"ugf_tian_{name}_mhz", ugf_tian / 1e6)]
+            points.append((load, cpar, pm_model, pm_tian))
+            differences.append(pm_model - pm_tian)
+            index += 1
+    figures.append(("model_pm_deg", min(point[2] for point in points)))
+    figures.append(("pm_difference_worst_deg", worst_signed(differences)))
+
+    v_out = gulvo.vout(core, 1e-3, supply_at(1e-3))
+    figures += [("offset_sigma_mv", 1e3 * sigma_offset), ("beta_sigma_ppm", 1e6 * sigma_beta / divider.beta),
+                ("vout_3sigma_mv", 3e3 * gulvo.sigma_vout(core, v_out))]
+    figures.append(("min_load_ua", 1e6 * gulvo.minimum_load(core, 100e-12, supply)))
+
+    noise, divider_share, bench_share = noise_shares(folder, divider_instances)
+    figures += [("noise_uvrms", 1e6 * noise), ("noise_divider_pct", divider_share), ("noise_bench_pct", bench_share)]
+
+    point = gulvo.operating_point(core, 0.1e-3, supply_at(0.1e-3))
+    terms = gulvo.small_signal(core, point, 100e-12)
+    p1, p2, zero = gulvo.poles_and_zero(terms)
+    figures += [("beta", divider.beta), ("c_c_pf", core.c_c * 1e12), ("g_ma_us", terms.g_ma * 1e6),
+                ("g_mp_0p1ma_ms", terms.g_mp * 1e3), ("mirror_pole_mhz", ota.mirror_pole_hz / 1e6),
+                ("fb_pole_mhz", divider.pole_hz / 1e6), ("p1_0p1ma_100pf_khz", p1 / 1e3),
+                ("p2_0p1ma_100pf_mhz", p2 / 1e6), ("rhp_zero_0p1ma_mhz", zero / 1e6)]
+    figures.append(("bench_seconds", time.time() - started))
+
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a number")
+        print(f"{name} = {value:.6g}")
+
+    with open(os.path.join(folder, "pm_points.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["iload_ma", "cpar_pf", "pm_model_deg", "pm_tian_deg"])
+        writer.writerows(points)
+    with open(os.path.join(folder, "parameters.json"), "w") as handle:
+        json.dump(parameters(core, supply), handle, indent=1)
+    return 0
+
+
+def parameters(core, supply):
+    """The fitted model, for the maps drawn outside CI."""
+    def plain(value):
+        return value.tolist() if isinstance(value, np.ndarray) else value
+    return {"supply": supply,
+            "ota": {key: plain(value) for key, value in vars(core.ota).items()},
+            "device": {key: plain(value) for key, value in vars(core.device).items()},
+            "divider": vars(core.divider),
+            "core": {key: plain(getattr(core, key)) for key in ("c_c", "c_gate_wire", "c_out_wire", "v_ref",
+                                                                   "sigma_offset")}}
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, gulvo.ModelError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,122 @@
+# Behavioural model
+
+model/gulvo.py models the regulator from the figures of its blocks. model/bench.py is the command bench `model`.
+It simulates the blocks at the corner that signoff gives it, fits the parameters, runs the regulator on
+transistors through the same header (the drawn core extracted with wire resistance and capacitance) and prints
+the model beside the transistors.
+
+## Equations
+
+DC output. The loop holds FB where the error amplifier's input is balanced for the gate level that the pass
+device needs:
+
+    VOUT = (VREF + V_OS(V_GATE, VIN)) / beta
+    V_GATE = VIN - V_SG(I_LOAD + VOUT / R_DIV, VIN - VOUT)
+
+V_OS is the input voltage (INP - INN) that the amplifier needs to hold its output at V_GATE. It holds the systematic
+offset and the finite gain's share, (V_GATE - V_GATE0) / A. Load regulation is dVOUT/dI_LOAD, about
+1 / (beta A g_mp), and line regulation is dVOUT/dVIN with both tables read at the new supply. The spread from
+mismatch is
+
+    sigma_VOUT^2 = (sigma_OS / beta)^2 + (VOUT sigma_beta / beta)^2
+
+Loop. With the loop broken at FB, the gate node (C1 to ground, C_C' to VOUT) and the output node (C2 to ground)
+give
+
+    T(s) = beta(s) g_ma(s) (g_mp - s C_C') / D(s)
+    D(s) = (g_oa + s (C1 + C_C')) (g_o + s (C2 + C_C')) + s C_C' (g_mp - s C_C')
+    g_ma(s) = g_ma / (1 + s / w_mirror),  beta(s) = beta / (1 + s / w_FB)
+
+The roots of D(s) are the dominant pole and the output pole that C_C splits apart, g_mp / C_C' is the
+right-half-plane zero, and the phase margin and crossover come from T(f) by the same routine as the Tian bench
+(scripts/loopgain.py). C1 = C_oa + C_gp + the extracted wiring on GATE, C_C' = C_C + C_gd, C2 = C_PAR + the
+extracted wiring on VOUT, g_o = g_ds + 1 / R_DIV.
+
+## Parameters
+
+Every parameter comes from a run of the same bench at the same corner. The block decks include the block
+schematics themselves, since the drawn core is extracted flat.
+
+| parameter | source |
+|---|---|
+| V_OS against output level and supply (3 supplies, VIN and VIN +- 30 mV) | error amplifier schematic, DC servo on INP |
+| g_ma, g_oa against output level; C_oa; mirror pole | error amplifier schematic, AC with the output at AC ground, and with the inputs at AC ground |
+| I_D against V_SG and V_SD; g_mp, g_ds as its slopes | pass device schematic (gulvo_pass), DC sweeps |
+| C_gp (gate to VIN), C_gd (gate to drain) against V_SG | gulvo_pass schematic, AC at 100 kHz; C_gd is the gate-to-VOUT capacitance less the schematic's cap_cmim units valued at the corner |
+| beta, R_DIV, FB pole | divider schematic, FB loaded by the amplifier's input |
+| sigma_OS, sigma_beta | 100 copies each of the amplifier and divider schematics in one operating point, the kit's mismatch sections on, fixed seed |
+| C_C | the cap_cmim units read from the extracted netlist ($SIGNOFF_NETLIST), valued by the kit's model at the corner, plus the extracted wiring between GATE and VOUT |
+| C1, C2 wiring | the extracted netlist's capacitors on GATE and on VOUT |
+
+The mirror pole and the FB pole are single poles fitted to the phase of g_ma(f) and beta(f) from 0.2 to 2 MHz,
+around the crossover, so they stand for the amplifier's pole-zero doublet and the divider's distributed
+capacitance there.
+
+The transistor side is the drawn core extracted, with the sources and neighbours of benches/regulation.sp and
+benches/stability.sp: a DC load sweep at 14 points from 0.1 to 5 mA, VIN stepped by +-30 mV at 1 mA, the Tian
+probe at the six points of the locked phase_margin row, and one .noise run at 0.1 mA and 100 pF.
+
+## Figures
+
+`signoff sim signoff/gulvo.toml model --corner CORNER` (run by `make model-maps`), the model against the drawn
+core extracted. Block parameters are from schematics.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| dc_error_mv, largest model - transistors, 0.1 to 5 mA | 1.69 | 1.73 | 1.70 |
+| model VOUT at 1 mA (V) | 0.89952 | 0.89940 | 0.89964 |
+| R_OUT at 1 mA, model / transistors (Ohm) | 0.35 / 0.69 | 0.32 / 0.66 | 0.47 / 0.81 |
+| R_OUT at 5 mA, model / transistors (Ohm) | 0.13 / 0.46 | 0.14 / 0.48 | 0.14 / 0.47 |
+| line regulation at 1 mA, model / transistors (mV/V) | 0.53 / 0.58 | 0.70 / 0.78 | 0.44 / 0.47 |
+| lowest phase margin, model / Tian (deg), 0.1 mA, 100 pF | 72.5 / 70.8 | 73.9 / 72.0 | 71.3 / 69.9 |
+| largest PM difference, model - Tian (deg) | +1.74 | +2.02 | +1.36 |
+| crossover at 0.1 mA, 100 pF, model / Tian (MHz) | 0.594 / 0.591 | 0.560 / 0.554 | 0.577 / 0.580 |
+| offset sigma (mV) | 1.23 | 1.23 | 1.20 |
+| divider ratio sigma (ppm) | 1700 | 1704 | 1695 |
+| VOUT 3 sigma from the block sigmas (mV) | 8.7 | 8.7 | 8.5 |
+| least load for the Miller rule at 100 pF (uA) | 29.5 | 24.1 | 34.9 |
+| C_C extracted (pF) | 5.56 | 6.11 | 5.01 |
+| g_ma (uS) / g_mp at 0.1 mA (mS) | 45.2 / 2.29 | 46.7 / 2.52 | 39.7 / 1.93 |
+| mirror pole / FB pole (MHz) | 5.9 / 15.8 | 6.2 / 11.9 | 5.2 / 25.1 |
+| output pole / RHP zero at 0.1 mA, 100 pF (MHz) | 3.70 / 64.6 | 4.11 / 64.9 | 3.10 / 60.3 |
+| output noise, 10 Hz to 10 MHz, 0.1 mA (uV rms, estimate) | 139 | 134 | 151 |
+| its share from the divider's rhigh units / the bench's source resistors (%) | 29 / 3.8 | 35 / 3.5 | 19 / 3.9 |
+| bench run time (s, one core) | 62 | 70 | 68 |
+
+The model is 0.1 mV high at 0.1 mA and 1.7 mV high at 5 mA at every corner, the difference growing by 0.33 mV per
+mA. That is the drain strap between the divider's tap and the VOUT port, which the model leaves out: about
+0.33 Ohm, the same as the gap between the model's and the transistors' R_OUT at 1 and 5 mA (notes/extracted_core_figures.md gives the strap's
+0.35 Ohm). The transistors' R_OUT is the slope of the load sweep (at 0.1 mA, the chord from 0.1 to 0.2 mA, so it
+differs more from the model's slope there: 2.46 against 1.97 Ohm at tt, 5.94 against 3.6 Ohm at fast_hot, where
+the amplifier's gain falls with its output near 1.06 V).
+
+The model's phase margin is 1.3 to 2.0 deg above the Tian probe at every point, with the crossover within 1 %.
+The model leaves out the amplifier's cascode nodes and the distributed resistance of the drawn gate bars; no run
+has separated their shares of the difference.
+
+The 3 sigma spread that the model predicts, 8.5 to 8.7 mV about 0.8995 V, is 0.8908 to 0.9082 V. The accuracy
+band is 0.864 to 0.936 V. The mismatch run of the accuracy_mismatch row (30 samples at every corner, the core
+extracted) spans 0.8904 to 0.9046 V in the project's results table.
+
+Minimum load. The Miller rule C_C >= 2 beta g_ma C_PAR / g_mp at 100 pF, with g_mp against I_LOAD from the pass
+device's fit and C_C as extracted, holds down to 24 to 35 uA. The stated minimum load, 0.1 mA, is about three
+times the worst of these, and the row model_minimum_load holds the figure to 100 uA.
+
+Noise is an estimate from .noise. ngspice gives each rhigh unit of the divider its thermal and 1/f noise (the
+bench fails when the divider's units are silent), and their share is printed as noise_divider_pct.
+
+## Rows
+
+| row | figure | bound | corners |
+|---|---|---|---|
+| model_agreement (locked) | dc_error_mv | at most 5 mV | tt |
+| model_vout_1ma | model_vout_1ma_v | 0.864 to 0.936 V | all |
+| model_phase_margin | model_pm_deg, the lowest of the six points | at least 45 deg | all |
+| model_minimum_load | min_load_ua | at most 100 uA | all |
+
+The planted fault divider_taps_swapped (tests/faults/) moves the FB tap from 18 to 17 units of 36. With the patch
+applied to a scratch copy, `make layout` and the model bench at tt gave model_vout_1ma_v = 0.9524 V, outside the
+band, and dc_error_mv = 1.72 (the transistors moved with it). The fault entry divider_taps_swapped_model holds
+that row to failing.
+
+The phase margin over a dense grid of load and C_PAR is in doc/model_maps.md.
