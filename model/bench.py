@@ -49,16 +49,6 @@ FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|doanalyses|time
                      r"unable to find", re.IGNORECASE)
 
 
-def spiceinit(folder):
-    lines = ["set num_threads=1"]
-    osdi = sorted(glob.glob(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi")))
-    if not osdi:
-        raise BenchError("no OSDI models under PDK_ROOT")
-    lines += [f"osdi '{path}'" for path in osdi]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
 def run_deck(folder, name, text, timeout=600):
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
@@ -575,7 +565,6 @@ def main():
         supply = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise BenchError(f"signoff's environment is incomplete: {error}")
-    spiceinit(folder)
     with open(netlist) as handle:
         netlist_text = handle.read()
     with open(os.path.join(ROOT, "cells", "gulvo_pass.spice")) as handle:
