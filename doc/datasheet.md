@@ -17,7 +17,7 @@ Sources of the figures. Each figure names its run and its source:
   8 cores). Where the bench holds other blocks too (bias, window, sink, test mux, the sequencer through d_cosim),
   those are schematics.
 - **schematic**: `signoff sim ... --schematic`, or a block bench that includes a schematic itself.
-- **model**: model/gulvo.py, with its parameters from block benches at the same corner (model bench, MODEL_RUN).
+- **model**: model/gulvo.py, with its parameters from block benches at the same corner (model bench; doc/model.md).
 
 Corners: tt (tt devices, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs), fast_hot (ff,
 1.32 V, 100 C, bcs). The mismatch runs draw 30 fixed-seed samples at each corner.
@@ -76,8 +76,8 @@ Minimum, typical (tt) and maximum over tt, slow_cold and fast_hot, and over the 
 | VOUT at 5 mA (dropout) | VIN 1.14 V, 0 and 100 C | 0.8965 V | 0.8967 to 0.8970 V | 0.8971 V | at least 0.88 V | extracted, dropout bench (core alone) |
 | VOUT over line and load | VIN 1.14 to 1.32 V, 0.1 to 5 mA | 0.8968 V | 0.8970 to 0.9001 V | 0.9006 V | 0.864 to 0.936 V | extracted, regulation bench (core alone) |
 | the same, mismatch | 30 samples at each corner, 1.14 and 1.32 V | 0.8904 V | | 0.9046 V | 0.864 to 0.936 V | extracted, regulation bench |
-| the same, 3 sigma predicted | tt | | MODEL_SIGMA | | | model |
-| model against transistors | tt, 0.1 to 5 mA | | | MODEL_ERR | at most 5 mV | model and extracted, model bench |
+| the same, 3 sigma predicted from the block sigmas | every corner | 8.5 mV | 8.7 mV | 8.7 mV | | model (0.8908 to 0.9082 V at tt) |
+| model against transistors, largest VOUT difference | tt, 0.1 to 5 mA | | | 1.69 mV | at most 5 mV | model against the extracted core, model bench |
 | phase margin | 0.1, 1, 5 mA by 20, 100 pF | 69.9 deg | 70.8 to 81.4 deg | 82.3 deg | at least 45 deg | extracted, stability bench (core alone, Tian probe) |
 | crossover | the same points | 0.43 MHz | | 0.60 MHz | | extracted, stability bench |
 | phase margin, core alone in its own configuration | 0.1, 5 mA by 20, 100 pF | 70.25 deg | | | at least 45 deg | extracted, gulvo_core.toml |
@@ -88,7 +88,7 @@ Minimum, typical (tt) and maximum over tt, slow_cold and fast_hot, and over the 
 | undershoot, 0.5 to 5 mA in 1 us | 100 pF | 68.2 mV | 68.2 mV | 73.0 mV | at most 150 mV (stretch) | extracted, load_step bench |
 | release overshoot, 5 to 0.1 mA in 1 us (own) | 20 and 100 pF | 146 mV | 146 to 155 mV | 169 mV | at most 150 mV (stretch, unmet) | extracted, load_step bench |
 | undershoot, 0.1 to 5 mA in 1 us | 20 and 100 pF | 103 mV | 104 to 108 mV | 122 mV | | extracted, load_step bench |
-| output noise, 10 Hz to 10 MHz | tt, 0.1 mA, estimate | | MODEL_NOISE | | none (estimate) | .noise, model bench |
+| output noise, 10 Hz to 10 MHz | 0.1 mA, 100 pF, estimate | 134 uV rms | 139 uV rms | 151 uV rms | none (estimate) | .noise of the extracted core, model bench; the rhigh divider gives 19 to 35 % |
 | self-test verdict | every corner, 0.1 mA island | PASS | PASS | PASS | PASS | extracted (whole circuit), selftest bench |
 | sink codes on SGND during the self-test | against 0.1, 1, 5 mA | | 0.08 to 0.17 % | 3.2 % | within 15 % | extracted (whole circuit), selftest bench |
 | VOUT through the self-test (own) | 0.1 mA island, ATB pad loaded | 0.875 V | 0.877 to 0.928 V | 0.933 V | 0.864 to 0.95 V | extracted (whole circuit), selftest bench |
@@ -137,7 +137,9 @@ are single devices' gm, which the flat extracted netlist does not name). The res
 
 **Minimum load.** Read the other way, the rule asks g_mp >= 2 beta g_ma C_PAR / C_C. With C_C = 4.95 pF (bcs) and
 C_PAR = 100 pF that is 1.0 mS at tt and 1.06 mS at slow_cold (g_ma = 52.6 uS). With g_mp / I_D near 22 /V at light
-load, the pass device reaches it near 45 uA. MODEL_MINLOAD The minimum load is set at 0.1 mA, twice that, and every
+load, the pass device reaches it near 45 uA. The model, with g_mp against I_LOAD from the pass device's fit, g_ma
+as the amplifier's short-circuit transconductance (45.2 uS at tt) and C_C as extracted, finds the rule holding
+down to 29.5 uA at tt, 24.1 uA at slow_cold and 34.9 uA at fast_hot (model bench, doc/model.md). The minimum load is set at 0.1 mA, twice that, and every
 phase-margin row includes 0.1 mA.
 
 ## Production test
@@ -184,4 +186,5 @@ In the selftest bench (extracted, tt), the last sink code ends 77 us after TEST_
   not support; the flow's own KLayout DRC and LVS of the sequencer were not run.
 - **Noise** is an estimate from .noise, which ngspice computes at the operating point; the regulator is not clocked
   in mission mode.
-- OPEN_ITEMS
+- **Open items.** signoff/pending is empty: every row of the specification has its bench and is met. The one
+  figure that misses a bound is the project's stretch row load_release above.
