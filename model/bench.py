@@ -24,7 +24,7 @@ SUPPLY_RESISTANCE = 0.2
 LINE_STEP = 0.03
 # the amplifier's output is swept to this far below its supply
 OTA_HEADROOM = 0.12
-PASS_DRAIN_LEVELS = [0.84, 0.87, 0.9, 0.93, 0.96]
+PASS_DRAIN_LEVELS = [0.8, 0.84, 0.87, 0.9, 0.93, 0.96, 1.0, 1.04]
 PASS_CAP_GATE_LEVELS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2]
 MISMATCH_COPIES = 100
 MISMATCH_SEED = 7

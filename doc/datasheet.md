@@ -98,12 +98,12 @@ Minimum, typical (tt) and maximum over tt, slow_cold and fast_hot, and over the 
 | | | 0.939 V | | 0.949 V | 0.936 to 0.95 V | schematic, window bench |
 | window response to 10 mV overdrive (own) | | 0.33 us | | 0.45 us | at most 2 us | schematic, window bench |
 | ATB on resistance (own) | VOUT and VSS paths | 2.62 kOhm | 2.87 to 3.11 kOhm | 3.87 kOhm | 2 to 5 kOhm | schematic, testmux bench |
-| sink leakage through SGND in mission mode (own) | tt | | 0.0012 uA | | at most 0.1 uA | schematic, function bench |
+| sink leakage through SGND in mission mode (own) | tt | | 0.0012 uA | | at most 0.1 uA | extracted (whole circuit), function bench |
 | error amplifier gain at 0.25 V output (own) | | 42.5 dB | 51.6 dB | 53.9 dB | at least 40 dB | schematic, ota bench |
 | sequencer: logic bench failures, unknown outputs after reset | Icarus | | 0, 0 | | 0 | logic_bench, logic_reset |
 | sequencer: worst setup slack, worst hold slack, route violations | stock flow, slow and fast Liberty, 5 % derate | 49.72 ns (slow), 0.128 ns (fast), 0 | | | at least 0 ns, at least 0 ns, 0 | routed layout, OpenRCX; flow bench (doc/flow.md) |
 
-Every row above is met, except the release overshoot, a stretch row of the project's own that gates nothing (see
+Every row above that has a limit is met, except the release overshoot, a stretch row of the project's own that gates nothing (see
 Known limitations).
 
 ## Curves
@@ -139,8 +139,9 @@ are single devices' gm, which the flat extracted netlist does not name). The res
 C_PAR = 100 pF that is 1.0 mS at tt and 1.06 mS at slow_cold (g_ma = 52.6 uS). With g_mp / I_D near 22 /V at light
 load, the pass device reaches it near 45 uA. The model, with g_mp against I_LOAD from the pass device's fit, g_ma
 as the amplifier's short-circuit transconductance (45.2 uS at tt) and C_C as extracted, finds the rule holding
-down to 29.5 uA at tt, 24.1 uA at slow_cold and 34.9 uA at fast_hot (model bench, doc/model.md). The minimum load is set at 0.1 mA, twice that, and every
-phase-margin row includes 0.1 mA.
+down to 29.5 uA at tt, 24.1 uA at slow_cold and 34.9 uA at fast_hot (model bench, doc/model.md). The minimum
+load is set at 0.1 mA, about twice the hand estimate and three times the model's worst, and every phase-margin row
+includes 0.1 mA.
 
 ## Production test
 
