@@ -55,8 +55,9 @@ Rbias IBN 0 100meg
 * the core's neighbours in mission mode, for benches of the drawn core alone
 * THI and TLO: the window detector's tap switches, off with WIN_EN low, their far sides on the comparator inputs,
 * which are parked on VREF (devices as in cells/gulvo_window.spice); wire loads as estimated in cells/gulvo_analog.spice.
-* Left out: the sink's and the test mux's off devices on VOUT, under 1 pF beside C_PAR; the stability_whole and
-* dropout_whole benches simulate them with the whole analog part.
+* Left out: the sink's and the test mux's off devices on VOUT; the regulation_whole, dropout_whole and
+* stability_whole benches simulate them with the whole analog part (worst phase margin 69.25 deg there against
+* 69.89 deg here, signoff run of signoff/gulvo.toml, core extracted).
 .subckt bench_core_next VIN VREF VOUT THI TLO IBN
 XNhigh_thi vref_hi 0 THI 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XPhigh_thi vref_hi VIN THI VIN sg13_lv_pmos w=1u l=0.13u ng=1

@@ -89,8 +89,10 @@ Figures are the worst over tt, slow_cold and fast_hot unless a corner is named.
      - Divider mismatch is missing from the accuracy budget.
      - high
      - Large rhigh units and a large OTA input pair.
-     - row ``accuracy_mismatch``
-     - met: 0.8904 to 0.9046 V
+     - row ``accuracy_mismatch``; the model bench prints the divider's
+       ratio sigma and the offset sigma from 100 mismatch copies
+     - met: 0.8904 to 0.9046 V; ratio sigma 1700 ppm, offset sigma 1.23 mV
+       at tt (model bench, schematics)
    * - R10
      - The window thresholds do not fit the 14 mV guard band.
      - high

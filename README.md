@@ -109,12 +109,12 @@ C_C >= 2 beta g_ma C_PAR / g_mp at 0.1 mA and 100 pF, with beta = 0.5 and g_ma a
 operating point at 0.1 mA (miller bench, same run, on the core's schematic, since g_ma and g_mp are single devices'
 gm): g_ma = 49.4 uS and g_mp = 2.29 mS at tt give C_C >= 2.16 pF, and the largest over the corners is 2.18 pF at
 fast_hot (42.0 uS, 1.93 mS). C_C is 5.5 pF (4 cap_cmim units of 30.3 um by 30.3 um, 4.95 pF at bcs), because the
-other phase terms (the OTA's mirror poles near 6 MHz, the FB node) need a lower crossover: 0.43 to 0.60 MHz in the
+other phase terms (the OTA's mirror pole, 5.2 to 6.2 MHz in the model bench from the amplifier's schematic, and the FB node) need a lower crossover: 0.43 to 0.60 MHz in the
 stability bench with the core extracted.
 
 Minimum load. The same rule read the other way gives the least g_mp that keeps the pole split:
 g_mp >= 2 beta g_ma C_PAR / C_C = 49.4 uS x 100 pF / 4.95 pF = 1.0 mS at tt (1.06 mS with 52.6 uS at slow_cold),
-which the pass device reaches near 45 uA (g_mp / I_D about 22 /V at 0.1 mA). The minimum load is set at 0.1 mA,
+which the pass device reaches near 1.0 mS / (22 /V) = 45 uA, with g_mp / I_D = 2.29 mS / 0.1 mA from the same miller bench. The minimum load is set at 0.1 mA,
 twice that.
 
 ## The drawn core
@@ -141,7 +141,7 @@ goal in that configuration). The drawn core below is drawn from the built GDS by
 
 ![drawn core](doc/gulvo_core_layout.png)
 
-Area against a saturation-sized pass device. The pass device row takes 45.9 um by 9.5 um (436 um2) and the
+Area against a saturation-sized pass device. From the coordinates in layout/gulvo_core.tcl, the pass device row takes 45.9 um by 9.5 um (436 um2) and the
 capacitor array 63.6 um by 63.6 um (4,045 um2). A device sized for saturation at the same dropout, W/L 1753
 (114 fingers, W = 228 um), would make the row 58.1 um long (552 um2), still under the capacitor array, so the
 core's bounding box would stay at about 10,265 um2. Its C_C would not shrink: with that device the rule asks

@@ -133,11 +133,11 @@ C_C is 5.5 pF (a 2 by 2 array of 30.3 um cap_cmim units, 4.95 pF at bcs). The ru
 with beta = 0.5 and C_PAR = 100 pF at the minimum load of 0.1 mA, asks 2.16 pF at tt (g_ma = 49.4 uS, g_mp =
 2.29 mS) and 2.18 pF at fast_hot (42.0 uS, 1.93 mS), from the miller bench on the core's schematic (g_ma and g_mp
 are single devices' gm, which the flat extracted netlist does not name). The rest of C_C lowers the crossover to
-0.43 to 0.60 MHz, below the error amplifier's mirror poles near 6 MHz.
+0.43 to 0.60 MHz, below the error amplifier's mirror pole, 5.2 to 6.2 MHz (model bench, from the amplifier's schematic).
 
 **Minimum load.** Read the other way, the rule asks g_mp >= 2 beta g_ma C_PAR / C_C. With C_C = 4.95 pF (bcs) and
-C_PAR = 100 pF that is 1.0 mS at tt and 1.06 mS at slow_cold (g_ma = 52.6 uS). With g_mp / I_D near 22 /V at light
-load, the pass device reaches it near 45 uA. The model, with g_mp against I_LOAD from the pass device's fit, g_ma
+C_PAR = 100 pF that is 1.0 mS at tt and 1.06 mS at slow_cold (g_ma = 52.6 uS). With g_mp / I_D = 2.29 mS / 0.1 mA = 22 /V
+(miller bench, schematic), the pass device reaches it near 1.0 mS / (22 /V) = 45 uA. The model, with g_mp against I_LOAD from the pass device's fit, g_ma
 as the amplifier's short-circuit transconductance (45.2 uS at tt) and C_C as extracted, finds the rule holding
 down to 29.5 uA at tt, 24.1 uA at slow_cold and 34.9 uA at fast_hot (model bench, doc/model.md). The minimum
 load is set at 0.1 mA, about twice the hand estimate and three times the model's worst, and every phase-margin row
