@@ -195,7 +195,7 @@ off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 |---|---|
 | `make` | builds the sequencer's Verilator library and runs the whole circuit at typical: the function bench (VOUT at 0.1 and 5 mA) and the selftest bench (decoded frame, sink codes, VOUT over the test) |
 | `make layout` | draws the core with Magic in batch (build/layout/gulvo_core.gds) |
-| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (23 minutes on 8 cores in the last clean-clone run) |
+| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (20 to 23 minutes on 8 cores in the last clean-clone runs) |
 | `make flow` | the sequencer through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.md), about 70 s on 2 cores; the flow bench runs the same script |
 | `make logic-gates` | the logic benches on the flow's routed netlist with the kit's cell models, outside CI |
 | `make model-maps` | the model's phase margin and crossover over 0.05 to 5 mA and 10 to 150 pF at each corner (doc/model_maps.md), outside CI |

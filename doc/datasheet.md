@@ -13,7 +13,7 @@ figure of the core below comes from its extracted layout unless it says otherwis
 Sources of the figures. Each figure names its run and its source:
 
 - **extracted**: the drawn core, extracted with wire resistance and capacitance, in `signoff run
-  signoff/gulvo.toml` and `signoff run signoff/gulvo_core.toml` as run by `.ci/run` on a clean clone (23 minutes on
+  signoff/gulvo.toml` and `signoff run signoff/gulvo_core.toml` as run by `.ci/run` on a clean clone (20 to 23 minutes on
   8 cores). Where the bench holds other blocks too (bias, window, sink, test mux, the sequencer through d_cosim),
   those are schematics.
 - **schematic**: `signoff sim ... --schematic`, or a block bench that includes a schematic itself.
