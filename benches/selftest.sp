@@ -2,7 +2,8 @@ gulvo self-test of the whole circuit driven from the tester pins
 .include "$ROOT/benches/common.inc"
 .include "$ROOT/benches/whole.inc"
 XWHOLE vin vout 0 test_en trst_n tck tdo done mux_sel sink_en0 sink_en1 sink_en2 win_en check atb bench_whole
-XISLAND vout bench_island iload=0.1m cpar=100p
+.param cpar=100p
+XISLAND vout bench_island iload=0.1m cpar={cpar}
 
 * tester pins through 1 kOhm with 5 ns edges, TCK at 1 MHz
 Vclock tck_source 0 PULSE(0 {vdd} 30u 5n 5n 495n 1u)

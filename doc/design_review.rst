@@ -4,12 +4,19 @@ Design review
 The plan was reviewed twice before the circuit was designed, by reading the
 requirements and the plan only. The first round found R1 to R12, the second S1
 to S4. Every finding held, and the plan was changed for each. A review of the
-first cut, with single bench runs on the schematic, added C1 to C5. The status
-column gives what each test or run showed in the last whole ``signoff run`` of
-both configurations, made by .ci/run on a clean clone: the core (error
-amplifier, pass device, Miller capacitor, divider) extracted from its drawn
-layout with wire resistance and capacitance, the other blocks as schematics.
-Figures are the worst over tt, slow_cold and fast_hot unless a corner is named.
+first cut, with single bench runs on the schematic, added C1 to C5. This record
+also holds the review of the drawn core, D1 to D4, made with single bench runs
+on the extracted core and by reading, and the review of the second-release plan,
+P1 to P4, made by reading and hand estimates with no simulation. The figures in
+the failing cases of D1 to D4 come from those single runs on the extracted core,
+and those of P1 to P4 are hand estimates, each redone before the plan was
+changed. The status column gives what each test or run showed in the last whole
+``signoff run`` of both configurations, made by .ci/run on a clean clone: the
+core (error amplifier, pass device, Miller capacitor, divider) extracted from
+its drawn layout with wire resistance and capacitance, the other blocks as
+schematics. A finding whose fix belongs to a later part of the second release
+names that part in its status. Figures are the worst over tt, slow_cold and
+fast_hot unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +207,102 @@ Figures are the worst over tt, slow_cold and fast_hot unless a corner is named.
        into doc/.
      - this table
      - done: one table, one doc/ folder
+   * - D1
+     - No row holds the loop in test mode. With the window detector on the
+       taps, ATB driving the pad model, the tester pins driven and 0.1 mA in
+       the island, the margin is 58.2 deg at slow_cold, 100 pF, and 60.4 deg
+       at fast_hot, against 70 deg in mission mode. The pad behind the mux
+       adds a pole and a zero near the crossover, and the comparators' gates
+       load the taps next to FB.
+     - medium
+     - A stability bench in test mode, at the detector step and at the
+       0.1 mA code, with a row of the project's own at every corner.
+     - row ``stability_test_mode``
+     - to be filled from the whole run
+   * - D2
+     - The README names neither PDK_ROOT nor FLOW_HOME, so a fresh machine
+       cannot be set up from it, and .ci/run stops when FLOW_HOME is unset.
+     - low
+     - The README names both settings, with the folder that each must hold,
+       where it lists the tools.
+     - reading; .ci/run on a clean clone
+     - done in the README, section Building and checking; clean clone:
+       to be filled from the whole run
+   * - D3
+     - The README quotes 1.7 mA/um, the density in the pass device's 3 um
+       straps, while the Metal4 VIN strap beside the error amplifier's supply
+       pin carries the pass device's 5 mA alone on 2.7 um.
+     - low
+     - README and datasheet quote the narrowest strap, named by the current
+       that it carries, with the coordinates that its width is read from.
+     - reading the drawn core's coordinates
+     - done: 1.85 mA/um against the kit's 2 mA/um, 5 mA on 2.7 um of Metal4
+       (y = 62.0 to 64.7 um in the core, x = 36.1 to 40.0 um), read from the
+       layout script of the drawn core
+   * - D4
+     - The tester procedure leaves the island's load unstated, and the
+       selftest bench runs with the island at 0.1 mA and 100 pF only.
+     - low
+     - The procedure states the load that the self-test is specified at.
+       The selftest bench takes its island capacitance from a parameter,
+       ``cpar``, so that it also runs at 20 pF.
+     - selftest bench at 20 pF (``--at cpar=20p``), slow_cold and fast_hot
+     - done in the tester procedure; self-test at 20 pF:
+       to be filled from the whole run
+   * - P1
+     - The trim string misses its own step budget, which was also
+       inconsistent. Sixteen taps across the two units between THI and TLO
+       step 6.25 mV at VOUT, a shunt of 16 units steps 5.6 mV, and at 2.5 mV
+       a code the seven upward codes reach +17.5 mV, short of +24 mV.
+     - high
+     - About 26 shunt units of the same rhigh device across THI to TLO, of
+       which the middle 16 are used, giving 3.4 to 3.8 mV a code and +25.8
+       to -27.8 mV; a step budget of 3.5 to 4.5 mV; the comparators' skew
+       re-centred for the window taps that the shunt moves.
+     - trim bench (step, range and trimmed VOUT over 30 mismatch samples at
+       every corner); rows ``window_low``, ``window_high``
+     - built by later work, the output trim
+   * - P2
+     - A stability row for the boost path taken at rest cannot fail. At its
+       peak the boost adds 100 to 370 uS to the loop, while the Miller rule
+       with it admits 27 uS at fast_hot, 0.1 mA, 100 pF. The crossover moves
+       near 12 MHz, past an output pole near 3 MHz, which leaves about 2 deg
+       after the release's peak, and no row bounds the ringing.
+     - high
+     - The boost path's own loop is judged engaged as well as at rest, held
+       at its peak current by a DC offset at its input. The main loop is
+       judged with the boost engaged at 0.1 mA, and a ring-down row follows
+       every load step with the boost on.
+     - row ``boost_stability`` (the boost path's own loop, Tian probe at its
+       input, at rest and engaged, every corner); row ``boost_main_loop``
+       (the main loop with the boost engaged, 0.1 mA); row
+       ``load_ringdown`` (back within 0.9 V +-2 % within 5 us of every
+       boost-on step)
+     - to be filled from the whole run
+   * - P3
+     - In test mode the higher-resistance divider leaves FB slow. At 800 kOhm
+       (slow_cold) FB sees 199 kOhm, and with the window's inputs, about
+       0.4 pF each on THI and TLO, the node holds about 0.9 pF, a pole near
+       0.87 MHz against a 0.5 MHz crossover, about 44 to 47 deg. A
+       feedforward capacitor sized on the mission-mode node (0.14 pF) gives
+       only about 50 deg.
+     - high
+     - The FB-node budget holds in test mode too. A feedforward capacitor
+       across the upper half is sized for the test-mode node (about 0.9 pF),
+       and the mission-mode margin is judged with it in place.
+     - rows ``stability_test_mode`` and ``phase_margin``, every corner
+     - built by later work, the leaner core; until then row
+       ``stability_test_mode`` guards the loop in test mode:
+       to be filled from the whole run
+   * - P4
+     - The 18,000 um2 budget of the whole analog part cannot hold the
+       capacitors already in the cells. With its enclosure cap_cmim takes
+       3,969 um2 in the core, 3,786 um2 in the bias, 2,334 um2 in the sink
+       and 1,547 um2 in the test mux, and at the first release's drawn
+       density the blocks come to about 21,000 um2 before nets.
+     - medium
+     - The bias's and the test mux's capacitors are drawn as cells of their
+       own and placed over the window comparators and the sink, which use no
+       Metal5 or TopMetal1.
+     - area goal of ``gulvo_analog``; DRC
+     - built by later work, the drawn analog part

@@ -126,8 +126,14 @@ build/layout/gulvo_core.gds. Devices are placed by coordinates and every wire is
 - Error amplifier: the input pair common-centroid (A B B A over B A A B) with dummies at each row end; the diode
   loads, output pair, cascodes and the mirror at the output interdigitated with dummies.
 - Pass device: 90 fingers of 2 um by 0.13 um in one row, centred under the capacitor array, its gate fed from
-  both ends. Source and drain straps are 3 um of Metal2 and Metal3, 1.7 mA/um at 5 mA against the kit's 2 mA/um
-  (SG13G2 Process Specification, section 2.15, Maximum Current Densities).
+  both ends. Its source and drain straps are 3 um of Metal2 and Metal3, 1.7 mA/um at 5 mA.
+- VIN enters at the core's left edge on Metal4, runs over the error amplifier's Metal3 supply pin and turns down a
+  3 um Metal4 column into the pass device's source strap. The narrowest strap that carries the pass device's 5 mA
+  is this Metal4 strap where it leaves the amplifier's pin. It is 2.7 um wide (y = 62.0 to 64.7 um in the core's
+  coordinates, the amplifier's VIN pin at y = 40.0 to 42.7 um in its own cell, placed at y = 22.0 um), and Metal4
+  carries the current alone from the end of its Via3 row at x = 36.1 um to the column at x = 40.0 um. That is
+  1.85 mA/um against the kit's 2 mA/um (SG13G2 Process Specification, section 2.15, Maximum Current Densities).
+  The figures are read from the coordinates in layout/gulvo_core.tcl, and the built GDS holds the same shapes.
 - C_C: a 2 by 2 array of 30.3 um cap_cmim units, top plates on GATE, bottom plates on VOUT.
 - Divider: 38 rhigh units in one row, the two dummies at its ends; the halves above and below FB are interleaved
   (groups L U U L) so that both have their centroid in the row's middle.
@@ -174,7 +180,8 @@ significant bit first, TDO changing on the rising edge of TCK.
 The window detector proves only that VOUT stayed in its window, not that a load was applied. The tester must also
 read the current on SGND at each code while the sequencer settles, and accept PASS only when each code lies
 within 15 % of 0.1, 1 and 5 mA. SGND carries the legs' current and nothing else: the sink's 50 uA reference
-returns to VSS. ATB carries VOUT while the sequencer steps and VSS once it is done.
+returns to VSS. ATB carries VOUT while the sequencer steps and VSS once it is done. The self-test is specified with
+the island drawing 0.1 mA into 100 pF through the whole test, the load of the selftest bench.
 
 | pin | direction | function |
 |---|---|---|
@@ -187,9 +194,21 @@ returns to VSS. ATB carries VOUT while the sequencer steps and VSS once it is do
 
 ## Building and checking
 
-The project needs the `signoff` command, the project's sign-off tool, besides ngspice 45, Magic, Netgen, KLayout, Verilator, Icarus
-Verilog and the IHP SG13G2 kit under PDK_ROOT. signoff's last line is its verdict, and only SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs the `signoff` command, the project's sign-off tool, besides ngspice 45, Magic, Netgen, KLayout,
+Verilator 5, Icarus Verilog 13, OpenROAD and Yosys on PATH. Two environment settings must be made before anything is
+built or checked.
+
+| setting | what it names |
+|---|---|
+| PDK_ROOT | the folder that holds ihp-sg13g2, the IHP SG13G2 kit (for example /opt/pdk) |
+| FLOW_HOME | the flow folder of the OpenROAD flow scripts (ORFS), which holds platforms/ihp-sg13g2 (for example /opt/orfs/flow) |
+
+.ci/run stops when PDK_ROOT holds no ihp-sg13g2 or FLOW_HOME holds no platforms/ihp-sg13g2, and when a tool above is
+missing from PATH. It installs make, patch and rsync where they are missing, and the Python packages numpy, pytest
+and klayout.
+
+signoff's last line is its verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|

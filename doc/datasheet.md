@@ -89,9 +89,9 @@ Minimum, typical (tt) and maximum over tt, slow_cold and fast_hot, and over the 
 | release overshoot, 5 to 0.1 mA in 1 us (own) | 20 and 100 pF | 146 mV | 146 to 155 mV | 169 mV | at most 150 mV (stretch, unmet) | extracted, load_step bench |
 | undershoot, 0.1 to 5 mA in 1 us | 20 and 100 pF | 103 mV | 104 to 108 mV | 122 mV | | extracted, load_step bench |
 | output noise, 10 Hz to 10 MHz | 0.1 mA, 100 pF, estimate | 134 uV rms | 139 uV rms | 151 uV rms | none (estimate) | .noise of the extracted core, model bench; the rhigh divider gives 19 to 35 % |
-| self-test verdict | every corner, 0.1 mA island | PASS | PASS | PASS | PASS | extracted (whole circuit), selftest bench |
+| self-test verdict | every corner, island 0.1 mA and 100 pF | PASS | PASS | PASS | PASS | extracted (whole circuit), selftest bench |
 | sink codes on SGND during the self-test | against 0.1, 1, 5 mA | | 0.08 to 0.17 % | 3.2 % | within 15 % | extracted (whole circuit), selftest bench |
-| VOUT through the self-test (own) | 0.1 mA island, ATB pad loaded | 0.875 V | 0.877 to 0.928 V | 0.933 V | 0.864 to 0.95 V | extracted (whole circuit), selftest bench |
+| VOUT through the self-test (own) | island 0.1 mA and 100 pF, ATB pad loaded | 0.875 V | 0.877 to 0.928 V | 0.933 V | 0.864 to 0.95 V | extracted (whole circuit), selftest bench |
 | the same, mismatch (own) | ss, 1.32 V, 0 C, 30 samples | 0.873 V | | 0.928 V | 0.864 V | extracted, one selftest run (notes) |
 | VOUT after a tester abort at 5 mA (own) | TEST_EN, then TRST_N dropped | 0.891 V | | 0.933 V | 0.85 to 0.95 V | extracted (whole circuit), selftest_abort bench |
 | window thresholds referred to VOUT (own) | 30 samples at each corner | 0.853 V | | 0.861 V | 0.85 to 0.864 V | schematic, window bench |
@@ -129,6 +129,14 @@ V_IN_MIN = 1.14 V, V_DO = 0.26 V and V_OEA_MIN = 0.25 V the equation asks W/L = 
 at 0 C and 0.32 V at 100 C (slow_cold, extracted). A saturation-sized device would need W/L = 1753 and 27 % more gate
 capacitance.
 
+**Current density.** The pass device's source and drain straps are 3 um of Metal2 and Metal3, 1.7 mA/um at 5 mA. The
+narrowest strap that carries the pass device's 5 mA is the Metal4 VIN strap that runs from the core's VIN port over
+the error amplifier's supply pin and turns down a 3 um column into the pass device's source strap. Beyond the
+amplifier's pin it carries the current alone on 2.7 um, 1.85 mA/um against the kit's 2 mA/um (SG13G2 Process
+Specification, section 2.15, Maximum Current Densities). The width is read from the drawn core's coordinates in its
+layout script (y = 62.0 to 64.7 um in the core, from the end of the strap's Via3 row at x = 36.1 um to the column at
+x = 40.0 um), and the built GDS holds the same shapes.
+
 C_C is 5.5 pF (a 2 by 2 array of 30.3 um cap_cmim units, 4.95 pF at bcs). The rule C_C >= 2 beta g_ma C_PAR / g_mp,
 with beta = 0.5 and C_PAR = 100 pF at the minimum load of 0.1 mA, asks 2.16 pF at tt (g_ma = 49.4 uS, g_mp =
 2.29 mS) and 2.18 pF at fast_hot (42.0 uS, 1.93 mS), from the miller bench on the core's schematic (g_ma and g_mp
@@ -158,7 +166,9 @@ significant bit first, TDO changing on the rising edge of TCK.
 
 Tester procedure:
 
-1. Power VIN, VREF and IBIAS; hold TEST_EN and TRST_N low; wait 50 us.
+1. Power VIN, VREF and IBIAS; hold TEST_EN and TRST_N low; wait 50 us. The self-test is specified with the island
+   drawing 0.1 mA into 100 pF of routing capacitance through the whole test, the load of the selftest bench. The
+   sink's current adds to the island's.
 2. Raise TEST_EN, then release TRST_N (the selftest bench releases it 2.3 us later); run TCK at 1 MHz.
 3. While the sequencer holds each sink code, read the current into SGND, averaged over the last 4 us of the code.
    Accept only if each code lies within 15 % of 0.1, 1 and 5 mA. The window detector proves that VOUT stayed in its
