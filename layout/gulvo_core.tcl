@@ -18,10 +18,10 @@ proc lay_new_cell {cell} {
     set ::pins($cell) [dict create]
 }
 
-# a section's pin: a label on the Metal3 already drawn there, kept for the level above
-proc lay_pin {cell name x1 y1 x2 y2} {
+# a section's pin: a label on the metal already drawn there, kept for the level above
+proc lay_pin {cell name x1 y1 x2 y2 {layer metal3}} {
     box values {*}[lmap v [lay_grid $x1 $y1 $x2 $y2] {format %.3fum $v}]
-    label $name c metal3
+    label $name c $layer
     select area label
     port make
     select clear
@@ -46,22 +46,26 @@ proc ota_via {layer x y} {
 }
 
 # one finger with its diffusion centred at (cx, cy); the generator centres the cell on its poly
-proc ota_fet {type w l tc bc name cx cy} {
-    set key $type/$w/$l/$tc/$bc
+# gp: gate to poly contact centre; narrow fingers of 0.13 um need 0.4 to clear M2.b
+proc ota_fet {type w l tc bc name cx cy {gp 0.22}} {
+    set key $type/$w/$l/$tc/$bc/$gp
     if {![info exists ::ota_defs($key)]} {
         set p [sg13g2::sg13_lv_${type}_defaults]
         dict set p w $w
         dict set p l $l
         dict set p topc $tc
         dict set p botc $bc
+        if {$gp != 0.22} {dict set p gate_to_polycont $gp}
         box values 0 0 0 0
         magic::gencell sg13g2::sg13_lv_$type ota_tmp {*}$p
         set ::ota_defs($key) [instance list celldef ota_tmp]
         select cell ota_tmp
         delete
     }
-    set et [expr {$tc ? 0.37 : 0.18}]
-    set eb [expr {$bc ? 0.37 : 0.18}]
+    # a dogboned finger has its gate contact moved out by half the dogbone
+    if {$w < 0.3 && $l < 0.3} {set gp [expr {$gp + (0.3 - $w) / 2.0}]}
+    set et [expr {$tc ? $gp + 0.15 : 0.18}]
+    set eb [expr {$bc ? $gp + 0.15 : 0.18}]
     set oy [expr {$cy - ($eb - $et) / 2.0}]
     box values 0 0 0 0
     getcell $::ota_defs($key) child 0 0 parent [format %.3fum $cx] [format %.3fum $oy]
@@ -69,11 +73,11 @@ proc ota_fet {type w l tc bc name cx cy} {
 }
 
 # fingers sharing one diffusion from its left edge x0; returns the contact column centres
-proc ota_group {type w l tc bc x0 cy names} {
+proc ota_group {type w l tc bc x0 cy names {gp 0.22}} {
     set p [expr {$l + 0.38}]
     set i 0
     foreach n $names {
-        ota_fet $type $w $l $tc $bc $n [expr {$x0 + $l / 2.0 + 0.34 + $i * $p}] $cy
+        ota_fet $type $w $l $tc $bc $n [expr {$x0 + $l / 2.0 + 0.34 + $i * $p}] $cy $gp
         incr i
     }
     set cols {}
@@ -595,6 +599,264 @@ proc draw_gulvo_divider {} {
     writeall force [instance list celldef XR] gulvo_divider
 }
 
+# metal4 riser from ya to yb, via3 on every y in ys
+proc boost_riser {x ya yb ys} {
+    ota_paint metal4 [expr {$x - 0.15}] [expr {$ya - 0.15}] [expr {$x + 0.15}] [expr {$yb + 0.15}]
+    foreach y $ys {ota_via via3 $x $y}
+}
+
+# metal2 from a diffusion column or gate pad at y to a track at yt, with room for the via there
+proc boost_stub {x y yt} {
+    if {$yt < $y} {
+        ota_paint metal2 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] $y
+    } else {
+        ota_paint metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$yt + 0.15}]
+    }
+}
+
+# via2 and via3 stacked on a column, for a riser
+proc boost_stack {x y} {
+    ota_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    ota_via via2 $x $y
+    ota_via via3 $x $y
+}
+
+proc draw_gulvo_boost {} {
+    lay_new_cell gulvo_boost
+    array unset ::ota_defs
+
+    # origin at the left edge of the device area, under the capacitor array; each row has its tie
+    # below, source and drain tracks over the tie and gate contacts on top; rows meet on Metal4 risers
+    set x0 4.0
+
+    # ties
+    foreach y {0.18 13.0} {ota_tap psd psc 2.3 63.3 $y}
+    ota_tap psd psc 2.3 38.0 16.0
+    ota_paint nwell 1.9 19.6 62.8 23.0
+    ota_paint nwell 1.9 19.6 35.8 32.6
+    ota_tap nsd nsc 2.3 62.5 20.1
+    ota_tap nsd nsc 2.3 35.4 23.5
+    ota_trunk 2.7 0.18 16.0 {}
+    ota_trunk 2.7 20.1 31.0 {31.0}
+    foreach y {0.18 13.0 16.0 20.1 23.5} {ota_via via1 2.7 $y}
+
+    # R1: XNlim, 4 fingers of 10 um, with XNswd, XNoffd and XNen at its left
+    set clim [ota_group nmos 10 10 1 0 21.38 7.0 {XNlim_0 XNlim_1 XNlim_2 XNlim_3}]
+    set glim [ota_gates $clim 10]
+    ota_fet nmos 1 0.13 1 0 XNswd 19.0 3.1
+    ota_fet nmos 0.3 0.13 1 0 XNoffd 16.5 2.75 0.4
+    ota_fet nmos 0.15 0.13 1 0 XNen 14.0 2.75 0.4
+    foreach x [ota_pick $clim {VSS sd VSS sd VSS} VSS] {
+        ota_paint metal1 [expr {$x - 0.15}] 0.2 [expr {$x + 0.15}] 2.2
+    }
+    foreach x {16.755 14.285} {
+        ota_paint metal1 [expr {$x - 0.15}] 0.2 [expr {$x + 0.15}] 2.8
+        ota_paint metal2 [expr {$x - 0.1}] 2.1 [expr {$x + 0.1}] 2.9
+    }
+    # small contacts of the short fingers grown to the minimum metal areas
+    foreach x {16.245 13.715} {
+        ota_paint metal1 [expr {$x - 0.15}] 2.3 [expr {$x + 0.15}] 2.855
+    }
+    foreach {x y} {14.0 3.3 16.5 3.3 19.0 3.82} {
+        ota_paint metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.75}]
+    }
+    # sd, b_d, GATE and enb under the row; EN, enb, b_d and bn at the gate contacts
+    foreach x [ota_pick $clim {VSS sd VSS sd VSS} sd] {boost_stub $x 2.1 0.75}
+    boost_stub 19.255 2.8 0.75
+    ota_track 0.75 0.3 19.105 52.82 [concat 19.255 [ota_pick $clim {VSS sd VSS sd VSS} sd]]
+    boost_stub 16.245 2.7 0.75
+    ota_track 0.75 0.3 14.85 16.395 {16.245}
+    boost_stub 18.745 2.8 1.3
+    ota_track 1.3 0.3 0 19.95 {18.745}
+    boost_stub 13.715 2.7 1.85
+    ota_track 1.85 0.3 13.565 17.65 {13.715}
+    ota_track 3.3 0.29 12.35 14.15 {14.0}
+    ota_track 3.3 0.29 16.35 17.65 {16.5}
+    ota_track 3.82 0.3 14.85 19.15 {19.0}
+    ota_track 12.22 0.29 21.83 62.75 $glim
+
+    # R2: comparator loads XNdfb XNdrf, diode-connected, and XNo
+    set c2 [ota_group nmos 0.5 10 1 0 $x0 14.6 {XNdfb XNdrf}]
+    set c2o [ota_group nmos 0.5 10 1 0 25.48 14.6 {XNo}]
+    set g2 [concat [ota_gates $c2 10] [ota_gates $c2o 10]]
+    foreach x [list [lindex $c2 1] [lindex $c2o 0]] {
+        ota_paint metal1 [expr {$x - 0.15}] 12.9 [expr {$x + 0.15}] 14.5
+        ota_paint metal2 [expr {$x - 0.1}] 13.98 [expr {$x + 0.1}] 14.6
+    }
+    ota_paint metal2 [expr {[lindex $c2 0] - 0.1}] 14.4 [expr {[lindex $c2 0] + 0.4}] 15.215
+    ota_paint metal2 [expr {[lindex $c2 2] - 0.4}] 14.4 [expr {[lindex $c2 2] + 0.1}] 15.215
+    ota_track 15.07 0.29 18.58 [expr {[lindex $g2 2] + 0.15}] [lrange $g2 1 2]
+    boost_stub [lindex $c2 0] 14.5 13.85
+    ota_track 13.85 0.3 $x0 9.4 [lindex $c2 0]
+    boost_stub [lindex $c2o 1] 14.5 12.75
+    ota_track 12.75 0.3 27.75 [expr {[lindex $c2o 1] + 0.15}] [lindex $c2o 1]
+
+    # R3: detector mirror XNsense XNbn, XNbn diode-connected, and XNdet
+    set c3 [ota_group nmos 0.5 10 1 0 $x0 17.6 {XNsense XNbn}]
+    set c3d [ota_group nmos 0.5 10 1 0 25.48 17.6 {XNdet}]
+    set g3 [concat [ota_gates $c3 10] [ota_gates $c3d 10]]
+    foreach x [list [lindex $c3 1] [lindex $c3d 0]] {
+        ota_paint metal1 [expr {$x - 0.15}] 15.9 [expr {$x + 0.15}] 17.5
+        ota_paint metal2 [expr {$x - 0.1}] 16.98 [expr {$x + 0.1}] 17.6
+    }
+    ota_paint metal2 [expr {[lindex $c3 2] - 0.4}] 17.4 [expr {[lindex $c3 2] + 0.1}] 18.215
+    ota_track 18.07 0.29 [lindex $g3 0] 35.15 $g3
+    boost_stub [lindex $c3 0] 17.5 16.85
+    ota_track 16.85 0.3 3.65 4.3 [lindex $c3 0]
+    boost_stub [lindex $c3d 1] 17.5 16.3
+    ota_track 16.3 0.3 14.85 [expr {[lindex $c3d 1] + 0.15}] [lindex $c3d 1]
+
+    # R4: XPts | XPt1 XPt2 | XPl XPb3 | XPs3 | XPsense (3 fingers) XPdet | XPls | XPoffu XPen
+    set cts [ota_group pmos 0.5 0.13 1 0 $x0 21.85 {XPts} 0.4]
+    set cb [ota_group pmos 0.5 10 1 0 5.23 21.85 {XPt1 XPt2}]
+    set ca [ota_group pmos 0.5 10 1 0 26.71 21.85 {XPl XPb3}]
+    set cs3 [ota_group pmos 0.5 0.13 1 0 48.19 21.85 {XPs3} 0.4]
+    set cse [ota_group pmos 1 2 1 0 49.42 22.1 {XPsense_0 XPsense_1 XPsense_2 XPdet}]
+    set cls [ota_group pmos 0.5 0.13 1 0 59.66 21.85 {XPls} 0.4]
+    set cen [ota_group pmos 0.3 0.13 1 0 60.74 21.75 {XPoffu XPen} 0.4]
+    set gunits [concat [ota_gates $cb 10] [ota_gates $ca 10]]
+    set gse [ota_gates $cse 2]
+    set gen [ota_gates $cen 0.13]
+    # tail_s, pu3 and o_u columns bridged across the diffusion gaps
+    foreach {a b} [list [lindex $cts 1] [lindex $cb 0] [lindex $ca 2] [lindex $cs3 0] [lindex $cls 1] [lindex $cen 0]] {
+        ota_paint metal2 [expr {$a - 0.1}] 21.65 [expr {$b + 0.1}] 21.85
+    }
+    foreach x [list [lindex $cb 1] [lindex $ca 1] [lindex $cse 1] [lindex $cse 3] [lindex $cen 1]] {
+        ota_paint metal1 [expr {$x - 0.15}] 20.0 [expr {$x + 0.15}] 21.7
+    }
+    foreach x [list [lindex $cb 1] [lindex $ca 1] [lindex $cen 1]] {
+        ota_paint metal2 [expr {$x - 0.1}] 21.1 [expr {$x + 0.1}] 21.8
+    }
+    foreach x [list [lindex $cen 0] [lindex $cen 2]] {
+        ota_paint metal1 [expr {$x - 0.15}] 21.3 [expr {$x + 0.15}] 21.855
+    }
+    ota_track 22.32 0.29 5.53 [expr {[lindex $gunits end] + 5.04}] $gunits
+    foreach x [list [lindex $cse 0] [lindex $cse 2]] {
+        ota_paint metal2 [expr {$x - 0.4}] 22.3 [expr {$x + 0.4}] 22.965
+    }
+    ota_track 22.82 0.29 [expr {[lindex $gse 0] - 0.89}] [expr {[lindex $gse end] + 0.89}] $gse
+    ota_track 22.3 0.29 [expr {[lindex $gen 0] - 0.1}] [expr {[lindex $gen 1] + 0.1}] $gen
+    # both gates of a pair of 0.13 um fingers joined, as their contacts sit closer than M1.b
+    ota_paint metal1 [expr {[lindex $gen 0] - 0.15}] 22.195 [expr {[lindex $gen 1] + 0.15}] 22.405
+    ota_paint metal2 [expr {[lindex $gen 0] - 0.1}] 22.155 [expr {[lindex $gen 1] + 0.1}] 22.445
+    boost_stub [lindex $gen 1] 22.3 24.1
+    set genb [concat [ota_gates $cts 0.13] [ota_gates $cs3 0.13] [ota_gates $cls 0.13]]
+    foreach x $genb {boost_stub $x 22.5 23.35}
+    ota_track 23.35 0.3 [expr {[lindex $genb 0] - 0.15}] 62.65 $genb
+    # sources and drains under the row
+    boost_stub [lindex $cse 4] 21.7 18.6
+    ota_track 18.6 0.3 14.85 [expr {[lindex $cse 4] + 0.15}] [lindex $cse 4]
+    boost_stub [lindex $cen 2] 21.7 19.15
+    ota_track 19.15 0.3 [expr {[lindex $cen 2] - 0.15}] 62.65 [lindex $cen 2]
+    boost_stub [lindex $cts 0] 21.7 19.7
+    ota_track 19.7 0.3 $x0 14.14 [lindex $cts 0]
+    boost_stub [lindex $cs3 1] 21.7 19.7
+    ota_track 19.7 0.3 34.85 [expr {[lindex $cs3 1] + 0.15}] [lindex $cs3 1]
+    boost_stub [lindex $cls 1] 21.7 20.25
+    ota_track 20.25 0.3 27.75 [expr {[lindex $cls 1] + 0.15}] [lindex $cls 1]
+    foreach x [list [lindex $cb 0] [lindex $cb 2] [lindex $ca 0] [lindex $cls 0]] {boost_stub $x 21.7 20.8}
+    ota_track 20.8 0.3 [lindex $cb 0] [lindex $cb 2] [list [lindex $cb 0] [lindex $cb 2]]
+    ota_track 20.8 0.3 [lindex $ca 0] [lindex $cls 0] [list [lindex $ca 0] [lindex $cls 0]]
+
+    # R5: input pair XPfb XPrf side by side with a dummy at each end, then XPrep XPswu XPswk XPk
+    ota_group pmos 5.6 4 1 0 $x0 29.0 {DPR_0}
+    set cfb [ota_group pmos 5.6 4 1 0 9.1 29.0 {XPfb}]
+    set crf [ota_group pmos 3 4 1 0 14.2 27.7 {XPrf}]
+    ota_group pmos 3 4 1 0 19.3 27.7 {DPR_1}
+    set crep [ota_group pmos 2 0.13 1 0 24.6 27.2 {XPrep_0 XPrep_1}]
+    set cswu [ota_group pmos 2 0.5 1 0 26.34 27.2 {XPswu}]
+    set cswk [ota_group pmos 0.5 0.5 1 0 27.94 26.45 {XPswk}]
+    set ck [ota_group pmos 2 2 1 0 29.54 27.2 {XPk_0 XPk_1}]
+    ota_dummy $x0 4 23.4 32.3
+    ota_dummy 19.3 4 23.4 29.7
+    foreach x [list [lindex $crep 0] [lindex $crep 2] [lindex $ck 1]] {
+        ota_paint metal1 [expr {$x - 0.15}] 23.4 [expr {$x + 0.15}] 26.4
+    }
+    # tail, GATE and sk columns bridged across the diffusion gaps
+    ota_paint metal2 [expr {[lindex $cfb 1] - 0.1}] 26.4 [expr {[lindex $crf 0] + 0.1}] 26.8
+    ota_paint metal2 [expr {[lindex $cswu 1] - 0.1}] 26.35 [expr {[lindex $cswk 0] + 0.1}] 26.55
+    ota_paint metal2 [expr {[lindex $cswk 1] - 0.1}] 26.35 [expr {[lindex $ck 0] + 0.1}] 26.55
+    ota_track 27.4 0.3 [lindex $ck 0] [lindex $ck 2] [list [lindex $ck 0] [lindex $ck 2]]
+    foreach x [list [lindex $crep 1] [lindex $cswu 0]] {boost_stub $x 26.4 25.75}
+    ota_track 25.75 0.3 [expr {[lindex $crep 1] - 0.15}] [expr {[lindex $cswu 0] + 0.15}] [list [lindex $crep 1] [lindex $cswu 0]]
+    boost_stub [lindex $cswk 0] 26.4 25.2
+    ota_track 25.2 0.3 19.65 [expr {[lindex $cswk 0] + 0.15}] [lindex $cswk 0]
+    # XPrep's gates to its drain over the top
+    set grep [ota_gates $crep 0.13]
+    ota_paint metal2 [expr {[lindex $crep 1] - 0.1}] 28.0 [expr {[lindex $crep 1] + 0.1}] 28.42
+    ota_paint metal2 [expr {[lindex $grep 0] - 0.1}] 28.275 [expr {[lindex $grep 1] + 0.1}] 28.565
+    ota_paint metal1 [expr {[lindex $grep 0] - 0.15}] 28.315 [expr {[lindex $grep 1] + 0.15}] 28.525
+    # o_u: XPswk's gate pad rises to XPswu's
+    set gswk [lindex [ota_gates $cswk 0.5] 0]
+    set gswu [lindex [ota_gates $cswu 0.5] 0]
+    ota_paint metal2 [expr {$gswu - 0.14}] 28.42 [expr {$gswu + 0.14}] 28.9
+    ota_paint metal2 [expr {$gswk - 0.1}] 26.92 [expr {$gswk + 0.1}] 28.57
+    ota_track 28.42 0.29 [expr {[lindex [ota_gates $cswu 0.5] 0] - 0.15}] [expr {$gswk + 0.15}] \
+        [list [lindex [ota_gates $cswu 0.5] 0] $gswk]
+    set gk [ota_gates $ck 2]
+    ota_track 28.42 0.29 [expr {[lindex $gk 0] - 0.15}] 33.75 $gk
+    ota_track 29.42 0.29 2.45 [expr {[lindex [ota_gates $crf 4] 0] + 0.15}] [ota_gates $crf 4]
+    ota_track 32.02 0.29 3.05 [expr {[lindex [ota_gates $cfb 4] 0] + 0.15}] [ota_gates $cfb 4]
+    boost_stack [lindex $cfb 0] 27.0
+    boost_stack [expr {([lindex $cfb 1] + [lindex $crf 0]) / 2.0}] 26.6
+    boost_stack [lindex $crf 1] 27.0
+
+    # pins at the left edge, and their tracks
+    foreach {name y1 y2} {GATE 0.8 1.8 IBN 10.3 11.2 FB 12.9 13.9 VREF 21.94 22.94 EN 23.6 24.6 VIN 29.7 32.4} {
+        ota_paint metal3 0 $y1 2.0 $y2
+        lay_pin gulvo_boost $name 0 $y1 2.0 $y2
+    }
+    ota_paint metal3 0 10.6 10.15 10.9
+    ota_paint metal3 0 13.25 3.35 13.55
+    ota_paint metal3 0 22.29 2.75 22.59
+    ota_track 24.1 0.3 0 61.8 [lindex $gen 1]
+    ota_paint metal3 0 30.7 2.85 31.3
+    lay_pin gulvo_boost VSS 2.55 0.03 2.85 0.6 metal2
+
+    # risers: net, x, from y to y, vias
+    foreach {net x ya yb ys} {
+        IBN 10.0 10.75 22.32 {10.75 22.32}
+        IBN 33.6 22.32 28.42 {22.32 28.42}
+        FB 3.2 13.4 32.02 {13.4 32.02}
+        VREF 2.6 22.44 29.42 {22.44 29.42}
+        EN 12.5 3.3 24.1 {3.3 24.1}
+        enb 17.5 1.85 23.35 {1.85 3.3 23.35}
+        enb 62.5 19.15 23.35 {19.15 23.35}
+        GATE 19.8 1.3 25.2 {1.3 25.2}
+        b_d 15.0 0.75 18.6 {0.75 3.82 16.3 18.6}
+        bn 35.0 12.22 19.7 {12.22 18.07 19.7}
+        o_u 27.9 12.75 28.42 {12.75 20.25 28.42}
+        dfb 9.25 13.85 27.0 {13.85}
+        tail 13.99 19.7 26.6 {19.7}
+        dref 18.73 15.07 27.0 {15.07}
+        a_d 3.8 16.85 35.2 {16.85}
+        a_d 58.6 22.82 35.2 {22.82}
+    } {
+        boost_riser $x $ya $yb $ys
+    }
+
+    # detector capacitor above the error amplifier: bottom plate a_d, fed along the top of the rows
+    set c [sg13g2::cap_cmim_defaults]
+    dict set c w 24
+    dict set c l 24
+    dict set c doports 0
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim XCd {*}$c
+    gulvo_pass_place XCd -16.1 50.2
+    lay_paint metal5 -7.5 34.6 -3.5 37.7
+    lay_paint via4 -7.3 34.7 -3.7 35.1
+    lay_paint metal4 -7.5 34.6 58.75 35.2
+    # top plate out on TopMetal1, 1.64 um from the array's top plates, down to a Metal5 tab
+    lay_paint metal5 -2.9 48.8 -0.7 51.6
+    lay_paint via5 -2.8 49.0 -1.2 51.4
+    lay_paint metal6 -4.5 48.4 -0.9 52.0
+    lay_pin gulvo_boost VOUT -2.9 48.8 -0.7 51.6 metal5
+
+    set defs {}
+    foreach {k d} [array get ::ota_defs] {lappend defs $d}
+    writeall force [instance list celldef XCd] gulvo_boost {*}$defs
+}
+
 # a section's lower-left corner at (x, y), flipped left to right when asked
 proc core_place {cell name x y {flip 0}} {
     box values 0 0 0 0
@@ -634,6 +896,7 @@ proc draw_gulvo_core {} {
     draw_gulvo_ota
     draw_gulvo_pass
     draw_gulvo_divider
+    draw_gulvo_boost
 
     load gulvo_core -silent
     box values -2000um -2000um 2000um 2000um
@@ -650,6 +913,10 @@ proc draw_gulvo_core {} {
     set pass_x 44.0
     set pass_y 22.0
     core_place gulvo_pass XPASS $pass_x $pass_y
+    # boost path under the capacitor array, its detector capacitor 28.7 um left of its origin
+    set boost_x 44.0
+    set boost_y 32.3
+    core_place gulvo_boost XBOOST [expr {$boost_x - 28.7}] $boost_y
 
     set div_vout [core_pin gulvo_divider VOUT 0 0 1 $divider_width]
     set div_vss [core_pin gulvo_divider VSS 0 0 1 $divider_width]
@@ -661,8 +928,12 @@ proc draw_gulvo_core {} {
     set pass_vin [core_pin gulvo_pass VIN $pass_x $pass_y]
     set pass_gate [core_pin gulvo_pass GATE $pass_x $pass_y]
     set pass_vout [core_pin gulvo_pass VOUT $pass_x $pass_y]
+    foreach port {VIN VSS GATE IBN FB VREF EN VOUT} {
+        set boost_[string tolower $port] [core_pin gulvo_boost $port $boost_x $boost_y]
+    }
 
-    # VIN: 3 um of Metal4 over both supply straps and down the gap beside the error amplifier, 1.7 mA/um at 5 mA
+    # VIN: Metal4 over both supply straps and down the gap beside the error amplifier, 3 um wide but
+    # 2.7 um at the amplifier's VIN pin: 1.85 mA/um at 5 mA
     lassign $ota_vin x1 y1 x2 y2
     lay_paint metal4 $x1 $y1 43.0 $y2
     lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.3}] [expr {$x2 - 0.4}] [expr {$y2 - 0.3}]
@@ -698,6 +969,36 @@ proc draw_gulvo_core {} {
         lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.5}] [expr {$x2 - 0.4}] [expr {$y2 - 0.5}]
     }
 
+    # boost path: VIN from the VIN route, VSS from the amplifier's strap, GATE from the GATE route;
+    # IBN (taken off the amplifier's IBN track), FB, VREF and BOOST_EN cross the amplifier on Metal4
+    # and pass between the GATE and VIN routes down to Metal3
+    lassign $boost_vin x1 y1 x2 y2
+    lay_paint metal4 43.0 $y1 $x2 $y2
+    lay_paint via3 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
+    lassign $boost_vss x1 y1 x2 y2
+    lay_paint metal3 [lindex $ota_vss 2] [lindex $ota_vss 1] $x2 [expr {[lindex $ota_vss 1] + 1.0}]
+    lay_paint via2 $x1 [expr {[lindex $ota_vss 1] + 0.3}] $x2 [expr {[lindex $ota_vss 1] + 0.7}]
+    lay_paint metal2 $x1 [lindex $ota_vss 1] $x2 $y2
+    lassign $boost_gate x1 y1 x2 y2
+    lay_paint metal3 38.5 $y1 $x2 $y2
+    set ibn_y [expr {([lindex $boost_ibn 1] + [lindex $boost_ibn 3]) / 2.0}]
+    lay_paint via3 14.9 [expr {$ibn_y - 0.1}] 15.1 [expr {$ibn_y + 0.1}]
+    lay_paint metal4 14.6 [lindex $boost_ibn 1] 39.7 [lindex $boost_ibn 3]
+    lassign [core_pin gulvo_divider FB 0 0 1 $divider_width] x1 y1 x2 y2
+    lay_paint metal4 0.4 $y1 1.4 [lindex $boost_fb 3]
+    lay_paint via3 0.5 [expr {$y1 + 0.4}] 1.3 [expr {$y2 - 0.4}]
+    lay_paint metal4 0.4 [lindex $boost_fb 1] 39.7 [lindex $boost_fb 3]
+    lay_paint metal4 [lindex $ota_inn 2] [lindex $boost_vref 1] 39.7 [lindex $boost_vref 3]
+    lay_paint metal4 0 [lindex $boost_en 1] 39.7 [lindex $boost_en 3]
+    foreach rect [list $boost_ibn $boost_fb $boost_vref $boost_en] {
+        lassign $rect x1 y1 x2 y2
+        lay_paint via3 39.0 [expr {$y1 + 0.3}] 39.4 [expr {$y2 - 0.3}]
+        lay_paint metal3 38.8 $y1 $x2 $y2
+    }
+    # VOUT: the detector capacitor's top plate joins the array's bottom plates on Metal5
+    lassign $boost_vout x1 y1 x2 y2
+    lay_paint metal5 $x2 $y1 [expr {$boost_x + 0.5}] $y2
+
     # ports in the schematic's order
     core_port VIN metal4 [list 0 [lindex $ota_vin 1] 2.0 [lindex $ota_vin 3]]
     core_port VSS metal3 [list 0 [lindex $ota_vss 1] 2.0 [lindex $ota_vss 3]]
@@ -708,6 +1009,7 @@ proc draw_gulvo_core {} {
     core_port VOUT metal3 $pass_vout
     core_port TLO metal3 [core_pin gulvo_divider TLO 0 0 1 $divider_width]
     core_port THI metal3 [core_pin gulvo_divider THI 0 0 1 $divider_width]
+    core_port BOOST_EN metal4 [list 0 [lindex $boost_en 1] 2.0 [lindex $boost_en 3]]
 
     save gulvo_core
 }
