@@ -2,11 +2,13 @@ gulvo core alone, loop gain by a tian probe between FB and FBIN
 .include "$ROOT/benches/common.inc"
 .include "$ROOT/cells/gulvo_comp.spice"
 .include "$ROOT/cells/gulvo_window.spice"
-.param iload=0.1m cpar=100p vac=1 iac=0
+.param iload=0.1m cpar=100p vac=1 iac=0 boost=1
 XSOURCES vin vref ibn bench_core_sources level={vdd}
-XCORE vin 0 vref ibn fb fbin vout tlo thi gulvo_core
-Iisland vout 0 {iload}
-Cpar vout 0 {cpar}
+XCORE vin 0 vref ibn fb fbin vout tlo thi boost_en gulvo_core
+Vboost boost_en 0 {boost*vdd}
+* the island model, resistive towards 0 V: an ideal current source also balances with the pass device off
+* and VOUT far below ground
+XISLAND vout bench_island iload={iload} cpar={cpar}
 
 * next stage: the window detector, off as in mission mode
 XWINDOW vin 0 vref thi tlo ib_cmp1 ib_cmp2 0 0 flag_hi flag_lo gulvo_window

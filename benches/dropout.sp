@@ -1,11 +1,13 @@
 gulvo dropout at 5 mA, the drawn core alone with its neighbours in mission mode
 .include "$ROOT/benches/common.inc"
-.param iload=5m
+.param iload=5m boost=1
 XSOURCES vin vref ibn bench_core_sources level={vdd}
-XCORE vin 0 vref ibn fb fb vout tlo thi gulvo_core
+XCORE vin 0 vref ibn fb fb vout tlo thi boost_en gulvo_core
+Vboost boost_en 0 {boost*vdd}
 XNEXT vin vref vout thi tlo ibn bench_core_next
-Iisland vout 0 {iload}
-Cpar vout 0 100p
+* the island model, resistive towards 0 V: an ideal current source also balances with the pass device off
+* and VOUT far below ground, which the operating point found at ff, 100 C, 5 mA with the boost path on
+XISLAND vout bench_island iload={iload} cpar=100p
 .control
 op
 echo "vout_v = $&v(vout)"

@@ -3,7 +3,7 @@ gulvo dropout at 5 mA, whole analog part in mission mode
 .include "$ROOT/benches/analog.inc"
 .param iload=5m
 XSOURCES vin vref ibias bench_steady level={vdd}
-XREG vin vref ibias vout fb fb bench_mission
+XREG vin vref ibias vout fb fb vin bench_mission
 Iisland vout 0 {iload}
 Cpar vout 0 100p
 .control

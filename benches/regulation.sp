@@ -3,7 +3,9 @@ gulvo regulation over load, the drawn core alone with its neighbours in mission 
 * analog part is powered up by a transient instead (regulation_whole bench)
 .include "$ROOT/benches/common.inc"
 XSOURCES vin vref ibn bench_core_sources level={vdd}
-XCORE vin 0 vref ibn fb fb vout tlo thi gulvo_core
+.param boost=1
+XCORE vin 0 vref ibn fb fb vout tlo thi boost_en gulvo_core
+Vboost boost_en 0 {boost*vdd}
 XNEXT vin vref vout thi tlo ibn bench_core_next
 Iisland vout 0 0.1m
 Cpar vout 0 100p

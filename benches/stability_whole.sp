@@ -3,7 +3,7 @@ gulvo loop gain by a tian probe between FB and FBIN, whole analog part in missio
 .include "$ROOT/benches/analog.inc"
 .param iload=0.1m cpar=100p vac=1 iac=0
 XSOURCES vin vref ibias bench_steady level={vdd}
-XREG vin vref ibias vout fb fbin bench_mission
+XREG vin vref ibias vout fb fbin vin bench_mission
 Iisland vout 0 {iload}
 Cpar vout 0 {cpar}
 

@@ -5,7 +5,7 @@ gulvo start-up, supply reference and bias ramped together over 10 us
 XSUPPLY vin bench_supply level={vdd} ramp=10u
 XREF vref bench_reference ramp=10u
 XBIAS ibias bench_bias ramp=10u
-XREG vin vref ibias vout fb fb bench_mission
+XREG vin vref ibias vout fb fb vin bench_mission
 XISLAND vout bench_island iload={iload} cpar={cpar}
 .option method=gear reltol=1e-4
 .save v(vout)

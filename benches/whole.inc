@@ -8,7 +8,7 @@ XSUPPLY VIN bench_supply level={vdd} ramp=10u
 XREF vref bench_reference ramp=10u
 XBIAS ibias bench_bias ramp=10u
 XANALOG VIN 0 sgnd VOUT vref ibias ATB TEST_EN TRST_N TCK SINK_EN0 SINK_EN1 SINK_EN2 WIN_EN CHECK MUX_SEL
-+ flag_hi flag_lo fb fb gulvo_analog
++ flag_hi flag_lo fb fb VIN gulvo_analog
 XSEQUENCER TCK TRST_N TEST_EN flag_hi flag_lo SINK_EN0 SINK_EN1 SINK_EN2 WIN_EN CHECK MUX_SEL TDO DONE
 + VIN gulvo_seq_spice vhigh={vdd}
 Vsink_meter sgnd SGND_CURRENT 0

@@ -1,10 +1,10 @@
 * gulvo_analog: regulator with its test blocks, the analog top
 * FB and FBIN are joined outside, so that a bench can break the loop there
 .subckt gulvo_analog VIN VSS SGND VOUT VREF IBIAS ATB TEST_EN TRST_N TCK
-+ SINK_EN0 SINK_EN1 SINK_EN2 WIN_EN CHECK MUX_SEL FLAG_HI FLAG_LO FB FBIN
++ SINK_EN0 SINK_EN1 SINK_EN2 WIN_EN CHECK MUX_SEL FLAG_HI FLAG_LO FB FBIN BOOST_EN
 
 XBIAS VIN VSS IBIAS WIN_EN TEST_EN IB_OTA IB_CMP1 IB_CMP2 IB_SNK gulvo_bias
-XCORE VIN VSS VREF IB_OTA FB FBIN VOUT TLO THI gulvo_core
+XCORE VIN VSS VREF IB_OTA FB FBIN VOUT TLO THI BOOST_EN gulvo_core
 XSINK VIN VSS VOUT SGND IB_SNK SINK_EN0 SINK_EN1 SINK_EN2 gulvo_sink
 XWINDOW VIN VSS VREF THI TLO IB_CMP1 IB_CMP2 WIN_EN CHECK FLAG_HI FLAG_LO gulvo_window
 XMUX VIN VSS VOUT MUX_SEL TEST_EN ATB gulvo_testmux

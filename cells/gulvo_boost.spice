@@ -5,8 +5,8 @@
 XPen enb EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 XNen enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* release comparator: FB above VREF by about 17 mV (34 mV at VOUT)
-* unit copies of the amplifier's 1 uA bias diode, about 50 nA each; the tail is two units and the
+* release comparator: FB above VREF by 15 to 18 mV (30 to 36 mV at VOUT)
+* unit copies of the amplifier's 1 uA bias diode, about 60 nA each; the tail is two units and the
 * output load one, so the trip point rests on the unit ratio and not on the bias level
 XPt1 tail_s IBN VIN VIN sg13_lv_pmos w=0.5u l=10u
 XPt2 tail_s IBN VIN VIN sg13_lv_pmos w=0.5u l=10u
@@ -21,6 +21,9 @@ XNo o_u dref VSS VSS sg13_lv_nmos w=0.5u l=10u
 XPl ol_s IBN VIN VIN sg13_lv_pmos w=0.5u l=10u
 XPls o_u enb ol_s VIN sg13_lv_pmos w=0.5u l=0.13u
 XPoffu o_u EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u
+* At ff, 100 C the copy XNo runs 24 % above its diode (barrier lowering at 1.2 V of drain), so o_u idles
+* 130 mV below VIN and the release switches leak into GATE, which lowers the loop's DC gain at 0.1 mA
+* from 66 to 30 dB there; a cascode or a rail-to-rail buffer cost the release or the operating point
 
 * release pull-up
 * Two diode-connected fingers of the pass row copy its V_SG, so the pull-up carries about 1/45 of the
@@ -34,6 +37,8 @@ XPswk GATE o_u sk VIN sg13_lv_pmos w=0.5u l=0.5u
 * step detector: VOUT falling faster than about 0.2 V/us
 * the sense node is its own bias diode; the detector copies a third of its density, so
 * only a coupled current of twice the bias pulls b_d up
+* The diode hangs from VIN, so a supply ramp trips it as well; the pull-down is therefore limited to
+* about the amplifier's own 4 uA, which the start-up ramp at 5 mA showed it must not exceed.
 XPb3 pu3 IBN VIN VIN sg13_lv_pmos w=0.5u l=10u
 XPs3 bn enb pu3 VIN sg13_lv_pmos w=0.5u l=0.13u
 XNbn bn bn VSS VSS sg13_lv_nmos w=0.5u l=10u
@@ -44,8 +49,8 @@ XPdet b_d a_d VIN VIN sg13_lv_pmos w=1u l=2u
 XNdet b_d bn VSS VSS sg13_lv_nmos w=0.5u l=10u
 XNoffd b_d enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* step pull-down, limited to 80 bias units, about 4 uA
+* step pull-down, limited by 32 bias units: 4.2 uA at tt, 3.3 to 5.0 uA over the corners
 XNswd GATE b_d sd VSS sg13_lv_nmos w=1u l=0.13u
-XNlim sd bn VSS VSS sg13_lv_nmos w=40u l=10u
+XNlim sd bn VSS VSS sg13_lv_nmos w=16u l=10u
 
 .ends gulvo_boost

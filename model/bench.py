@@ -331,10 +331,9 @@ destroy""")
 .include "{ROOT}/benches/common.inc"
 .param iload=1m cpar=100p vac=1 iac=0 supply={supply}
 XSOURCES vin vref ibn bench_core_sources level={{supply}}
-XCORE vin 0 vref ibn fb fbin vout tlo thi gulvo_core
+XCORE vin 0 vref ibn fb fbin vout tlo thi vin gulvo_core
 XNEXT vin vref vout thi tlo ibn bench_core_next
-Iisland vout 0 {{iload}}
-Cpar vout 0 {{cpar}}
+XISLAND vout bench_island iload={{iload}} cpar={{cpar}}
 Vprobe fb fbin DC 0 AC {{vac}}
 Iprobe 0 fbin DC 0 AC {{iac}}
 .control
@@ -461,9 +460,10 @@ def net(node):
 
 def core_parasitics(netlist_text):
     """cap_cmim units of the extracted core and its wiring capacitance around GATE and VOUT."""
-    units = cmim_lines(netlist_text)
+    # the boost path's sensing capacitor has its top plate on VOUT; every other unit is the Miller array's
+    units = [unit for unit in cmim_lines(netlist_text) if net(unit[0]) != "VOUT"]
     if not units:
-        raise BenchError("no cap_cmim in the extracted netlist")
+        raise BenchError("no Miller cap_cmim in the extracted netlist")
     gate_nets = {net(top) for top, _, _, _ in units}
     bottom_nets = {net(bottom) for _, bottom, _, _ in units}
     if len(gate_nets) != 1 or bottom_nets != {"VOUT"}:

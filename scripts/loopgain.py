@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 """Loop gain from a Tian probe: two AC runs, voltage then current injection.
 
-Input: the wrdata file of a deck that ran the probe twice, columns
+Input: the wrdata file of a deck that ran the probe twice (or one file for each run), columns
 frequency, then real and imaginary parts of v(x) and i(probe) of the voltage
 run, then of v(x) and i(probe) of the current run. Node x is the amplifier
 input side of the probe, with the current source injecting into it.
 Prints pm_deg, ugf_hz, gm_db and dc_gain_db.
+
+With --local, for a local loop that may have little or no gain at low frequency: the margin is taken at the
+first downward crossing of 0 dB, and a loop whose gain stays below 0 dB at every frequency, which cannot ring,
+prints pm_deg = 180 with its peak gain and no crossover.
 """
 import math
 import sys
@@ -32,6 +36,29 @@ def read_runs(path):
     return frequency, voltage_run_v, voltage_run_i, current_run_v, current_run_i
 
 
+def read_split_runs(voltage_path, current_path):
+    """The same from two wrdata files, one for each run: frequency, then v(x) and i(probe) as real and imaginary."""
+    runs = []
+    for path in (voltage_path, current_path):
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise SystemExit(f"loopgain: cannot read {path}: {error}")
+        if data.shape[1] != 5 or data.shape[0] < 3:
+            raise SystemExit(f"loopgain: {path} has {data.shape[1]} columns and {data.shape[0]} rows, need 5 and 3 or more")
+        if not np.all(np.isfinite(data)):
+            raise SystemExit(f"loopgain: {path} holds a value that is not a number")
+        runs.append(data)
+    voltage, current = runs
+    if voltage.shape != current.shape or np.any(voltage[:, 0] != current[:, 0]):
+        raise SystemExit(f"loopgain: {voltage_path} and {current_path} do not share their frequencies")
+    frequency = voltage[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise SystemExit(f"loopgain: frequencies in {voltage_path} do not rise")
+    return (frequency, voltage[:, 1] + 1j * voltage[:, 2], voltage[:, 3] + 1j * voltage[:, 4],
+            current[:, 1] + 1j * current[:, 2], current[:, 3] + 1j * current[:, 4])
+
+
 def loop_gain(voltage_run_v, voltage_run_i, current_run_v, current_run_i):
     a = voltage_run_v
     b = -voltage_run_i
@@ -50,11 +77,13 @@ def crossing(frequency, values, level):
     return None
 
 
-def margins(frequency, gain):
+def margins(frequency, gain, local=False):
     magnitude_db = 20 * np.log10(np.abs(gain))
     phase_deg = np.degrees(np.unwrap(np.angle(gain)))
-    if magnitude_db[0] <= 0:
+    if magnitude_db[0] <= 0 and not local:
         raise SystemExit("loopgain: the loop gain is below 0 dB at the lowest frequency")
+    if local and np.max(magnitude_db) < 0:
+        return 180.0, None, None, magnitude_db[0]
     unity = crossing(frequency, magnitude_db, 0.0)
     if unity is None:
         raise SystemExit("loopgain: the loop gain never falls through 0 dB")
@@ -70,11 +99,21 @@ def margins(frequency, gain):
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: loopgain.py WRDATA_FILE")
-    frequency, *runs = read_runs(argv[1])
-    pm, ugf, gm, dc_db = margins(frequency, loop_gain(*runs))
+    arguments = [argument for argument in argv[1:] if argument != "--local"]
+    if len(arguments) not in (1, 2):
+        raise SystemExit("usage: loopgain.py WRDATA_FILE [--local] or loopgain.py VOLTAGE_RUN CURRENT_RUN [--local]")
+    local = len(arguments) < len(argv) - 1
+    if len(arguments) == 1:
+        frequency, *runs = read_runs(arguments[0])
+    else:
+        frequency, *runs = read_split_runs(*arguments)
+    gain = loop_gain(*runs)
+    pm, ugf, gm, dc_db = margins(frequency, gain, local)
     print(f"pm_deg = {pm:.2f}")
+    if ugf is None:
+        print(f"peak_gain_db = {np.max(20 * np.log10(np.abs(gain))):.2f}")
+        print(f"dc_gain_db = {dc_db:.2f}")
+        return 0
     print(f"ugf_hz = {ugf:.4g}")
     print(f"dc_gain_db = {dc_db:.2f}")
     if gm is not None:

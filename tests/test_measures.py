@@ -85,6 +85,75 @@ def test_loopgain_rejects_missing_and_garbled(tmp_path):
         loopgain.read_runs(short)
 
 
+def band_pass_loop(frequency, gain):
+    """A local loop with no gain at DC: a zero at 0, poles at 10 kHz and 1 MHz (twice)."""
+    s = 2j * np.pi * frequency
+    return gain * (s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 1e4)) / (1 + s / (2 * np.pi * 1e6)) ** 2
+
+
+def test_local_loop_below_0_db_reads_180_and_only_with_local():
+    frequency = np.logspace(2, 9, 1401)
+    weak = band_pass_loop(frequency, 0.5)
+    pm, ugf, gm, dc_db = loopgain.margins(frequency, weak, local=True)
+    assert pm == 180.0 and ugf is None
+    with pytest.raises(SystemExit):
+        loopgain.margins(frequency, weak)
+
+
+def test_local_loop_margin_at_its_downward_crossing():
+    frequency = np.logspace(2, 9, 14001)
+    strong = band_pass_loop(frequency, 10.0)
+    pm, ugf, _, _ = loopgain.margins(frequency, strong, local=True)
+    magnitude = np.abs(strong)
+    index = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0][0]
+    expected = 180 + math.degrees(np.angle(strong[index]))
+    assert abs(ugf / frequency[index] - 1) < 0.01
+    assert abs(pm - expected) < 0.5
+    stronger = band_pass_loop(frequency, 30.0)
+    assert loopgain.margins(frequency, stronger, local=True)[0] < pm - 10
+
+
+def test_local_mode_leaves_a_main_loop_alone(tmp_path):
+    measured = loopgain.read_runs(run_loop(tmp_path))
+    plain = loopgain.margins(measured[0], loopgain.loop_gain(*measured[1:]))
+    local = loopgain.margins(measured[0], loopgain.loop_gain(*measured[1:]), local=True)
+    assert plain[:2] == local[:2]
+
+
+def test_local_script_on_a_weak_loop(tmp_path):
+    text = open(os.path.join(CASES, "tian_loop.sp")).read().replace("E1 n1 0 0 inp 100", "E1 n1 0 0 inp 0.5")
+    out = tmp_path / "tian.txt"
+    deck = tmp_path / "weak.sp"
+    deck.write_text(text.replace("{out}", str(out)))
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
+    script = os.path.join(ROOT, "scripts", "loopgain.py")
+    assert subprocess.run([sys.executable, script, str(out)], capture_output=True).returncode != 0
+    result = subprocess.run([sys.executable, script, str(out), "--local"], capture_output=True, text=True, check=True)
+    assert "pm_deg = 180.00" in result.stdout
+    peak = float(result.stdout.split("peak_gain_db = ")[1].split()[0])
+    expected = 20 * math.log10(np.max(np.abs(analytic_loop(np.logspace(1, 8, 20001)))) * 0.5 / 100)
+    assert abs(peak - expected) < 0.1
+
+
+def test_split_runs_read_as_one(tmp_path):
+    text = open(os.path.join(CASES, "tian_loop.sp")).read()
+    text = text.replace("wrdata {out} ac1.vx1 ac1.ix1 vx2 ix2", "wrdata {out} ac1.vx1 ac1.ix1 vx2 ix2\nwrdata {out}_i vx2 ix2\nsetplot ac1\nwrdata {out}_v vx1 ix1")
+    out = tmp_path / "tian.txt"
+    deck = tmp_path / "split.sp"
+    deck.write_text(text.replace("{out}", str(out)))
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True)
+    whole = loopgain.read_runs(out)
+    split = loopgain.read_split_runs(f"{out}_v", f"{out}_i")
+    for joined, apart in zip(whole, split):
+        assert np.allclose(joined, apart)
+    with pytest.raises(SystemExit):
+        loopgain.read_split_runs(f"{out}_i", tmp_path / "absent.txt")
+    short = tmp_path / "short.txt"
+    np.savetxt(short, np.loadtxt(f"{out}_i")[:-1])
+    with pytest.raises(SystemExit):
+        loopgain.read_split_runs(f"{out}_v", short)
+
+
 def exponential_wave(tau, final=0.9, start=10e-6, end=100e-6, overshoot=0.0):
     time = np.linspace(0, end, 20001)
     value = np.where(time < start, final * time / start, final)

@@ -144,6 +144,14 @@ def test_core_parasitics():
     assert bench.rhigh_instances(text) == ["x4", "x5"]
 
 
+def test_sensing_capacitor_is_not_counted_as_miller():
+    text = open(os.path.join(CASES, "model_core_netlist_boost.spice")).read()
+    units, between, gate_other, out_other = bench.core_parasitics(text)
+    assert len(units) == 2
+    assert all(bench.net(bottom) == "VOUT" for _, bottom, _, _ in units)
+    assert between == pytest.approx(3e-15)
+
+
 def test_miller_capacitor_on_the_wrong_net_fails():
     text = open(os.path.join(CASES, "model_core_netlist_miswired.spice")).read()
     with pytest.raises(bench.BenchError):

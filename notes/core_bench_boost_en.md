@@ -1,21 +1,32 @@
-# Core benches and the tenth port
+# Boost path: its idle release switches lower the loop's DC gain at fast_hot
 
 ## Symptom
 
-With gulvo_boost drawn into the core, `signoff run signoff/gulvo_core.toml` cannot measure core_phase_margin:
-every core_stability run stops with "Too few parameters for subcircuit type "gulvo_core"". The schematic
-(`signoff sim ... --schematic`) stops the same way, so the layout is not the cause.
+With BOOST_EN high the stability bench shows a loop gain at 100 Hz of 30 dB at fast_hot and 0.1 mA, against 66 dB
+with it low; at tt and slow_cold the two agree within 5 dB (`signoff sim signoff/gulvo.toml stability --corner
+tt,slow_cold,fast_hot --schematic`). Margins, accuracy and dropout are unchanged.
 
 ## Cause
 
-gulvo_core gained BOOST_EN as its tenth port, but benches/core_stability.sp, stability.sp, dropout.sp and
-regulation.sp, and cells/gulvo_analog.spice, still instantiate it with nine nodes.
+The release comparator's output idles 130 mV below VIN at fast_hot (1.19 V against 1.32 V), so the release
+switches, whose gates it drives, conduct in weak inversion and their current follows GATE: a conductance on the
+amplifier's output node. The output sits that low because its NMOS copy, at 1.2 V of drain, carries 24 % more
+than its diode at 0.16 V (drain-induced barrier lowering at ff, 100 C, even at L = 10 um), which uses up the
+margin between the copy's idle current and its unit load.
 
-## Fix
+## Tried
 
-Not made with the layout: the benches and the analog cell need a BOOST_EN node, and by the second release
-notes the boost path's own loop needs a probe at its input and a bench that holds it engaged. A scratch copy
-of signoff's core_stability runs on the extracted core, with the tenth node tied to VSS or to VIN, gave a
-worst phase margin of 69.7 deg (fast_hot, 0.1 mA, 100 pF; 70.3 deg on the schematic). With BOOST_EN on
-VIN the loop gain at low frequency falls from 66 dB to 30 dB at fast_hot and 0.1 mA, and at fast_hot and
-5 mA on the schematic it is below 0 dB at the lowest frequency: the boost path conducts at rest there.
+- Two inverters between the comparator's output and the switches' gates restored the gain exactly, but the
+  operating point of the whole analog part then failed at slow_cold (dropout_whole at 0 C, phase_margin_whole at
+  5 mA: "Transient op failed, timestep too small" after gmin and source stepping, and with .optran). It converged
+  again only with a rail-driven pull-up of at most 3 uA and no replica fingers, which leaves the release at 102 to
+  122 mV at fast_hot.
+- A cascode on the copy, gate on VREF: 40.6 dB at fast_hot, and the comparator's output fell so slowly that the
+  release returned to 131 to 147 mV.
+- Two switches in series on each path: the release returned to 97 to 140 mV.
+- A wider FB half (more idle margin): 36 and 40 dB with FB halves of 6.5 and 7.5 um, releases of 100 to 141 mV.
+
+## Left as it is
+
+The first cut is kept. The loss is a DC gain of 30 dB at fast_hot and 0.1 mA, where the accuracy rows hold VOUT
+within 0.8986 to 0.9009 V; it is listed in the datasheet's known limitations.
