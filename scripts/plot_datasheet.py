@@ -3,8 +3,8 @@
 
 Runs `signoff sim` for the regulation bench at tt, slow_cold and fast_hot, and for the start-up,
 load-step, stability and self-test benches at tt, and writes doc/regulation.png, doc/startup.png,
-doc/load_step.png, doc/loop_gain.png and doc/selftest.png. The drawn core is simulated from its
-extracted layout; the other blocks are schematics.
+doc/load_step.png, doc/loop_gain.png and doc/selftest.png, or those named on the command line. The drawn
+core is simulated from its extracted layout; the other blocks are schematics.
 """
 import glob
 import os
@@ -84,14 +84,20 @@ def regulation():
 def load_step():
     run("load_step")
     folder = run_folder("load_step", "tt")
-    fig, axis = figure("Load steps to 5 mA and back, 1 us edges (core extracted, tt)", "time (us)", "VOUT (V)")
-    data = load(folder, "wave.txt")
-    axis.plot(data[:, 0] * 1e6, data[:, 1], label="from 0.5 mA, 100 pF")
-    for capacitance in ("20p", "100p"):
-        data = load(folder, f"wave_min_load_{capacitance}")
-        axis.plot(data[:, 0] * 1e6, data[:, 1], label=f"from 0.1 mA, {capacitance[:-1]} pF")
-    axis.set_xlim(15, 50)
-    axis.legend(fontsize=8)
+    fig, axes = plt.subplots(1, 2, figsize=(7.5, 3.4), dpi=100, sharey=True)
+    fig.suptitle("Load steps to 5 mA and back, 1 us edges, BOOST_EN high and low (core extracted, tt)", fontsize=10)
+    for axis, capacitance in zip(axes, ("20p", "100p")):
+        boost_on = load(folder, f"wave_light_{capacitance}")
+        boost_off = load(folder, f"wave_light_boost_off_{capacitance}")
+        axis.plot(boost_off[:, 0] * 1e6, boost_off[:, 1], color="grey", label="BOOST_EN low")
+        axis.plot(boost_on[:, 0] * 1e6, boost_on[:, 1], label="BOOST_EN high")
+        axis.axhspan(0.882, 0.918, color="green", alpha=0.1, label="0.9 V +-2 %")
+        axis.set_title(f"from 0.1 mA, {capacitance[:-1]} pF", fontsize=9)
+        axis.set_xlabel("time (us)")
+        axis.set_xlim(8, 32)
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("VOUT (V)")
+    axes[0].legend(fontsize=7, loc="lower left")
     fig.tight_layout()
     fig.savefig("doc/load_step.png")
 
@@ -145,14 +151,19 @@ def selftest():
     fig.savefig("doc/selftest.png")
 
 
-def main():
-    regulation()
-    startup()
-    load_step()
-    loop_gain()
-    selftest()
+CURVES = {"regulation": regulation, "startup": startup, "load_step": load_step, "loop_gain": loop_gain,
+          "selftest": selftest}
+
+
+def main(argv):
+    names = argv[1:] or list(CURVES)
+    unknown = [name for name in names if name not in CURVES]
+    if unknown:
+        raise SystemExit(f"plot_datasheet: no curve named {', '.join(unknown)}; curves: {', '.join(CURVES)}")
+    for name in names:
+        CURVES[name]()
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
