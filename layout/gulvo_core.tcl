@@ -640,8 +640,8 @@ proc draw_gulvo_boost {} {
     ota_trunk 2.7 20.1 31.0 {31.0}
     foreach y {0.18 13.0 16.0 20.1 23.5} {ota_via via1 2.7 $y}
 
-    # R1: XNlim, 4 fingers of 10 um, with XNswd, XNoffd and XNen at its left
-    set clim [ota_group nmos 10 10 1 0 21.38 7.0 {XNlim_0 XNlim_1 XNlim_2 XNlim_3}]
+    # R1: XNlim, 4 fingers of 4 um, with XNswd, XNoffd and XNen at its left
+    set clim [ota_group nmos 4 10 1 0 21.38 4.0 {XNlim_0 XNlim_1 XNlim_2 XNlim_3}]
     set glim [ota_gates $clim 10]
     ota_fet nmos 1 0.13 1 0 XNswd 19.0 3.1
     ota_fet nmos 0.3 0.13 1 0 XNoffd 16.5 2.75 0.4
@@ -673,7 +673,7 @@ proc draw_gulvo_boost {} {
     ota_track 3.3 0.29 12.35 14.15 {14.0}
     ota_track 3.3 0.29 16.35 17.65 {16.5}
     ota_track 3.82 0.3 14.85 19.15 {19.0}
-    ota_track 12.22 0.29 21.83 62.75 $glim
+    ota_track 6.22 0.29 21.83 62.75 $glim
 
     # R2: comparator loads XNdfb XNdrf, diode-connected, and XNo
     set c2 [ota_group nmos 0.5 10 1 0 $x0 14.6 {XNdfb XNdrf}]
@@ -824,7 +824,7 @@ proc draw_gulvo_boost {} {
         enb 62.5 19.15 23.35 {19.15 23.35}
         GATE 19.8 1.3 25.2 {1.3 25.2}
         b_d 15.0 0.75 18.6 {0.75 3.82 16.3 18.6}
-        bn 35.0 12.22 19.7 {12.22 18.07 19.7}
+        bn 35.0 6.22 19.7 {6.22 18.07 19.7}
         o_u 27.9 12.75 28.42 {12.75 20.25 28.42}
         dfb 9.25 13.85 27.0 {13.85}
         tail 13.99 19.7 26.6 {19.7}
