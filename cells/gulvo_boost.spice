@@ -6,8 +6,9 @@ XPen enb EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 XNen enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * release comparator: FB above VREF by 15 to 18 mV (30 to 36 mV at VOUT)
-* unit copies of the amplifier's 1 uA bias diode, about 60 nA each; the tail is two units and the
-* output load one, so the trip point rests on the unit ratio and not on the bias level
+* unit copies of the amplifier's 1 uA bias diode, about 60 nA each; the tail is two units, and the output
+* load two units against a copy of twice the diode, so the trip point rests on the unit ratio and not on
+* the bias level; the output stage runs at twice the unit to slew its drawn wiring in time
 XPt1 tail_s IBN VIN VIN sg13_lv_pmos w=0.5u l=10u
 XPt2 tail_s IBN VIN VIN sg13_lv_pmos w=0.5u l=10u
 XPts tail enb tail_s VIN sg13_lv_pmos w=0.5u l=0.13u
@@ -17,22 +18,20 @@ XPrf dref VREF tail VIN sg13_lv_pmos w=3u l=4u
 * long channels keep the weak-inversion diodes above 4 V_T at ff, 100 C
 XNdfb dfb dfb VSS VSS sg13_lv_nmos w=0.5u l=10u
 XNdrf dref dref VSS VSS sg13_lv_nmos w=0.5u l=10u
-XNo o_u dref VSS VSS sg13_lv_nmos w=0.5u l=10u
-XPl ol_s IBN VIN VIN sg13_lv_pmos w=0.5u l=10u
+XNo o_u dref VSS VSS sg13_lv_nmos w=1u l=10u
+XPl ol_s IBN VIN VIN sg13_lv_pmos w=1u l=10u
 XPls o_u enb ol_s VIN sg13_lv_pmos w=0.5u l=0.13u
 XPoffu o_u EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 * At ff, 100 C the copy XNo runs 24 % above its diode (barrier lowering at 1.2 V of drain), so o_u idles
-* 130 mV below VIN and the release switches leak into GATE, which lowers the loop's DC gain at 0.1 mA
-* from 66 to 30 dB there; a cascode or a rail-to-rail buffer cost the release or the operating point
+* about 130 mV below VIN and the release switch leaks into GATE, which lowers the loop's DC gain there;
+* a cascode or a rail-to-rail buffer cost the release or the operating point
 
-* release pull-up
-* Two diode-connected fingers of the pass row copy its V_SG, so the pull-up carries about 1/45 of the
-* pass current and fades as the pass turns off; it cannot drive the pass below the island's load.
-* The 2 uA copy of the bias finishes the last part, where the pass current is small.
-XPrep su su VIN VIN sg13_lv_pmos w=4u l=0.13u ng=2
-XPswu GATE o_u su VIN sg13_lv_pmos w=2u l=0.5u
-XPk sk IBN VIN VIN sg13_lv_pmos w=4u l=2u
-XPswk GATE o_u sk VIN sg13_lv_pmos w=0.5u l=0.5u
+* release pull-up, a 3 uA copy of the bias
+* It stays below the amplifier's 4 uA tail: a pull-up that can overpower the amplifier, as two
+* diode-connected fingers of the pass row could at high load, left the operating-point search stuck with
+* the pass device off in the whole analog part.
+XPk sk IBN VIN VIN sg13_lv_pmos w=6u l=2u
+XPswk GATE o_u sk VIN sg13_lv_pmos w=1u l=0.5u
 
 * step detector: VOUT falling faster than about 0.2 V/us
 * the sense node is its own bias diode; the detector copies a third of its density, so

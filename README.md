@@ -8,22 +8,27 @@ doc/datasheet.md gives its pins, electrical characteristics, curves, sizing, tes
 
 The pass device is an sg13_lv PMOS sized to sit in its linear region at dropout, so its gate capacitance stays
 small, a 10 uA error amplifier still slews, and the output pole stays high. A cap_cmim Miller capacitor from the
-gate to VOUT splits the poles.
+gate to VOUT splits the poles. A boost path (gulvo_boost, on while BOOST_EN is high) drives the gate during large
+load steps: a comparator on FB pulls it up when VOUT rises 30 to 36 mV above its level, and a detector coupled to
+VOUT pulls it down when VOUT falls fast. It is idle in steady state and costs about 0.34 uA.
 
 ```
             VIN (1.14..1.32 V)
              |
    +---------+----------------- gulvo_core ---------------------------------+
    |  VREF --INN--+-----------+   GATE   +-------------+                    |
-   |  IB_OTA -IBN-| gulvo_ota |----------| gulvo_pass  |---+--------------- VOUT --> island
-   |     +--INP---| CM-OTA    |          | PMOS + C_C  |   |                |  (0.1 to 5 mA, C_PAR)
-   |     |        +-----------+          +-------------+   |                |
-   |   FBIN                                   +------------+--+             |
-   |     :                                    | gulvo_divider |  rhigh,     |
-   |    FB <----------------------------------| TLO  FB  THI  |  36 units   |
-   |                                          +--+-------+----+             |
-   +---------------------------------------------|-------|------------------+
-   IBIAS --> gulvo_bias --IB_OTA (always)        v       v
+   |  IB_OTA -IBN-| gulvo_ota |----+-----| gulvo_pass  |---+--------------- VOUT --> island
+   |     +--INP---| CM-OTA    |    |     | PMOS + C_C  |   |                |  (0.1 to 5 mA, C_PAR)
+   |     |        +-----------+  +-+-----------+       |   |                |
+   |     |          BOOST_EN --->| gulvo_boost |<------+---+ VOUT           |
+   |     |            VREF ----->| comparator, |<------------+ FB           |
+   |     |                       | step detect |             |              |
+   |   FBIN                      +-------------+  +----------+---+          |
+   |     :                                        | gulvo_divider |  rhigh, |
+   |    FB <--------------------------------------| TLO  FB  THI  | 36 units|
+   |                                              +--+-------+----+         |
+   +-------------------------------------------------|-------|--------------+
+   IBIAS --> gulvo_bias --IB_OTA (always)            v       v
                  |  |---IB_CMP (WIN_EN) --> gulvo_window (2 x gulvo_comp) --FLAG_HI, FLAG_LO--+
                  |  +---IB_SNK (TEST_EN) --> gulvo_sink (VOUT -> SGND)                       |
    TCK, TRST_N, TEST_EN (pulled down) --> gulvo_seq --SINK_EN[2:0], WIN_EN, CHECK, MUX_SEL <---+

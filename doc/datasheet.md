@@ -27,17 +27,20 @@ Corners: tt (tt devices, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, resistors and
 ```
             VIN (1.14..1.32 V)
              |
-   +---------+----------------- gulvo_core (drawn) ------------------------+
+   +---------+----------------- gulvo_core (drawn) -------------------------+
    |  VREF --INN--+-----------+   GATE   +-------------+                    |
-   |  IB_OTA -IBN-| gulvo_ota |----------| gulvo_pass  |---+--------------- VOUT --> island
-   |     +--INP---| CM-OTA    |          | PMOS + C_C  |   |                |  (0.1 to 5 mA, C_PAR)
-   |     |        +-----------+          +-------------+   |                |
-   |   FBIN                                   +------------+--+             |
-   |     :                                    | gulvo_divider |  rhigh,     |
-   |    FB <----------------------------------| TLO  FB  THI  |  36 units   |
-   |                                          +--+-------+----+             |
-   +---------------------------------------------|-------|------------------+
-   IBIAS --> gulvo_bias --IB_OTA (always)        v       v
+   |  IB_OTA -IBN-| gulvo_ota |----+-----| gulvo_pass  |---+--------------- VOUT --> island
+   |     +--INP---| CM-OTA    |    |     | PMOS + C_C  |   |                |  (0.1 to 5 mA, C_PAR)
+   |     |        +-----------+  +-+-----------+       |   |                |
+   |     |          BOOST_EN --->| gulvo_boost |<------+---+ VOUT           |
+   |     |            VREF ----->| comparator, |<------------+ FB           |
+   |     |                       | step detect |             |              |
+   |   FBIN                      +-------------+  +----------+---+          |
+   |     :                                        | gulvo_divider |  rhigh, |
+   |    FB <--------------------------------------| TLO  FB  THI  | 36 units|
+   |                                              +--+-------+----+         |
+   +-------------------------------------------------|-------|--------------+
+   IBIAS --> gulvo_bias --IB_OTA (always)            v       v
                  |  |---IB_CMP (WIN_EN) --> gulvo_window (2 x gulvo_comp) --FLAG_HI, FLAG_LO--+
                  |  +---IB_SNK (TEST_EN) --> gulvo_sink (VOUT -> SGND)                       |
    TCK, TRST_N, TEST_EN (pulled down) --> gulvo_seq --SINK_EN[2:0], WIN_EN, CHECK, MUX_SEL <---+
