@@ -94,7 +94,7 @@ def load_step():
         axis.axhspan(0.882, 0.918, color="green", alpha=0.1, label="0.9 V +-2 %")
         axis.set_title(f"from 0.1 mA, {capacitance[:-1]} pF", fontsize=9)
         axis.set_xlabel("time (us)")
-        axis.set_xlim(8, 32)
+        axis.set_xlim(4, 28)
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("VOUT (V)")
     axes[0].legend(fontsize=7, loc="lower left")

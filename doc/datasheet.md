@@ -128,24 +128,24 @@ sim` runs (scripts/plot_datasheet.py, scripts/plot_layout.py); `make model-maps`
 gulvo_boost sits inside the drawn core and drives GATE only during large load changes. It has two sides.
 
 - **Release.** A PMOS pair compares FB with VREF, its FB half 5.6 um wide against 3 um, which skews the trip point
-  to about 15 mV above VREF at FB (30 mV at VOUT). Tail and output load are copies of the amplifier's 1 uA bias
-  diode in units of about 60 nA (two units and one), so the trip point rests on a count of units. When VOUT passes
-  the trip point the comparator's output falls and connects two diode-connected fingers of the pass row, and a 2 uA
-  copy of the bias, to GATE. The fingers copy the pass device's V_SG, so the pull-up carries about 1/45 of the pass
-  current: tens of microamps at the start of a release, fading as the pass device turns off, so that it can never
-  cut the pass device below the island's load. The 2 uA copy finishes the last part.
+  to 15 to 18 mV above VREF at FB (30 to 36 mV at VOUT). Tail and output load are copies of the amplifier's 1 uA
+  bias diode in units of about 60 nA (two units each, the output copy twice its diode), so the trip point rests on
+  a count of units. When VOUT passes the trip point the comparator's output falls and connects a 3 uA copy of the
+  bias to GATE, which nearly doubles the current that turns the pass device off. The pull-up stays below the
+  amplifier's 4 uA tail, so it cannot hold the pass device off against the amplifier.
 - **Step.** A 0.86 pF cap_cmim couples VOUT into a PMOS diode biased at one unit. A detector device of a third of
-  its density draws less than the unit load at rest; only a coupled current of twice the bias, VOUT falling faster
-  than about 0.2 V/us, pulls its output up and connects an NMOS pull-down limited by 32 units (4.2 uA at tt, 3.3 to 5.0 uA over the corners) to GATE.
+  its density draws less than its unit load at rest; only a coupled current of twice the bias, VOUT falling faster
+  than about 0.2 V/us, pulls its output up and connects an NMOS pull-down limited by 32 units (4.2 uA at tt, 3.3 to
+  5.0 uA over the corners) to GATE. On the drawn core it does little (see Known limitations).
 
 The release side is a level detector referred to VREF, not to VOUT's recent past, because the release's early rise
 (0.05 to 0.1 V/us) is no faster than the start-up ramp, which a capacitive detector would fight. The step side is a
 slope detector because an undershoot is always fast and the start-up ramp only moves it the other way. Neither side
-conducts in steady state, so the boost path adds no DC error; the amplifier's DC gain falls by about 5 dB with it on
-(the switches' drains on GATE). It costs about 0.34 uA at tt and about 30 devices with the coupling capacitor in the
-core. With BOOST_EN low both sides' bias is cut, the comparator's output is held at VIN and the detector's at VSS.
-Earlier cuts of the path, with the causes of their failures, are in notes/ (slope detectors that rang at 100 pF, a
-capacitive level detector that held the start-up, comparator trip points that moved with the corner).
+conducts in steady state. It costs about 0.4 uA and about 30 devices with the coupling capacitor in the core. With
+BOOST_EN low both sides' bias is cut, the comparator's output is held at VIN and the detector's at VSS. Earlier cuts
+of the path, with the causes of their failures, are in notes/ (slope detectors that rang at 100 pF, a capacitive
+level detector that held the start-up, comparator trip points that moved with the corner, a pull-down that lifted
+the start-up peak, pull-ups that stalled the operating-point search, detectors slowed by the drawn wiring).
 
 ## Pass device and Miller capacitor
 

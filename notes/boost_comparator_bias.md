@@ -13,3 +13,5 @@ Fix: every bias copy is one unit device (0.5 um / 10 um PMOS, 0.5 um / 10 um NMO
 sense diode of the step side is the node itself, and the pull-up is two diode-connected fingers of the pass row
 (about 1/45 of the pass current) with a 2 uA copy of the bias beside it. The switches are 0.5 um long, so that
 their leakage at fast_hot moves VOUT by less than 0.2 mV.
+The fingers were later taken out again, because they stalled the operating-point search on the drawn core
+(notes/boost_extracted_weaker.md); the pull-up is now a 3 uA copy of the bias alone.

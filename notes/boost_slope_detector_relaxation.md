@@ -10,5 +10,5 @@ Cause: the pull-up drove GATE to VIN and cut the pass device off, VOUT then fell
 detector that answers VOUT's slope also answers its return, and a railed switch overdrives the pass device.
 
 Fix: the release side became a level detector referred to VREF (FB against VREF, so it also stays off during
-start-up), and its pull-up current became a copy of the pass device's own current, which fades as the pass turns
-off instead of cutting it. Only the step side kept a slope detector, with its pull-down limited to about 4 uA.
+start-up), and its pull-up was bounded (first a copy of the pass device's own current, which fades as the pass turns off,
+later a 3 uA copy of the bias), so that it cannot cut the pass device off. Only the step side kept a slope detector, with its pull-down limited to about 4 uA.
