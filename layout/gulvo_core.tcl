@@ -632,7 +632,7 @@ proc draw_gulvo_boost {} {
     # ties
     foreach y {0.18 13.0} {ota_tap psd psc 2.3 63.3 $y}
     ota_tap psd psc 2.3 38.0 16.0
-    ota_paint nwell 1.9 19.6 62.8 23.0
+    ota_paint nwell 1.9 19.6 63.5 23.0
     ota_paint nwell 1.9 19.6 35.8 32.6
     ota_tap nsd nsc 2.3 62.5 20.1
     ota_tap nsd nsc 2.3 35.4 23.5
@@ -675,9 +675,9 @@ proc draw_gulvo_boost {} {
     ota_track 3.82 0.3 14.85 19.15 {19.0}
     ota_track 6.22 0.29 21.83 62.75 $glim
 
-    # R2: comparator loads XNdfb XNdrf, diode-connected, and XNo
+    # R2: comparator loads XNdfb XNdrf, diode-connected, and XNo at twice their width, grown downward
     set c2 [ota_group nmos 0.5 10 1 0 $x0 14.6 {XNdfb XNdrf}]
-    set c2o [ota_group nmos 0.5 10 1 0 25.48 14.6 {XNo}]
+    set c2o [ota_group nmos 1 10 1 0 25.48 14.35 {XNo}]
     set g2 [concat [ota_gates $c2 10] [ota_gates $c2o 10]]
     foreach x [list [lindex $c2 1] [lindex $c2o 0]] {
         ota_paint metal1 [expr {$x - 0.15}] 12.9 [expr {$x + 0.15}] 14.5
@@ -706,15 +706,18 @@ proc draw_gulvo_boost {} {
     boost_stub [lindex $c3d 1] 17.5 16.3
     ota_track 16.3 0.3 14.85 [expr {[lindex $c3d 1] + 0.15}] [lindex $c3d 1]
 
-    # R4: XPts | XPt1 XPt2 | XPl XPb3 | XPs3 | XPsense (3 fingers) XPdet | XPls | XPoffu XPen
+    # R4: XPts | XPt1 XPt2 | XPl | XPb3 | XPs3 | XPsense (3 fingers) XPdet | XPls | XPoffu XPen
+    # XPl, at 1 um, has its own diffusion grown downward, so the rows right of it sit 0.72 um further on
     set cts [ota_group pmos 0.5 0.13 1 0 $x0 21.85 {XPts} 0.4]
     set cb [ota_group pmos 0.5 10 1 0 5.23 21.85 {XPt1 XPt2}]
-    set ca [ota_group pmos 0.5 10 1 0 26.71 21.85 {XPl XPb3}]
-    set cs3 [ota_group pmos 0.5 0.13 1 0 48.19 21.85 {XPs3} 0.4]
-    set cse [ota_group pmos 1 2 1 0 49.42 22.1 {XPsense_0 XPsense_1 XPsense_2 XPdet}]
-    set cls [ota_group pmos 0.5 0.13 1 0 59.66 21.85 {XPls} 0.4]
-    set cen [ota_group pmos 0.3 0.13 1 0 60.74 21.75 {XPoffu XPen} 0.4]
-    set gunits [concat [ota_gates $cb 10] [ota_gates $ca 10]]
+    set cl [ota_group pmos 1 10 1 0 26.71 21.6 {XPl}]
+    set cb3 [ota_group pmos 0.5 10 1 0 37.81 21.85 {XPb3}]
+    set ca [list [lindex $cl 0] [lindex $cl 1] [lindex $cb3 1]]
+    set cs3 [ota_group pmos 0.5 0.13 1 0 48.91 21.85 {XPs3} 0.4]
+    set cse [ota_group pmos 1 2 1 0 50.14 22.1 {XPsense_0 XPsense_1 XPsense_2 XPdet}]
+    set cls [ota_group pmos 0.5 0.13 1 0 60.38 21.85 {XPls} 0.4]
+    set cen [ota_group pmos 0.3 0.13 1 0 61.46 21.75 {XPoffu XPen} 0.4]
+    set gunits [concat [ota_gates $cb 10] [ota_gates $cl 10] [ota_gates $cb3 10]]
     set gse [ota_gates $cse 2]
     set gen [ota_gates $cen 0.13]
     # tail_s, pu3 and o_u columns bridged across the diffusion gaps
@@ -727,6 +730,8 @@ proc draw_gulvo_boost {} {
     foreach x [list [lindex $cb 1] [lindex $ca 1] [lindex $cen 1]] {
         ota_paint metal2 [expr {$x - 0.1}] 21.1 [expr {$x + 0.1}] 21.8
     }
+    ota_paint metal1 [expr {[lindex $cl 1] - 0.15}] 20.0 [expr {[lindex $cb3 0] + 0.15}] 21.7
+    ota_paint metal2 [expr {[lindex $cl 1] - 0.1}] 21.1 [expr {[lindex $cb3 0] + 0.1}] 21.8
     foreach x [list [lindex $cen 0] [lindex $cen 2]] {
         ota_paint metal1 [expr {$x - 0.15}] 21.3 [expr {$x + 0.15}] 21.855
     }
@@ -747,7 +752,7 @@ proc draw_gulvo_boost {} {
     boost_stub [lindex $cse 4] 21.7 18.6
     ota_track 18.6 0.3 14.85 [expr {[lindex $cse 4] + 0.15}] [lindex $cse 4]
     boost_stub [lindex $cen 2] 21.7 19.15
-    ota_track 19.15 0.3 [expr {[lindex $cen 2] - 0.15}] 62.65 [lindex $cen 2]
+    ota_track 19.15 0.3 62.1 62.65 [lindex $cen 2]
     boost_stub [lindex $cts 0] 21.7 19.7
     ota_track 19.7 0.3 $x0 14.14 [lindex $cts 0]
     boost_stub [lindex $cs3 1] 21.7 19.7
@@ -758,43 +763,28 @@ proc draw_gulvo_boost {} {
     ota_track 20.8 0.3 [lindex $cb 0] [lindex $cb 2] [list [lindex $cb 0] [lindex $cb 2]]
     ota_track 20.8 0.3 [lindex $ca 0] [lindex $cls 0] [list [lindex $ca 0] [lindex $cls 0]]
 
-    # R5: input pair XPfb XPrf side by side with a dummy at each end, then XPrep XPswu XPswk XPk
+    # R5: input pair XPfb XPrf side by side with a dummy at each end, then XPswk XPk
     ota_group pmos 5.6 4 1 0 $x0 29.0 {DPR_0}
     set cfb [ota_group pmos 5.6 4 1 0 9.1 29.0 {XPfb}]
     set crf [ota_group pmos 3 4 1 0 14.2 27.7 {XPrf}]
     ota_group pmos 3 4 1 0 19.3 27.7 {DPR_1}
-    set crep [ota_group pmos 2 0.13 1 0 24.6 27.2 {XPrep_0 XPrep_1}]
-    set cswu [ota_group pmos 2 0.5 1 0 26.34 27.2 {XPswu}]
-    set cswk [ota_group pmos 0.5 0.5 1 0 27.94 26.45 {XPswk}]
-    set ck [ota_group pmos 2 2 1 0 29.54 27.2 {XPk_0 XPk_1}]
+    set cswk [ota_group pmos 1 0.5 1 0 27.94 26.7 {XPswk}]
+    set ck [ota_group pmos 3 2 1 0 29.54 27.7 {XPk_0 XPk_1}]
     ota_dummy $x0 4 23.4 32.3
     ota_dummy 19.3 4 23.4 29.7
-    foreach x [list [lindex $crep 0] [lindex $crep 2] [lindex $ck 1]] {
-        ota_paint metal1 [expr {$x - 0.15}] 23.4 [expr {$x + 0.15}] 26.4
-    }
-    # tail, GATE and sk columns bridged across the diffusion gaps
+    ota_paint metal1 [expr {[lindex $ck 1] - 0.15}] 23.4 [expr {[lindex $ck 1] + 0.15}] 26.4
+    # tail and sk columns bridged across the diffusion gaps
     ota_paint metal2 [expr {[lindex $cfb 1] - 0.1}] 26.4 [expr {[lindex $crf 0] + 0.1}] 26.8
-    ota_paint metal2 [expr {[lindex $cswu 1] - 0.1}] 26.35 [expr {[lindex $cswk 0] + 0.1}] 26.55
     ota_paint metal2 [expr {[lindex $cswk 1] - 0.1}] 26.35 [expr {[lindex $ck 0] + 0.1}] 26.55
     ota_track 27.4 0.3 [lindex $ck 0] [lindex $ck 2] [list [lindex $ck 0] [lindex $ck 2]]
-    foreach x [list [lindex $crep 1] [lindex $cswu 0]] {boost_stub $x 26.4 25.75}
-    ota_track 25.75 0.3 [expr {[lindex $crep 1] - 0.15}] [expr {[lindex $cswu 0] + 0.15}] [list [lindex $crep 1] [lindex $cswu 0]]
     boost_stub [lindex $cswk 0] 26.4 25.2
     ota_track 25.2 0.3 19.65 [expr {[lindex $cswk 0] + 0.15}] [lindex $cswk 0]
-    # XPrep's gates to its drain over the top
-    set grep [ota_gates $crep 0.13]
-    ota_paint metal2 [expr {[lindex $crep 1] - 0.1}] 28.0 [expr {[lindex $crep 1] + 0.1}] 28.42
-    ota_paint metal2 [expr {[lindex $grep 0] - 0.1}] 28.275 [expr {[lindex $grep 1] + 0.1}] 28.565
-    ota_paint metal1 [expr {[lindex $grep 0] - 0.15}] 28.315 [expr {[lindex $grep 1] + 0.15}] 28.525
-    # o_u: XPswk's gate pad rises to XPswu's
+    # o_u: XPswk's gate pad rises to the o_u riser's track
     set gswk [lindex [ota_gates $cswk 0.5] 0]
-    set gswu [lindex [ota_gates $cswu 0.5] 0]
-    ota_paint metal2 [expr {$gswu - 0.14}] 28.42 [expr {$gswu + 0.14}] 28.9
-    ota_paint metal2 [expr {$gswk - 0.1}] 26.92 [expr {$gswk + 0.1}] 28.57
-    ota_track 28.42 0.29 [expr {[lindex [ota_gates $cswu 0.5] 0] - 0.15}] [expr {$gswk + 0.15}] \
-        [list [lindex [ota_gates $cswu 0.5] 0] $gswk]
+    ota_paint metal2 [expr {$gswk - 0.1}] 27.42 [expr {$gswk + 0.1}] 28.57
+    ota_track 28.42 0.29 27.75 [expr {$gswk + 0.15}] [list $gswk]
     set gk [ota_gates $ck 2]
-    ota_track 28.42 0.29 [expr {[lindex $gk 0] - 0.15}] 33.75 $gk
+    ota_track 29.42 0.29 [expr {[lindex $gk 0] - 0.15}] 33.75 $gk
     ota_track 29.42 0.29 2.45 [expr {[lindex [ota_gates $crf 4] 0] + 0.15}] [ota_gates $crf 4]
     ota_track 32.02 0.29 3.05 [expr {[lindex [ota_gates $cfb 4] 0] + 0.15}] [ota_gates $cfb 4]
     boost_stack [lindex $cfb 0] 27.0
@@ -816,7 +806,7 @@ proc draw_gulvo_boost {} {
     # risers: net, x, from y to y, vias
     foreach {net x ya yb ys} {
         IBN 10.0 10.75 22.32 {10.75 22.32}
-        IBN 33.6 22.32 28.42 {22.32 28.42}
+        IBN 33.6 22.32 29.42 {22.32 29.42}
         FB 3.2 13.4 32.02 {13.4 32.02}
         VREF 2.6 22.44 29.42 {22.44 29.42}
         EN 12.5 3.3 24.1 {3.3 24.1}
