@@ -7,6 +7,10 @@ XREG vin vref ibias vout fb fbin vin bench_mission
 Iisland vout 0 {iload}
 Cpar vout 0 {cpar}
 
+* a starting guess for the operating point's search: without it the search found no solution at slow_cold, 5 mA
+* (notes/whole_bench_operating_point.md); the solution it leads to is the circuit's own
+.nodeset v(vout)=0.9 v(fb)=0.45 v(fbin)=0.45
+
 * probe: voltage in series, current into the amplifier side
 Vprobe fb fbin DC 0 AC {vac}
 Iprobe 0 fbin DC 0 AC {iac}

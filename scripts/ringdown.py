@@ -4,7 +4,10 @@
 Each wave file is a wrdata file (time, value). For every edge time the window runs to the next edge,
 or to the end of the run after the last one; the ring-down is the last time the value stands outside
 the band in that window, less the edge time (0 if it never leaves). A window that ends outside the
-band has not rung down, and stops the script. Prints ringdown_us once for each file and edge.
+band has not rung down: by default that stops the script. With --min-window T, such a window prints its own
+length instead, a lower bound of the ring-down, provided that it is at least T long (give T no shorter than the
+bound that the figure is judged against, so that the lower bound fails it); a shorter window still stops the
+script. Prints ringdown_us once for each file and edge.
 """
 import argparse
 import sys
@@ -25,6 +28,11 @@ def read_wave(path):
     if np.any(np.diff(time) < 0):
         raise SystemExit(f"ringdown: time in {path} runs backwards")
     return time, value
+
+
+def window_ends(time, edges):
+    """End of each edge's window: the next edge, or the end of the run after the last one."""
+    return [edges[index + 1] if index + 1 < len(edges) else float(time[-1]) for index in range(len(edges))]
 
 
 def ringdown_times(time, value, edges, low, high):
@@ -68,19 +76,27 @@ def main(argv):
     parser.add_argument("--low", type=float, default=0.882, help="band bottom, V")
     parser.add_argument("--high", type=float, default=0.918, help="band top, V")
     parser.add_argument("--name", default="ringdown_us")
+    parser.add_argument("--min-window", help="print an unsettled window's length as a lower bound if it is at least this long (5u)")
     args = parser.parse_args(argv[1:])
     edges = [parse_time(text) for text in args.edges.split(",")]
     if not args.low < args.high:
         raise SystemExit("ringdown: the band's bottom must lie below its top")
+    min_window = None if args.min_window is None else parse_time(args.min_window)
+    if min_window is not None and min_window <= 0:
+        raise SystemExit("ringdown: the shortest window must be longer than 0")
     for path in args.waves:
         time, value = read_wave(path)
         try:
             results = ringdown_times(time, value, edges, args.low, args.high)
         except ValueError as error:
             raise SystemExit(f"ringdown: {path}: {error}")
-        for edge, result in zip(edges, results):
+        for edge, end, result in zip(edges, window_ends(time, edges), results):
             if result is None:
-                raise SystemExit(f"ringdown: {path}: still outside {args.low} to {args.high} V at the end of the window after {edge * 1e6:g} us")
+                if min_window is None or end - edge < min_window:
+                    raise SystemExit(f"ringdown: {path}: still outside {args.low} to {args.high} V at the end of the window after {edge * 1e6:g} us")
+                print(f"ringdown: {path}: still outside {args.low} to {args.high} V at the end of the window after "
+                      f"{edge * 1e6:g} us; its length is printed, a lower bound", file=sys.stderr)
+                result = end - edge
             print(f"{args.name} = {result * 1e6:.3f}")
     return 0
 

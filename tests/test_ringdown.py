@@ -88,3 +88,55 @@ def test_script_prints_one_figure_per_file_and_edge(tmp_path):
     assert len(values) == 4
     assert values[1] == 0.0 and values[3] == 0.0
     assert values[0] < values[2]
+
+
+def unsettled_wave(tmp_path):
+    """0.9 V until 5 us, then 0.95 V to the run's end at 20 us: never back in the band."""
+    time = np.linspace(0, 20e-6, 4001)
+    wave = tmp_path / "wave.txt"
+    np.savetxt(wave, np.column_stack([time, np.where(time > 5e-6, 0.95, 0.9)]))
+    return wave
+
+
+def test_an_unsettled_window_prints_its_length_as_a_lower_bound(tmp_path):
+    wave = unsettled_wave(tmp_path)
+    result = subprocess.run([sys.executable, SCRIPT, str(wave), "--edges", "5u", "--min-window", "5u"],
+                            capture_output=True, text=True, check=True)
+    # the window runs from the edge at 5 us to the run's last point, 20 us
+    assert result.stdout.strip() == "ringdown_us = 15.000"
+    assert "lower bound" in result.stderr
+
+
+def test_an_unsettled_window_shorter_than_the_least_fails(tmp_path):
+    wave = unsettled_wave(tmp_path)
+    result = subprocess.run([sys.executable, SCRIPT, str(wave), "--edges", "5u", "--min-window", "16u"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "ringdown_us" not in result.stdout
+
+
+def test_lower_bounds_follow_their_own_windows_in_both_orders(tmp_path):
+    time = np.linspace(0, 40e-6, 8001)
+    # out of the band from the first edge until the second, then settled: window 1 is 6 us long, window 2 reads 0
+    first_unsettled = np.where((time > 4e-6) & (time < 10e-6), 0.95, 0.9)
+    # settled after the first edge, out of the band from the second to the end: window 2 is 30 us long, to the run's end at 40 us
+    second_unsettled = np.where(time > 10e-6, 0.85, 0.9)
+    readings = []
+    for name, value in (("a.txt", first_unsettled), ("b.txt", second_unsettled)):
+        wave = tmp_path / name
+        np.savetxt(wave, np.column_stack([time, value]))
+        result = subprocess.run([sys.executable, SCRIPT, str(wave), "--edges", "4u,10u", "--min-window", "5u"],
+                                capture_output=True, text=True, check=True)
+        readings.append([float(line.split("=")[1]) for line in result.stdout.splitlines()])
+    assert readings[0] == [6.0, 0.0]
+    assert readings[1] == [0.0, 30.0]
+
+
+def test_a_garbled_or_empty_least_window_fails(tmp_path):
+    time = np.linspace(0, 20e-6, 4001)
+    wave = tmp_path / "wave.txt"
+    np.savetxt(wave, np.column_stack([time, np.full_like(time, 0.9)]))
+    for text in ("five", "0"):
+        result = subprocess.run([sys.executable, SCRIPT, str(wave), "--edges", "5u", "--min-window", text],
+                                capture_output=True, text=True)
+        assert result.returncode != 0
