@@ -1,4 +1,4 @@
-gulvo load steps to 5 mA and back in 1 us, from 0.5 mA into 100 pF and from the 0.1 mA minimum load into 20 and 100 pF, boost path on; the minimum-load steps again with it off
+gulvo load steps to 5 mA and back in 1 us, from 0.5 mA into 100 pF and from the 0.1 mA minimum load into 20 and 100 pF, boost path on; the same steps again with it off
 .include "$ROOT/benches/common.inc"
 .include "$ROOT/benches/analog.inc"
 .param light=0.5m cload=100p boost=1
@@ -57,5 +57,19 @@ foreach capacitance 20p 100p
   echo "min_load_undershoot_boost_off_mv = $&undershoot"
   echo "min_load_overshoot_boost_off_mv = $&overshoot"
 end
+
+* the specification's step, 0.5 mA into 100 pF, with the boost path off, printed beside
+alterparam light=0.5m
+alterparam cload=100p
+reset
+tran 10n 30u
+meas tran before avg v(vout) from=3u to=6u
+meas tran lowest min v(vout) from=6u to=20u
+meas tran before_release avg v(vout) from=17u to=20u
+meas tran highest max v(vout) from=20u to=30u
+let undershoot = (before - lowest) * 1000
+let overshoot = (highest - before_release) * 1000
+echo "undershoot_boost_off_mv = $&undershoot"
+echo "overshoot_boost_off_mv = $&overshoot"
 .endc
 .end

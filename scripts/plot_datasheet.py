@@ -8,6 +8,7 @@ core is simulated from its extracted layout; the other blocks are schematics.
 """
 import glob
 import os
+import shutil
 import subprocess
 import sys
 
@@ -26,10 +27,16 @@ CORES = "4"
 
 
 def run(bench, *at, corners="tt"):
+    """Runs a bench into an emptied folder. signoff sim exits 1 when a row is missed, which the curve still
+    shows (the 0.1 to 5 mA undershoot); any other exit stops the script, and a run that wrote no waveform
+    stops it in load()."""
+    shutil.rmtree(f"build/signoff/gulvo.sim.{bench}", ignore_errors=True)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corners, "--samples", "0", "-j", CORES]
     for item in at:
         command += ["--at", item]
-    subprocess.run(command, check=True, capture_output=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode not in (0, 1):
+        raise SystemExit(f"plot_datasheet: {' '.join(command)} exited with {result.returncode}:\n{result.stderr[-2000:]}")
 
 
 def load(folder, name, skip=0):
@@ -105,9 +112,9 @@ def load_step():
 def loop_gain():
     run("stability", "iload=0.1m,5m", "cpar=100p")
     fig, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    magnitude.set_title("Loop gain by Tian probe, core alone, 100 pF (core extracted, tt)", fontsize=10)
+    magnitude.set_title("Tian loop gain, core alone, 100 pF, BOOST_EN high (extracted core, tt)", fontsize=10)
     for load in ("0.1m", "5m"):
-        frequency, *runs = loopgain.read_runs(os.path.join(run_folder("stability", f"tt*iload_{load}*"), "tian.txt"))
+        frequency, *runs = loopgain.read_runs(os.path.join(run_folder("stability", f"tt_cpar_100p_iload_{load}"), "tian.txt"))
         gain = loopgain.loop_gain(*runs)
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), label=f"{load}A")
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), label=f"{load}A")
