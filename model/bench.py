@@ -327,7 +327,9 @@ wrdata tian_i_{index}.txt v(fbin) i(vprobe)
 destroy""")
     tian = "\n".join(tian)
     return f"""gulvo model: the regulator on transistors, the drawn core extracted
-{header_lines(header)}.include "{netlist}"
+{header_lines(header)}* ngspice's .noise does not run with the KLU solver, which the header may select
+.option sparse
+.include "{netlist}"
 .include "{ROOT}/benches/common.inc"
 .param iload=1m cpar=100p vac=1 iac=0 supply={supply}
 XSOURCES vin vref ibn bench_core_sources level={{supply}}

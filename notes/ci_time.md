@@ -1,0 +1,28 @@
+# CI over its 30 minutes after the boost path's benches
+
+## Symptom
+
+`.ci/run` on a clean clone took 30.9, then 34.8 minutes on 8 cores once the boost path's rows had their benches,
+against 30 minutes. In the slower run the spec check took 1199 s (8,880 s of simulation over 486 runs) and the
+planted faults 841 s.
+
+## Cause
+
+The boost path added benches and points (load steps with the boost on and off, boost_toggle, the boost path's
+loops, stability with BOOST_EN low, the test-mode stability), about 2,000 s of simulation. The load-step bench ran
+six 30 us transients, and the planted comparator fault ran all six at every corner. The faults run two corners at
+a time each, so the sink fault's self-test (first release) ran its three corners in two turns. signoff starts
+benches in the order of their first rows, and the longest of the project's own (selftest_abort, the model's other
+corners) started late.
+
+## Fix
+
+- Load steps in 20 us with edges at 3 and 11 us (every ring-down window 8 us or more), and the boost-off steps as
+  the bench's own boost=0 point, so the comparator fault simulates three transients a corner. The figures at tt
+  were the same to the printed digits.
+- The rows of the longest benches first among the project's own.
+- ngspice's KLU solver for every deck ([spice] options). On the extracted core it gave the same figures as the
+  default solver to the printed digits and took 30 s against 71 s for a start-up run and 120 s against 282 s for
+  the self-test at tt (`signoff sim` of each on a scratch copy). ngspice's .noise refuses KLU ("Noise simulation
+  is not (yet) supported with 'option KLU'"), so the model bench's regulator deck, which holds the noise run,
+  selects the default solver again; its figures at tt were unchanged.
