@@ -12,9 +12,10 @@ the failing cases of D1 to D4 come from those single runs on the extracted core,
 and those of P1 to P4 are hand estimates, each redone before the plan was
 changed. The status column gives what each test or run showed in the last whole
 ``signoff run`` of both configurations, made by .ci/run on a clean clone: the
-core (error amplifier, pass device, Miller capacitor, divider) extracted from
-its drawn layout with wire resistance and capacitance, the other blocks as
-schematics. A finding whose fix belongs to a later part of the second release
+core (error amplifier, pass device, Miller capacitor, divider, boost path)
+extracted from its drawn layout with wire resistance and capacitance, the
+other blocks as schematics, and the benches of the boost path's own loops on
+the core's schematic. A finding whose fix belongs to a later part of the second release
 names that part in its status. Figures are the worst over tt, slow_cold and
 fast_hot unless a corner is named.
 
@@ -34,7 +35,7 @@ fast_hot unless a corner is named.
      - high
      - C_C of 5.5 pF, g_ma near 50 uS, every phase term budgeted.
      - row ``phase_margin``; row ``miller_rule``
-     - met: 69.89 deg at worst (fast_hot, 0.1 mA, 100 pF), core extracted;
+     - met: 69.49 deg at worst (fast_hot, 0.1 mA, 100 pF), core extracted;
        crossover 0.43 to 0.60 MHz; C_C asked 2.18 pF (fast_hot, schematic)
        against 4.95 pF
    * - R2
@@ -52,14 +53,14 @@ fast_hot unless a corner is named.
      - Supply and bias current less the island's, island at 0.1 mA and
        100 pF, averaged at the end of a transient.
      - row ``quiescent``
-     - met: 14.0 uA at tt
+     - met: 14.4 uA at tt, 0.39 uA of it the boost path's
    * - R4
      - The OTA's output stage leaves no gain at dropout.
      - high
      - Output pair in weak inversion with NMOS cascodes; the pass device is
        widened until its gate stays at 0.25 V or more.
      - rows ``dropout``, ``ota_gain_low_output``, ``pass_width``
-     - met: dropout 0.8965 V (slow_cold, 100 C, core extracted), gate 0.30 V
+     - met: dropout 0.8964 V (slow_cold, 100 C, core extracted), gate 0.30 V
        or more; gain 42.5 dB (fast_hot); W/L 976 asked against 1385 drawn
    * - R5
      - VREF switched to the test pad is kicked by the pad's charge, and the
@@ -69,21 +70,21 @@ fast_hot unless a corner is named.
        2 to 5 kOhm.
      - rows ``selftest_vout_low``, ``selftest_vout_high``, ``testmux_ron``,
        ``testmux_leak``, ``testmux_bbm``
-     - met: VOUT 0.875 to 0.933 V through the self-test; on resistance 2.62 to
+     - met: VOUT 0.875 to 0.927 V through the self-test; on resistance 2.62 to
        3.87 kOhm; leakage at most 3.8 nA; break-before-make gap 4.4 ns or more
    * - R6
      - Tester pins float in mission mode.
      - medium
      - Weak pull-downs on TEST_EN, TRST_N and TCK.
      - rows ``function``, ``mission_outputs``, ``quiescent``
-     - met: VOUT 0.8969 to 0.9006 V, outputs at most 9.2 uV
+     - met: VOUT 0.8967 to 0.9003 V, outputs at most 9.2 uV
    * - R7
      - A 5 mA leg turning off in nanoseconds lifts VOUT towards VIN.
      - high
      - Every leg's switch gate is ramped by a small current both ways, on
        the reset path too.
      - rows ``selftest_vout_high``, ``abort_peak``, ``abort_low``
-     - met: VOUT 0.891 to 0.933 V after either abort
+     - met: VOUT 0.891 to 0.927 V after either abort
    * - R8
      - A dead window detector reports PASS.
      - high
@@ -98,7 +99,7 @@ fast_hot unless a corner is named.
      - Large rhigh units and a large OTA input pair.
      - row ``accuracy_mismatch``; the model bench prints the divider's
        ratio sigma and the offset sigma from 100 mismatch copies
-     - met: 0.8904 to 0.9046 V; ratio sigma 1700 ppm, offset sigma 1.23 mV
+     - met: 0.8902 to 0.9059 V; ratio sigma 1700 ppm, offset sigma 1.23 mV
        at tt (model bench, schematics)
    * - R10
      - The window thresholds do not fit the 14 mV guard band.
@@ -113,7 +114,7 @@ fast_hot unless a corner is named.
      - The sink's own 50 uA reference; legs of 2, 20 and 100 units with series
        switches.
      - rows ``sink_off``, ``sink_codes``, ``selftest_sink``
-     - met: 0.0012 uA at tt, 0.12 uA at fast_hot (printed, not bounded there)
+     - met: 0.0012 uA at tt, 0.13 uA at fast_hot (printed, not bounded there)
    * - R12
      - The sequencer's reset is released asynchronously.
      - medium
@@ -132,7 +133,7 @@ fast_hot unless a corner is named.
      - ``signoff/gulvo_core.toml``: drc, lvs, pex and row
        ``core_phase_margin``; rows ``dropout`` and ``phase_margin`` on the
        core alone, extracted
-     - met: DRC clean, LVS match, core_phase_margin 70.25 deg at worst,
+     - met: DRC clean, LVS match, core_phase_margin 69.86 deg at worst,
        extracted; dropout and phase_margin on the extracted core; the
        extracted straps put VOUT 1.7 mV lower at 5 mA
    * - S2
@@ -143,7 +144,7 @@ fast_hot unless a corner is named.
      - SINK_ON is TEST_EN, and ``gulvo_bias`` holds the sink's 50 uA for
        longer than the legs take to ramp off.
      - rows ``abort_peak``, ``abort_low`` (aborts by TEST_EN and by TRST_N)
-     - met: VOUT 0.891 to 0.933 V after either abort
+     - met: VOUT 0.891 to 0.927 V after either abort
    * - S3
      - A part with an open 5 mA leg and a weak pass device reads PASS, because
        VOUT never leaves the window when no load is applied.
@@ -167,18 +168,23 @@ fast_hot unless a corner is named.
        last 5 us, held to 0.864 to 0.936 V.
      - row ``startup_final``; the 0.80 V start-up case in the measurement
        tests
-     - met: final VOUT 0.8969 to 0.9006 V; the 0.80 V case fails in the tests
+     - met: final VOUT 0.8968 to 0.9003 V; the 0.80 V case fails in the tests
    * - C2
      - A 0.1 to 5 to 0.1 mA step in 1 us lifts VOUT to 1.06 V for about
        1 us at fast_hot with 20 pF, because the error amplifier's few
        microamps slew GATE through C_C.
      - medium
-     - None in the circuit. The cure is the fast-transient boost path, which
-       is later work. The load step bench runs the step at 20 and 100 pF.
-     - stretch row ``load_release`` (150 mV), printed, gating nothing
-     - unmet at every corner: overshoot at 20 pF 155 mV (tt), 158 mV
-       (slow_cold), 169 mV (fast_hot), VOUT up to 1.066 V; undershoot 103 to
-       122 mV
+     - The boost path (``gulvo_boost``, BOOST_EN high): a comparator on FB
+       connects a 3 uA pull-up to GATE when VOUT rises 30 to 36 mV above its
+       level. The load step bench runs the steps at 20 and 100 pF with the
+       boost on and off.
+     - row ``load_release`` (100 mV, binding); row
+       ``load_undershoot_light`` (100 mV); fault
+       ``boost_comparator_inputs_swapped``
+     - met: overshoot 50 to 88 mV (fast_hot, 20 pF, worst), 147 to 170 mV
+       with BOOST_EN low; the fault is caught. The undershoot from 0.1 mA is
+       104 to 117 mV, unmet, in signoff/pending after three recorded
+       attempts
    * - C3
      - When WIN_EN rises, the comparators' tails and the input-pair wells
        tied to them kick THI and TLO next to FB. VOUT falls to 0.861 V at
@@ -218,7 +224,9 @@ fast_hot unless a corner is named.
      - A stability bench in test mode, at the detector step and at the
        0.1 mA code, with a row of the project's own at every corner.
      - row ``stability_test_mode``
-     - to be filled from the whole run
+     - met: 55.6 deg at slow_cold, 100 pF, the 0.1 mA code; 55.6 to
+       67.5 deg over the 12 points (whole run, core extracted, other
+       blocks as schematics)
    * - D2
      - The README names neither PDK_ROOT nor FLOW_HOME, so a fresh machine
        cannot be set up from it, and .ci/run stops when FLOW_HOME is unset.
@@ -227,7 +235,10 @@ fast_hot unless a corner is named.
        where it lists the tools.
      - reading; .ci/run on a clean clone
      - done in the README, section Building and checking; clean clone:
-       to be filled from the whole run
+       .ci/run with an empty HOME exited 0 in 16.5 minutes on 8 cores
+       (commit 32d2008): SIGNOFF OPEN on gulvo.toml, its one open row
+       load_undershoot_light in signoff/pending, and SIGNOFF PASS on
+       gulvo_core.toml
    * - D3
      - The README quotes 1.7 mA/um, the density in the pass device's 3 um
        straps, while the Metal4 VIN strap beside the error amplifier's supply
@@ -247,8 +258,10 @@ fast_hot unless a corner is named.
        The selftest bench takes its island capacitance from a parameter,
        ``cpar``, so that it also runs at 20 pF.
      - selftest bench at 20 pF (``--at cpar=20p``), slow_cold and fast_hot
-     - done in the tester procedure; self-test at 20 pF:
-       to be filled from the whole run
+     - done in the tester procedure; self-test at 20 pF (``signoff sim``
+       of the selftest bench, ``--at cpar=20p``, core extracted, after the
+       whole run): PASS at slow_cold and fast_hot, sink codes within 3.2 %,
+       VOUT 0.875 to 0.927 V
    * - P1
      - The trim string misses its own step budget, which was also
        inconsistent. Sixteen taps across the two units between THI and TLO
@@ -278,7 +291,12 @@ fast_hot unless a corner is named.
        (the main loop with the boost engaged, 0.1 mA); row
        ``load_ringdown`` (back within 0.9 V +-2 % within 5 us of every
        boost-on step)
-     - to be filled from the whole run
+     - met: boost_stability 180 deg at all 48 points, the loop gain below
+       0 dB at rest and engaged (core's schematic); boost_main_loop
+       69.9 deg at fast_hot, 100 pF (core's schematic); load_ringdown 1.22
+       to 1.73 us (core extracted). Held at its trip point instead, where
+       its gain peaks, the release comparator's loop has -63.9 to 77.8 deg;
+       the stretch row ``boost_trip_margin`` prints it and gates nothing
    * - P3
      - In test mode the higher-resistance divider leaves FB slow. At 800 kOhm
        (slow_cold) FB sees 199 kOhm, and with the window's inputs, about
@@ -293,7 +311,7 @@ fast_hot unless a corner is named.
      - rows ``stability_test_mode`` and ``phase_margin``, every corner
      - built by later work, the leaner core; until then row
        ``stability_test_mode`` guards the loop in test mode:
-       to be filled from the whole run
+       55.6 deg at slow_cold, 100 pF (whole run, first-release divider)
    * - P4
      - The 18,000 um2 budget of the whole analog part cannot hold the
        capacitors already in the cells. With its enclosure cap_cmim takes

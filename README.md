@@ -10,7 +10,7 @@ The pass device is an sg13_lv PMOS sized to sit in its linear region at dropout,
 small, a 10 uA error amplifier still slews, and the output pole stays high. A cap_cmim Miller capacitor from the
 gate to VOUT splits the poles. A boost path (gulvo_boost, on while BOOST_EN is high) drives the gate during large
 load steps: a comparator on FB pulls it up when VOUT rises 30 to 36 mV above its level, and a detector coupled to
-VOUT pulls it down when VOUT falls fast. It is idle in steady state and costs about 0.34 uA.
+VOUT pulls it down when VOUT falls fast. It is idle in steady state and costs 0.39 uA at tt (quiescent bench, BOOST_EN high less low).
 
 ```
             VIN (1.14..1.32 V)
@@ -40,31 +40,33 @@ stability bench breaks the loop there with a Tian probe.
 
 ## Results
 
-Figures from the whole `signoff run` of both configurations in signoff/, made by `.ci/run` on a clean clone. In the
-column "extracted", the core (error amplifier, pass device, Miller capacitor and divider) is simulated from its
-drawn layout, extracted with wire resistance and capacitance; where a row's bench holds other blocks too (bias,
+In the column "extracted", figures from the whole `signoff run` of both configurations in signoff/, made by
+`.ci/run` on a clean clone of commit 32d2008 (the run that the datasheet quotes). There the core (error amplifier, pass device, Miller capacitor, divider and boost path) is simulated from
+its drawn layout, extracted with wire resistance and capacitance; where a row's bench holds other blocks too (bias,
 window, sink, test mux, the sequencer through d_cosim), those are schematics, as signoff's status "met on the
-schematic" says. The column "schematic" is `signoff sim signoff/gulvo.toml BENCH --schematic` of the same benches
-and samples, every block a schematic (transistor netlists of the kit's devices, junction areas computed by the
-kit's device models, estimated wire loads between blocks). Worst over the corners tt (1.2 V, 27 C), slow_cold (ss,
-1.14 V, 0 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 100 C, bcs); notes/extracted_core_figures.md
-gives the cause of each figure that moved by more than 1 mV. The behavioural model (doc/model.md) takes its
-parameters from block benches on the schematics and is compared with the extracted core.
+schematic" says. The benches of the boost path's own loops (boost_stability, boost_trip, boost_main_loop) probe
+nodes inside the core and build it from the schematics of its blocks; their figures are schematic figures. The
+column "schematic" is `signoff sim signoff/gulvo.toml BENCH --schematic` of the same benches and samples, every
+block a schematic, from the first release, before the boost path: it was not run again, and rows added since read
+"not run". Worst over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs) and
+fast_hot (ff, 1.32 V, 100 C, bcs); notes/extracted_core_figures.md gives the cause of each first-release figure that
+moved by more than 1 mV between the two columns. The behavioural model (doc/model.md) takes its parameters from
+block benches on the schematics and is compared with the extracted core.
 
-| row | limit | schematic | extracted | where |
+| row | limit | schematic (first release) | extracted | where |
 |---|---|---|---|---|
-| quiescent current, test mode off, pins open | at most 30 uA | 14.1 uA | 14.0 uA | tt (the only corner specified) |
-| VOUT at 5 mA, VIN 1.14 V, 0 and 100 C (dropout), core alone | at least 0.88 V | 0.8983 V | 0.8965 V | slow_cold, 100 C |
-| VOUT over line and 0.1 to 5 mA (accuracy), core alone | 0.864 to 0.936 V | 0.8985 to 0.9007 V | 0.8968 to 0.9006 V | all |
-| the same, 30 mismatch samples at every corner | 0.864 to 0.936 V | 0.8908 to 0.9064 V | 0.8904 to 0.9046 V | all |
-| phase margin, 0.1 to 5 mA, 20 to 100 pF, Tian probe, core alone | at least 45 deg | 70.4 deg | 69.9 deg | fast_hot, 0.1 mA, 100 pF |
-| the core alone, its own configuration (core_phase_margin) | at least 45 deg | 70.7 deg | 70.3 deg | fast_hot, 0.1 mA, 100 pF |
-| start-up, settled within 2 % from the ramp's start | at most 50 us | 9.8 us | 9.8 us | slow_cold, 5 mA, 20 pF |
-| start-up, highest VOUT | at most 0.95 V | 0.916 V | 0.916 V | fast_hot, 0.1 mA, 100 pF |
+| quiescent current, test mode off, pins open | at most 30 uA | 14.1 uA | 14.4 uA | tt (the only corner specified) |
+| VOUT at 5 mA, VIN 1.14 V, 0 and 100 C (dropout), core alone | at least 0.88 V | 0.8983 V | 0.8964 V | slow_cold, 100 C |
+| VOUT over line and 0.1 to 5 mA (accuracy), core alone | 0.864 to 0.936 V | 0.8985 to 0.9007 V | 0.8965 to 0.9003 V | all |
+| the same, 30 mismatch samples at every corner | 0.864 to 0.936 V | 0.8908 to 0.9064 V | 0.8902 to 0.9059 V | all |
+| phase margin, 0.1 to 5 mA, 20 to 100 pF, Tian probe, core alone | at least 45 deg | 70.4 deg | 69.5 deg | fast_hot, 0.1 mA, 100 pF |
+| the core alone, its own configuration (core_phase_margin) | at least 45 deg | 70.7 deg | 69.9 deg | fast_hot, 0.1 mA, 100 pF |
+| start-up, settled within 2 % from the ramp's start | at most 50 us | 9.8 us | 9.8 us | slow_cold, 0.1 mA, 100 pF |
+| start-up, highest VOUT | at most 0.95 V | 0.916 V | 0.915 V | fast_hot, 0.1 mA, 100 pF |
 | self-test of the whole circuit reports PASS | PASS | PASS | PASS | all |
 | each sink code, measured on SGND during the self-test | within 15 % | 3.2 % | 3.2 % | slow_cold |
-| whole circuit in mission mode, VOUT at 0.1 and 5 mA | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8969 to 0.9006 V | all |
-| undershoot, 0.5 to 5 mA in 1 us into 100 pF (stretch) | at most 150 mV | 68 mV | 73 mV | fast_hot |
+| whole circuit in mission mode, VOUT at 0.1 and 5 mA | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8967 to 0.9003 V | all |
+| undershoot, 0.5 to 5 mA in 1 us into 100 pF (stretch), boost on | at most 150 mV | 68 mV | 73 mV | fast_hot |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus |
 | sequencer through the stock flow: worst setup, hold slack | at least 0 ns | | 49.72 ns, 0.128 ns | slow (setup), fast (hold); routed, OpenRCX |
 | the same: detailed-route violations | 0 | | 0 | routed layout |
@@ -72,27 +74,41 @@ parameters from block benches on the schematics and is compared with the extract
 
 Rows of the project's own, same runs:
 
-| row | limit | schematic | extracted | where |
+| row | limit | schematic (first release) | extracted | where |
 |---|---|---|---|---|
-| dropout, phase margin, lowest accuracy figure, in the whole analog part | as above | 0.8983 V, 69.7 deg, 0.8979 V | 0.8965 V, 69.3 deg, 0.8962 V | slow_cold 100 C; fast_hot; slow_cold (schematic), fast_hot (extracted) |
-| VOUT through the self-test | 0.864 to 0.95 V | 0.877 to 0.931 V | 0.875 to 0.933 V | slow_cold, fast_hot |
-| VOUT after the tester aborts at the 5 mA code | 0.85 to 0.95 V | 0.893 to 0.931 V | 0.891 to 0.933 V | fast_hot |
-| start-up, final VOUT | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8969 to 0.9006 V | all |
-| 0.1 to 5 to 0.1 mA in 1 us: release overshoot (stretch) | at most 150 mV | 161 mV | 169 mV | fast_hot, 20 pF, unmet |
-| the same: peak VOUT, undershoot | | | 1.066 V, 103 to 122 mV | fast_hot, 20 pF |
+| dropout, phase margin, lowest accuracy figure, in the whole analog part | as above | 0.8983 V, 69.7 deg, 0.8979 V | 0.8964 V, 68.8 deg, 0.8960 V | slow_cold 100 C; fast_hot; slow_cold (schematic), fast_hot (extracted) |
+| phase margin with BOOST_EN low, the locked points (phase_margin_boost_off) | at least 45 deg | not run | 69.3 deg | fast_hot, 0.1 mA, 100 pF |
+| phase margin in test mode, detector check and 0.1 mA code (stability_test_mode) | at least 45 deg | not run | 55.6 deg | slow_cold, 100 pF, 0.1 mA code |
+| VOUT through the self-test | 0.864 to 0.95 V | 0.877 to 0.931 V | 0.875 to 0.927 V | slow_cold, fast_hot |
+| VOUT after the tester aborts at the 5 mA code | 0.85 to 0.95 V | 0.893 to 0.931 V | 0.891 to 0.927 V | fast_hot |
+| start-up, final VOUT | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8968 to 0.9003 V | all |
+| 5 to 0.1 mA in 1 us into 20 and 100 pF, boost on: overshoot (load_release) | at most 100 mV | not run | 50 to 88 mV | fast_hot, 20 pF |
+| 0.1 to 5 mA in 1 us into 20 and 100 pF, boost on: undershoot (load_undershoot_light) | at most 100 mV | not run | 104 to 117 mV, unmet (signoff/pending) | fast_hot, 100 pF |
+| the same two steps with BOOST_EN low, printed | | not run | overshoot 147 to 170 mV, undershoot 104 to 123 mV | fast_hot, 20 pF; fast_hot, 100 pF |
+| the specification's step, 0.5 to 5 mA into 100 pF, with BOOST_EN low (load_step_boost_off, stretch) | at most 150 mV | not run | 73.5 mV | fast_hot |
+| back within 0.9 V +-2 % after every boost-on step (load_ringdown) | at most 5 us | not run | 1.2 to 1.7 us | slow_cold |
+| boost path's static current (boost_static) | at most 0.5 uA | not run | 0.39 uA | tt |
+| VOUT while BOOST_EN toggles, 0.1 and 5 mA | 0.864 to 0.936 V | not run | 0.8955 to 0.9013 V | slow_cold, fast_hot |
+| boost path's own loops, at rest and engaged (boost_stability) | at least 45 deg | not run | 180 deg at every point: loop gain below 0 dB (core's schematic) | all |
+| main loop with the boost engaged, 0.1 mA (boost_main_loop) | at least 45 deg | not run | 69.9 deg (core's schematic) | fast_hot, 100 pF |
+| release comparator's loop held at its trip point (boost_trip_margin, stretch) | at least 45 deg | not run | -63.9 to 77.8 deg, missed at 8 of 12 points (core's schematic) | slow_cold, 0.1 mA, 100 pF |
 | window thresholds referred to VOUT, 30 samples at every corner | 0.85 to 0.864, 0.936 to 0.95 V | 0.853 to 0.861, 0.939 to 0.949 V | the same (no core in the bench) | all |
 | error amplifier gain with its output at 0.25 V | at least 40 dB | 42.5 dB | (block bench, schematic) | fast_hot |
-| LU.b: farthest N+ area from a substrate tie | at most 20 um | | 4.5 um (built GDS) | |
+| LU.b: farthest N+ area from a substrate tie | at most 20 um | | 5.6 um (built GDS) | |
 | wide-metal spacing violations | 0 | | 0 (built GDS) | |
 
-The load release is the one figure that misses a bound: when the island falls from 5 mA to 0.1 mA in 1 us, the
-error amplifier's few microamps slew GATE through C_C, and VOUT rises by 146 to 169 mV for about 1 us (155 mV
-at tt, 158 mV at slow_cold, 169 mV at fast_hot at 20 pF; 146 to 158 mV at 100 pF). The 0.1 to 5 mA undershoot is
-103 to 122 mV. The cure, a fast-transient boost path, is later work; the stretch row load_release prints the
-figure and gates nothing.
+The boost path (section Boost path of doc/datasheet.md) brings the release from 5 mA to the 0.1 mA minimum within
+its 100 mV row: 50 to 88 mV against 147 to 170 mV with BOOST_EN low. Its step side does little on the drawn core:
+the 0.1 to 5 mA undershoot is 104 to 117 mV with the boost on and 104 to 123 mV with it off, above the 100 mV row,
+which stands in signoff/pending after three recorded attempts (notes/boost_slope_detector_relaxation.md,
+notes/boost_step_detector_startup.md, notes/boost_extracted_weaker.md). The release comparator's loop, probed at
+its trip point, has gain above 0 dB and a margin as low as -63.9 deg; the trip point lies 30 to 36 mV above VOUT's
+level and is crossed only during a release, and every boost-on step is back within 0.9 V +-2 % within 1.7 us. The
+stretch row boost_trip_margin prints it and gates nothing.
 
-Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints; it is empty now. The curves below
-are drawn by `make plots` from `signoff sim` runs at tt, with the core extracted.
+Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints; it holds the one
+row load_undershoot_light now. The curves below are drawn by `make plots` from `signoff sim` runs at tt, with the
+core extracted.
 
 ![start-up](doc/startup.png)
 ![load step](doc/load_step.png)
@@ -124,7 +140,7 @@ twice that.
 
 ## The drawn core
 
-gulvo_core (error amplifier, pass device, Miller capacitor and divider) is drawn by one Magic Tcl script,
+gulvo_core (error amplifier, pass device, Miller capacitor, divider and boost path) is drawn by one Magic Tcl script,
 layout/gulvo_core.tcl, with the kit's device generators; `make layout` runs it in batch and writes
 build/layout/gulvo_core.gds. Devices are placed by coordinates and every wire is drawn by the script.
 
@@ -140,9 +156,13 @@ build/layout/gulvo_core.gds. Devices are placed by coordinates and every wire is
   1.85 mA/um against the kit's 2 mA/um (SG13G2 Process Specification, section 2.15, Maximum Current Densities).
   The figures are read from the coordinates in layout/gulvo_core.tcl, and the built GDS holds the same shapes.
 - C_C: a 2 by 2 array of 30.3 um cap_cmim units, top plates on GATE, bottom plates on VOUT.
+- Boost path: a cell of its own, gulvo_boost, its device rows under the capacitor array above the pass device
+  and its 0.86 pF detector capacitor above the error amplifier, beside the array; IBN, FB, VREF and BOOST_EN cross
+  the error amplifier on Metal4, and GATE, VIN and VSS come from the core's routes. The core's bounding box is the
+  first release's.
 - Divider: 38 rhigh units in one row, the two dummies at its ends; the halves above and below FB are interleaved
   (groups L U U L) so that both have their centroid in the row's middle.
-- Substrate ties within 20 um of every N+ area (the layout_rules bench measures 4.5 um at the farthest), a tie in
+- Substrate ties within 20 um of every N+ area (the layout_rules bench measures 5.6 um at the farthest), a tie in
   every NWell, and every port labelled on metal in the top cell, in the schematic's order.
 
 signoff/gulvo_core.toml (kind analog, the locked limits of the core) holds it to zero DRC errors in the kit's deck,
@@ -219,7 +239,7 @@ failed is listed in signoff/pending.
 |---|---|
 | `make` | builds the sequencer's Verilator library and runs the whole circuit at typical: the function bench (VOUT at 0.1 and 5 mA) and the selftest bench (decoded frame, sink codes, VOUT over the test) |
 | `make layout` | draws the core with Magic in batch (build/layout/gulvo_core.gds) |
-| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (20 to 23 minutes on 8 cores in the last clean-clone runs) |
+| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (16.5 minutes on 8 cores in the last clean-clone run, with an empty HOME) |
 | `make flow` | the sequencer through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.md), about 70 s on 2 cores; the flow bench runs the same script |
 | `make logic-gates` | the logic benches on the flow's routed netlist with the kit's cell models, outside CI |
 | `make model-maps` | the model's phase margin and crossover over 0.05 to 5 mA and 10 to 150 pF at each corner (doc/model_maps.md), outside CI |

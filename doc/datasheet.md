@@ -6,16 +6,19 @@ on 14 uA of quiescent current. A production self-test, driven by a tester over f
 on-chip sink at 0.1, 1 and 5 mA, judges VOUT with a window detector and shifts the verdict out on TDO.
 
 Its pass device is an sg13_lv PMOS sized to sit in its linear region at dropout, which keeps its gate capacitance
-small, and a cap_cmim Miller capacitor from its gate to VOUT splits the poles. The error amplifier, pass device,
-Miller capacitor and divider (gulvo_core) are drawn in Magic and checked with the kit's DRC deck and netgen; every
-figure of the core below comes from its extracted layout unless it says otherwise.
+small, and a cap_cmim Miller capacitor from its gate to VOUT splits the poles. A boost path, on while BOOST_EN is
+high, drives the gate during large load steps. The error amplifier, pass device, Miller capacitor, divider and boost
+path (gulvo_core) are drawn in Magic and checked with the kit's DRC deck and netgen; every figure of the core below
+comes from its extracted layout unless it says otherwise.
 
 Sources of the figures. Each figure names its run and its source:
 
 - **extracted**: the drawn core, extracted with wire resistance and capacitance, in `signoff run
-  signoff/gulvo.toml` and `signoff run signoff/gulvo_core.toml` as run by `.ci/run` on a clean clone (20 to 23 minutes on
-  8 cores). Where the bench holds other blocks too (bias, window, sink, test mux, the sequencer through d_cosim),
-  those are schematics.
+  signoff/gulvo.toml` and `signoff run signoff/gulvo_core.toml` as run by `.ci/run` on a clean clone of commit
+  32d2008 (16.5 minutes on 8 cores, with an empty HOME). Where the bench holds other blocks too (bias,
+  window, sink, test mux, the sequencer through d_cosim), those are schematics.
+- **core's schematic**: the same run's benches of the boost path's own loops (boost_stability, boost_trip,
+  boost_main_loop), which probe nodes inside the core and so build it from the schematics of its blocks.
 - **schematic**: `signoff sim ... --schematic`, or a block bench that includes a schematic itself.
 - **model**: model/gulvo.py, with its parameters from block benches at the same corner (model bench; doc/model.md).
 
@@ -76,28 +79,41 @@ Minimum, typical (tt) and maximum over tt, slow_cold and fast_hot, and over the 
 
 | parameter | conditions | min | typ | max | limit | source, run |
 |---|---|---|---|---|---|---|
-| quiescent current | tt only, test mode off, pins open, divider and the 1 uA bias included | | 14.0 uA | | at most 30 uA | extracted (whole analog part), quiescent bench |
-| VOUT at 5 mA (dropout) | VIN 1.14 V, 0 and 100 C | 0.8965 V | 0.8967 to 0.8970 V | 0.8971 V | at least 0.88 V | extracted, dropout bench (core alone) |
-| VOUT over line and load | VIN 1.14 to 1.32 V, 0.1 to 5 mA | 0.8968 V | 0.8970 to 0.9001 V | 0.9006 V | 0.864 to 0.936 V | extracted, regulation bench (core alone) |
-| the same, mismatch | 30 samples at each corner, 1.14 and 1.32 V | 0.8904 V | | 0.9046 V | 0.864 to 0.936 V | extracted, regulation bench |
+| quiescent current | tt only, test mode off, pins open, divider and the 1 uA bias included, BOOST_EN high | | 14.4 uA | | at most 30 uA | extracted (whole analog part), quiescent bench |
+| the boost path's share (own) | the same, BOOST_EN high less low | | 0.39 uA | | at most 0.5 uA | extracted (whole analog part), quiescent bench |
+| VOUT at 5 mA (dropout) | VIN 1.14 V, 0 and 100 C | 0.8964 V | 0.8966 to 0.8970 V | 0.8971 V | at least 0.88 V | extracted, dropout bench (core alone) |
+| VOUT over line and load | VIN 1.14 to 1.32 V, 0.1 to 5 mA | 0.8965 V | 0.8970 to 0.9001 V | 0.9003 V | 0.864 to 0.936 V | extracted, regulation bench (core alone) |
+| the same, mismatch | 30 samples at each corner, 1.14 and 1.32 V | 0.8902 V | | 0.9059 V | 0.864 to 0.936 V | extracted, regulation bench |
 | the same, 3 sigma predicted from the block sigmas | every corner | 8.5 mV | 8.7 mV | 8.7 mV | | model (0.8908 to 0.9082 V at tt) |
 | model against transistors, largest VOUT difference | tt, 0.1 to 5 mA | | | 1.69 mV | at most 5 mV | model against the extracted core, model bench |
-| phase margin | 0.1, 1, 5 mA by 20, 100 pF | 69.9 deg | 70.8 to 81.4 deg | 82.3 deg | at least 45 deg | extracted, stability bench (core alone, Tian probe) |
-| crossover | the same points | 0.43 MHz | | 0.60 MHz | | extracted, stability bench |
-| phase margin, core alone in its own configuration | 0.1, 5 mA by 20, 100 pF | 70.25 deg | | | at least 45 deg | extracted, gulvo_core.toml |
-| phase margin, whole analog part (own) | as phase margin | 69.3 deg | 70.4 to 81.2 deg | 82.2 deg | at least 45 deg | extracted, stability_whole bench |
-| start-up settling, within 2 % | 10 us ramp of VIN, VREF and IBIAS | 9.65 us | 9.67 to 9.70 us | 9.82 us | at most 50 us | extracted, startup bench |
-| start-up, highest VOUT | the same | | 0.910 to 0.913 V | 0.916 V | at most 0.95 V | extracted, startup bench |
-| start-up, final VOUT (own) | the same, last 5 us | 0.8969 V | | 0.9006 V | 0.864 to 0.936 V | extracted, startup bench |
-| undershoot, 0.5 to 5 mA in 1 us | 100 pF | 68.2 mV | 68.2 mV | 73.0 mV | at most 150 mV (stretch) | extracted, load_step bench |
-| release overshoot, 5 to 0.1 mA in 1 us (own) | 20 and 100 pF | 146 mV | 146 to 155 mV | 169 mV | at most 150 mV (stretch, unmet) | extracted, load_step bench |
-| undershoot, 0.1 to 5 mA in 1 us | 20 and 100 pF | 103 mV | 104 to 108 mV | 122 mV | | extracted, load_step bench |
-| output noise, 10 Hz to 10 MHz | 0.1 mA, 100 pF, estimate | 134 uV rms | 139 uV rms | 151 uV rms | none (estimate) | .noise of the extracted core, model bench; the rhigh divider gives 19 to 35 % |
+| phase margin | 0.1, 1, 5 mA by 20, 100 pF, BOOST_EN high | 69.5 deg | 69.5 to 80.3 deg | 81.2 deg | at least 45 deg | extracted, stability bench (core alone, Tian probe) |
+| the same, BOOST_EN low (own) | the same points | 69.3 deg | 69.9 to 80.6 deg | 81.4 deg | at least 45 deg | extracted, stability bench |
+| crossover | the same points, BOOST_EN high | 0.43 MHz | | 0.60 MHz | | extracted, stability bench |
+| loop gain at 100 Hz | the same points, BOOST_EN high | 31.0 dB | 55.8 to 57.9 dB | 57.9 dB | | extracted, stability bench (fast_hot lowest, see Known limitations) |
+| phase margin, core alone in its own configuration | 0.1, 5 mA by 20, 100 pF | 69.86 deg | | 81.72 deg | at least 45 deg | extracted, gulvo_core.toml |
+| phase margin, whole analog part (own) | as phase margin | 68.8 deg | 69.1 to 80.2 deg | 81.0 deg | at least 45 deg | extracted, stability_whole bench |
+| phase margin in test mode (own) | 0.1 mA, 20 and 100 pF, at the detector check and the 0.1 mA code; window on the taps, ATB into the pad model | 55.6 deg | 57.0 to 63.7 deg | 67.5 deg | at least 45 deg | extracted, stability_test_mode bench |
+| phase margin with the boost engaged (own) | 0.1 mA, 20 and 100 pF, both sides of the boost path held on | 69.9 deg | 70.2 to 77.3 deg | 78.0 deg | at least 45 deg | core's schematic, boost_main_loop bench |
+| the boost path's own loops (own) | release and step sides, at rest and engaged, 0.1 and 5 mA, 20 and 100 pF | 180 deg | 180 deg | 180 deg | at least 45 deg | core's schematic, boost_stability bench; loop gain below 0 dB at every point |
+| the release comparator's loop at its trip point (own) | 0.1 and 5 mA, 20 and 100 pF | -63.9 deg | -52.5 to -17.2 deg | 77.8 deg | at least 45 deg (stretch, missed at 8 of 12 points) | core's schematic, boost_trip bench |
+| start-up settling, within 2 % | 10 us ramp of VIN, VREF and IBIAS, BOOST_EN high | 9.66 us | 9.68 to 9.71 us | 9.84 us | at most 50 us | extracted, startup bench |
+| start-up, highest VOUT | the same | | 0.909 to 0.912 V | 0.915 V | at most 0.95 V | extracted, startup bench |
+| start-up, final VOUT (own) | the same, last 5 us | 0.8968 V | | 0.9003 V | 0.864 to 0.936 V | extracted, startup bench |
+| VOUT while BOOST_EN toggles (own) | low to high and back, 0.1 and 5 mA, 100 pF | 0.8955 V | 0.8959 to 0.9009 V | 0.9013 V | 0.864 to 0.936 V | extracted, boost_toggle bench |
+| undershoot, 0.5 to 5 mA in 1 us | 100 pF, BOOST_EN high | 69.3 mV | 69.3 mV | 73.2 mV | at most 150 mV (stretch) | extracted, load_step bench |
+| the same, BOOST_EN low (own) | 100 pF | 68.9 mV | 68.9 mV | 73.5 mV | at most 150 mV (stretch) | extracted, load_step bench |
+| release overshoot, 5 to 0.5 mA in 1 us, printed | 100 pF, BOOST_EN high; low | 46.8 mV; 94.9 mV | 47.4 mV; 94.9 mV | 48.7 mV; 101.3 mV | | extracted, load_step bench |
+| release overshoot, 5 to 0.1 mA in 1 us (own) | 20 and 100 pF, BOOST_EN high | 50.4 mV | 51.6 to 56.3 mV | 88.4 mV | at most 100 mV | extracted, load_step bench |
+| the same, BOOST_EN low | 20 and 100 pF | 146.9 mV | 146.9 to 156.0 mV | 170.3 mV | | extracted, load_step bench |
+| undershoot, 0.1 to 5 mA in 1 us (own) | 20 and 100 pF, BOOST_EN high | 103.6 mV | 103.8 to 107.7 mV | 117.1 mV | at most 100 mV (unmet, signoff/pending) | extracted, load_step bench |
+| the same, BOOST_EN low | 20 and 100 pF | 104.2 mV | 105.2 to 109.1 mV | 122.5 mV | | extracted, load_step bench |
+| ring-down after each boost-on step (own) | back within 0.882 to 0.918 V for good, from the edge | 1.22 us | 1.28 to 1.70 us | 1.73 us | at most 5 us | extracted, load_step bench |
+| output noise, 10 Hz to 10 MHz | 0.1 mA, 100 pF, estimate | 135 uV rms | 140 uV rms | 152 uV rms | none (estimate) | .noise of the extracted core, model bench; the rhigh divider gives 19 to 35 % |
 | self-test verdict | every corner, island 0.1 mA and 100 pF | PASS | PASS | PASS | PASS | extracted (whole circuit), selftest bench |
 | sink codes on SGND during the self-test | against 0.1, 1, 5 mA | | 0.08 to 0.17 % | 3.2 % | within 15 % | extracted (whole circuit), selftest bench |
-| VOUT through the self-test (own) | island 0.1 mA and 100 pF, ATB pad loaded | 0.875 V | 0.877 to 0.928 V | 0.933 V | 0.864 to 0.95 V | extracted (whole circuit), selftest bench |
-| the same, mismatch (own) | ss, 1.32 V, 0 C, 30 samples | 0.873 V | | 0.928 V | 0.864 V | extracted, one selftest run (notes) |
-| VOUT after a tester abort at 5 mA (own) | TEST_EN, then TRST_N dropped | 0.891 V | | 0.933 V | 0.85 to 0.95 V | extracted (whole circuit), selftest_abort bench |
+| VOUT through the self-test (own) | island 0.1 mA and 100 pF, ATB pad loaded | 0.875 V | 0.877 to 0.922 V | 0.927 V | 0.864 to 0.95 V | extracted (whole circuit), selftest bench |
+| the same, mismatch (own) | ss, 1.32 V, 0 C, 30 samples | 0.873 V | | 0.928 V | 0.864 V | extracted, one selftest run of the first release, before the boost path (notes) |
+| VOUT after a tester abort at 5 mA (own) | TEST_EN, then TRST_N dropped | 0.891 V | | 0.927 V | 0.85 to 0.95 V | extracted (whole circuit), selftest_abort bench |
 | window thresholds referred to VOUT (own) | 30 samples at each corner | 0.853 V | | 0.861 V | 0.85 to 0.864 V | schematic, window bench |
 | | | 0.939 V | | 0.949 V | 0.936 to 0.95 V | schematic, window bench |
 | window response to 10 mV overdrive (own) | | 0.33 us | | 0.45 us | at most 2 us | schematic, window bench |
@@ -107,8 +123,9 @@ Minimum, typical (tt) and maximum over tt, slow_cold and fast_hot, and over the 
 | sequencer: logic bench failures, unknown outputs after reset | Icarus | | 0, 0 | | 0 | logic_bench, logic_reset |
 | sequencer: worst setup slack, worst hold slack, route violations | stock flow, slow and fast Liberty, 5 % derate | 49.72 ns (slow), 0.128 ns (fast), 0 | | | at least 0 ns, at least 0 ns, 0 | routed layout, OpenRCX; flow bench (doc/flow.md) |
 
-Every row above that has a limit is met, except the release overshoot, a stretch row of the project's own that gates nothing (see
-Known limitations).
+Every row above that has a limit is met, except two: the 0.1 to 5 mA undershoot with the boost on, a row of the
+project's own that stands in signoff/pending after three recorded attempts, and the release comparator's loop at
+its trip point, a stretch row that gates nothing (see Known limitations).
 
 ## Curves
 
@@ -207,14 +224,30 @@ Tester procedure:
 6. Drop TEST_EN. The sink's legs ramp off in about a microsecond, whichever pin drops first.
 
 In the selftest bench (extracted, tt), the last sink code ends 77 us after TEST_EN rises, and VOUT stays within
-0.877 to 0.928 V from test entry to the end of the frame.
+0.877 to 0.922 V from test entry to the end of the frame.
 
 ## Known limitations and open items
 
-- **Load release at the minimum load.** A load that falls from 5 mA to 0.1 mA in 1 us lifts VOUT by 146 to 169 mV
-  (to 1.066 V at fast_hot, 20 pF) for about 1 us, because the error amplifier's few microamps slew GATE through
-  C_C. The project's stretch row at 150 mV is unmet at every corner. The cure is a fast-transient boost path, later
-  work.
+- **Undershoot from the minimum load.** A load that rises from 0.1 mA to 5 mA in 1 us pulls VOUT down by 103.6 to
+  117.1 mV with the boost on (104.2 to 122.5 mV with it off), against the project's 100 mV row. The step side's
+  detector runs on about 60 nA, and its pull-down is limited to about the amplifier's 4 uA so that the supply ramp
+  cannot hold GATE low; at 20 pF the undershoot is over within about 150 ns, before its node swings on the drawn
+  core. The row stands in signoff/pending after three recorded attempts (notes/boost_slope_detector_relaxation.md,
+  notes/boost_step_detector_startup.md, notes/boost_extracted_weaker.md). The specification's step, 0.5 to 5 mA
+  into 100 pF, is 69.3 to 73.2 mV, within its 150 mV stretch row.
+- **The release comparator at its trip point.** Held at its trip point, where its gain peaks, the release
+  comparator's loop (VOUT, comparator, GATE, pass device) crosses 0 dB with a margin of -63.9 to 77.8 deg (boost_trip
+  bench, core's schematic), under 45 deg at 8 of 12 points. The trip point lies 30 to 36 mV above VOUT's level and
+  is crossed only while a release passes; VOUT is back within 0.9 V +-2 % within 1.73 us of every boost-on step
+  (load_ringdown), and the boost path's loops at rest and fully engaged stay below 0 dB. The stretch row
+  boost_trip_margin prints the figure and gates nothing; a load that parks VOUT 30 mV above its level would find
+  the loop there.
+- **Loop gain with the boost on.** The boost path loads GATE in steady state: the loop gain at 100 Hz is 31.0 to
+  32.3 dB at fast_hot and 42.3 to 49.1 dB at slow_cold with BOOST_EN high, against 65.8 to 70.3 dB with it low, and
+  55.8 to 57.9 dB against 61.4 to 70.1 dB at tt (stability bench, extracted). At fast_hot the release comparator's
+  output idles about 130 mV below VIN, so that its switches conduct in weak inversion (notes/core_bench_boost_en.md);
+  the slow_cold loss has not been traced to a device. The accuracy and dropout rows hold with it (0.8965 to
+  0.9003 V, 0.8964 V at dropout).
 - **Strap drop.** The divider senses VOUT on the pass device's drain strap, not at the port, so VOUT at the port sits
   1.7 mV lower at 5 mA than at the sense point. Every row that it touches is met with 11 mV or more to spare.
 - **No trim.** VOUT is set by VREF and the divider; the specification's band is held before any trim. A digitally
@@ -225,5 +258,8 @@ In the selftest bench (extracted, tt), the last sink code ends 77 us after TEST_
   not support; the flow's own KLayout DRC and LVS of the sequencer were not run.
 - **Noise** is an estimate from .noise, which ngspice computes at the operating point; the regulator is not clocked
   in mission mode.
-- **Open items.** signoff/pending is empty: every row of the specification has its bench and is met. The one
-  figure that misses a bound is the project's stretch row load_release above.
+- **Open items.** signoff/pending holds one row, load_undershoot_light above, unmet after three recorded attempts.
+  Every other row of the specification and of the project has its bench and is met, except the stretch row
+  boost_trip_margin, which gates nothing. The self-test at 20 pF of island capacitance (selftest bench,
+  `--at cpar=20p`, slow_cold and fast_hot, core extracted, run on its own after the whole run) reads PASS at both
+  corners, with the sink codes within 3.2 % and VOUT within 0.875 to 0.927 V; tt was not run at 20 pF.

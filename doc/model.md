@@ -58,45 +58,50 @@ probe at the six points of the locked phase_margin row, and one .noise run at 0.
 
 ## Figures
 
-`signoff sim signoff/gulvo.toml model --corner CORNER` (run by `make model-maps`), the model against the drawn
-core extracted. Block parameters are from schematics.
+The model bench of the whole `signoff run signoff/gulvo.toml` that the datasheet quotes, the model against the
+drawn core extracted with BOOST_EN high (the boost path in the transistors, not in the model; it is idle in steady
+state). Block parameters are from schematics. `signoff sim signoff/gulvo.toml model --corner CORNER` runs the same
+bench alone.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| dc_error_mv, largest model - transistors, 0.1 to 5 mA | 1.69 | 1.73 | 1.70 |
+| dc_error_mv, largest model - transistors, 0.1 to 5 mA | 1.69 | 1.72 | 2.02 |
 | model VOUT at 1 mA (V) | 0.89952 | 0.89940 | 0.89964 |
-| R_OUT at 1 mA, model / transistors (Ohm) | 0.35 / 0.69 | 0.32 / 0.66 | 0.47 / 0.81 |
+| R_OUT at 1 mA, model / transistors (Ohm) | 0.35 / 0.68 | 0.32 / 0.66 | 0.47 / 0.82 |
 | R_OUT at 5 mA, model / transistors (Ohm) | 0.13 / 0.46 | 0.14 / 0.48 | 0.14 / 0.47 |
-| line regulation at 1 mA, model / transistors (mV/V) | 0.53 / 0.58 | 0.70 / 0.78 | 0.44 / 0.47 |
-| lowest phase margin, model / Tian (deg), 0.1 mA, 100 pF | 72.5 / 70.8 | 73.9 / 72.0 | 71.3 / 69.9 |
-| largest PM difference, model - Tian (deg) | +1.74 | +2.02 | +1.36 |
-| crossover at 0.1 mA, 100 pF, model / Tian (MHz) | 0.594 / 0.591 | 0.560 / 0.554 | 0.577 / 0.580 |
+| line regulation at 1 mA, model / transistors (mV/V) | 0.53 / 0.55 | 0.70 / 0.65 | 0.44 / 0.07 |
+| lowest phase margin, model / Tian (deg), 0.1 mA, 100 pF | 72.5 / 69.5 | 73.9 / 70.3 | 71.2 / 69.5 |
+| largest PM difference, model - Tian (deg) | +2.95 | +3.68 | +1.76 |
+| crossover at 0.1 mA, 100 pF, model / Tian (MHz) | 0.594 / 0.591 | 0.559 / 0.555 | 0.577 / 0.591 |
 | offset sigma (mV) | 1.23 | 1.23 | 1.20 |
 | divider ratio sigma (ppm) | 1700 | 1704 | 1695 |
 | VOUT 3 sigma from the block sigmas (mV) | 8.7 | 8.7 | 8.5 |
 | least load for the Miller rule at 100 pF (uA) | 29.5 | 24.1 | 34.9 |
-| C_C extracted (pF) | 5.56 | 6.11 | 5.01 |
+| C_C extracted (pF) | 5.57 | 6.12 | 5.02 |
 | g_ma (uS) / g_mp at 0.1 mA (mS) | 45.2 / 2.29 | 46.7 / 2.52 | 39.7 / 1.93 |
 | mirror pole / FB pole (MHz) | 5.9 / 15.8 | 6.2 / 11.9 | 5.2 / 25.1 |
-| output pole / RHP zero at 0.1 mA, 100 pF (MHz) | 3.70 / 64.6 | 4.11 / 64.9 | 3.10 / 60.3 |
-| output noise, 10 Hz to 10 MHz, 0.1 mA (uV rms, estimate) | 139 | 134 | 151 |
+| output pole / RHP zero at 0.1 mA, 100 pF (MHz) | 3.69 / 64.6 | 4.10 / 64.8 | 3.09 / 60.3 |
+| output noise, 10 Hz to 10 MHz, 0.1 mA (uV rms, estimate) | 140 | 135 | 152 |
 | its share from the divider's rhigh units / the bench's source resistors (%) | 29 / 3.8 | 35 / 3.5 | 19 / 3.9 |
-| bench run time (s, one core) | 62 | 70 | 68 |
+| bench run time (s, in the whole run beside other benches) | 178 | 114 | 100 |
 
-The model is 0.1 mV high at 0.1 mA and 1.7 mV high at 5 mA at every corner, the difference growing by 0.33 mV per
-mA. That is the drain strap between the divider's tap and the VOUT port, which the model leaves out: about
-0.33 Ohm, the same as the gap between the model's and the transistors' R_OUT at 1 and 5 mA (notes/extracted_core_figures.md gives the strap's
-0.35 Ohm). The transistors' R_OUT is the slope of the load sweep (at 0.1 mA, the chord from 0.1 to 0.2 mA, so it
-differs more from the model's slope there: 2.46 against 1.97 Ohm at tt, 5.94 against 3.6 Ohm at fast_hot, where
-the amplifier's gain falls with its output near 1.06 V).
+The model is 0.1 mV high at 0.1 mA and 1.7 mV high at 5 mA at tt and slow_cold, 2.0 mV at fast_hot, the
+difference growing by about 0.33 mV per mA. That is the drain strap between the divider's tap and the VOUT port,
+which the model leaves out: about 0.33 Ohm, the same as the gap between the model's and the transistors' R_OUT at
+1 and 5 mA (notes/extracted_core_figures.md gives the strap's 0.35 Ohm). The transistors' R_OUT is the slope of
+the load sweep (at 0.1 mA, the chord from 0.1 to 0.2 mA, so it differs more from the model's slope there: 2.46
+against 1.98 Ohm at tt, 5.94 against 3.58 Ohm at fast_hot, where the amplifier's gain falls with its output near
+1.06 V). At fast_hot the transistors' line regulation, 0.07 mV/V against the model's 0.44 mV/V, and the larger
+DC difference part from the model; there the boost path's idle switches load GATE (notes/core_bench_boost_en.md),
+which the model leaves out, and no run has separated that share.
 
-The model's phase margin is 1.3 to 2.0 deg above the Tian probe at every point, with the crossover within 1 %.
-The model leaves out the amplifier's cascode nodes and the distributed resistance of the drawn gate bars; no run
-has separated their shares of the difference.
+The model's phase margin is 1.2 to 3.7 deg above the Tian probe at every point, with the crossover within 5 %.
+The model leaves out the amplifier's cascode nodes, the distributed resistance of the drawn gate bars and the
+boost path; no run has separated their shares of the difference.
 
 The 3 sigma spread that the model predicts, 8.5 to 8.7 mV about 0.8995 V, is 0.8908 to 0.9082 V. The accuracy
 band is 0.864 to 0.936 V. The mismatch run of the accuracy_mismatch row (30 samples at every corner, the core
-extracted) spans 0.8904 to 0.9046 V in the project's results table.
+extracted) spans 0.8902 to 0.9059 V in the project's results table.
 
 Minimum load. The Miller rule C_C >= 2 beta g_ma C_PAR / g_mp at 100 pF, with g_mp against I_LOAD from the pass
 device's fit and C_C as extracted, holds down to 24 to 35 uA. The stated minimum load, 0.1 mA, is about three

@@ -25,7 +25,9 @@ loads are log spaced.
 
 The map was checked at the six points of the locked phase_margin row, by the Tian probe on the drawn core
 extracted, in the same bench run. Every point misses an exact match in the same direction: the model reads
-1.3 to 2.0 deg high.
+1.3 to 2.0 deg high. That run was made before the core held the boost path, and it was not made again; with the
+boost path drawn and on, the model bench of the whole run reads the model 1.2 to 3.7 deg high at the same points
+(doc/model.md), while the model's own figures below are unchanged.
 
 | corner | I_LOAD (mA) | C_PAR (pF) | model (deg) | Tian (deg) | model - Tian (deg) |
 |---|---|---|---|---|---|

@@ -28,5 +28,9 @@ margin between the copy's idle current and its unit load.
 
 ## Left as it is
 
-The first cut is kept. The loss is a DC gain of 30 dB at fast_hot and 0.1 mA, where the accuracy rows hold VOUT
-within 0.8986 to 0.9009 V; it is listed in the datasheet's known limitations.
+The drawn design keeps the rail-driven 3 uA pull-up with no replica fingers and no inverters, the one cut with
+which every operating point converged. In the whole run that the datasheet quotes (stability bench, core
+extracted) the loop gain at 100 Hz with BOOST_EN high is 31.0 to 32.3 dB at fast_hot and 42.3 to 49.1 dB at
+slow_cold, against 65.8 to 70.3 dB with BOOST_EN low; at tt it is 55.8 to 57.9 dB against 61.4 to 70.1 dB. The
+slow_cold loss has not been traced to a device. The accuracy and dropout rows hold with it (0.8965 to 0.9003 V,
+0.8964 V at dropout), and the loss is listed in the datasheet's known limitations.
