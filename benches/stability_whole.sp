@@ -4,12 +4,10 @@ gulvo loop gain by a tian probe between FB and FBIN, whole analog part in missio
 .param iload=0.1m cpar=100p vac=1 iac=0
 XSOURCES vin vref ibias bench_steady level={vdd}
 XREG vin vref ibias vout fb fbin vin bench_mission
-Iisland vout 0 {iload}
-Cpar vout 0 {cpar}
-
-* a starting guess for the operating point's search: without it the search found no solution at slow_cold, 5 mA
-* (notes/whole_bench_operating_point.md); the solution it leads to is the circuit's own
-.nodeset v(vout)=0.9 v(fb)=0.45 v(fbin)=0.45
+* the island model of the core-alone stability bench, resistive towards 0 V: an ideal current source also balances
+* with the pass device off and VOUT below ground, where the operating point stalled at slow_cold, 5 mA
+* (notes/whole_bench_operating_point.md)
+XISLAND vout bench_island iload={iload} cpar={cpar}
 
 * probe: voltage in series, current into the amplifier side
 Vprobe fb fbin DC 0 AC {vac}

@@ -42,9 +42,8 @@ def ringdown_times(time, value, edges, low, high):
     if edges[0] < time[0] or edges[-1] >= time[-1]:
         raise ValueError("an edge lies outside the run")
     results = []
-    for index, edge in enumerate(edges):
+    for index, (edge, end) in enumerate(zip(edges, window_ends(time, edges))):
         last_window = index + 1 == len(edges)
-        end = time[-1] if last_window else edges[index + 1]
         window = (time >= edge) & ((time <= end) if last_window else (time < end))
         inside_indices = np.nonzero(window)[0]
         outside = (value < low) | (value > high)

@@ -16,7 +16,9 @@ with the pass device off and the 5 mA island source pulling VOUT below ground, f
 
 ## Fix
 
-A `.nodeset` in benches/stability_whole.sp starts the search at VOUT = 0.9 V and FB = FBIN = 0.45 V. The run
-then converges at slow_cold, 5 mA, 20 pF, with 81.0 deg; the same deck with the nodeset also on GATE, or with
-`rshunt=1e12` and no nodeset, gives the same 81.0 deg and 49.6 dB, so the nodeset leads to the circuit's own
-operating point (ngspice on copies of the failing run's netlist).
+First a `.nodeset` at VOUT = 0.9 V and FB = FBIN = 0.45 V, which converged with 81.0 deg (the same 81.0 deg and
+49.6 dB as `rshunt=1e12` with no nodeset, on copies of the failing run's netlist). It is replaced by the fix that the
+core-alone stability bench already had for the same stall: the island as the resistive-towards-0 V model
+(bench_island, I = I_LOAD tanh(VOUT / 50 mV)), which cannot balance with VOUT below ground. With it
+`signoff sim signoff/gulvo.toml stability_whole` converges at all 18 points of the three corners and gives the
+whole run's figures (68.77 to 81.01 deg, 81.01 deg at slow_cold, 5 mA, 20 pF).
