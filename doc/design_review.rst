@@ -6,10 +6,11 @@ requirements and the plan only. The first round found R1 to R12, the second S1
 to S4. Every finding held, and the plan was changed for each. A review of the
 first cut, with single bench runs on the schematic, added C1 to C5. This record
 also holds the review of the drawn core, D1 to D4, made with single bench runs
-on the extracted core and by reading, and the review of the second-release plan,
-P1 to P4, made by reading and hand estimates with no simulation. The figures in
+on the extracted core and by reading, the review of the second-release plan,
+P1 to P4, and the review of its current-limit addition, L1 to L4, both made by
+reading and hand estimates with no simulation. The figures in
 the failing cases of D1 to D4 come from those single runs on the extracted core,
-and those of P1 to P4 are hand estimates, each redone before the plan was
+and those of P1 to P4 and L1 to L4 are hand estimates, each redone before the plan was
 changed. The status column gives what each test or run showed in the last whole
 ``signoff run`` of both configurations, made by .ci/run on a clean clone: the
 core (error amplifier, pass device, Miller capacitor, divider, boost path)
@@ -296,7 +297,8 @@ fast_hot unless a corner is named.
        69.9 deg at fast_hot, 100 pF (core's schematic); load_ringdown 1.22
        to 1.73 us (core extracted). Held at its trip point instead, where
        its gain peaks, the release comparator's loop has -63.9 to 77.8 deg;
-       the stretch row ``boost_trip_margin`` prints it and gates nothing
+       the stretch row ``boost_trip_margin`` prints it, gates
+       nothing and stands in signoff/pending
    * - P3
      - In test mode the higher-resistance divider leaves FB slow. At 800 kOhm
        (slow_cold) FB sees 199 kOhm, and with the window's inputs, about
@@ -324,3 +326,44 @@ fast_hot unless a corner is named.
        Metal5 or TopMetal1.
      - area goal of ``gulvo_analog``; DRC
      - built by later work, the drawn analog part
+   * - L1
+     - A recovery "never above 0.95 V" cannot hold when a short is removed
+       over 1 us: VOUT passes 0.9 V with 7 to 15 mA in the pass device and
+       GATE can move about 60 mV in the time left, so VOUT overshoots to
+       about 1.13 V (slow_cold) and 1.24 to 1.28 V (fast_hot).
+     - high
+     - The bounded recovery row is the short opening in one step (1 ns or
+       less from 1 Ohm); the ramped removal's peak is printed without a
+       bound.
+     - recovery rows of the limit bench, every corner
+     - built by later work, the output current limit
+   * - L2
+     - With VOUT shorted and BOOST_EN high, the boost path and the
+       amplifier pull GATE down against the limit; a 1/1000 replica at
+       unity gain balances only at 31 mA, so an 8 to 15 mA row fails at
+       every corner.
+     - high
+     - The limit's LIMIT signal holds the boost path's pull-down off; the
+       limit's gain meets M/N >= (I_amp + I_boost) / (15 mA - onset); the
+       short rows run with the boost on at its peak.
+     - short rows with BOOST_EN high
+     - built by later work, the output current limit
+   * - L3
+     - "Same finger" and "a thousandth" contradict each other, and a
+       replica a thousandth wide has about 12 % current sigma at dropout,
+       so a threshold that keeps a +3 sigma part above 7 mA lets a -3 sigma
+       part reach 15 mA; in the short the replica reads 5 to 24 % low.
+     - medium
+     - A replica of whole pass-row fingers, its ratio budgeted at the
+       reader's floor; the short row holds over the mismatch run.
+     - short row with 30 mismatch samples at every corner
+     - built by later work, the output current limit
+   * - L4
+     - The 12 uA budget of the leaner core has no line for the limit: a
+       1/90 replica and a drain-hold bias from IBN bring it to 12.35 to
+       13.1 uA.
+     - medium
+     - The limit takes at most 0.2 uA at 0.1 mA, its sense biased from the
+       replica's own current; the amplifier's line is 8.2 uA.
+     - quiescent row of the project's own at 12 uA
+     - built by later work, the output current limit
