@@ -297,8 +297,8 @@ fast_hot unless a corner is named.
        69.9 deg at fast_hot, 100 pF (core's schematic); load_ringdown 1.22
        to 1.73 us (core extracted). Held at its trip point instead, where
        its gain peaks, the release comparator's loop has -63.9 to 77.8 deg;
-       the stretch row ``boost_trip_margin`` prints it, gates
-       nothing and stands in signoff/pending
+       the stretch row ``boost_trip_margin`` prints it and gates
+       nothing
    * - P3
      - In test mode the higher-resistance divider leaves FB slow. At 800 kOhm
        (slow_cold) FB sees 199 kOhm, and with the window's inputs, about

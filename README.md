@@ -106,9 +106,10 @@ its trip point, has gain above 0 dB and a margin as low as -63.9 deg; the trip p
 level and is crossed only during a release, and every boost-on step is back within 0.9 V +-2 % within 1.7 us. The
 stretch row boost_trip_margin prints it and gates nothing.
 
-Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints; it holds two rows
-now: load_undershoot_light, unmet after three recorded attempts, and the stretch row boost_trip_margin, unmet and
-gating nothing. The curves below are drawn by `make plots` from `signoff sim` runs at tt, with the
+Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints; it holds one row
+now, load_undershoot_light, unmet after three recorded attempts. The stretch row boost_trip_margin is unmet too;
+signoff prints it as a missed stretch row in its report and refuses a pending row for it, since nothing fails
+under it. The curves below are drawn by `make plots` from `signoff sim` runs at tt, with the
 core extracted.
 
 ![start-up](doc/startup.png)

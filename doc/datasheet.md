@@ -258,8 +258,9 @@ In the selftest bench (extracted, tt), the last sink code ends 77 us after TEST_
   not support; the flow's own KLayout DRC and LVS of the sequencer were not run.
 - **Noise** is an estimate from .noise, which ngspice computes at the operating point; the regulator is not clocked
   in mission mode.
-- **Open items.** signoff/pending holds two rows: load_undershoot_light above, unmet after three recorded
-  attempts, and the stretch row boost_trip_margin above, unmet and gating nothing. Every other row of the
+- **Open items.** signoff/pending holds one row, load_undershoot_light above, unmet after three recorded
+  attempts. The stretch row boost_trip_margin above is unmet as well; signoff prints it in its report as a missed
+  stretch row and refuses a pending row for it, since nothing fails under it. Every other row of the
   specification and of the project has its bench and is met. The self-test at 20 pF of island capacitance (selftest bench,
   `--at cpar=20p`, slow_cold and fast_hot, core extracted, run on its own after the whole run) reads PASS at both
   corners, with the sink codes within 3.2 % and VOUT within 0.875 to 0.927 V; tt was not run at 20 pF.
