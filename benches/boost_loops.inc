@@ -1,5 +1,5 @@
 * The boost path's inputs are inside the drawn core, so this bench builds the core from the schematics of its
-* blocks (gulvo_ota, gulvo_pass, gulvo_divider, gulvo_boost) to put a probe at each input.
+* blocks (gulvo_ota, gulvo_pass, gulvo_divider, gulvo_trimsel, gulvo_boost) to put a probe at each input.
 * side 1: the release comparator's loop, probe between FB and the boost's FB input
 * side 2: the step detector's loop, probe between VOUT and the boost's VOUT input
 * side 3: the main loop, probe between FB and FBIN
@@ -9,6 +9,7 @@
 .include "$ROOT/cells/gulvo_ota.spice"
 .include "$ROOT/cells/gulvo_pass.spice"
 .include "$ROOT/cells/gulvo_divider.spice"
+.include "$ROOT/cells/gulvo_trimsel.spice"
 .include "$ROOT/cells/gulvo_boost.spice"
 .param vac=1 iac=0 offset=0 drawn=0 hold=1e15 vgate=0.8
 
@@ -20,7 +21,11 @@ Vstate state_mark 0 {state}
 XSOURCES vin vref ibn bench_core_sources level={vdd}
 XOTA vin 0 vref fbin ibn gate gulvo_ota
 XPASS vin gate vout gulvo_pass
-XDIV vout tlo fb thi 0 gulvo_divider
+XDIV vout tlo thi 0
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 gulvo_divider
+* the trim selector at code 0, as in the core: TSEL8 on VIN
+XTRIM 0 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
++ 0 0 0 0 0 0 0 0 vin 0 0 0 0 0 0 0 fb gulvo_trimsel
 XBOOST vin 0 boost_vout boost_fb vref gate ibn boost_en gulvo_boost
 Vboost boost_en 0 {vdd}
 XNEXT vin vref vout thi tlo ibn bench_core_next

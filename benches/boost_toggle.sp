@@ -2,7 +2,9 @@ gulvo BOOST_EN low to high and back at 0.1 and 5 mA, the drawn core alone with i
 .include "$ROOT/benches/common.inc"
 .param iload=0.1m
 XSOURCES vin vref ibn bench_core_sources level={vdd}
-XCORE vin 0 vref ibn fb fb vout tlo thi boost_en gulvo_core
+* TSEL8 on VIN: trim code 0, the selects that the decoder drives with TRIM unprogrammed
+XCORE vin 0 vref ibn fb fb vout tlo thi boost_en
++ 0 0 0 0 0 0 0 0 vin 0 0 0 0 0 0 0 gulvo_core
 XNEXT vin vref vout thi tlo ibn bench_core_next
 Iisland vout 0 {iload}
 Cpar vout 0 100p

@@ -4,7 +4,9 @@ gulvo core alone, loop gain by a tian probe between FB and FBIN
 .include "$ROOT/cells/gulvo_window.spice"
 .param iload=0.1m cpar=100p vac=1 iac=0 boost=1
 XSOURCES vin vref ibn bench_core_sources level={vdd}
-XCORE vin 0 vref ibn fb fbin vout tlo thi boost_en gulvo_core
+* TSEL8 on VIN: trim code 0, the selects that the decoder drives with TRIM unprogrammed
+XCORE vin 0 vref ibn fb fbin vout tlo thi boost_en
++ 0 0 0 0 0 0 0 0 vin 0 0 0 0 0 0 0 gulvo_core
 Vboost boost_en 0 {boost*vdd}
 * the island model, resistive towards 0 V: an ideal current source also balances with the pass device off
 * and VOUT far below ground

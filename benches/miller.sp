@@ -9,7 +9,9 @@ gulvo miller capacitor rule at the minimum load, on the core's schematic
 XSOURCES vin vref ibn bench_core_sources level={vdd}
 XOTA vin 0 vref fb ibn gate gulvo_ota
 XPASS vin gate vout gulvo_pass
-XDIV vout tlo fb thi 0 gulvo_divider
+* the divider's FINE8 tap, trim code 0's, as FB
+XDIV vout tlo thi 0
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fb fine9 fine10 fine11 fine12 fine13 fine14 fine15 gulvo_divider
 Iisland vout 0 0.1m
 Cpar vout 0 100p
 .nodeset v(vout)=0.9 v(fb)=0.45 v(gate)=0.6

@@ -4,7 +4,9 @@ gulvo regulation over load, the drawn core alone with its neighbours in mission 
 .include "$ROOT/benches/common.inc"
 XSOURCES vin vref ibn bench_core_sources level={vdd}
 .param boost=1
-XCORE vin 0 vref ibn fb fb vout tlo thi boost_en gulvo_core
+* TSEL8 on VIN: trim code 0, the selects that the decoder drives with TRIM unprogrammed
+XCORE vin 0 vref ibn fb fb vout tlo thi boost_en
++ 0 0 0 0 0 0 0 0 vin 0 0 0 0 0 0 0 gulvo_core
 Vboost boost_en 0 {boost*vdd}
 XNEXT vin vref vout thi tlo ibn bench_core_next
 Iisland vout 0 0.1m

@@ -8,7 +8,9 @@ gulvo loop gain by a tian probe between FB and FBIN, whole analog part in test m
 .param sink0_level={step == 2 ? vdd : 0}
 
 XSOURCES vin vref ibias bench_steady level={vdd}
-XANALOG vin 0 0 vout vref ibias atb test_en trst_n tck sink_en0 sink_en1 sink_en2 win_en check mux_sel flag_hi flag_lo fb fbin vin gulvo_analog
+* TSEL8 on VIN: trim code 0, the selects that the decoder drives with TRIM unprogrammed
+XANALOG vin 0 0 vout vref ibias atb test_en trst_n tck sink_en0 sink_en1 sink_en2 win_en check mux_sel flag_hi flag_lo fb fbin vin
++ 0 0 0 0 0 0 0 0 vin 0 0 0 0 0 0 0 gulvo_analog
 XPAD atb bench_pad
 Iisland vout 0 {iload}
 Cpar vout 0 {cpar}

@@ -26,7 +26,8 @@ Vstep vout_step vout_sweep PWL(0 0 80u 0 {80u+edge} {hi_below} 90u {hi_below} {9
 + 120u {lo_above} {120u+edge} {lo_below} 130u {lo_below} {130u+edge} {lo_above} 140u {lo_above})
 Rvout vout_step VOUT 10
 
-Xdivider VOUT TLO FB THI 0 gulvo_divider
+Xdivider VOUT TLO THI 0
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fb fine9 fine10 fine11 fine12 fine13 fine14 fine15 gulvo_divider
 
 * comparator bias currents, switched as WIN_EN switches them
 Ibias1 IB1 0 PWL(0 0 30u 0 30.1u {bias_on*1u})

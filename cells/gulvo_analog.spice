@@ -1,10 +1,13 @@
 * gulvo_analog: regulator with its test blocks, the analog top
 * FB and FBIN are joined outside, so that a bench can break the loop there
+* TSEL0 to TSEL15: the trim decoder's selects, one high at a time
 .subckt gulvo_analog VIN VSS SGND VOUT VREF IBIAS ATB TEST_EN TRST_N TCK
 + SINK_EN0 SINK_EN1 SINK_EN2 WIN_EN CHECK MUX_SEL FLAG_HI FLAG_LO FB FBIN BOOST_EN
++ TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7 TSEL8 TSEL9 TSEL10 TSEL11 TSEL12 TSEL13 TSEL14 TSEL15
 
 XBIAS VIN VSS IBIAS WIN_EN TEST_EN IB_OTA IB_CMP1 IB_CMP2 IB_SNK gulvo_bias
-XCORE VIN VSS VREF IB_OTA FB FBIN VOUT TLO THI BOOST_EN gulvo_core
+XCORE VIN VSS VREF IB_OTA FB FBIN VOUT TLO THI BOOST_EN
++ TSEL0 TSEL1 TSEL2 TSEL3 TSEL4 TSEL5 TSEL6 TSEL7 TSEL8 TSEL9 TSEL10 TSEL11 TSEL12 TSEL13 TSEL14 TSEL15 gulvo_core
 XSINK VIN VSS VOUT SGND IB_SNK SINK_EN0 SINK_EN1 SINK_EN2 gulvo_sink
 XWINDOW VIN VSS VREF THI TLO IB_CMP1 IB_CMP2 WIN_EN CHECK FLAG_HI FLAG_LO gulvo_window
 XMUX VIN VSS VOUT MUX_SEL TEST_EN ATB gulvo_testmux
