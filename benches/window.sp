@@ -73,15 +73,15 @@ let vth_hi = (hi_rising + hi_falling)/2
 let vth_lo = (lo_falling + lo_rising)/2
 let check_ok = (check_hi gt half) and (check_lo gt half)
 let idle_ok = (idle_hi lt half) and (idle_lo lt half)
-* input difference INP - INN at each trip, designed -4.6 mV (high) and -2.3 mV (low)
+* input difference INP - INN at each trip, designed -2.9 mV (high) and -0.6 mV (low)
 let trip_hi = 1000*(vth_hi*thi_idle/vout_idle - vref_idle)
 let trip_lo = 1000*(vref_idle - vth_lo*tlo_idle/vout_idle)
 let off_na = -1e9*supply_off
 let on_ua = -1e6*supply_on
 
 * steps of 10 mV overdrive at the comparator input, referred to VOUT
-let high_delta = 0.01*36/17
-let low_delta = 0.01*36/19
+let high_delta = 0.01*vout_idle/thi_idle
+let low_delta = 0.01*vout_idle/tlo_idle
 let hb = vth_hi - high_delta - 0.9
 let ha = vth_hi + high_delta - 0.9
 let la = vth_lo + low_delta - 0.9

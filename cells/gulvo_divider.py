@@ -7,12 +7,14 @@ UNITS = 36
 TAPS = {17: "THI", 19: "TLO"}
 WIDTH = "2u"
 LENGTH = "12u"
-# fine units: the same rhigh device at the same 6 squares, a quarter of the area; the shunt of 24 across
-# two units steps VOUT by 3.6 to 4.1 mV a tap over the sixteen taps used (26 units would step 3.4 mV at the
-# lowest code), and its middle node 12 is the first release's FB position, VOUT/2
+# fine units: the same rhigh device at the same 6 squares (1.5 um by 9 um, 1.4 % sigma each, against 2.3 % at
+# 1 um by 6 um); 24 across the two units between THI and TLO, the end one at each side doubled by a twin in
+# parallel, so the shunt reads 23 units and its nodes stay symmetric about node 12. Its sixteen taps step VOUT by
+# 3.77 to 4.27 mV, a step being one fine unit's share, with more than 3.9 sigma of room to 3.5 and 4.5 mV; with 24
+# plain units the lowest step is 3.63 mV, and 26 units step 3.4 mV at the lowest code
 FINE_UNITS = 24
-FINE_WIDTH = "1u"
-FINE_LENGTH = "6u"
+FINE_WIDTH = "1.5u"
+FINE_LENGTH = "9u"
 TRIM_CODES = 16
 # FINE[i] is the tap of trim code i - 8: code 0 on node 12, each code up one node nearer THI (VOUT up)
 MIDDLE = FINE_UNITS // 2
@@ -47,19 +49,23 @@ def main(argv):
         f".subckt gulvo_divider VOUT TLO THI VSS {fine_ports}",
         "* 36 units of about 8.3 kOhm: 300 kOhm draws 3 uA at 0.9 V",
         "* W 2 um keeps the VOUT ratio error near 4.6 mV at 3 sigma",
-        "* taps from VSS: THI 17, TLO 19 units; between them a shunt of 24 fine units (1 um by 6 um, the same",
-        "* 6 squares), so the pair reads 1.85 units and THI and TLO sit at 17 and 18.85 of 35.85 units",
+        "* taps from VSS: THI 17, TLO 19 units; between them a shunt of 24 fine units (1.5 um by 9 um, the same",
+        "* 6 squares), the end ones doubled, so the pair reads 1.84 units: THI and TLO at 17 and 18.84 of 35.84",
         "* FINE0 to FINE15: shunt nodes 20 down to 5 from THI, trim codes -8 to +7; code 0 on node 12, VOUT/2",
     ]
     out.append(f"XD0 VSS VSS VSS rhigh w={WIDTH} l={LENGTH} b=0")
     for index in range(1, UNITS + 1):
         out.append(f"XR{index} {node(index - 1)} {node(index)} VSS rhigh w={WIDTH} l={LENGTH} b=0")
     out.append(f"XD1 VSS VSS VSS rhigh w={WIDTH} l={LENGTH} b=0")
-    out.append("* shunt string from THI to TLO, with a dummy at each end")
+    out.append("* shunt string from THI to TLO, its end units doubled, with a dummy at each end")
     out.append(f"XFD0 VSS VSS VSS rhigh w={FINE_WIDTH} l={FINE_LENGTH} b=0")
     for index in range(1, FINE_UNITS + 1):
-        out.append(f"XF{index} {fine_node(index - 1)} {fine_node(index)} VSS rhigh w={FINE_WIDTH} "
-                   f"l={FINE_LENGTH} b=0")
+        ends = f"{fine_node(index - 1)} {fine_node(index)} VSS rhigh w={FINE_WIDTH} l={FINE_LENGTH} b=0"
+        if index in (1, FINE_UNITS):
+            out.append(f"XF{index}A {ends}")
+            out.append(f"XF{index}B {ends}")
+        else:
+            out.append(f"XF{index} {ends}")
     out.append(f"XFD1 VSS VSS VSS rhigh w={FINE_WIDTH} l={FINE_LENGTH} b=0")
     out.append(".ends gulvo_divider")
     with open(target, "w") as handle:

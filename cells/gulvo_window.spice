@@ -52,12 +52,13 @@ XPlow_ref LOW_IN ENT VREF VIN sg13_lv_pmos w=1u l=0.13u ng=1
 XChigh_wire HIGH_IN VSS cparasitic c=5f
 XClow_wire LOW_IN VSS cparasitic c=5f
 
-* The taps alone would put the thresholds at 0.953 and 0.853 V, off the centres of their guard bands.
-* Each comparator is skewed to trip early, by 4.7 mV (high) and 2.3 mV (low), which centres them at 0.943 and 0.857 V.
+* The taps alone would put the thresholds at 0.949 and 0.856 V (17 and 18.85 of 35.85 divider units, with the trim
+* string across THI and TLO), off the centres of their guard bands. Each comparator is skewed to trip early, by
+* 2.9 mV (high) and 0.6 mV (low) at its inputs, which centres them at 0.943 and 0.857 V.
 
 * FLAG_HI when the high input is above VREF
-Xhigh VIN VSS HIGH_IN VREF IB1 EN FLAG_HI gulvo_comp inn_width=31.05u
+Xhigh VIN VSS HIGH_IN VREF IB1 EN FLAG_HI gulvo_comp inn_width=29.73u
 * FLAG_LO when the low input is below VREF
-Xlow VIN VSS VREF LOW_IN IB2 EN FLAG_LO gulvo_comp inn_width=29.01u
+Xlow VIN VSS VREF LOW_IN IB2 EN FLAG_LO gulvo_comp inn_width=27.85u
 
 .ends gulvo_window
