@@ -24,7 +24,7 @@ XPASS vin gate vout gulvo_pass
 XDIV vout tlo thi 0
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 gulvo_divider
 * the trim selector at code 0, as in the core: TSEL8 on VIN
-XTRIM 0 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
+XTRIM 0 vout fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + 0 0 0 0 0 0 0 0 vin 0 0 0 0 0 0 0 fb gulvo_trimsel
 XBOOST vin 0 boost_vout boost_fb vref gate ibn boost_en gulvo_boost
 Vboost boost_en 0 {vdd}

@@ -25,9 +25,10 @@ Vsel12 tsel12 0 0
 Vsel13 tsel13 0 0
 Vsel14 tsel14 0 0
 Vsel15 tsel15 0 0
-XTRIM 0 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
+XTRIM 0 vout fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 tsel8 tsel9 tsel10 tsel11 tsel12 tsel13 tsel14 tsel15 fb gulvo_trimsel
-* FB held at 0.45 V, where the loop holds it; the current in Vfb is what the selector puts into FB
+* FB held at 0.45 V, where the loop holds it; the current in Vfb is what the selector puts into FB (the filter's
+* capacitors carry none at DC)
 Vfb fb 0 0.45
 * the supply level, for the selects' high level
 Vsupply_level supply_level 0 {vdd}
@@ -46,17 +47,18 @@ foreach level 0.43 0.45 0.47
   destroy
 end
 
-* on resistance of the code -8, 0 and +7 switches: FB 1 mV off its tap, the voltage across the switch over its current
+* on resistance of the code -8, 0 and +7 switches: FB 20 mV off its tap, the voltage across the switch (from the
+* tap to the selector's side of its 1 MOhm filter resistor) over its current
 alter vfb dc = 0.45
 foreach index 0 8 15
   alter vsel$index dc = $supply
   op
-  let tap = v(fine$index) + 1m
+  let tap = v(fine$index) + 20m
   set tap = "$&tap"
   destroy
   alter vfb dc = $tap
   op
-  let ron_kohm = 1e-3 * abs(v(fb) - v(fine$index)) / abs(i(vfb))
+  let ron_kohm = 1e-3 * abs(v(xtrim.tap) - v(fine$index)) / abs(i(vfb))
   echo "ron_kohm = $&ron_kohm"
   destroy
   alter vsel$index dc = 0
