@@ -35,6 +35,16 @@ NOISE_LOAD_MA = 0.1
 NOISE_CPAR_PF = 100
 CAP_FREQUENCY = 1e5
 POLE_FIT_HZ = (2e5, 2e6)
+# the trim selector: TSEL0 to TSEL15 join FINE0 to FINE15 to FB, and the decoder drives TSEL[c + 8] for code c
+# (cells/gulvo_trimsel.spice, cells/gulvo_core.spice), so TSEL8 is code 0, the first release's FB position
+TRIM_SELECTS = 16
+CODE_ZERO_SELECT = 8
+# drop across each rhigh unit in the unit deck: a main unit of the divider drops about 25 mV at 0.9 V, a fine unit
+# about 1 mV; the kit's rhigh changes by far less than a part in a thousand between the two
+UNIT_DROP = 0.02
+CORE_PORTS = (["VIN", "VSS", "VREF", "IBN", "FB", "FBIN", "VOUT", "TLO", "THI", "BOOST_EN"]
+              + [f"TSEL{index}" for index in range(TRIM_SELECTS)])
+DIVIDER_PORTS = ["VOUT", "TLO", "THI", "VSS"] + [f"FINE{index}" for index in range(TRIM_SELECTS)]
 
 
 class BenchError(Exception):
@@ -84,8 +94,8 @@ def read_table(path, columns):
     return data
 
 
-def tagged(output, tag, count):
-    """Values echoed by a deck as 'tag value ...'."""
+def tagged(output, tag, count, columns=None):
+    """Values echoed by a deck as 'tag value ...', `columns` values a line where given."""
     rows = []
     for line in output.splitlines():
         fields = line.split()
@@ -94,12 +104,161 @@ def tagged(output, tag, count):
                 rows.append([float(field) for field in fields[1:]])
             except ValueError:
                 raise BenchError(f"garbled line: {line}")
+            if columns is not None and len(rows[-1]) != columns:
+                raise BenchError(f"expected {columns} values in: {line}")
     if len(rows) != count:
         raise BenchError(f"expected {count} lines '{tag}', found {len(rows)}")
     values = np.array(rows)
     if not np.all(np.isfinite(values)):
         raise BenchError(f"a '{tag}' value is not a number")
     return values
+
+
+# netlists
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value such as 2u, 1.5e-6 or 3meg."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise BenchError(f"unread value: {text}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def logical_lines(text):
+    """A netlist's lines with '+' continuations joined, comments and blank lines left out."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"continuation with no line before it: {raw}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance(line):
+    """An X line: (name, nodes, cell, parameters)."""
+    fields = line.split()
+    plain = [field for field in fields[1:] if "=" not in field and field.lower() != "params:"]
+    if len(plain) < 2:
+        raise BenchError(f"unread instance line: {line}")
+    parameters = {}
+    for field in fields[1:]:
+        if "=" in field:
+            key, _, value = field.partition("=")
+            parameters[key.lower()] = value
+    return fields[0], plain[:-1], plain[-1], parameters
+
+
+def subcircuits(text):
+    """Every .subckt of a netlist: name -> (ports, instance lines)."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(fields) < 2:
+                raise BenchError(f"unread subcircuit line: {line}")
+            ports = [field for field in fields[2:] if "=" not in field and field.lower() != "params:"]
+            current = fields[1].lower()
+            found[current] = (ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise BenchError(f".ends with no .subckt: {line}")
+            current = None
+        elif current is not None and keyword[:1] == "x":
+            found[current][1].append(line)
+    if current is not None:
+        raise BenchError(f"subcircuit {current} has no .ends")
+    return found
+
+
+def core_ports(netlist_text):
+    """The ports of gulvo_core in the netlist that signoff gives; they must be the ones the regulator deck wires."""
+    cells = subcircuits(netlist_text)
+    if "gulvo_core" not in cells:
+        raise BenchError("the netlist holds no gulvo_core")
+    ports = [port.upper() for port in cells["gulvo_core"][0]]
+    if ports != CORE_PORTS:
+        raise BenchError(f"gulvo_core's ports are {' '.join(ports)}, expected {' '.join(CORE_PORTS)}")
+    return ports
+
+
+def chain(edges, what):
+    """Nodes of a string of two-terminal units from one end to the other; a branch, loop or break fails."""
+    neighbours = {}
+    for a, b in edges:
+        neighbours.setdefault(a, []).append(b)
+        neighbours.setdefault(b, []).append(a)
+    ends = sorted(node for node, near in neighbours.items() if len(near) == 1)
+    if len(ends) != 2 or any(len(near) > 2 for near in neighbours.values()) or len(edges) != len(neighbours) - 1:
+        raise BenchError(f"the {what} is not one unbroken string")
+    path = [ends[0]]
+    while len(path) < len(neighbours):
+        following = [node for node in neighbours[path[-1]] if len(path) < 2 or node != path[-2]]
+        if len(following) != 1:
+            raise BenchError(f"the {what} is not one unbroken string")
+        path.append(following[0])
+    if path[-1] != ends[1]:
+        raise BenchError(f"the {what} is not one unbroken string")
+    return path
+
+
+def divider_structure(text):
+    """The divider's two strings from its schematic: the main string from VSS to VOUT, the shunt of fine units
+    across two of its nodes, and the shunt node of each FINE port. Dummies (both ends on one net) are left out."""
+    cells = subcircuits(text)
+    if "gulvo_divider" not in cells:
+        raise BenchError("no gulvo_divider in the divider's netlist")
+    ports, lines = cells["gulvo_divider"]
+    ports = [port.upper() for port in ports]
+    if sorted(ports) != sorted(DIVIDER_PORTS):
+        raise BenchError(f"gulvo_divider's ports are {' '.join(ports)}, expected {' '.join(DIVIDER_PORTS)}")
+    groups = {}
+    for line in lines:
+        name, nodes, cell, parameters = instance(line)
+        if cell.lower() != "rhigh" or len(nodes) != 3:
+            raise BenchError(f"the divider holds a device that is not a three-terminal rhigh: {line}")
+        if "w" not in parameters or "l" not in parameters:
+            raise BenchError(f"a divider unit without w and l: {line}")
+        a, b = nodes[0].upper(), nodes[1].upper()
+        if a == b:
+            continue
+        size = tuple(sorted((key, spice_number(value)) for key, value in parameters.items()))
+        groups.setdefault(size, []).append((a, b))
+    if len(groups) != 2:
+        raise BenchError(f"the divider has units of {len(groups)} sizes, expected main units and fine units")
+    strings = {size: chain(edges, f"string of {dict(size)} units") for size, edges in groups.items()}
+    main = [size for size, path in strings.items() if {path[0], path[-1]} == {"VSS", "VOUT"}]
+    if len(main) != 1:
+        raise BenchError("no string of one size runs from VSS to VOUT")
+    main = main[0]
+    fine = next(size for size in strings if size != main)
+    main_path = strings[main] if strings[main][0] == "VSS" else strings[main][::-1]
+    fine_path = strings[fine]
+    if fine_path[0] not in main_path or fine_path[-1] not in main_path:
+        raise BenchError("the fine string does not end on the main string")
+    if main_path.index(fine_path[0]) > main_path.index(fine_path[-1]):
+        fine_path = fine_path[::-1]
+    if "THI" not in main_path or "TLO" not in main_path:
+        raise BenchError("THI or TLO is not on the main string")
+    taps = []
+    for index in range(TRIM_SELECTS):
+        port = f"FINE{index}"
+        if port not in fine_path[1:-1]:
+            raise BenchError(f"{port} is not an inner node of the fine string")
+        taps.append(fine_path.index(port))
+    return {"units": len(main_path) - 1, "shunt_from": main_path.index(fine_path[0]),
+            "shunt_to": main_path.index(fine_path[-1]), "fine_units": len(fine_path) - 1, "tap_nodes": taps,
+            "thi": main_path.index("THI"), "tlo": main_path.index("TLO"),
+            "main_size": dict(main), "fine_size": dict(fine)}
 
 
 # decks
@@ -219,13 +378,50 @@ end
 """
 
 
+def fine_nodes(prefix="fine", code_zero_node=None):
+    """The nets of FINE0 to FINE15, PREFIX and the index; the code-0 tap named code_zero_node if given."""
+    return " ".join(code_zero_node if index == CODE_ZERO_SELECT and code_zero_node else f"{prefix}{index}"
+                    for index in range(TRIM_SELECTS))
+
+
+def code_zero_selects(high):
+    """TSEL0 to TSEL15 at trim code 0: TSEL8 on `high`, the others on 0."""
+    return " ".join(high if index == CODE_ZERO_SELECT else "0" for index in range(TRIM_SELECTS))
+
+
+def units_deck(header, structure):
+    """One main and one fine unit of the divider, each across the same drop about VREF, the bulk on VSS."""
+    def sizes(size):
+        return " ".join(f"{key}={value:g}" for key, value in size.items())
+    return f"""gulvo model: one main and one fine rhigh unit of the divider, valued by the kit's model at the corner
+{header_lines(header)}Vhigh high 0 {V_REF + UNIT_DROP / 2:g}
+Vlow low 0 {V_REF - UNIT_DROP / 2:g}
+Vmain high main 0
+XMAIN main low 0 rhigh {sizes(structure["main_size"])}
+Vfine high fine 0
+XFINE fine low 0 rhigh {sizes(structure["fine_size"])}
+.control
+op
+let r_main = (v(high) - v(low)) / i(vmain)
+let r_fine = (v(high) - v(low)) / i(vfine)
+echo "units $&r_main $&r_fine"
+.endc
+.end
+"""
+
+
 def divider_deck(header, supply):
-    return f"""gulvo model: divider alone, from its schematic, FB loaded by the error amplifier's input
+    taps = " ".join(f"$&tap{index}" for index in range(TRIM_SELECTS))
+    ratios = "\n".join(f"let tap{index} = v(fine{index}) / v(vout)" for index in range(TRIM_SELECTS))
+    return f"""gulvo model: divider alone, from its schematic, FB behind the trim selector at code 0 and loaded by the error
+* amplifier's input
 {header_lines(header)}.include "{ROOT}/cells/gulvo_divider.spice"
+.include "{ROOT}/cells/gulvo_trimsel.spice"
 .include "{ROOT}/cells/gulvo_ota.spice"
 Vsupply vin 0 {supply}
 Vout vout 0 DC 0.9 AC 1
-XDIV vout tlo fb thi 0 gulvo_divider
+XDIV vout tlo thi 0 {fine_nodes()} gulvo_divider
+XTRIM 0 {fine_nodes()} {code_zero_selects("vin")} fb gulvo_trimsel
 XOTA vin 0 inn fb ibn out gulvo_ota
 Ibias ibn 0 1u
 * servo on the inverting input holds the amplifier's output at 0.6 V at DC only
@@ -239,6 +435,8 @@ op
 let beta = v(fb) / v(vout)
 let resistance = v(vout) / -i(vout)
 echo "divider_dc $&beta $&resistance"
+{ratios}
+echo "divider_taps {taps}"
 ac dec 20 1k 1g
 wrdata divider_ac.txt v(fb)
 .endc
@@ -276,7 +474,8 @@ def capacitor_deck(header, groups):
 
 
 def mismatch_deck(header, supply):
-    lines = ["gulvo model: mismatch of the error amplifier and the divider, one draw per copy, from the schematics",
+    lines = ["gulvo model: mismatch of the error amplifier and the divider, one draw per copy, from the schematics;",
+             "* each divider's FINE8, trim code 0's tap, is its FB",
              header_lines(header).strip(),
              f'.include "{ROOT}/cells/gulvo_ota.spice"',
              f'.include "{ROOT}/cells/gulvo_divider.spice"',
@@ -287,7 +486,8 @@ def mismatch_deck(header, supply):
         lines.append(f"XOTA{index} vin 0 inn{index} inp ibn{index} out{index} gulvo_ota")
         lines.append(f"Ibias{index} ibn{index} 0 1u")
         lines.append(f"Vshift{index} out{index} inn{index} 0.15")
-        lines.append(f"XDIV{index} vout tlo{index} fb{index} thi{index} 0 gulvo_divider")
+        lines.append(f"XDIV{index} vout tlo{index} thi{index} 0 {fine_nodes(f'fine{index}_', f'fb{index}')} "
+                     "gulvo_divider")
     lines += [".control", "op"]
     for index in range(MISMATCH_COPIES):
         lines.append(f"let offset = v(inp) - v(inn{index})")
@@ -333,7 +533,8 @@ destroy""")
 .include "{ROOT}/benches/common.inc"
 .param iload=1m cpar=100p vac=1 iac=0 supply={supply}
 XSOURCES vin vref ibn bench_core_sources level={{supply}}
-XCORE vin 0 vref ibn fb fbin vout tlo thi vin gulvo_core
+* BOOST_EN on VIN; TSEL8 on VIN, trim code 0
+XCORE vin 0 vref ibn fb fbin vout tlo thi vin {code_zero_selects("vin")} gulvo_core
 XNEXT vin vref vout thi tlo ibn bench_core_next
 XISLAND vout bench_island iload={{iload}} cpar={{cpar}}
 Vprobe fb fbin DC 0 AC {{vac}}
@@ -447,8 +648,27 @@ def fit_pass(folder, supply, c_c_schematic):
                             supply - np.array(gates), np.array(c_gp), np.array(c_gd))
 
 
+def divider_taps(output):
+    """FINE0 to FINE15 over VOUT in the divider's schematic; each must lie between 0 and 1."""
+    taps = tagged(output, "divider_taps", 1, TRIM_SELECTS)[0]
+    if len(taps) != TRIM_SELECTS or np.any(taps <= 0) or np.any(taps >= 1):
+        raise BenchError(f"divider taps {taps} are not {TRIM_SELECTS} ratios between 0 and 1")
+    return taps
+
+
+def fit_trim(structure, output):
+    """The trim string: the divider schematic's structure and r_f / r_u from the unit deck."""
+    r_main, r_fine = tagged(output, "units", 1, 2)[0]
+    if r_main <= 0 or r_fine <= 0:
+        raise BenchError(f"rhigh units of {r_main} and {r_fine} Ohm")
+    trim = gulvo.TrimString(structure["units"], structure["shunt_from"], structure["shunt_to"],
+                            structure["fine_units"], tuple(structure["tap_nodes"]), CODE_ZERO_SELECT,
+                            float(r_fine / r_main))
+    return trim, float(r_main), float(r_fine)
+
+
 def fit_divider(folder, output, sigma_beta):
-    beta, resistance = tagged(output, "divider_dc", 1)[0]
+    beta, resistance = tagged(output, "divider_dc", 1, 2)[0]
     data = read_table(os.path.join(folder, "divider_ac.txt"), 3)
     pole = pole_from_phase(data[:, 0], complex_columns(data, 1))
     if not 0 < beta < 1 or resistance <= 0:
@@ -493,7 +713,7 @@ def core_parasitics(netlist_text):
 
 
 def fit_mismatch(output):
-    values = tagged(output, "mismatch", MISMATCH_COPIES)
+    values = tagged(output, "mismatch", MISMATCH_COPIES, 2)
     return float(np.std(values[:, 0], ddof=1)), float(np.std(values[:, 1], ddof=1))
 
 
@@ -533,8 +753,29 @@ def noise_shares(folder, divider_instances):
 
 
 def rhigh_instances(netlist_text):
-    return [line.split()[0].lower() for line in netlist_text.splitlines()
-            if line[:1].upper() == "X" and " rhigh " in f" {line} "]
+    """Paths from gulvo_core to every rhigh unit in it, through the subcircuits that the netlist defines: x4 in the
+    flat extracted core, xdiv.xr1 in its schematic. A unit with both ends on one net (a dummy) makes no noise."""
+    cells = subcircuits(netlist_text)
+    if "gulvo_core" not in cells:
+        raise BenchError("the netlist holds no gulvo_core")
+    found = []
+
+    def walk(cell, prefix, depth):
+        if depth > 20:
+            raise BenchError(f"subcircuits nest deeper than 20 levels at {prefix}")
+        for line in cells[cell][1]:
+            name, nodes, model, _ = instance(line)
+            model = model.lower()
+            if model == "rhigh":
+                if len(nodes) != 3:
+                    raise BenchError(f"unread rhigh line: {line}")
+                if nodes[0].lower() != nodes[1].lower():
+                    found.append(prefix + name.lower())
+            elif model in cells:
+                walk(model, f"{prefix}{name.lower()}.", depth + 1)
+
+    walk("gulvo_core", "", 0)
+    return found
 
 
 # the bench
@@ -571,15 +812,20 @@ def main():
         netlist_text = handle.read()
     with open(os.path.join(ROOT, "cells", "gulvo_pass.spice")) as handle:
         schematic_units = cmim_lines(handle.read())
+    with open(os.path.join(ROOT, "cells", "gulvo_divider.spice")) as handle:
+        structure = divider_structure(handle.read())
+    core_ports(netlist_text)
 
     # block runs, schematics
     units, c_between, c_gate_wire, c_out_wire = core_parasitics(netlist_text)
     capacitance = tagged(run_deck(folder, "capacitors", capacitor_deck(header, {"ext": units, "sch": schematic_units})),
-                         "capacitance", 2)
+                         "capacitance", 2, 1)
     c_c_extracted, c_c_schematic = float(capacitance[0][0]), float(capacitance[1][0])
     run_deck(folder, "ota", ota_deck(header, supply))
     run_deck(folder, "pass", pass_deck(header, supply))
     divider_output = run_deck(folder, "divider", divider_deck(header, supply))
+    trim, r_main, r_fine = fit_trim(structure, run_deck(folder, "units", units_deck(header, structure)))
+    taps = divider_taps(divider_output)
     sigma_offset, sigma_beta = fit_mismatch(
         run_deck(folder, "mismatch", mismatch_deck(mismatch_header(header, folder), supply)))
 
@@ -591,8 +837,8 @@ def main():
     # the regulator, transistors
     divider_instances = rhigh_instances(netlist_text)
     output = run_deck(folder, "regulator", regulator_deck(header, netlist, supply, divider_instances))
-    dc = tagged(output, "regulator_dc", len(DC_LOADS_MA))
-    line = tagged(output, "regulator_line", 2)
+    dc = tagged(output, "regulator_dc", len(DC_LOADS_MA), 3)
+    line = tagged(output, "regulator_line", 2, 2)
 
     def supply_at(load):
         return supply - SUPPLY_RESISTANCE * (load + V_REF / divider.beta / divider.resistance)
@@ -641,6 +887,16 @@ def main():
                 ("g_mp_0p1ma_ms", terms.g_mp * 1e3), ("mirror_pole_mhz", ota.mirror_pole_hz / 1e6),
                 ("fb_pole_mhz", divider.pole_hz / 1e6), ("p1_0p1ma_100pf_khz", p1 / 1e3),
                 ("p2_0p1ma_100pf_mhz", p2 / 1e6), ("rhp_zero_0p1ma_mhz", zero / 1e6)]
+
+    # trim: VOUT(c) = V_REF R_total / R_below(c), against the divider schematic's taps, V_REF / (V_FINE / V_OUT)
+    codes = list(trim.codes())
+    model_levels = np.array([trim.vout(code, V_REF) for code in codes])
+    divider_levels = V_REF / taps
+    figures += [(f"model_trim_step_mv", 1e3 * step) for step in trim.steps(V_REF)]
+    figures += [("model_trim_range_up_mv", 1e3 * (trim.vout(codes[-1], V_REF) - trim.vout(0, V_REF))),
+                ("model_trim_range_down_mv", 1e3 * (trim.vout(0, V_REF) - trim.vout(codes[0], V_REF))),
+                ("model_trim_divider_error_mv", 1e3 * worst_difference(model_levels, divider_levels)),
+                ("r_unit_kohm", r_main / 1e3), ("fine_unit_ratio", trim.ratio)]
     figures.append(("bench_seconds", time.time() - started))
 
     for name, value in figures:
@@ -653,11 +909,11 @@ def main():
         writer.writerow(["iload_ma", "cpar_pf", "pm_model_deg", "pm_tian_deg"])
         writer.writerows(points)
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
-        json.dump(parameters(core, supply), handle, indent=1)
+        json.dump(parameters(core, trim, supply), handle, indent=1)
     return 0
 
 
-def parameters(core, supply):
+def parameters(core, trim, supply):
     """The fitted model, for the maps drawn outside CI."""
     def plain(value):
         return value.tolist() if isinstance(value, np.ndarray) else value
@@ -665,6 +921,7 @@ def parameters(core, supply):
             "ota": {key: plain(value) for key, value in vars(core.ota).items()},
             "device": {key: plain(value) for key, value in vars(core.device).items()},
             "divider": vars(core.divider),
+            "trim": {key: list(value) if isinstance(value, tuple) else value for key, value in vars(trim).items()},
             "core": {key: plain(getattr(core, key)) for key in ("c_c", "c_gate_wire", "c_out_wire", "v_ref",
                                                                    "sigma_offset")}}
 

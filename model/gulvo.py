@@ -126,6 +126,64 @@ class Divider:
 
 
 @dataclass
+class TrimString:
+    """The divider's main string of equal units r_u and the shunt of N_f equal fine units r_f across two of its nodes.
+
+    Main nodes are counted in units from VSS; the shunt runs from main node shunt_from to shunt_to, and its nodes
+    are counted in fine units from shunt_from. No current leaves a tap (it drives only gates), so the shunt's
+    nodes divide the drop across it evenly.
+    """
+
+    units: int                     # main units from VSS to VOUT
+    shunt_from: int                # main node where the shunt starts (THI, 17)
+    shunt_to: int                  # main node where it ends (TLO, 19)
+    fine_units: int                # N_f, fine units in the shunt
+    tap_nodes: tuple               # shunt node of each trim tap, lowest code first
+    code_zero: int                 # index in tap_nodes of trim code 0
+    ratio: float                   # r_f / r_u
+
+    def __post_init__(self):
+        self.tap_nodes = tuple(int(node) for node in self.tap_nodes)
+        if not 0 <= self.shunt_from < self.shunt_to <= self.units:
+            raise ModelError(f"shunt from main node {self.shunt_from} to {self.shunt_to} is not inside "
+                             f"{self.units} units")
+        if self.fine_units < 2 or not all(0 < node < self.fine_units for node in self.tap_nodes):
+            raise ModelError(f"trim taps {self.tap_nodes} are not inner nodes of {self.fine_units} fine units")
+        if len(self.tap_nodes) < 2 or not 0 <= self.code_zero < len(self.tap_nodes):
+            raise ModelError(f"code 0 at tap {self.code_zero} of {len(self.tap_nodes)}")
+        if not (math.isfinite(self.ratio) and self.ratio > 0):
+            raise ModelError(f"fine-to-main unit ratio {self.ratio} is not positive")
+
+    def codes(self):
+        return range(-self.code_zero, len(self.tap_nodes) - self.code_zero)
+
+    def shunt(self):
+        """R_p / r_u = (shunt_to - shunt_from) r_u || N_f r_f, in units of r_u."""
+        spanned = self.shunt_to - self.shunt_from
+        string = self.fine_units * self.ratio
+        return spanned * string / (spanned + string)
+
+    def total(self):
+        """R_total / r_u: the main units outside the shunt's span, and R_p."""
+        return self.units - (self.shunt_to - self.shunt_from) + self.shunt()
+
+    def below(self, code):
+        """R_below(c) / r_u = shunt_from + k(c) R_p / N_f, k(c) the shunt node of code c."""
+        if code not in self.codes():
+            raise ModelError(f"trim code {code} is outside {self.codes().start} to {self.codes().stop - 1}")
+        return self.shunt_from + self.tap_nodes[code + self.code_zero] * self.shunt() / self.fine_units
+
+    def vout(self, code, v_ref):
+        """VOUT(c) = V_REF R_total / R_below(c)."""
+        return v_ref * self.total() / self.below(code)
+
+    def steps(self, v_ref):
+        """VOUT(c + 1) - VOUT(c) from the lowest code up."""
+        levels = [self.vout(code, v_ref) for code in self.codes()]
+        return [high - low for low, high in zip(levels, levels[1:])]
+
+
+@dataclass
 class Core:
     ota: Ota
     device: PassDevice

@@ -141,7 +141,9 @@ def test_core_parasitics():
     assert between == pytest.approx(3e-15)
     assert gate_other == pytest.approx(12e-15)
     assert out_other == pytest.approx(16e-15)
-    assert bench.rhigh_instances(text) == ["x4", "x5"]
+    # the dummy X8, both ends on VSS, makes no noise; X7's size sits on a continuation line
+    assert bench.rhigh_instances(text) == ["x4", "x5", "x7"]
+    assert bench.core_ports(text) == bench.CORE_PORTS
 
 
 def test_sensing_capacitor_is_not_counted_as_miller():
@@ -234,3 +236,145 @@ def test_outside_the_bench_range_fails():
         model.ota.offset(1.15, 1.2)
     with pytest.raises(gulvo.ModelError):
         model.device.drain_current(0.2, 0.3)
+
+
+# netlists of the core
+
+def test_rhigh_paths_through_the_schematic():
+    text = open(os.path.join(CASES, "model_core_schematic.spice")).read()
+    assert bench.rhigh_instances(text) == ["xdiv.xtop.xr1", "xdiv.xtop.xr2", "xdiv.xf1", "xdiv.xbottom.xr1",
+                                           "xdiv.xbottom.xr2", "xr9"]
+    assert bench.noise_vectors(["xdiv.xf1"])[1] == "onoise_n.xcore.xdiv.xf1.nr1"
+
+
+def test_core_without_the_selects_fails():
+    text = open(os.path.join(CASES, "model_core_netlist_no_selects.spice")).read()
+    with pytest.raises(bench.BenchError):
+        bench.core_ports(text)
+    with pytest.raises(bench.BenchError):
+        bench.core_ports("* no core here\n.subckt other A B\n.ends other\n")
+
+
+def test_regulator_deck_wires_code_zero():
+    deck = bench.regulator_deck("header.spice", "core.spice", 1.2, ["x4"])
+    line = next(line for line in deck.splitlines() if line.startswith("XCORE"))
+    fields = line.split()
+    assert fields[-1] == "gulvo_core"
+    assert len(fields) - 2 == len(bench.CORE_PORTS)
+    selects = dict(zip(bench.CORE_PORTS, fields[1:-1]))
+    assert selects["TSEL8"] == "vin"
+    assert all(selects[f"TSEL{index}"] == "0" for index in range(16) if index != 8)
+    assert selects["BOOST_EN"] == "vin"
+
+
+# the trim string
+
+def divider_text():
+    return open(os.path.join(ROOT, "cells", "gulvo_divider.spice")).read()
+
+
+def equal_units(ratio=1.0, taps=tuple(range(20, 4, -1))):
+    return gulvo.TrimString(units=36, shunt_from=17, shunt_to=19, fine_units=24, tap_nodes=taps, code_zero=8,
+                            ratio=ratio)
+
+
+def test_trim_equal_units_known_answer():
+    # r_f = r_u: R_p = 2 x 24 / 26 = 24/13, R_total = 34 + 24/13 = 466/13, R_below(c) = 17 + (12 - c) / 13
+    # = (233 - c) / 13, so VOUT(c) = 0.45 x 466 / (233 - c): 0.9 V at code 0
+    trim = equal_units()
+    assert list(trim.codes()) == list(range(-8, 8))
+    for code in trim.codes():
+        assert trim.vout(code, 0.45) == pytest.approx(0.45 * 466 / (233 - code), rel=1e-12)
+    steps = trim.steps(0.45)
+    assert len(steps) == 15
+    # code 0 to 1: 209.7 / (232 x 233) = 3.8794 mV, positive as the code rises
+    assert steps[8] == pytest.approx(209.7 / (232 * 233), rel=1e-9)
+    assert steps[0] == pytest.approx(209.7 / (240 * 241), rel=1e-9)
+    assert steps[-1] == pytest.approx(209.7 / (226 * 227), rel=1e-9)
+    assert trim.vout(7, 0.45) - trim.vout(0, 0.45) == pytest.approx(209.7 / 226 - 0.9, rel=1e-9)
+    assert trim.vout(0, 0.45) - trim.vout(-8, 0.45) == pytest.approx(0.9 - 209.7 / 241, rel=1e-9)
+
+
+def test_trim_fine_units_twice_as_long():
+    # r_f = 2 r_u: R_p = 2 x 48 / 50 = 1.92, R_total = 35.92, R_below(1) = 17 + 11 x 1.92 / 24 = 17.88
+    trim = equal_units(ratio=2.0)
+    assert trim.shunt() == pytest.approx(1.92, rel=1e-12)
+    assert trim.vout(0, 0.45) == pytest.approx(0.9, rel=1e-12)
+    assert trim.vout(1, 0.45) == pytest.approx(0.45 * 35.92 / 17.88, rel=1e-12)
+
+
+def test_trim_taps_in_the_other_order_step_down():
+    steps = equal_units(taps=tuple(range(5, 21))).steps(0.45)
+    assert all(step < 0 for step in steps)
+
+
+def test_trim_bad_parameters_fail():
+    for ratio in (0.0, -1.0, float("nan")):
+        with pytest.raises(gulvo.ModelError):
+            equal_units(ratio=ratio)
+    with pytest.raises(gulvo.ModelError):
+        equal_units(taps=tuple(range(25, 9, -1)))
+    with pytest.raises(gulvo.ModelError):
+        gulvo.TrimString(36, 19, 17, 24, tuple(range(20, 4, -1)), 8, 1.0)
+    with pytest.raises(gulvo.ModelError):
+        equal_units().vout(8, 0.45)
+
+
+def test_divider_structure_of_the_schematic():
+    structure = bench.divider_structure(divider_text())
+    assert (structure["units"], structure["shunt_from"], structure["shunt_to"]) == (36, 17, 19)
+    assert (structure["thi"], structure["tlo"], structure["fine_units"]) == (17, 19, 24)
+    # FINE0 (code -8) on shunt node 20 from THI, FINE15 (code +7) on node 5
+    assert structure["tap_nodes"] == list(range(20, 4, -1))
+    assert structure["main_size"]["w"] == pytest.approx(2e-6) and structure["main_size"]["l"] == pytest.approx(12e-6)
+    assert structure["fine_size"]["w"] == pytest.approx(1e-6) and structure["fine_size"]["l"] == pytest.approx(6e-6)
+
+
+def test_trim_from_the_schematic_with_equal_units():
+    units = "units 8000 8000\n"
+    trim, r_main, r_fine = bench.fit_trim(bench.divider_structure(divider_text()), units)
+    assert trim.ratio == 1.0 and r_main == 8000
+    assert trim.steps(0.45)[8] == pytest.approx(209.7 / (232 * 233), rel=1e-9)
+
+
+def without_line(text, start):
+    lines = text.splitlines()
+    kept = [line for line in lines if not line.startswith(start)]
+    assert len(kept) == len(lines) - 1
+    return "\n".join(kept) + "\n"
+
+
+@pytest.mark.parametrize("change", ["main unit gone", "fine unit gone", "port gone", "third size", "bad value",
+                                    "no ends", "empty", "other cell"])
+def test_garbled_divider_fails(change):
+    text = divider_text()
+    if change == "main unit gone":
+        text = without_line(text, "XR5 ")
+    elif change == "fine unit gone":
+        text = without_line(text, "XF10 ")
+    elif change == "port gone":
+        text = text.replace(" FINE3 FINE4", " FINE4", 1)
+    elif change == "third size":
+        text = text.replace("XF7 FINE14 FINE13 VSS rhigh w=1u", "XF7 FINE14 FINE13 VSS rhigh w=1.5u")
+    elif change == "bad value":
+        text = text.replace("XR20 TLO n20 VSS rhigh w=2u", "XR20 TLO n20 VSS rhigh w=2x")
+    elif change == "no ends":
+        text = text.replace(".ends gulvo_divider", "")
+    elif change == "empty":
+        text = ""
+    elif change == "other cell":
+        text = text.replace("gulvo_divider", "gulvo_divider_old")
+    with pytest.raises(bench.BenchError):
+        bench.divider_structure(text)
+
+
+def test_garbled_unit_and_tap_lines_fail():
+    structure = bench.divider_structure(divider_text())
+    for output in ("", "units 8000\n", "units 8000 nan\n", "units 8000 -8000\n", "units 8000 8k\n"):
+        with pytest.raises((bench.BenchError, gulvo.ModelError)):
+            bench.fit_trim(structure, output)
+    good = "divider_taps " + " ".join(f"{0.5 + 0.002 * (8 - index):g}" for index in range(16))
+    assert bench.divider_taps(good)[8] == pytest.approx(0.5)
+    for output in ("", good.rsplit(" ", 1)[0], good.replace("0.5 ", "1.5 "), good + "\n" + good):
+        with pytest.raises(bench.BenchError):
+            bench.divider_taps(output)
