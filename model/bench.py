@@ -40,7 +40,8 @@ POLE_FIT_HZ = (2e5, 2e6)
 TRIM_SELECTS = 16
 CODE_ZERO_SELECT = 8
 # drop across each rhigh unit in the unit deck: a main unit of the divider drops about 25 mV at 0.9 V, a fine unit
-# about 1 mV; the kit's rhigh changes by far less than a part in a thousand between the two
+# about 1 mV; at tt the kit's rhigh gave r_f / r_u = 1.01706 (1.5 um by 9 um against 2 um by 12 um) with 1, 20 and
+# 25 mV across both units and with 20 mV about 0.05, 0.45 and 0.85 V, its sixth digit unchanged
 UNIT_DROP = 0.02
 CORE_PORTS = (["VIN", "VSS", "VREF", "IBN", "FB", "FBIN", "VOUT", "TLO", "THI", "BOOST_EN"]
               + [f"TSEL{index}" for index in range(TRIM_SELECTS)])
@@ -192,28 +193,36 @@ def core_ports(netlist_text):
 
 
 def chain(edges, what):
-    """Nodes of a string of two-terminal units from one end to the other; a branch, loop or break fails."""
-    neighbours = {}
+    """A string of equal two-terminal units from one end to the other: its nodes, and each node's place counted in
+    units from the first, a step of 1 / n between two nodes that n units join in parallel. A branch, loop or break
+    fails."""
+    parallel = {}
     for a, b in edges:
+        pair = tuple(sorted((a, b)))
+        parallel[pair] = parallel.get(pair, 0) + 1
+    neighbours = {}
+    for a, b in parallel:
         neighbours.setdefault(a, []).append(b)
         neighbours.setdefault(b, []).append(a)
     ends = sorted(node for node, near in neighbours.items() if len(near) == 1)
-    if len(ends) != 2 or any(len(near) > 2 for near in neighbours.values()) or len(edges) != len(neighbours) - 1:
+    if len(ends) != 2 or any(len(near) > 2 for near in neighbours.values()) or len(parallel) != len(neighbours) - 1:
         raise BenchError(f"the {what} is not one unbroken string")
-    path = [ends[0]]
+    path, places = [ends[0]], [0.0]
     while len(path) < len(neighbours):
         following = [node for node in neighbours[path[-1]] if len(path) < 2 or node != path[-2]]
         if len(following) != 1:
             raise BenchError(f"the {what} is not one unbroken string")
+        places.append(places[-1] + 1.0 / parallel[tuple(sorted((path[-1], following[0])))])
         path.append(following[0])
     if path[-1] != ends[1]:
         raise BenchError(f"the {what} is not one unbroken string")
-    return path
+    return path, places
 
 
 def divider_structure(text):
     """The divider's two strings from its schematic: the main string from VSS to VOUT, the shunt of fine units
-    across two of its nodes, and the shunt node of each FINE port. Dummies (both ends on one net) are left out."""
+    across two of its nodes, and the place of each FINE port on the shunt. Places are counted in units of each
+    string (n units in parallel count 1 / n). Dummies (both ends on one net) are left out."""
     cells = subcircuits(text)
     if "gulvo_divider" not in cells:
         raise BenchError("no gulvo_divider in the divider's netlist")
@@ -236,28 +245,36 @@ def divider_structure(text):
     if len(groups) != 2:
         raise BenchError(f"the divider has units of {len(groups)} sizes, expected main units and fine units")
     strings = {size: chain(edges, f"string of {dict(size)} units") for size, edges in groups.items()}
-    main = [size for size, path in strings.items() if {path[0], path[-1]} == {"VSS", "VOUT"}]
+    main = [size for size, (path, _) in strings.items() if {path[0], path[-1]} == {"VSS", "VOUT"}]
     if len(main) != 1:
         raise BenchError("no string of one size runs from VSS to VOUT")
     main = main[0]
     fine = next(size for size in strings if size != main)
-    main_path = strings[main] if strings[main][0] == "VSS" else strings[main][::-1]
-    fine_path = strings[fine]
-    if fine_path[0] not in main_path or fine_path[-1] not in main_path:
+
+    def from_first(path, places, first):
+        """Places counted from the end named `first`."""
+        if path[0] == first:
+            return dict(zip(path, places))
+        return {node: places[-1] - place for node, place in zip(path, places)}
+
+    main_path, main_places = strings[main]
+    main_at = from_first(main_path, main_places, "VSS")
+    fine_path, fine_places = strings[fine]
+    if fine_path[0] not in main_at or fine_path[-1] not in main_at:
         raise BenchError("the fine string does not end on the main string")
-    if main_path.index(fine_path[0]) > main_path.index(fine_path[-1]):
-        fine_path = fine_path[::-1]
-    if "THI" not in main_path or "TLO" not in main_path:
+    low_end = min((fine_path[0], fine_path[-1]), key=lambda node: main_at[node])
+    fine_at = from_first(fine_path, fine_places, low_end)
+    high_end = fine_path[-1] if low_end == fine_path[0] else fine_path[0]
+    if "THI" not in main_at or "TLO" not in main_at:
         raise BenchError("THI or TLO is not on the main string")
     taps = []
     for index in range(TRIM_SELECTS):
         port = f"FINE{index}"
         if port not in fine_path[1:-1]:
             raise BenchError(f"{port} is not an inner node of the fine string")
-        taps.append(fine_path.index(port))
-    return {"units": len(main_path) - 1, "shunt_from": main_path.index(fine_path[0]),
-            "shunt_to": main_path.index(fine_path[-1]), "fine_units": len(fine_path) - 1, "tap_nodes": taps,
-            "thi": main_path.index("THI"), "tlo": main_path.index("TLO"),
+        taps.append(fine_at[port])
+    return {"units": main_at["VOUT"], "shunt_from": main_at[low_end], "shunt_to": main_at[high_end],
+            "fine_units": fine_at[high_end], "tap_nodes": taps, "thi": main_at["THI"], "tlo": main_at["TLO"],
             "main_size": dict(main), "fine_size": dict(fine)}
 
 

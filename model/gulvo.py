@@ -127,27 +127,28 @@ class Divider:
 
 @dataclass
 class TrimString:
-    """The divider's main string of equal units r_u and the shunt of N_f equal fine units r_f across two of its nodes.
+    """The divider's main string of equal units r_u and the shunt of equal fine units r_f across two of its nodes.
 
-    Main nodes are counted in units from VSS; the shunt runs from main node shunt_from to shunt_to, and its nodes
-    are counted in fine units from shunt_from. No current leaves a tap (it drives only gates), so the shunt's
-    nodes divide the drop across it evenly.
+    Places on the main string are counted in units from VSS; the shunt runs from shunt_from to shunt_to, and places
+    on it are counted in fine units from shunt_from, n units in parallel counting 1 / n, so that N_f, the shunt's
+    length, is N_f r_f of resistance. No current leaves a tap (it drives only gates), so the drop across the shunt
+    divides in proportion to the places.
     """
 
-    units: int                     # main units from VSS to VOUT
-    shunt_from: int                # main node where the shunt starts (THI, 17)
-    shunt_to: int                  # main node where it ends (TLO, 19)
-    fine_units: int                # N_f, fine units in the shunt
-    tap_nodes: tuple               # shunt node of each trim tap, lowest code first
+    units: float                   # main units from VSS to VOUT (36)
+    shunt_from: float              # place on the main string where the shunt starts (THI, 17)
+    shunt_to: float                # where it ends (TLO, 19)
+    fine_units: float              # N_f, the shunt's length in fine units
+    tap_nodes: tuple               # place on the shunt of each trim tap, lowest code first
     code_zero: int                 # index in tap_nodes of trim code 0
     ratio: float                   # r_f / r_u
 
     def __post_init__(self):
-        self.tap_nodes = tuple(int(node) for node in self.tap_nodes)
+        self.tap_nodes = tuple(float(node) for node in self.tap_nodes)
         if not 0 <= self.shunt_from < self.shunt_to <= self.units:
             raise ModelError(f"shunt from main node {self.shunt_from} to {self.shunt_to} is not inside "
                              f"{self.units} units")
-        if self.fine_units < 2 or not all(0 < node < self.fine_units for node in self.tap_nodes):
+        if not all(0 < node < self.fine_units for node in self.tap_nodes):
             raise ModelError(f"trim taps {self.tap_nodes} are not inner nodes of {self.fine_units} fine units")
         if len(self.tap_nodes) < 2 or not 0 <= self.code_zero < len(self.tap_nodes):
             raise ModelError(f"code 0 at tap {self.code_zero} of {len(self.tap_nodes)}")
@@ -168,7 +169,7 @@ class TrimString:
         return self.units - (self.shunt_to - self.shunt_from) + self.shunt()
 
     def below(self, code):
-        """R_below(c) / r_u = shunt_from + k(c) R_p / N_f, k(c) the shunt node of code c."""
+        """R_below(c) / r_u = shunt_from + k(c) R_p / N_f, k(c) the place of code c's tap on the shunt."""
         if code not in self.codes():
             raise ModelError(f"trim code {code} is outside {self.codes().start} to {self.codes().stop - 1}")
         return self.shunt_from + self.tap_nodes[code + self.code_zero] * self.shunt() / self.fine_units

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -323,18 +324,30 @@ def test_trim_bad_parameters_fail():
 def test_divider_structure_of_the_schematic():
     structure = bench.divider_structure(divider_text())
     assert (structure["units"], structure["shunt_from"], structure["shunt_to"]) == (36, 17, 19)
-    assert (structure["thi"], structure["tlo"], structure["fine_units"]) == (17, 19, 24)
-    # FINE0 (code -8) on shunt node 20 from THI, FINE15 (code +7) on node 5
-    assert structure["tap_nodes"] == list(range(20, 4, -1))
+    # 24 fine units, the end one at each side doubled: the shunt is 23 units long
+    assert (structure["thi"], structure["tlo"], structure["fine_units"]) == (17, 19, 23)
+    # FINE0 (code -8) on shunt node 20 from THI, 19.5 units along it; FINE15 (code +7) on node 5, 4.5 units
+    assert structure["tap_nodes"] == [node - 0.5 for node in range(20, 4, -1)]
     assert structure["main_size"]["w"] == pytest.approx(2e-6) and structure["main_size"]["l"] == pytest.approx(12e-6)
-    assert structure["fine_size"]["w"] == pytest.approx(1e-6) and structure["fine_size"]["l"] == pytest.approx(6e-6)
+    assert structure["fine_size"]["w"] == pytest.approx(1.5e-6) and structure["fine_size"]["l"] == pytest.approx(9e-6)
+
+
+def test_twin_removed_lengthens_the_shunt():
+    # without XF1B the first fine unit counts whole: 23.5 units, every tap half a unit farther from THI
+    structure = bench.divider_structure(without_line(divider_text(), "XF1B "))
+    assert structure["fine_units"] == 23.5
+    assert structure["tap_nodes"] == [float(node) for node in range(20, 4, -1)]
 
 
 def test_trim_from_the_schematic_with_equal_units():
+    # r_f = r_u, N_f = 23: R_p = 2 x 23 / 25 = 1.84, R_total = 35.84, R_below(c) = 17 + (11.5 - c) 0.08, so
+    # VOUT(c) = 0.45 x 448 / (224 - c), and the step from code 0 to 1 is 201.6 / (223 x 224) = 4.036 mV
     units = "units 8000 8000\n"
     trim, r_main, r_fine = bench.fit_trim(bench.divider_structure(divider_text()), units)
     assert trim.ratio == 1.0 and r_main == 8000
-    assert trim.steps(0.45)[8] == pytest.approx(209.7 / (232 * 233), rel=1e-9)
+    for code in trim.codes():
+        assert trim.vout(code, 0.45) == pytest.approx(0.45 * 448 / (224 - code), rel=1e-12)
+    assert trim.steps(0.45)[8] == pytest.approx(201.6 / (223 * 224), rel=1e-9)
 
 
 def without_line(text, start):
@@ -355,9 +368,11 @@ def test_garbled_divider_fails(change):
     elif change == "port gone":
         text = text.replace(" FINE3 FINE4", " FINE4", 1)
     elif change == "third size":
-        text = text.replace("XF7 FINE14 FINE13 VSS rhigh w=1u", "XF7 FINE14 FINE13 VSS rhigh w=1.5u")
+        text = re.sub(r"^(XF7 .* w=)\S+", r"\g<1>1.7u", text, count=1, flags=re.MULTILINE)
+        assert "w=1.7u" in text
     elif change == "bad value":
-        text = text.replace("XR20 TLO n20 VSS rhigh w=2u", "XR20 TLO n20 VSS rhigh w=2x")
+        text = re.sub(r"^(XR20 .* w=)\S+", r"\g<1>2x", text, count=1, flags=re.MULTILINE)
+        assert "w=2x" in text
     elif change == "no ends":
         text = text.replace(".ends gulvo_divider", "")
     elif change == "empty":
