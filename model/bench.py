@@ -556,6 +556,9 @@ XNEXT vin vref vout thi tlo ibn bench_core_next
 XISLAND vout bench_island iload={{iload}} cpar={{cpar}}
 Vprobe fb fbin DC 0 AC {{vac}}
 Iprobe 0 fbin DC 0 AC {{iac}}
+* without it, the operating point of the first Tian point at slow_cold, on the core's schematic with the shunt's
+* doubled end units, gave up gmin stepping before source stepping found it
+.nodeset v(vout)=0.9 v(fb)=0.45 v(fbin)=0.45
 .control
 set wr_singlescale
 set wr_vecnames

@@ -32,6 +32,22 @@ right-half-plane zero, and the phase margin and crossover come from T(f) by the 
 (scripts/loopgain.py). C1 = C_oa + C_gp + the extracted wiring on GATE, C_C' = C_C + C_gd, C2 = C_PAR + the
 extracted wiring on VOUT, g_o = g_ds + 1 / R_DIV.
 
+Trim. The divider is a main string of N = 36 equal units r_u from VSS to VOUT, THI at 17 and TLO at 19 units, and
+across THI and TLO a shunt of 24 fine units r_f whose end unit at each side is doubled by a twin in parallel, so
+the shunt is N_f = 23 units long. No current leaves a tap (FB drives only gates), so the drop across the shunt
+divides in proportion to the place along it, and with k(c) the place of code c's tap counted in fine units from THI
+(a doubled unit counts 1/2; model/gulvo.py, TrimString):
+
+    R_p = 2 r_u || N_f r_f
+    R_total = 34 r_u + R_p
+    R_below(c) = 17 r_u + k(c) R_p / N_f,  k(c) = 11.5 - c
+    VOUT(c) = V_REF R_total / R_below(c)
+
+FINE0 to FINE15 sit on shunt nodes 20 down to 5 from THI, 19.5 to 4.5 units along it, and the trim selector joins
+FINE[c + 8] to FB, so codes -8 to +7 take k from 19.5 to 4.5; code 0 (k = 11.5, the shunt's middle) gives
+R_below = R_total / 2 whatever r_f is, VOUT = 2 V_REF. With r_f = r_u, VOUT(c) = V_REF 448 / (224 - c), a step of
+4.04 mV from code 0 to 1 (a known answer in tests/test_model.py, beside one for 24 plain units, 466 / (233 - c)).
+
 ## Parameters
 
 Every parameter comes from a run of the same bench at the same corner. The block decks include the block
@@ -43,7 +59,10 @@ schematics themselves, since the drawn core is extracted flat.
 | g_ma, g_oa against output level; C_oa; mirror pole | error amplifier schematic, AC with the output at AC ground, and with the inputs at AC ground |
 | I_D against V_SG and V_SD; g_mp, g_ds as its slopes | pass device schematic (gulvo_pass), DC sweeps |
 | C_gp (gate to VIN), C_gd (gate to drain) against V_SG | gulvo_pass schematic, AC at 100 kHz; C_gd is the gate-to-VOUT capacitance less the schematic's cap_cmim units valued at the corner |
-| beta, R_DIV, FB pole | divider schematic, FB loaded by the amplifier's input |
+| beta, R_DIV, FB pole | divider schematic, FB behind the trim selector's schematic at code 0 (FINE8 joined to FB, TSEL8 on the supply) and loaded by the amplifier's input |
+| N, THI, TLO, N_f, k of each FINE port | the divider's schematic, cells/gulvo_divider.spice, read as two strings of equal units by size (dummies left out); the bench fails on a broken string, a third unit size or a missing FINE port |
+| r_f / r_u | one main unit (w 2 um, l 12 um) and one fine unit (w 1 um, l 6 um) of the kit's rhigh at the corner, 20 mV across each about 0.45 V, DC |
+| divider taps against the model | FINE0 to FINE15 over VOUT in the divider run, V_REF / tap beside the model's VOUT(c) |
 | sigma_OS, sigma_beta | 100 copies each of the amplifier and divider schematics in one operating point, the kit's mismatch sections on, fixed seed |
 | C_C | the cap_cmim units read from the extracted netlist ($SIGNOFF_NETLIST), valued by the kit's model at the corner, plus the extracted wiring between GATE and VOUT |
 | C1, C2 wiring | the extracted netlist's capacitors on GATE and on VOUT |
@@ -54,7 +73,8 @@ capacitance there.
 
 The transistor side is the drawn core extracted, with the sources and neighbours of benches/regulation.sp and
 benches/stability.sp: a DC load sweep at 14 points from 0.1 to 5 mA, VIN stepped by +-30 mV at 1 mA, the Tian
-probe at the six points of the locked phase_margin row, and one .noise run at 0.1 mA and 100 pF.
+probe at the six points of the locked phase_margin row, and one .noise run at 0.1 mA and 100 pF. Its XCORE has
+TSEL8 on VIN and the other selects on 0, trim code 0; the bench stops when the core's netlist lacks the TSEL ports.
 
 ## Figures
 
@@ -108,7 +128,45 @@ device's fit and C_C as extracted, holds down to 24 to 35 uA. The stated minimum
 times the worst of these, and the row model_minimum_load holds the figure to 100 uA.
 
 Noise is an estimate from .noise. ngspice gives each rhigh unit of the divider its thermal and 1/f noise (the
-bench fails when the divider's units are silent), and their share is printed as noise_divider_pct.
+bench fails when the divider's units are silent), and their share is printed as noise_divider_pct. The bench finds
+the units through the subcircuits of the core's netlist (x4 in the flat extracted core, xdiv.xr1 and xdiv.xf1 in
+its schematic), the shunt's fine units among them, and leaves out the dummies, whose ends share one net.
+
+## Trim prediction
+
+`signoff sim signoff/gulvo.toml model --corner CORNER --schematic -j 2` at tt, slow_cold and fast_hot, on the
+core's schematic with the divider's trim string (fine units 1.5 um by 9 um, the end ones doubled) and the trim
+selector; the drawn core in build/layout predates the TSEL ports. The bench prints model_trim_step_mv for each of
+the 15 steps from code -8 up, the VOUT step, positive as the code rises.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| r_u (kOhm) / r_f / r_u | 8.580 / 1.0171 | 11.386 / 1.0165 | 5.443 / 1.0180 |
+| step, code -8 to -7 (mV) | 3.766 | 3.766 | 3.766 |
+| step, code 0 to +1 (mV) | 4.041 | 4.041 | 4.041 |
+| step, code +6 to +7 (mV) | 4.267 | 4.267 | 4.268 |
+| model_trim_range_up_mv, VOUT(+7) - VOUT(0) | 29.07 | 29.07 | 29.07 |
+| model_trim_range_down_mv, VOUT(0) - VOUT(-8) | 31.07 | 31.07 | 31.07 |
+| model_trim_divider_error_mv, largest \|VOUT(c)\| difference against the divider schematic's taps | 0.0018 | 0.0009 | 0.0045 |
+
+The step grows from 3.77 to 4.27 mV as the tap nears THI, since VOUT goes as 1 / R_below. The corners move it by
+less than 1 uV: only r_f / r_u enters, 1.0165 to 1.0180, and only through R_p. The model agrees with the divider
+schematic's own taps to 5 uV, which checks the places of the taps, the doubled end units among them. It leaves out
+the amplifier's offset, which scales every step by (V_REF + V_OS) / V_REF, about 0.3 % at 1.3 mV, and mismatch.
+Before the fine units were widened, the same bench gave 3.64 to 4.10 mV and +27.98 / -29.98 mV with 24 plain
+units of 1 um by 6 um (r_f / r_u 1.0524 at tt).
+
+No row holds the model's trim figures; they are printed beside its other figures.
+
+Other figures of the same runs, on the schematic: model_vout_1ma_v 0.89951 / 0.89940 / 0.89964 V, lowest model
+phase margin 69.9 / 70.7 / 69.7 deg, largest PM difference model - Tian +3.07 / +3.91 / +1.32 deg, noise 157 /
+155 / 164 uV rms with the divider's units (the shunt's among them) at 39 / 45 / 28 %, bench time 27 / 32 / 25 s.
+The FB pole, 7.2 / 5.3 / 11.5 MHz, includes the trim selector's on switch and the off switches' junctions on FB,
+against 15.8 / 11.9 / 25.1 MHz in the table above, from the divider before the trim string, with FB on its own
+tap and no selector. dc_error_mv is 0.02 / 0.01 / 0.34 mV on the schematic, which has no drain strap; the extracted
+core's 1.7 to 2.0 mV above comes from the strap. The regulator deck sets VOUT, FB and FBIN by .nodeset: without it
+an operating point of the regulator deck at slow_cold and at fast_hot (at slow_cold, the first Tian point's) gave up
+gmin stepping before source stepping found it, which the bench counts as a failed run.
 
 ## Rows
 
@@ -119,7 +177,9 @@ bench fails when the divider's units are silent), and their share is printed as 
 | model_phase_margin | model_pm_deg, the lowest of the six points | at least 45 deg | all |
 | model_minimum_load | min_load_ua | at most 100 uA | all |
 
-The planted fault divider_taps_swapped (tests/faults/) moves the FB tap from 18 to 17 units of 36. With the patch
+The planted fault divider_taps_swapped (tests/faults/) moves the FB tap from 18 to 17 units of 36. It was written
+for the divider before the trim string, which had an FB tap; `git apply --check` refuses it on the divider with the
+trim string, so the record below is of that divider. With the patch
 applied to a scratch copy, `make layout` and the model bench at tt gave model_vout_1ma_v = 0.9524 V, outside the
 band, and dc_error_mv = 1.72 (the transistors moved with it). The fault entry divider_taps_swapped_model holds
 that row to failing.
