@@ -60,8 +60,8 @@ schematics themselves, since the drawn core is extracted flat.
 | I_D against V_SG and V_SD; g_mp, g_ds as its slopes | pass device schematic (gulvo_pass), DC sweeps |
 | C_gp (gate to VIN), C_gd (gate to drain) against V_SG | gulvo_pass schematic, AC at 100 kHz; C_gd is the gate-to-VOUT capacitance less the schematic's cap_cmim units valued at the corner |
 | beta, R_DIV, FB pole | divider schematic, FB behind the trim selector's schematic at code 0 (FINE8 joined to FB, TSEL8 on the supply) and loaded by the amplifier's input |
-| N, THI, TLO, N_f, k of each FINE port | the divider's schematic, cells/gulvo_divider.spice, read as two strings of equal units by size (dummies left out); the bench fails on a broken string, a third unit size or a missing FINE port |
-| r_f / r_u | one main unit (w 2 um, l 12 um) and one fine unit (w 1 um, l 6 um) of the kit's rhigh at the corner, 20 mV across each about 0.45 V, DC |
+| N, THI, TLO, N_f, k of each FINE port | the divider's schematic, cells/gulvo_divider.spice, read as two strings of equal units by size (dummies left out, n units in parallel counting 1/n); the bench fails on a broken string, a third unit size or a missing FINE port |
+| r_f / r_u | one main unit and one fine unit, their sizes read from the divider's schematic (2 um by 12 um and 1.5 um by 9 um), of the kit's rhigh at the corner, 20 mV across each about 0.45 V, DC |
 | divider taps against the model | FINE0 to FINE15 over VOUT in the divider run, V_REF / tap beside the model's VOUT(c) |
 | sigma_OS, sigma_beta | 100 copies each of the amplifier and divider schematics in one operating point, the kit's mismatch sections on, fixed seed |
 | C_C | the cap_cmim units read from the extracted netlist ($SIGNOFF_NETLIST), valued by the kit's model at the corner, plus the extracted wiring between GATE and VOUT |
