@@ -912,7 +912,7 @@ def main():
     codes = list(trim.codes())
     model_levels = np.array([trim.vout(code, V_REF) for code in codes])
     divider_levels = V_REF / taps
-    figures += [(f"model_trim_step_mv", 1e3 * step) for step in trim.steps(V_REF)]
+    figures += [("model_trim_step_mv", 1e3 * step) for step in trim.steps(V_REF)]
     figures += [("model_trim_range_up_mv", 1e3 * (trim.vout(codes[-1], V_REF) - trim.vout(0, V_REF))),
                 ("model_trim_range_down_mv", 1e3 * (trim.vout(0, V_REF) - trim.vout(codes[0], V_REF))),
                 ("model_trim_divider_error_mv", 1e3 * worst_difference(model_levels, divider_levels)),
