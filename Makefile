@@ -5,9 +5,12 @@ NGSPICE ?= ngspice
 
 BUILD := build
 SEQ_SOURCES := rtl/gulvo_seq.sv
+TRIM_SOURCES := rtl/gulvo_trim.sv
+# the logic top holds the sequencer and the trim decoder; the flow and the reset test take it whole
+LOGIC_SOURCES := $(SEQ_SOURCES) $(TRIM_SOURCES) rtl/gulvo_logic.sv
 COSIM_LIB := $(BUILD)/cosim/gulvo_seq_cosim.so
-FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/gulvo_seq/base
-FLOW_SOURCES := flow/run.sh flow/config.mk flow/gulvo_seq.sdc flow/make_tracks.tcl flow/fastroute.tcl \
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/gulvo_logic/base
+FLOW_SOURCES := flow/run.sh flow/config.mk flow/gulvo_logic.sdc flow/make_tracks.tcl flow/fastroute.tcl \
 	flow/corner_report.tcl flow/report.py
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
@@ -16,7 +19,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 BUILD_TARGETS := $(COSIM_LIB) $(BUILD)/divider.checked $(LAYOUT)
 
-.PHONY: main all cosim layout logic logic-reset logic-bench logic-gates flow flow-plot unit signoff test plots crossings clean model-maps
+.PHONY: main all cosim layout logic logic-reset logic-bench logic-trim logic-gates flow flow-plot unit signoff test plots crossings clean model-maps
 
 main: all
 	signoff sim signoff/gulvo.toml function --corner tt
@@ -56,7 +59,7 @@ $(COSIM_LIB): $(SEQ_SOURCES) rtl/gulvo_seq_cosim.sv
 		|| { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(@D)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
 
-logic: logic-reset logic-bench
+logic: logic-reset logic-bench logic-trim
 
 logic-reset: $(BUILD)/logic/reset_test.vvp
 	$(VVP) -n $<
@@ -64,38 +67,47 @@ logic-reset: $(BUILD)/logic/reset_test.vvp
 logic-bench: $(BUILD)/logic/seq_bench.vvp
 	$(VVP) -n $<
 
-$(BUILD)/logic/%.vvp: tests/logic/%.sv $(SEQ_SOURCES)
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -o $@ $(SEQ_SOURCES) $<
+logic-trim: $(BUILD)/logic/trim_bench.vvp
+	$(VVP) -n $<
 
-# the sequencer through the stock ORFS flow, out of tree in build/flow; the flow bench runs the same script
+# each bench is its own only root, so the modules that it does not instantiate are not elaborated
+$(BUILD)/logic/%.vvp: tests/logic/%.sv $(LOGIC_SOURCES)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s $* -o $@ $(LOGIC_SOURCES) $<
+
+# the logic top through the stock ORFS flow, out of tree in build/flow; the flow bench runs the same script
 flow:
 	bash flow/run.sh
 
-$(FLOW_RESULTS)/6_final.v: $(SEQ_SOURCES) $(FLOW_SOURCES)
+$(FLOW_RESULTS)/6_final.v: $(LOGIC_SOURCES) $(FLOW_SOURCES)
 	bash flow/run.sh
 
-# the routed sequencer in doc/, committed with this generator
+# the routed logic top in doc/, committed with this generator
 flow-plot: $(FLOW_RESULTS)/6_final.v
 	$(PYTHON) scripts/plot_layout.py $(FLOW_RESULTS)/6_final.gds doc/flow_layout.png --width 500
 
-# both logic benches on the routed netlist with the kit's cell models, outside CI (doc/flow.md)
-logic-gates: $(BUILD)/logic/reset_test_gates.vvp $(BUILD)/logic/seq_bench_gates.vvp
+# the three logic benches on the routed netlist with the kit's cell models, outside CI (doc/flow.md)
+logic-gates: $(BUILD)/logic/reset_test_gates.vvp $(BUILD)/logic/seq_bench_gates.vvp $(BUILD)/logic/trim_bench_gates.vvp
 	$(VVP) -n $(BUILD)/logic/reset_test_gates.vvp | tee $(BUILD)/logic/reset_test_gates.log
 	$(VVP) -n $(BUILD)/logic/seq_bench_gates.vvp | tee $(BUILD)/logic/seq_bench_gates.log
+	$(VVP) -n $(BUILD)/logic/trim_bench_gates.vvp | tee $(BUILD)/logic/trim_bench_gates.log
 	grep -q '^unknown_outputs = 0$$' $(BUILD)/logic/reset_test_gates.log
 	grep -q '^unfinished_runs = 0$$' $(BUILD)/logic/reset_test_gates.log
 	grep -q '^failures = 0$$' $(BUILD)/logic/seq_bench_gates.log
+	grep -q '^codes = 16$$' $(BUILD)/logic/trim_bench_gates.log
+	grep -q '^failures = 0$$' $(BUILD)/logic/trim_bench_gates.log
 
-$(BUILD)/logic/%_gates.vvp: tests/logic/%.sv tests/logic/gates_wrapper.sv $(BUILD)/logic/gulvo_seq_gates.v \
+# the wrapper stands in for gulvo_logic, gulvo_seq and gulvo_trim; the bench is the only root
+$(BUILD)/logic/%_gates.vvp: tests/logic/%.sv tests/logic/gates_wrapper.sv $(BUILD)/logic/gulvo_logic_gates.v \
 		$(BUILD)/logic/sg13g2_stdcell.v
-	$(IVERILOG) -g2012 -o $@ $(CELL_VERILOG)/sg13g2_udp.v $(BUILD)/logic/sg13g2_stdcell.v \
-		$(BUILD)/logic/gulvo_seq_gates.v tests/logic/gates_wrapper.sv $<
+	$(IVERILOG) -g2012 -s $* -o $@ $(CELL_VERILOG)/sg13g2_udp.v $(BUILD)/logic/sg13g2_stdcell.v \
+		$(BUILD)/logic/gulvo_logic_gates.v tests/logic/gates_wrapper.sv $<
 
 # the netlist's module is renamed so that the wrapper can take the bench's parameter
-$(BUILD)/logic/gulvo_seq_gates.v: $(FLOW_RESULTS)/6_final.v
+$(BUILD)/logic/gulvo_logic_gates.v: $(FLOW_RESULTS)/6_final.v
 	mkdir -p $(@D)
-	sed 's/^module gulvo_seq (/module gulvo_seq_gates (/' $< > $@
+	sed 's/^module gulvo_logic (/module gulvo_logic_gates (/' $< > $@
+	grep -q '^module gulvo_logic_gates (' $@
 
 # Icarus stops at the kit's ifnone edge-sensitive paths ("sorry: not supported"); every path in the file
 # has zero delay, so a copy without them is compiled

@@ -1,8 +1,9 @@
-export DESIGN_NAME = gulvo_seq
+export DESIGN_NAME = gulvo_logic
 export PLATFORM    = ihp-sg13g2
 
-export VERILOG_FILES = $(GULVO_ROOT)/rtl/gulvo_seq.sv
-export SDC_FILE      = $(GULVO_ROOT)/flow/gulvo_seq.sdc
+# the logic top: the test sequencer and the trim decoder
+export VERILOG_FILES = $(GULVO_ROOT)/rtl/gulvo_seq.sv $(GULVO_ROOT)/rtl/gulvo_trim.sv $(GULVO_ROOT)/rtl/gulvo_logic.sv
+export SDC_FILE      = $(GULVO_ROOT)/flow/gulvo_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # timing corners

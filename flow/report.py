@@ -1,4 +1,5 @@
-"""Figures of the sequencer's ORFS run, read from the reports of its finish stage.
+"""Figures of the logic top's ORFS run (the sequencer and the trim decoder), read from the reports of
+its finish stage.
 
 Slack comes from 6_finish_corners.rpt, which the finish stage writes after extraction of the routed
 layout (flow/corner_report.tcl, the POST_FINAL_REPORT_TCL hook): each path group's worst slack, one
@@ -14,6 +15,7 @@ import re
 import sys
 from pathlib import Path
 
+DESIGN = "gulvo_logic"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 
@@ -130,8 +132,8 @@ def router_count(text):
 
 def figures(work):
     work = Path(work)
-    reports = work / "reports/ihp-sg13g2/gulvo_seq/base"
-    logs = work / "logs/ihp-sg13g2/gulvo_seq/base"
+    reports = work / f"reports/ihp-sg13g2/{DESIGN}/base"
+    logs = work / f"logs/ihp-sg13g2/{DESIGN}/base"
 
     slack = parse_corner_report(read_text(reports / "6_finish_corners.rpt"))
     metrics = parse_metrics(read_text(logs / "6_report.json"))

@@ -14,8 +14,8 @@ specification = importlib.util.spec_from_file_location("flow_report", SCRIPT)
 flow_report = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(flow_report)
 
-REPORTS = "reports/ihp-sg13g2/gulvo_seq/base"
-LOGS = "logs/ihp-sg13g2/gulvo_seq/base"
+REPORTS = f"reports/ihp-sg13g2/{flow_report.DESIGN}/base"
+LOGS = f"logs/ihp-sg13g2/{flow_report.DESIGN}/base"
 
 
 def case(name):

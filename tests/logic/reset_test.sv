@@ -11,15 +11,20 @@ module reset_test;
   logic       flag_hi, flag_lo;
   logic [2:0] sink_en;
   logic       win_en, check, mux_sel, tdo, done;
+  logic [15:0] tsel;
+
+  // the fuses drive TRIM from time 0, as at power-up; an unprogrammed part reads 0
+  wire  [3:0] trim = 4'b0000;
 
   int unknown_outputs = 0;
   int unfinished_runs = 0;
   int samples = 0;
   bit watching = 1'b0;
 
-  gulvo_seq #(.SETTLE(SETTLE)) sequencer (
-    .TCK(tck), .TRST_N(trst_n), .TEST_EN(test_en), .FLAG_HI(flag_hi), .FLAG_LO(flag_lo),
-    .SINK_EN(sink_en), .WIN_EN(win_en), .CHECK(check), .MUX_SEL(mux_sel), .TDO(tdo), .DONE(done)
+  gulvo_logic #(.SETTLE(SETTLE)) logic_top (
+    .TCK(tck), .TRST_N(trst_n), .TEST_EN(test_en), .FLAG_HI(flag_hi), .FLAG_LO(flag_lo), .TRIM(trim),
+    .SINK_EN(sink_en), .WIN_EN(win_en), .CHECK(check), .MUX_SEL(mux_sel), .TDO(tdo), .DONE(done),
+    .TSEL(tsel)
   );
 
   // a working window detector on a good part
@@ -28,16 +33,16 @@ module reset_test;
 
   always #(PERIOD / 2) tck = ~tck;
 
-  // every output on both TCK edges, 1 ns after the edge
+  // every output of the sequencer and the trim decoder on both TCK edges, 1 ns after the edge
   always @(tck) begin
     #1;
     if (watching) begin
       samples++;
-      if (^{sink_en, win_en, check, mux_sel, tdo, done} === 1'bx) begin
+      if (^{sink_en, win_en, check, mux_sel, tdo, done, tsel} === 1'bx) begin
         unknown_outputs++;
         if (unknown_outputs <= 10)
-          $display("unknown output at %0t ns: sink_en %b win_en %b check %b mux_sel %b tdo %b done %b",
-                   $time, sink_en, win_en, check, mux_sel, tdo, done);
+          $display("unknown output at %0t ns: sink_en %b win_en %b check %b mux_sel %b tdo %b done %b tsel %b",
+                   $time, sink_en, win_en, check, mux_sel, tdo, done, tsel);
       end
     end
   end
