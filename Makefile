@@ -9,6 +9,7 @@ TRIM_SOURCES := rtl/gulvo_trim.sv
 # the logic top holds the sequencer and the trim decoder; the flow and the reset test take it whole
 LOGIC_SOURCES := $(SEQ_SOURCES) $(TRIM_SOURCES) rtl/gulvo_logic.sv
 COSIM_LIB := $(BUILD)/cosim/gulvo_seq_cosim.so
+COSIM_TRIM_LIB := $(BUILD)/cosim_trim/gulvo_trim_cosim.so
 FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/gulvo_logic/base
 FLOW_SOURCES := flow/run.sh flow/config.mk flow/gulvo_logic.sdc flow/make_tracks.tcl flow/fastroute.tcl \
 	flow/corner_report.tcl flow/report.py
@@ -17,7 +18,7 @@ CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 LAYOUT := $(BUILD)/layout/gulvo_core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-BUILD_TARGETS := $(COSIM_LIB) $(BUILD)/divider.checked $(LAYOUT)
+BUILD_TARGETS := $(COSIM_LIB) $(COSIM_TRIM_LIB) $(BUILD)/divider.checked $(LAYOUT)
 
 .PHONY: main all cosim layout logic logic-reset logic-bench logic-trim logic-gates flow flow-plot unit signoff test plots crossings clean model-maps
 
@@ -27,7 +28,7 @@ main: all
 
 all: $(BUILD_TARGETS)
 
-cosim: $(COSIM_LIB)
+cosim: $(COSIM_LIB) $(COSIM_TRIM_LIB)
 
 layout: $(LAYOUT)
 
@@ -48,6 +49,13 @@ $(BUILD)/divider.checked: cells/gulvo_divider.py cells/gulvo_divider.spice
 	cmp $(BUILD)/gulvo_divider.spice cells/gulvo_divider.spice
 	touch $@
 
+# Every vlnggen library holds a model class of the same name (Vlng) and d_cosim opens them with
+# RTLD_GLOBAL, so in a deck with two of them the second one's calls went to the first one's model. Each
+# library is linked again from vlnggen's objects, as vlnggen links it, with -Bsymbolic, so that it calls
+# its own model whichever is loaded first; readelf checks the flag.
+COSIM_RELINK = cd $(@D) && $(CXX) --shared -Wl,-Bsymbolic $(addprefix $(1)_obj_dir/,verilator_shim.o verilated.o \
+	verilated_threads.o Vlng__ALL.a) -pthread -lpthread -o $(1).so && readelf -d $(1).so | grep -q SYMBOLIC
+
 # vlnggen names its library after the first .v file it is given, so the wrapper goes in
 # through a .v link; it writes its objects into the working folder.
 $(COSIM_LIB): $(SEQ_SOURCES) rtl/gulvo_seq_cosim.sv
@@ -58,6 +66,18 @@ $(COSIM_LIB): $(SEQ_SOURCES) rtl/gulvo_seq_cosim.sv
 		$(addprefix ../../,$(SEQ_SOURCES)) gulvo_seq_cosim.v > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat $(@D)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+	$(call COSIM_RELINK,gulvo_seq_cosim)
+
+# the trim decoder's library, built the same way in a folder of its own
+$(COSIM_TRIM_LIB): $(TRIM_SOURCES) rtl/gulvo_trim_cosim.sv
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	ln -s ../../rtl/gulvo_trim_cosim.sv $(@D)/gulvo_trim_cosim.v
+	cd $(@D) && $(NGSPICE) vlnggen -- --top-module gulvo_trim_cosim \
+		$(addprefix ../../,$(TRIM_SOURCES)) gulvo_trim_cosim.v > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(@D)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+	$(call COSIM_RELINK,gulvo_trim_cosim)
 
 logic: logic-reset logic-bench logic-trim
 
@@ -130,7 +150,7 @@ test: all unit signoff
 	@cat signoff/pending
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/logic $(BUILD)/layout $(BUILD)/flow
+	rm -rf $(BUILD)/cosim $(BUILD)/cosim_trim $(BUILD)/logic $(BUILD)/layout $(BUILD)/flow
 
 # datasheet curves, committed with this generator
 plots: all
