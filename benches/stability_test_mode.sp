@@ -12,8 +12,9 @@ XSOURCES vin vref ibias bench_steady level={vdd}
 XANALOG vin 0 0 vout vref ibias atb test_en trst_n tck sink_en0 sink_en1 sink_en2 win_en check mux_sel flag_hi flag_lo fb fbin vin
 + 0 0 0 0 0 0 0 0 vin 0 0 0 0 0 0 0 gulvo_analog
 XPAD atb bench_pad
-Iisland vout 0 {iload}
-Cpar vout 0 {cpar}
+* the island model of the core-alone benches, resistive towards 0 V, so that the operating-point search cannot
+* settle with the pass device off and VOUT below ground (notes/whole_bench_operating_point.md)
+XISLAND vout bench_island iload={iload} cpar={cpar}
 
 * tester pins through 1 kOhm, TCK held low
 Vtest test_source 0 {vdd}

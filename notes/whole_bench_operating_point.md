@@ -22,3 +22,10 @@ core-alone stability bench already had for the same stall: the island as the res
 (bench_island, I = I_LOAD tanh(VOUT / 50 mV)), which cannot balance with VOUT below ground. With it
 `signoff sim signoff/gulvo.toml stability_whole` converges at all 18 points of the three corners and gives the
 whole run's figures (68.77 to 81.01 deg, 81.01 deg at slow_cold, 5 mA, 20 pF).
+
+## The same stall in the test-mode bench
+
+After the trim selector gained its filter (1 MOhm to FB), stability_test_mode had no operating point at slow_cold
+in the detector-check step ("Transient op failed, timestep too small", core's schematic). Its island was still an
+ideal current source; with bench_island in its place all twelve points of the three corners converged (70.1 to
+83.7 deg, core's schematic).
