@@ -2,9 +2,11 @@
 """Command bench of the output trim, one mismatch sample at one corner a run.
 
 The drawn core (signoff's netlist for the corner and sample) with the sources and neighbours of
-benches/regulation.sp, BOOST_EN high. First run: VOUT at each of the 16 codes at the corner's supply and 1 mA,
-from which the steps and the range, and the code that the tester's computation (scripts/trim_code.py) picks from
-VOUT at code 0. Second run, the same netlist and seed and so the same sample: that code over 1.14 to 1.32 V and
+benches/regulation.sp, BOOST_EN high. First run: VOUT at each of the 16 codes at the tester's trimming point, the
+nominal 1.2 V supply and 1 mA at the corner's process and temperature, from which the steps and the range, and the
+code that the tester's computation (scripts/trim_code.py) picks from VOUT at code 0. The trimming point sits in the
+middle of the supply range, so that the line regulation that is left after the trim falls on both sides of it.
+Second run, the same netlist and seed and so the same sample: that code over 1.14 to 1.32 V and
 0.1 to 5 mA, with code 0 at the trimming point again, which must read as in the first run.
 Prints name = value lines; exits non-zero when a run fails or its output cannot be read.
 """
@@ -17,6 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import trim_code  # noqa: E402
 
+TRIM_SUPPLY = 1.2
 TRIM_LOAD = 1e-3
 LINE_V = [1.14, 1.2, 1.32]
 LOADS = [0.1e-3, 0.5e-3, 1e-3, 2e-3, 5e-3]
@@ -107,19 +110,18 @@ def main():
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
-        supply = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
+    except KeyError as error:
         raise BenchError(f"signoff's environment is incomplete: {error}")
 
-    # every code at the trimming point: the corner's supply, 1 mA
-    sweep = [(code, supply, TRIM_LOAD) for code in trim_code.CODES]
-    values = points(run(folder, "codes", deck(header, netlist, supply, sweep)), sweep)
+    # every code at the trimming point
+    sweep = [(code, TRIM_SUPPLY, TRIM_LOAD) for code in trim_code.CODES]
+    values = points(run(folder, "codes", deck(header, netlist, TRIM_SUPPLY, sweep)), sweep)
     vout = {code: value for (code, _, _), value in zip(sweep, values)}
     code = trim_code.pick(vout[0])
 
     # the picked code over line and load, and code 0 at the trimming point again
-    check = [(0, supply, TRIM_LOAD)] + [(code, level, load) for level in LINE_V for load in LOADS]
-    again, *trimmed = points(run(folder, "trimmed", deck(header, netlist, supply, check)), check)
+    check = [(0, TRIM_SUPPLY, TRIM_LOAD)] + [(code, level, load) for level in LINE_V for load in LOADS]
+    again, *trimmed = points(run(folder, "trimmed", deck(header, netlist, TRIM_SUPPLY, check)), check)
     if abs(again - vout[0]) > SAME_SAMPLE_V:
         raise BenchError(f"code 0 reads {again} V in the second run against {vout[0]} V: not the same sample")
 
