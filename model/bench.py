@@ -35,6 +35,10 @@ NOISE_LOAD_MA = 0.1
 NOISE_CPAR_PF = 100
 CAP_FREQUENCY = 1e5
 POLE_FIT_HZ = (2e5, 2e6)
+# FB's capacitance and its high-frequency ratio are read around the crossover; the fitted beta(s) is checked against
+# the divider run from 1 kHz to 10 MHz
+FB_FIT_HZ = (2e5, 2e6)
+FB_CHECK_HZ = (1e3, 1e7)
 # the trim selector: TSEL0 to TSEL15 join FINE0 to FINE15 to FB, and the decoder drives TSEL[c + 8] for code c
 # (cells/gulvo_trimsel.spice, cells/gulvo_core.spice), so TSEL8 is code 0, the first release's FB position
 TRIM_SELECTS = 16
@@ -57,7 +61,7 @@ class BenchError(Exception):
 # a singular matrix on the way through gmin stepping is not a failure; a step that gives up is
 FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|doanalyses|timestep too small|no such vector|"
                      r"gmin stepping failed|source stepping failed|can't find|cannot find|unknown subckt|"
-                     r"unable to find", re.IGNORECASE)
+                     r"unable to find|non-existent node", re.IGNORECASE)
 
 
 def run_deck(folder, name, text, timeout=600):
@@ -430,21 +434,27 @@ echo "units $&r_main $&r_fine"
 def divider_deck(header, supply):
     taps = " ".join(f"$&tap{index}" for index in range(TRIM_SELECTS))
     ratios = "\n".join(f"let tap{index} = v(fine{index}) / v(vout)" for index in range(TRIM_SELECTS))
-    return f"""gulvo model: divider alone, from its schematic, FB behind the trim selector at code 0 and loaded by the error
-* amplifier's input
+    return f"""gulvo model: divider alone, from its schematic, FB behind the trim selector and its filter at code 0, loaded by
+* the error amplifier's input and the boost path's release comparator as in gulvo_core
 {header_lines(header)}.include "{ROOT}/cells/gulvo_divider.spice"
 .include "{ROOT}/cells/gulvo_trimsel.spice"
 .include "{ROOT}/cells/gulvo_ota.spice"
+.include "{ROOT}/cells/gulvo_boost.spice"
 Vsupply vin 0 {supply}
 Vout vout 0 DC 0.9 AC 1
+Vref vref 0 {V_REF}
 XDIV vout tlo thi 0 {fine_nodes()} gulvo_divider
-XTRIM 0 {fine_nodes()} {code_zero_selects("vin")} fb gulvo_trimsel
+XTRIM 0 vout {fine_nodes()} {code_zero_selects("vin")} fb gulvo_trimsel
 XOTA vin 0 inn fb ibn out gulvo_ota
+* the boost path enabled, its gate node on the amplifier's output as in the core
+XBOOST vin 0 vout fb vref out ibn vin gulvo_boost
 Ibias ibn 0 1u
 * servo on the inverting input holds the amplifier's output at 0.6 V at DC only
 Bservo servo 0 V = v(fb) + v(out) - 0.6
 Lservo servo inn 1e9
 Cload out 0 1p
+* FB's impedance: 1 A into FB with VOUT at ac ground, in the second ac run
+Ifb 0 fb DC 0 AC 0
 .control
 set wr_singlescale
 set wr_vecnames
@@ -456,6 +466,11 @@ echo "divider_dc $&beta $&resistance"
 echo "divider_taps {taps}"
 ac dec 20 1k 1g
 wrdata divider_ac.txt v(fb)
+destroy
+alter @vout[acmag] = 0
+alter @ifb[acmag] = 1
+ac dec 20 1k 1g
+wrdata divider_zfb.txt v(fb)
 .endc
 .end
 """
@@ -522,7 +537,7 @@ def noise_vectors(divider_instances):
             + [f"onoise_r.xsources.{name}" for name in BENCH_RESISTORS])
 
 
-def regulator_deck(header, netlist, supply, divider_instances):
+def regulator_deck(header, netlist, supply, noisy_instances, filter_nodes=()):
     """The drawn core as extracted, with the sources and neighbours of benches/regulation.sp and stability.sp."""
     loads = " ".join(f"{load * 1e-3:g}" for load in DC_LOADS_MA)
     points = [(load, cpar) for load in STABILITY_LOADS_MA for cpar in STABILITY_CPAR_PF]
@@ -543,6 +558,7 @@ ac dec 20 100 1g
 wrdata tian_i_{index}.txt v(fbin) i(vprobe)
 destroy""")
     tian = "\n".join(tian)
+    nodesets = " ".join(f"v(xcore.{node})={V_REF:g}" for node in filter_nodes)
     return f"""gulvo model: the regulator on transistors, the drawn core extracted
 {header_lines(header)}* ngspice's .noise does not run with the KLU solver, which the header may select
 .option sparse
@@ -558,7 +574,9 @@ Vprobe fb fbin DC 0 AC {{vac}}
 Iprobe 0 fbin DC 0 AC {{iac}}
 * without it, the operating point of the first Tian point at slow_cold, on the core's schematic with the shunt's
 * doubled end units, gave up gmin stepping before source stepping found it
-.nodeset v(vout)=0.9 v(fb)=0.45 v(fbin)=0.45
+* the FB filter's inner nets, which carry no DC current, sit at FB's level; without them the operating points at
+* 5 mA gave up gmin stepping before source stepping found them, at tt on the core's schematic
+.nodeset v(vout)=0.9 v(fb)=0.45 v(fbin)=0.45 {nodesets}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -593,7 +611,7 @@ noise v(vout) vprobe dec 20 10 10meg 1
 let total = noise2.onoise_total
 echo "regulator_noise $&total"
 setplot noise1
-wrdata noise_spectrum.txt {" ".join(noise_vectors(divider_instances))}
+wrdata noise_spectrum.txt {" ".join(noise_vectors(noisy_instances))}
 .endc
 .end
 """
@@ -687,13 +705,56 @@ def fit_trim(structure, output):
     return trim, float(r_main), float(r_fine)
 
 
+def fb_filter(frequency, impedance):
+    """R_th and C_FB of FB with VOUT at ac ground: its admittance Y = 1 / R_th + s C_FB. R_th from Re Y at the lowest
+    frequency, C_FB from Im Y / w over FB_FIT_HZ (around the crossover)."""
+    admittance = 1 / np.asarray(impedance)
+    band = (frequency >= FB_FIT_HZ[0]) & (frequency <= FB_FIT_HZ[1])
+    if band.sum() < 3:
+        raise BenchError("too few points in FB's fit band")
+    conductance = admittance[0].real
+    capacitance = float(np.median(admittance[band].imag / (2 * np.pi * frequency[band])))
+    if not (conductance > 0 and capacitance > 0):
+        raise BenchError(f"FB's admittance {admittance[0]:.4g} S and {capacitance:.4g} F are not an RC")
+    return float(1 / conductance), capacitance
+
+
+def compensated_divider(frequency, response, beta_dc, tau):
+    """beta_hf of beta(s) = (beta_dc + s tau beta_hf) / (1 + s tau) with beta_dc and tau given: beta (1 + s tau) -
+    beta_dc = s tau beta_hf, least squares over FB_FIT_HZ."""
+    band = (frequency >= FB_FIT_HZ[0]) & (frequency <= FB_FIT_HZ[1])
+    if band.sum() < 3:
+        raise BenchError("too few points in FB's fit band")
+    s = 2j * np.pi * frequency[band]
+    left = response[band] * (1 + s * tau) - beta_dc
+    right = s * tau
+    beta_hf = float(np.sum((np.conj(right) * left).real) / np.sum(abs(right) ** 2))
+    if not 0 < beta_hf < 1:
+        raise BenchError(f"FB's high-frequency ratio {beta_hf:.4g} is not between 0 and 1")
+    return beta_hf
+
+
 def fit_divider(folder, output, sigma_beta):
+    """beta and R_DIV from the operating point; tau = R_th C_FB from FB's impedance, beta_hf from the transfer.
+    Returns the Divider, R_th, C_FB and the fit's largest error against the transfer, relative, over FB_CHECK_HZ."""
     beta, resistance = tagged(output, "divider_dc", 1, 2)[0]
-    data = read_table(os.path.join(folder, "divider_ac.txt"), 3)
-    pole = pole_from_phase(data[:, 0], complex_columns(data, 1))
     if not 0 < beta < 1 or resistance <= 0:
         raise BenchError(f"divider ratio {beta} or resistance {resistance} out of range")
-    return gulvo.Divider(float(beta), float(resistance), pole, sigma_beta)
+    transfer = read_table(os.path.join(folder, "divider_ac.txt"), 3)
+    impedance = read_table(os.path.join(folder, "divider_zfb.txt"), 3)
+    if transfer.shape != impedance.shape or np.any(transfer[:, 0] != impedance[:, 0]):
+        raise BenchError("FB's transfer and impedance runs do not share their frequencies")
+    frequency, response = transfer[:, 0], complex_columns(transfer, 1)
+    r_th, c_fb = fb_filter(frequency, complex_columns(impedance, 1))
+    tau = r_th * c_fb
+    beta_hf = compensated_divider(frequency, response, float(beta), tau)
+    divider = gulvo.Divider(float(beta), float(resistance), beta_hf, tau, sigma_beta)
+    check = (frequency >= FB_CHECK_HZ[0]) & (frequency <= FB_CHECK_HZ[1])
+    if check.sum() < 3:
+        raise BenchError("too few points in FB's check band")
+    fitted = divider.transfer(2j * np.pi * frequency[check])
+    error = float(np.max(abs(fitted - response[check]) / abs(response[check])))
+    return divider, r_th, c_fb, error
 
 
 def net(node):
@@ -702,8 +763,9 @@ def net(node):
 
 def core_parasitics(netlist_text):
     """cap_cmim units of the extracted core and its wiring capacitance around GATE and VOUT."""
-    # the boost path's sensing capacitor has its top plate on VOUT; every other unit is the Miller array's
-    units = [unit for unit in cmim_lines(netlist_text) if net(unit[0]) != "VOUT"]
+    # the boost path's sensing capacitor has its top plate on VOUT, and the trim selector's filter capacitors have
+    # theirs on FB; every other unit is the Miller array's
+    units = [unit for unit in cmim_lines(netlist_text) if net(unit[0]) not in ("VOUT", "FB")]
     if not units:
         raise BenchError("no Miller cap_cmim in the extracted netlist")
     gate_nets = {net(top) for top, _, _, _ in units}
@@ -751,9 +813,10 @@ def tian_margins(folder, index):
     return pm, ugf
 
 
-def noise_shares(folder, divider_instances):
-    """Output noise integrated from 10 Hz to 10 MHz, and the shares of the divider's resistors and the bench's sources."""
-    names = noise_vectors(divider_instances)
+def noise_shares(folder, divider_instances, filter_instances):
+    """Output noise integrated from 10 Hz to 10 MHz, and the shares of the divider's rhigh units, of FB's filter's
+    rhigh units and of the bench's source resistors, in % of the total power."""
+    names = noise_vectors(divider_instances + filter_instances)
     data = read_table(os.path.join(folder, "noise_spectrum.txt"), len(names) + 1)
     frequency = data[:, 0]
     if frequency[0] > 10 * 1.001 or frequency[-1] < 10e6 * 0.999:
@@ -763,39 +826,114 @@ def noise_shares(folder, divider_instances):
         return float(np.trapezoid(data[:, column] ** 2, frequency))
 
     total = power(1)
+    first_filter = 2 + len(divider_instances)
+    first_bench = first_filter + len(filter_instances)
     divider = sum(power(2 + index) for index in range(len(divider_instances)))
-    bench = sum(power(2 + len(divider_instances) + index) for index in range(len(BENCH_RESISTORS)))
+    fb_filter = sum(power(first_filter + index) for index in range(len(filter_instances)))
+    bench = sum(power(first_bench + index) for index in range(len(BENCH_RESISTORS)))
     if total <= 0:
         raise BenchError("the output noise is zero")
     if divider <= 0:
         raise BenchError("the divider's resistors make no noise in this run")
-    return math.sqrt(total), 100 * divider / total, 100 * bench / total
+    if filter_instances and fb_filter <= 0:
+        raise BenchError("the FB filter's resistors make no noise in this run")
+    return math.sqrt(total), 100 * divider / total, 100 * fb_filter / total, 100 * bench / total
 
 
-def rhigh_instances(netlist_text):
-    """Paths from gulvo_core to every rhigh unit in it, through the subcircuits that the netlist defines: x4 in the
-    flat extracted core, xdiv.xr1 in its schematic. A unit with both ends on one net (a dummy) makes no noise."""
+def unit_size(parameters):
+    """(w, l) of a resistor unit in nm, to compare sizes written in any SPICE form."""
+    if "w" not in parameters or "l" not in parameters:
+        raise BenchError(f"an rhigh unit without w and l: {parameters}")
+    return tuple(round(spice_number(parameters[key]) * 1e9, 3) for key in ("w", "l"))
+
+
+def rhigh_units(netlist_text):
+    """Every rhigh unit in gulvo_core, through the subcircuits that the netlist defines: its path (x4 in the flat
+    extracted core, xdiv.xr1 in its schematic), its two ends and its size. An end on a port of gulvo_core keeps the
+    port's name (FB); an inner net is named by its path from gulvo_core (xtrim.rs1). A unit with both ends on one net
+    (a dummy) is left out: it makes no noise."""
     cells = subcircuits(netlist_text)
     if "gulvo_core" not in cells:
         raise BenchError("the netlist holds no gulvo_core")
     found = []
 
-    def walk(cell, prefix, depth):
+    def walk(cell, prefix, nets, depth):
         if depth > 20:
             raise BenchError(f"subcircuits nest deeper than 20 levels at {prefix}")
+
+        def resolve(node):
+            return nets.get(node.upper(), prefix + node.lower())
+
         for line in cells[cell][1]:
-            name, nodes, model, _ = instance(line)
+            name, nodes, model, parameters = instance(line)
             model = model.lower()
             if model == "rhigh":
                 if len(nodes) != 3:
                     raise BenchError(f"unread rhigh line: {line}")
-                if nodes[0].lower() != nodes[1].lower():
-                    found.append(prefix + name.lower())
+                ends = (resolve(nodes[0]), resolve(nodes[1]))
+                if ends[0] != ends[1]:
+                    found.append((prefix + name.lower(), ends, unit_size(parameters)))
             elif model in cells:
-                walk(model, f"{prefix}{name.lower()}.", depth + 1)
+                ports = cells[model][0]
+                if len(ports) != len(nodes):
+                    raise BenchError(f"{name} has {len(nodes)} nodes for the {len(ports)} ports of {model}")
+                walk(model, f"{prefix}{name.lower()}.",
+                     {port.upper(): resolve(node) for port, node in zip(ports, nodes)}, depth + 1)
 
-    walk("gulvo_core", "", 0)
+    walk("gulvo_core", "", {port.upper(): port.upper() for port in cells["gulvo_core"][0]}, 0)
     return found
+
+
+def rhigh_instances(netlist_text):
+    """Paths from gulvo_core to every rhigh unit in it that can make noise."""
+    return [path for path, _, _ in rhigh_units(netlist_text)]
+
+
+def fb_filter_structure(text):
+    """The trim selector's filter from its schematic: its rhigh units, all of one size, in one string from the
+    switches' common node to FB, and its cap_cmim units with their top plates on FB. Returns the units' size (w, l
+    in nm) and their number."""
+    cells = subcircuits(text)
+    if "gulvo_trimsel" not in cells:
+        raise BenchError("no gulvo_trimsel in the trim selector's netlist")
+    ports, lines = cells["gulvo_trimsel"]
+    expected = (["VSS", "VOUT"] + [f"FINE{index}" for index in range(TRIM_SELECTS)]
+                + [f"TSEL{index}" for index in range(TRIM_SELECTS)] + ["FB"])
+    if [port.upper() for port in ports] != expected:
+        raise BenchError(f"gulvo_trimsel's ports are {' '.join(ports)}, expected {' '.join(expected)}")
+    sizes, edges = set(), []
+    for line in lines:
+        name, nodes, model, parameters = instance(line)
+        if model.lower() == "rhigh":
+            if len(nodes) != 3:
+                raise BenchError(f"unread rhigh line: {line}")
+            sizes.add(unit_size(parameters))
+            edges.append((nodes[0].upper(), nodes[1].upper()))
+    if len(sizes) != 1:
+        raise BenchError(f"the FB filter has rhigh units of {len(sizes)} sizes, expected one")
+    path, _ = chain(edges, "FB filter")
+    if "FB" not in (path[0], path[-1]):
+        raise BenchError("the FB filter's string does not end on FB")
+    caps = cmim_lines(text)
+    if len(caps) != 2 or any(top.upper() != "FB" for top, _, _, _ in caps):
+        raise BenchError("the FB filter does not have two cap_cmim units with their top plates on FB")
+    if {bottom.upper() for _, bottom, _, _ in caps} != {"VOUT", "VSS"}:
+        raise BenchError("the FB filter's capacitors do not go to VOUT and to VSS")
+    return sizes.pop(), len(edges)
+
+
+def split_rhigh(units, filter_size):
+    """The divider's units and the FB filter's units (by the filter's unit size) of rhigh_units, and the filter's
+    inner nets (not ports of gulvo_core), which the regulator deck sets near V_REF to start its operating point."""
+    divider = [path for path, _, size in units if size != filter_size]
+    fb_filter = [path for path, _, size in units if size == filter_size]
+    inner = sorted({end for _, ends, size in units if size == filter_size for end in ends
+                    if end not in CORE_PORTS})
+    if not divider:
+        raise BenchError("the core holds no divider units")
+    if not fb_filter:
+        raise BenchError("the core holds no FB filter units")
+    return divider, fb_filter, inner
 
 
 # the bench
@@ -834,6 +972,8 @@ def main():
         schematic_units = cmim_lines(handle.read())
     with open(os.path.join(ROOT, "cells", "gulvo_divider.spice")) as handle:
         structure = divider_structure(handle.read())
+    with open(os.path.join(ROOT, "cells", "gulvo_trimsel.spice")) as handle:
+        filter_size, _ = fb_filter_structure(handle.read())
     core_ports(netlist_text)
 
     # block runs, schematics
@@ -851,12 +991,13 @@ def main():
 
     ota = fit_ota(folder, supply)
     device = fit_pass(folder, supply, c_c_schematic)
-    divider = fit_divider(folder, divider_output, sigma_beta)
+    divider, r_th, c_fb, fb_fit_error = fit_divider(folder, divider_output, sigma_beta)
     core = gulvo.Core(ota, device, divider, c_c_extracted + c_between, c_gate_wire, c_out_wire, V_REF, sigma_offset)
 
     # the regulator, transistors
-    divider_instances = rhigh_instances(netlist_text)
-    output = run_deck(folder, "regulator", regulator_deck(header, netlist, supply, divider_instances))
+    divider_instances, filter_instances, filter_nodes = split_rhigh(rhigh_units(netlist_text), filter_size)
+    output = run_deck(folder, "regulator", regulator_deck(header, netlist, supply, divider_instances + filter_instances,
+                                                          filter_nodes))
     dc = tagged(output, "regulator_dc", len(DC_LOADS_MA), 3)
     line = tagged(output, "regulator_line", 2, 2)
 
@@ -897,15 +1038,18 @@ def main():
                 ("vout_3sigma_mv", 3e3 * gulvo.sigma_vout(core, v_out))]
     figures.append(("min_load_ua", 1e6 * gulvo.minimum_load(core, 100e-12, supply)))
 
-    noise, divider_share, bench_share = noise_shares(folder, divider_instances)
-    figures += [("noise_uvrms", 1e6 * noise), ("noise_divider_pct", divider_share), ("noise_bench_pct", bench_share)]
+    noise, divider_share, filter_share, bench_share = noise_shares(folder, divider_instances, filter_instances)
+    figures += [("noise_uvrms", 1e6 * noise), ("noise_divider_pct", divider_share),
+                ("noise_fb_filter_pct", filter_share), ("noise_bench_pct", bench_share)]
 
     point = gulvo.operating_point(core, 0.1e-3, supply_at(0.1e-3))
     terms = gulvo.small_signal(core, point, 100e-12)
     p1, p2, zero = gulvo.poles_and_zero(terms)
     figures += [("beta", divider.beta), ("c_c_pf", core.c_c * 1e12), ("g_ma_us", terms.g_ma * 1e6),
                 ("g_mp_0p1ma_ms", terms.g_mp * 1e3), ("mirror_pole_mhz", ota.mirror_pole_hz / 1e6),
-                ("fb_pole_mhz", divider.pole_hz / 1e6), ("p1_0p1ma_100pf_khz", p1 / 1e3),
+                ("fb_beta_hf", divider.beta_hf), ("fb_tau_us", divider.tau * 1e6),
+                ("fb_corner_khz", 1e-3 / (2 * np.pi * divider.tau)), ("fb_r_th_mohm", r_th / 1e6),
+                ("fb_c_pf", c_fb * 1e12), ("fb_fit_error_pct", 100 * fb_fit_error), ("p1_0p1ma_100pf_khz", p1 / 1e3),
                 ("p2_0p1ma_100pf_mhz", p2 / 1e6), ("rhp_zero_0p1ma_mhz", zero / 1e6)]
 
     # trim: VOUT(c) = V_REF R_total / R_below(c), against the divider schematic's taps, V_REF / (V_FINE / V_OUT)

@@ -119,10 +119,36 @@ class PassDevice:
 
 @dataclass
 class Divider:
-    beta: float                    # FB / VOUT
+    """The resistive divider and FB's filter: a compensated divider from VOUT to FB.
+
+    At DC the trim tap sets FB / VOUT = beta; the filter's resistance R_th (the tap's Thevenin resistance, the on
+    switch and the series units) and FB's capacitance C_FB (C_top to VOUT, C_bot to VSS, the gates on FB) give
+
+        beta(s) = (beta + s tau beta_hf) / (1 + s tau),  tau = R_th C_FB,  beta_hf = C_top / C_FB
+
+    so FB follows VOUT through the resistive ratio below 1 / (2 pi tau) and through the capacitive one above it.
+    """
+
+    beta: float                    # FB / VOUT at DC
     resistance: float              # Ohm, VOUT to VSS
-    pole_hz: float                 # FB node loaded by the amplifier's input
+    beta_hf: float                 # FB / VOUT at high frequency, C_top / C_FB
+    tau: float                     # s, R_th C_FB
     sigma_beta: float = 0.0        # one sigma of beta from mismatch
+
+    def __post_init__(self):
+        for name in ("beta", "beta_hf"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and 0 < value < 1):
+                raise ModelError(f"divider {name} {value} is not between 0 and 1")
+        if not (math.isfinite(self.tau) and self.tau > 0):
+            raise ModelError(f"FB filter time constant {self.tau} is not positive")
+        if not (self.resistance > 0):
+            raise ModelError(f"divider resistance {self.resistance} is not positive")
+
+    def transfer(self, s):
+        """beta(s) = (beta + s tau beta_hf) / (1 + s tau), s in rad/s, real or complex."""
+        s = np.asarray(s)
+        return (self.beta + s * self.tau * self.beta_hf) / (1 + s * self.tau)
 
 
 @dataclass
@@ -268,9 +294,10 @@ def small_signal(core, point, c_par):
 
 
 def loop_gain(core, terms, frequency):
-    """T(s) = beta(s) g_ma(s) (g_mp - s C_C) / D(s), D = (g_oa + s(C1+C_C))(g_o + s(C2+C_C)) + s C_C (g_mp - s C_C)."""
+    """T(s) = beta(s) g_ma(s) (g_mp - s C_C) / D(s), D = (g_oa + s(C1+C_C))(g_o + s(C2+C_C)) + s C_C (g_mp - s C_C),
+    beta(s) the compensated divider from VOUT to FB (Divider.transfer)."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    beta = core.divider.beta / (1 + s / (2 * np.pi * core.divider.pole_hz))
+    beta = core.divider.transfer(s)
     g_ma = terms.g_ma / (1 + s / (2 * np.pi * core.ota.mirror_pole_hz))
     denominator = (terms.g_oa + s * (terms.c_1 + terms.c_c)) * (terms.g_o + s * (terms.c_2 + terms.c_c)) \
         + s * terms.c_c * (terms.g_mp - s * terms.c_c)
@@ -303,12 +330,18 @@ def margins(core, i_load, c_par, v_in):
     return phase_margin(core, small_signal(core, operating_point(core, i_load, v_in), c_par))
 
 
+def crossover_beta(core, g_ma):
+    """|beta(j w_u)| at the crossover w_u = beta g_ma / C_C: the divider's ratio where the Miller rule applies."""
+    return float(abs(core.divider.transfer(1j * core.divider.beta * g_ma / core.c_c)))
+
+
 def minimum_load(core, c_par, v_in, low=15e-6, high=5e-3):
-    """Least I_LOAD for which C_C >= 2 beta g_ma C_PAR / g_mp holds."""
+    """Least I_LOAD for which C_C >= 2 beta_u g_ma C_PAR / g_mp holds, beta_u the divider's ratio at the crossover:
+    the crossover beta_u g_ma / C_C at most half the output pole g_mp / C_PAR."""
     def slack(i_load):
         point = operating_point(core, i_load, v_in)
         terms = small_signal(core, point, c_par)
-        return core.c_c - 2 * core.divider.beta * terms.g_ma * c_par / terms.g_mp
+        return core.c_c - 2 * crossover_beta(core, terms.g_ma) * terms.g_ma * c_par / terms.g_mp
 
     if slack(high) < 0:
         raise ModelError("the Miller rule fails at the highest load")

@@ -35,7 +35,8 @@ def linear_pass(transconductance=10e-3, threshold=0.3):
 
 
 def core(offset=0.0, gain=1e9, beta=0.5, supplies=(1.2,)):
-    divider = gulvo.Divider(beta=beta, resistance=1e15, pole_hz=1e12)
+    # a divider with no filter: beta_hf = beta, so beta(s) = beta at every frequency
+    divider = gulvo.Divider(beta=beta, resistance=1e15, beta_hf=beta, tau=1e-6)
     return gulvo.Core(ideal_ota(offset, gain, supplies), linear_pass(), divider, 5e-12, 0.0, 0.0)
 
 
@@ -162,11 +163,24 @@ def test_miller_capacitor_on_the_wrong_net_fails():
 
 
 def test_noise_shares(tmp_path):
+    # divider units 50 nV/rtHz each, filter units 30 and 40 nV/rtHz, supply resistor 20 nV/rtHz, all of 100 nV/rtHz
     shutil.copy(os.path.join(CASES, "model_noise_flat.txt"), tmp_path / "noise_spectrum.txt")
-    total, divider, sources = bench.noise_shares(str(tmp_path), ["x1", "x2"])
+    total, divider, fb_filter, sources = bench.noise_shares(str(tmp_path), ["x1", "x2"], ["x3", "x4"])
     assert total == pytest.approx(100e-9 * math.sqrt(1e7 - 10), rel=1e-3)
     assert divider == pytest.approx(50, rel=1e-6)
+    assert fb_filter == pytest.approx(25, rel=1e-6)
     assert sources == pytest.approx(4, rel=1e-6)
+    # one column too few or too many for the units named fails
+    with pytest.raises(bench.BenchError):
+        bench.noise_shares(str(tmp_path), ["x1", "x2"], ["x3"])
+    with pytest.raises(bench.BenchError):
+        bench.noise_shares(str(tmp_path), ["x1", "x2"], ["x3", "x4", "x5"])
+
+
+def test_silent_filter_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "model_noise_silent_filter.txt"), tmp_path / "noise_spectrum.txt")
+    with pytest.raises(bench.BenchError):
+        bench.noise_shares(str(tmp_path), ["x1", "x2"], ["x3", "x4"])
 
 
 def test_mismatch_sigma():
@@ -206,7 +220,7 @@ def test_truncated_log():
 def test_silent_divider_fails(tmp_path):
     shutil.copy(os.path.join(CASES, "model_noise_silent_divider.txt"), tmp_path / "noise_spectrum.txt")
     with pytest.raises(bench.BenchError):
-        bench.noise_shares(str(tmp_path), ["x1", "x2"])
+        bench.noise_shares(str(tmp_path), ["x1", "x2"], ["x3", "x4"])
 
 
 def test_failed_ngspice_run(tmp_path):
@@ -244,7 +258,15 @@ def test_outside_the_bench_range_fails():
 def test_rhigh_paths_through_the_schematic():
     text = open(os.path.join(CASES, "model_core_schematic.spice")).read()
     assert bench.rhigh_instances(text) == ["xdiv.xtop.xr1", "xdiv.xtop.xr2", "xdiv.xf1", "xdiv.xbottom.xr1",
-                                           "xdiv.xbottom.xr2", "xr9"]
+                                           "xdiv.xbottom.xr2", "xtrim.xrs1", "xtrim.xrs2", "xr9"]
+    # the filter's units by their size; their inner nets named from gulvo_core, FB (a port) left out
+    divider, fb_filter, inner = bench.split_rhigh(bench.rhigh_units(text), (500.0, 40000.0))
+    assert fb_filter == ["xtrim.xrs1", "xtrim.xrs2"]
+    assert divider == ["xdiv.xtop.xr1", "xdiv.xtop.xr2", "xdiv.xf1", "xdiv.xbottom.xr1", "xdiv.xbottom.xr2", "xr9"]
+    assert inner == ["tap", "xtrim.rs1"]
+    # the filter's capacitors have their top plates on FB: the Miller array is XC1 alone
+    units, _, _, _ = bench.core_parasitics(text)
+    assert units == [("GATE", "VOUT", "30.3u", "30.3u")]
     assert bench.noise_vectors(["xdiv.xf1"])[1] == "onoise_n.xcore.xdiv.xf1.nr1"
 
 
@@ -257,7 +279,9 @@ def test_core_without_the_selects_fails():
 
 
 def test_regulator_deck_wires_code_zero():
-    deck = bench.regulator_deck("header.spice", "core.spice", 1.2, ["x4"])
+    deck = bench.regulator_deck("header.spice", "core.spice", 1.2, ["x4"], ["tap", "xtrim.rs1"])
+    nodeset = next(line for line in deck.splitlines() if line.startswith(".nodeset"))
+    assert "v(xcore.tap)=0.45" in nodeset.split() and "v(xcore.xtrim.rs1)=0.45" in nodeset.split()
     line = next(line for line in deck.splitlines() if line.startswith("XCORE"))
     fields = line.split()
     assert fields[-1] == "gulvo_core"
@@ -393,3 +417,179 @@ def test_garbled_unit_and_tap_lines_fail():
     for output in ("", good.rsplit(" ", 1)[0], good.replace("0.5 ", "1.5 "), good + "\n" + good):
         with pytest.raises(bench.BenchError):
             bench.divider_taps(output)
+
+
+# the divider and FB's filter: a compensated divider
+
+def filtered(beta=0.5, beta_hf=0.25, tau=1e-6):
+    return gulvo.Divider(beta=beta, resistance=72e3, beta_hf=beta_hf, tau=tau)
+
+
+def test_compensated_divider_known_answers():
+    divider = filtered()
+    # DC: the resistive ratio; far above 1 / tau: the capacitive one
+    assert divider.transfer(0) == pytest.approx(0.5, rel=1e-12)
+    assert divider.transfer(1j * 1e12) == pytest.approx(0.25, rel=1e-6)
+    # s = 1 / tau: the arithmetic midpoint (0.5 + 0.25) / 2
+    assert divider.transfer(1e6) == pytest.approx(0.375, rel=1e-12)
+    # s = j / tau: (0.5 + 0.25 j) / (1 + j) = 0.375 - 0.125 j, its real part the midpoint, lagging as it falls
+    assert divider.transfer(1j * 1e6) == pytest.approx(0.375 - 0.125j, rel=1e-12)
+    # a rising ratio (beta_hf above beta) leads: 0.375 + 0.125 j at s = j / tau with the two swapped
+    assert filtered(beta=0.25, beta_hf=0.5).transfer(1j * 1e6) == pytest.approx(0.375 + 0.125j, rel=1e-12)
+    # tau twice as long moves the midpoint to s = j / (2 us): at j / (1 us) it is (0.5 + 0.5 j) / (1 + 2 j)
+    assert filtered(tau=2e-6).transfer(1j * 1e6) == pytest.approx((0.5 + 0.5j) / (1 + 2j), rel=1e-12)
+    assert abs(filtered(tau=2e-6).transfer(1j * 1e6) - divider.transfer(1j * 1e6)) > 0.05
+
+
+def test_loop_gain_carries_the_divider():
+    # the same loop with the filtered divider and with a flat one differs by beta(s) / beta at every frequency
+    terms = two_pole_terms(c_c=1e-12)
+    flat = core()
+    with_filter = core()
+    with_filter.divider = filtered()
+    frequency = np.array([1e3, 1 / (2 * np.pi * 1e-6), 1e8])
+    ratio = gulvo.loop_gain(with_filter, terms, frequency) / gulvo.loop_gain(flat, terms, frequency)
+    assert ratio == pytest.approx(filtered().transfer(2j * np.pi * frequency) / 0.5, rel=1e-9)
+    assert ratio[1] == pytest.approx(0.75 - 0.25j, rel=1e-9)
+
+
+def test_crossover_beta():
+    # the Miller rule's crossover w_u = beta g_ma / C_C = 0.5 x 50 uS / 5 pF = 5e6 rad/s; tau 1 us: |beta(5e6 j)|
+    model = core()
+    model.divider = filtered()
+    assert gulvo.crossover_beta(model, 50e-6) == pytest.approx(abs((0.5 + 5j * 0.25) / (1 + 5j)), rel=1e-12)
+    assert gulvo.crossover_beta(core(), 50e-6) == pytest.approx(0.5, rel=1e-12)
+
+
+def test_bad_divider_fails():
+    for beta, beta_hf, tau in ((0.5, 1.2, 1e-6), (0.5, 0.0, 1e-6), (1.5, 0.5, 1e-6), (0.5, 0.5, 0.0),
+                               (0.5, 0.5, -1e-6), (0.5, float("nan"), 1e-6), (0.5, 0.5, float("nan"))):
+        with pytest.raises(gulvo.ModelError):
+            filtered(beta, beta_hf, tau)
+
+
+FREQUENCY = np.logspace(3, 9, 121)
+
+
+def rc_impedance(resistance=1.16e6, capacitance=0.75e-12):
+    return resistance / (1 + 2j * np.pi * FREQUENCY * resistance * capacitance)
+
+
+def test_fb_filter_from_its_impedance():
+    resistance, capacitance = bench.fb_filter(FREQUENCY, rc_impedance())
+    assert resistance == pytest.approx(1.16e6, rel=1e-9)
+    assert capacitance == pytest.approx(0.75e-12, rel=1e-9)
+    # an inductive or negative response is no RC
+    with pytest.raises(bench.BenchError):
+        bench.fb_filter(FREQUENCY, np.conj(rc_impedance()))
+    with pytest.raises(bench.BenchError):
+        bench.fb_filter(FREQUENCY, -rc_impedance())
+    with pytest.raises(bench.BenchError):
+        bench.fb_filter(FREQUENCY[:30], rc_impedance()[:30])
+
+
+def test_compensated_divider_fit():
+    tau = 1.16e6 * 0.75e-12
+    response = filtered(0.5, 0.525, tau).transfer(2j * np.pi * FREQUENCY)
+    assert bench.compensated_divider(FREQUENCY, response, 0.5, tau) == pytest.approx(0.525, rel=1e-9)
+    # the ratios the other way round: 0.525 at DC falling to 0.5
+    swapped = filtered(0.525, 0.5, tau).transfer(2j * np.pi * FREQUENCY)
+    assert bench.compensated_divider(FREQUENCY, swapped, 0.525, tau) == pytest.approx(0.5, rel=1e-9)
+    step = filtered(0.5, 0.25, tau).transfer(2j * np.pi * FREQUENCY)
+    assert bench.compensated_divider(FREQUENCY, step, 0.5, tau) == pytest.approx(0.25, rel=1e-9)
+    # a ratio that ends above 1 is no divider
+    with pytest.raises(bench.BenchError):
+        bench.compensated_divider(FREQUENCY, 3 * response, 0.5, tau)
+
+
+def write_ac(path, values):
+    with open(path, "w") as handle:
+        handle.write(" frequency v(fb)\n")
+        for frequency, value in zip(FREQUENCY, values):
+            handle.write(f"{frequency:.10e} {value.real:.10e} {value.imag:.10e}\n")
+
+
+def test_fit_divider_from_its_runs(tmp_path):
+    tau = 1.16e6 * 0.75e-12
+    write_ac(tmp_path / "divider_ac.txt", filtered(0.5, 0.525, tau).transfer(2j * np.pi * FREQUENCY))
+    write_ac(tmp_path / "divider_zfb.txt", rc_impedance())
+    divider, r_th, c_fb, error = bench.fit_divider(str(tmp_path), "divider_dc 0.5 72000\n", 1e-3)
+    assert (divider.beta, divider.resistance, divider.sigma_beta) == (0.5, 72000, 1e-3)
+    assert divider.beta_hf == pytest.approx(0.525, rel=1e-6)
+    assert divider.tau == pytest.approx(tau, rel=1e-6)
+    assert (r_th, c_fb) == (pytest.approx(1.16e6, rel=1e-6), pytest.approx(0.75e-12, rel=1e-6))
+    assert error < 1e-6
+
+
+@pytest.mark.parametrize("change", ["no transfer", "no impedance", "garbled", "other frequencies", "no dc line",
+                                    "ratio above 1"])
+def test_fit_divider_bad_runs_fail(tmp_path, change):
+    tau = 1.16e6 * 0.75e-12
+    output = "divider_dc 0.5 72000\n"
+    write_ac(tmp_path / "divider_ac.txt", filtered(0.5, 0.525, tau).transfer(2j * np.pi * FREQUENCY))
+    write_ac(tmp_path / "divider_zfb.txt", rc_impedance())
+    if change == "no transfer":
+        os.remove(tmp_path / "divider_ac.txt")
+    elif change == "no impedance":
+        os.remove(tmp_path / "divider_zfb.txt")
+    elif change == "garbled":
+        text = (tmp_path / "divider_ac.txt").read_text().splitlines()
+        text[10] = text[10].split()[0] + " 0.5 x"
+        (tmp_path / "divider_ac.txt").write_text("\n".join(text) + "\n")
+    elif change == "other frequencies":
+        text = (tmp_path / "divider_zfb.txt").read_text().splitlines()
+        (tmp_path / "divider_zfb.txt").write_text("\n".join(text[:-1]) + "\n")
+    elif change == "no dc line":
+        output = ""
+    elif change == "ratio above 1":
+        output = "divider_dc 1.5 72000\n"
+    with pytest.raises(bench.BenchError):
+        bench.fit_divider(str(tmp_path), output, 1e-3)
+
+
+def test_filter_capacitors_are_not_counted_as_miller():
+    text = open(os.path.join(CASES, "model_core_netlist_fb_filter.spice")).read()
+    units, between, gate_other, out_other = bench.core_parasitics(text)
+    assert [(top, bottom) for top, bottom, _, _ in units] == [("gate__a_1t0", "VOUT__label3xt1"),
+                                                               ("gate__a_1t1", "VOUT")]
+    assert between == pytest.approx(3e-15)
+    assert gate_other == pytest.approx(12e-15)
+    # FB's wiring to VOUT loads VOUT; FB's to VSS does not
+    assert out_other == pytest.approx(80e-15)
+    # the flat core's filter units by size, written in two forms, and their inner net
+    divider, fb_filter, inner = bench.split_rhigh(bench.rhigh_units(text), (500.0, 40000.0))
+    assert divider == ["x4", "x5"] and fb_filter == ["x11", "x12"] and inner == ["net_1", "tap"]
+
+
+def test_core_without_filter_units_fails():
+    text = open(os.path.join(CASES, "model_core_netlist.spice")).read()
+    with pytest.raises(bench.BenchError):
+        bench.split_rhigh(bench.rhigh_units(text), (500.0, 40000.0))
+
+
+def trimsel_text():
+    return open(os.path.join(ROOT, "cells", "gulvo_trimsel.spice")).read()
+
+
+def test_fb_filter_structure_of_the_schematic():
+    assert bench.fb_filter_structure(trimsel_text()) == ((500.0, 40000.0), 8)
+
+
+@pytest.mark.parametrize("change", ["unit gone", "third size", "cap on vout", "cap gone", "port gone", "other cell"])
+def test_garbled_trim_selector_fails(change):
+    text = trimsel_text()
+    if change == "unit gone":
+        text = without_line(text, "XRS4 ")
+    elif change == "third size":
+        text = re.sub(r"^(XRS2 .* l=)\S+", r"\g<1>30u", text, count=1, flags=re.MULTILINE)
+        assert "l=30u" in text
+    elif change == "cap on vout":
+        text = text.replace("XCtop FB VOUT", "XCtop VOUT FB")
+    elif change == "cap gone":
+        text = without_line(text, "XCbot ")
+    elif change == "port gone":
+        text = text.replace(" TSEL15 FB\n", " FB\n", 1)
+    elif change == "other cell":
+        text = text.replace("gulvo_trimsel", "gulvo_trimsel_old")
+    with pytest.raises(bench.BenchError):
+        bench.fb_filter_structure(text)
