@@ -2,8 +2,9 @@
 
 model/gulvo.py models the regulator from the figures of its blocks. model/bench.py is the command bench `model`.
 It simulates the blocks at the corner that signoff gives it, fits the parameters, runs the regulator on
-transistors through the same header (the drawn core extracted with wire resistance and capacitance) and prints
-the model beside the transistors.
+transistors through the same header and prints the model beside the transistors. The transistors are the core
+that signoff gives the bench: today its schematic (`--schematic`), since the drawn core in build/layout predates
+the TSEL ports and the trim selector's FB filter, and the bench stops on a core without the TSEL ports.
 
 ## Equations
 
@@ -25,12 +26,27 @@ give
 
     T(s) = beta(s) g_ma(s) (g_mp - s C_C') / D(s)
     D(s) = (g_oa + s (C1 + C_C')) (g_o + s (C2 + C_C')) + s C_C' (g_mp - s C_C')
-    g_ma(s) = g_ma / (1 + s / w_mirror),  beta(s) = beta / (1 + s / w_FB)
+    g_ma(s) = g_ma / (1 + s / w_mirror)
+    beta(s) = (beta + s tau beta_hf) / (1 + s tau),  tau = R_th C_FB,  beta_hf = C_top / C_FB
+
+beta(s) is FB over VOUT through the divider and the trim selector's filter, a compensated divider. The selected
+tap reaches FB through the on switch and eight rhigh units (about 1 MOhm); FB carries C_top (cap_cmim, 16.3 um
+square) to VOUT, C_bot (11.5 um square) to VSS and the gates of the amplifier's input and the boost path's release
+comparator. R_th is the tap's Thevenin resistance, the switch and the filter's units; C_FB is all of FB's
+capacitance. Below 1 / (2 pi tau) FB follows the resistive ratio beta, above it the capacitive one beta_hf, and
+beta(1 / tau) = (beta + beta_hf) / 2 (known answers in tests/test_model.py). C_top also loads VOUT, 0.4 pF beside
+a C_PAR of 20 pF or more, which the model leaves out.
 
 The roots of D(s) are the dominant pole and the output pole that C_C splits apart, g_mp / C_C' is the
 right-half-plane zero, and the phase margin and crossover come from T(f) by the same routine as the Tian bench
 (scripts/loopgain.py). C1 = C_oa + C_gp + the extracted wiring on GATE, C_C' = C_C + C_gd, C2 = C_PAR + the
-extracted wiring on VOUT, g_o = g_ds + 1 / R_DIV.
+extracted wiring on VOUT, g_o = g_ds + 1 / R_DIV (on the schematic there is no wiring).
+
+Minimum load. The crossover beta_u g_ma / C_C must stay below half the output pole g_mp / C_PAR:
+
+    C_C >= 2 beta_u g_ma C_PAR / g_mp,  beta_u = |beta(j beta g_ma / C_C)|
+
+beta_u is the divider's ratio at the crossover, above the filter's corner, so close to beta_hf.
 
 Trim. The divider is a main string of N = 36 equal units r_u from VSS to VOUT, THI at 17 and TLO at 19 units, and
 across THI and TLO a shunt of 24 fine units r_f whose end unit at each side is doubled by a twin in parallel, so
@@ -59,29 +75,107 @@ schematics themselves, since the drawn core is extracted flat.
 | g_ma, g_oa against output level; C_oa; mirror pole | error amplifier schematic, AC with the output at AC ground, and with the inputs at AC ground |
 | I_D against V_SG and V_SD; g_mp, g_ds as its slopes | pass device schematic (gulvo_pass), DC sweeps |
 | C_gp (gate to VIN), C_gd (gate to drain) against V_SG | gulvo_pass schematic, AC at 100 kHz; C_gd is the gate-to-VOUT capacitance less the schematic's cap_cmim units valued at the corner |
-| beta, R_DIV, FB pole | divider schematic, FB behind the trim selector's schematic at code 0 (FINE8 joined to FB, TSEL8 on the supply) and loaded by the amplifier's input |
+| beta, R_DIV | divider schematic, operating point, FB behind the trim selector's schematic at code 0 (FINE8 joined to the filter, TSEL8 on the supply, the selector's VOUT port on VOUT) |
+| R_th, C_FB, tau = R_th C_FB | the same deck, 1 A ac into FB with VOUT at ac ground: R_th = 1 / Re Y at 1 kHz, C_FB = Im Y / w, the median over 0.2 to 2 MHz; FB loaded by the amplifier's input and by the boost path (gulvo_boost, enabled, its GATE on the amplifier's output) as in gulvo_core |
+| beta_hf | the same deck, VOUT ac 1: least squares of beta(f) (1 + s tau) - beta = s tau beta_hf over 0.2 to 2 MHz; the bench prints the fit's largest error against beta(f) from 1 kHz to 10 MHz (fb_fit_error_pct) |
 | N, THI, TLO, N_f, k of each FINE port | the divider's schematic, cells/gulvo_divider.spice, read as two strings of equal units by size (dummies left out, n units in parallel counting 1/n); the bench fails on a broken string, a third unit size or a missing FINE port |
 | r_f / r_u | one main unit and one fine unit, their sizes read from the divider's schematic (2 um by 12 um and 1.5 um by 9 um), of the kit's rhigh at the corner, 20 mV across each about 0.45 V, DC |
 | divider taps against the model | FINE0 to FINE15 over VOUT in the divider run, V_REF / tap beside the model's VOUT(c) |
 | sigma_OS, sigma_beta | 100 copies each of the amplifier and divider schematics in one operating point, the kit's mismatch sections on, fixed seed |
-| C_C | the cap_cmim units read from the extracted netlist ($SIGNOFF_NETLIST), valued by the kit's model at the corner, plus the extracted wiring between GATE and VOUT |
-| C1, C2 wiring | the extracted netlist's capacitors on GATE and on VOUT |
+| C_C | the cap_cmim units read from the core's netlist ($SIGNOFF_NETLIST), valued by the kit's model at the corner, plus the extracted wiring between GATE and VOUT; the boost path's sensing capacitor (top plate on VOUT) and the filter's two (top plates on FB) are left out, and every other unit must sit between GATE and VOUT |
+| C1, C2 wiring | the extracted netlist's capacitors on GATE and on VOUT (none on the schematic) |
 
-The mirror pole and the FB pole are single poles fitted to the phase of g_ma(f) and beta(f) from 0.2 to 2 MHz,
-around the crossover, so they stand for the amplifier's pole-zero doublet and the divider's distributed
-capacitance there.
+The mirror pole is a single pole fitted to the phase of g_ma(f) from 0.2 to 2 MHz, around the crossover, so it
+stands for the amplifier's pole-zero doublet there. beta(s) follows the divider deck's beta(f) to 0.3 % up to
+2 MHz at tt; above about 3 MHz the measured ratio climbs on to 0.540 (at 100 MHz, tt) against the fit's 0.525, a
+second, smaller step that the single tau leaves out, so the fit's error from 1 kHz to 10 MHz is 1.5 to 1.9 %.
 
-The transistor side is the drawn core extracted, with the sources and neighbours of benches/regulation.sp and
-benches/stability.sp: a DC load sweep at 14 points from 0.1 to 5 mA, VIN stepped by +-30 mV at 1 mA, the Tian
+The transistor side is the core that signoff gives (its schematic in the figures below), with the sources and
+neighbours of benches/regulation.sp and benches/stability.sp: a DC load sweep at 14 points from 0.1 to 5 mA, VIN stepped by +-30 mV at 1 mA, the Tian
 probe at the six points of the locked phase_margin row, and one .noise run at 0.1 mA and 100 pF. Its XCORE has
 TSEL8 on VIN and the other selects on 0, trim code 0; the bench stops when the core's netlist lacks the TSEL ports.
+The regulator deck sets VOUT, FB, FBIN and the filter's inner nets (the switches' node and the nets between the
+filter's units, found in the core's netlist, carrying no DC current) near their levels by .nodeset: without the
+filter's nets, the operating points at 5 mA at tt gave up gmin stepping before source stepping found them, which
+the bench counts as a failed run.
 
 ## Figures
 
+`signoff sim signoff/gulvo.toml model --corner CORNER --schematic -j 2` at tt, slow_cold and fast_hot: the model
+against the core's schematic (cells/gulvo_core.spice with the divider's trim string, the trim selector with its FB
+filter, and the boost path with BOOST_EN high; the boost path is in the transistors, not in the model, and idle in
+steady state), trim code 0. Block parameters are from the block schematics at the same corner.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| dc_error_mv, largest model - transistors, 0.1 to 5 mA | 0.020 | 0.047 | 0.336 |
+| model VOUT at 1 mA (V) | 0.89949 | 0.89939 | 0.89960 |
+| R_OUT at 0.1 mA, model / transistors (Ohm) | 2.46 / 1.64 | 1.88 / 1.28 | 5.93 / 3.28 |
+| R_OUT at 1 mA, model / transistors (Ohm) | 0.35 / 0.36 | 0.32 / 0.32 | 0.47 / 0.51 |
+| R_OUT at 5 mA, model / transistors (Ohm) | 0.13 / 0.14 | 0.14 / 0.25 | 0.14 / 0.15 |
+| line regulation at 1 mA, model / transistors (mV/V) | 0.53 / 0.48 | 0.70 / 0.55 | 0.44 / 0.03 |
+| lowest phase margin, model / Tian (deg), 0.1 mA, 100 pF | 74.69 / 74.53 | 76.53 / 76.42 | 72.87 / 73.24 |
+| PM difference, model - Tian, over the six points (deg) | +0.16 to +0.32 | +0.11 to +0.24 | -0.67 to -0.37 |
+| crossover at 0.1 mA, 100 pF, model / Tian (MHz) | 0.625 / 0.615 | 0.600 / 0.593 | 0.593 / 0.599 |
+| offset sigma (mV) | 1.29 | 1.29 | 1.28 |
+| divider ratio sigma (ppm) | 1678 | 1681 | 1673 |
+| VOUT 3 sigma from the block sigmas (mV) | 8.97 | 8.96 | 8.88 |
+| least load for the Miller rule at 100 pF (uA) | 31.3 | 26.1 | 36.1 |
+| C_C, the schematic's four units (pF) | 5.53 | 6.08 | 4.98 |
+| g_ma (uS) / g_mp at 0.1 mA (mS) | 45.2 / 2.29 | 46.7 / 2.52 | 39.7 / 1.93 |
+| mirror pole (MHz) | 5.92 | 6.25 | 5.16 |
+| beta / beta_hf | 0.50001 / 0.5249 | 0.50001 / 0.5343 | 0.50002 / 0.5139 |
+| R_th (MOhm) / C_FB (pF) | 1.165 / 0.750 | 1.551 / 0.811 | 0.737 / 0.689 |
+| tau (us) / filter corner 1 / (2 pi tau) (kHz) | 0.874 / 182 | 1.258 / 127 | 0.508 / 314 |
+| fb_fit_error_pct, beta(s) against the divider deck, 1 kHz to 10 MHz | 1.68 | 1.86 | 1.46 |
+| dominant pole (kHz) / output pole (MHz) / RHP zero (MHz), 0.1 mA, 100 pF | 0.162 / 3.75 / 65.0 | 0.138 / 4.15 / 65.2 | 0.449 / 3.14 / 60.7 |
+| output noise, 10 Hz to 10 MHz, 0.1 mA, 100 pF (uV rms, estimate) | 175 | 161 | 200 |
+| its shares: divider's units / FB filter's units / bench's source resistors (%) | 6.2 / 51.5 / 2.0 | 6.3 / 52.4 / 1.9 | 5.9 / 49.1 / 2.0 |
+| bench run time (s, alone) | 26 | 29 | 32 |
+
+The model's phase margin and the Tian probe's agree to 0.7 deg at every point and corner, the crossover within
+2 %. The filter leads: FB's ratio rises from beta to beta_hf (by 5 % at tt, 7 % at slow_cold, 3 % at fast_hot)
+mostly below the crossover, and at the crossover the divider deck's beta(f) leads by about 0.9 deg at tt. Before
+the filter, with one FB pole fitted to the divider behind the selector's switch, the model's lowest margin was
+69.9 / 70.7 / 69.7 deg and its largest difference from the Tian probe +3.07 / +3.91 / +1.32 deg (runs of the trim
+prediction below). The model leaves out the amplifier's cascode nodes and the boost path; no run has separated
+their shares of the remaining difference.
+
+beta_hf = C_top / C_FB: C_top, 16.3 um square at 1.5 fF/um2, is about 0.40 pF, and 0.40 / 0.750 = 0.53 at tt
+against the fitted 0.525. R_th holds the eight filter units (80 squares each of rhigh) and the tap's Thevenin
+resistance, about 9 r_u (77 kOhm at tt), so it follows rhigh's corner and temperature: 0.74 to 1.55 MOhm.
+
+DC: on the schematic, which has no drain strap, the model is within 0.05 mV of the transistors at tt and
+slow_cold and 0.34 mV at fast_hot, where the boost path's idle switches load GATE (notes/core_bench_boost_en.md)
+and the transistors' line regulation, 0.03 mV/V, is far below the model's 0.44 mV/V; no run has separated that
+share. signoff notes at tt and slow_cold that dc_error_mv, 0.02 and 0.05 against at most 5, seems not to be
+printed in mV; it is in mV, and the row is judged at tt only.
+
+Noise. The FB filter's units make half of the output noise power, 125 of the 175 uV rms at tt. Their noise at FB
+is low-passed at the filter's corner, 127 to 314 kHz, below the loop's crossover, and the loop copies FB's noise to
+VOUT as 1 / beta up to its crossover: all of FB's kT / C noise copied so would be sqrt(kT / C_FB) / beta = 149 uV
+rms at tt. The divider's units, behind the same filter, fell from 39 % of 157 uV rms (before the filter) to 6 %.
+
+The 3 sigma spread that the model predicts, 8.9 to 9.0 mV about 0.8995 V, is 0.8905 to 0.9085 V. The accuracy
+band is 0.864 to 0.936 V.
+
+Minimum load. The Miller rule C_C >= 2 beta_u g_ma C_PAR / g_mp at 100 pF, with g_mp against I_LOAD from the pass
+device's fit, holds down to 26 to 36 uA. The stated minimum load, 0.1 mA, is about three times the worst of these,
+and the row model_minimum_load holds the figure to 100 uA.
+
+Noise is an estimate from .noise. ngspice gives each rhigh unit of the divider and of the FB filter its thermal
+and 1/f noise (the bench fails when either group is silent), and their shares are printed as noise_divider_pct
+and noise_fb_filter_pct. The bench finds the units through the subcircuits of the core's netlist (xdiv.xr1,
+xdiv.xf1 and xtrim.xrs1 in its schematic, x4 in a flat extracted core), tells the filter's units by their size
+(read from cells/gulvo_trimsel.spice, 0.5 um by 40 um; the bench fails on a broken filter string, a second size
+or capacitors whose top plates are not on FB), and leaves out the dummies, whose ends share one net.
+
+## Earlier figures: the drawn core before the trim string
+
 The model bench of the whole `signoff run signoff/gulvo.toml` that the datasheet quotes, the model against the
-drawn core extracted with BOOST_EN high (the boost path in the transistors, not in the model; it is idle in steady
-state). Block parameters are from schematics. `signoff sim signoff/gulvo.toml model --corner CORNER` runs the same
-bench alone.
+drawn core extracted with BOOST_EN high, before the trim string, the trim selector and its filter: FB on its own
+divider tap, and beta(s) one pole (the FB pole below). The bench no longer runs on that core, whose ports lack
+TSEL0 to TSEL15.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -136,7 +230,7 @@ its schematic), the shunt's fine units among them, and leaves out the dummies, w
 
 `signoff sim signoff/gulvo.toml model --corner CORNER --schematic -j 2` at tt, slow_cold and fast_hot, on the
 core's schematic with the divider's trim string (fine units 1.5 um by 9 um, the end ones doubled) and the trim
-selector; the drawn core in build/layout predates the TSEL ports. The bench prints model_trim_step_mv for each of
+selector with its FB filter, the same runs as the Figures above. The bench prints model_trim_step_mv for each of
 the 15 steps from code -8 up, the VOUT step, positive as the code rises.
 
 | figure | tt | slow_cold | fast_hot |
@@ -147,26 +241,26 @@ the 15 steps from code -8 up, the VOUT step, positive as the code rises.
 | step, code +6 to +7 (mV) | 4.267 | 4.267 | 4.268 |
 | model_trim_range_up_mv, VOUT(+7) - VOUT(0) | 29.07 | 29.07 | 29.07 |
 | model_trim_range_down_mv, VOUT(0) - VOUT(-8) | 31.07 | 31.07 | 31.07 |
-| model_trim_divider_error_mv, largest \|VOUT(c)\| difference against the divider schematic's taps | 0.0018 | 0.0009 | 0.0045 |
+| model_trim_divider_error_mv, largest \|VOUT(c)\| difference against the divider schematic's taps | 0.0018 | 0.0014 | 0.0057 |
 
 The step grows from 3.77 to 4.27 mV as the tap nears THI, since VOUT goes as 1 / R_below. The corners move it by
 less than 1 uV: only r_f / r_u enters, 1.0165 to 1.0180, and only through R_p. The model agrees with the divider
-schematic's own taps to 5 uV, which checks the places of the taps, the doubled end units among them. It leaves out
+schematic's own taps to 6 uV, which checks the places of the taps, the doubled end units among them. It leaves out
 the amplifier's offset, which scales every step by (V_REF + V_OS) / V_REF, about 0.3 % at 1.3 mV, and mismatch.
 Before the fine units were widened, the same bench gave 3.64 to 4.10 mV and +27.98 / -29.98 mV with 24 plain
 units of 1 um by 6 um (r_f / r_u 1.0524 at tt).
 
 No row holds the model's trim figures; they are printed beside its other figures.
 
-Other figures of the same runs, on the schematic: model_vout_1ma_v 0.89951 / 0.89940 / 0.89964 V, lowest model
-phase margin 69.9 / 70.7 / 69.7 deg, largest PM difference model - Tian +3.07 / +3.91 / +1.32 deg, noise 157 /
-155 / 164 uV rms with the divider's units (the shunt's among them) at 39 / 45 / 28 %, bench time 27 / 32 / 25 s.
-The FB pole, 7.2 / 5.3 / 11.5 MHz, includes the trim selector's on switch and the off switches' junctions on FB,
-against 15.8 / 11.9 / 25.1 MHz in the table above, from the divider before the trim string, with FB on its own
-tap and no selector. dc_error_mv is 0.02 / 0.01 / 0.34 mV on the schematic, which has no drain strap; the extracted
-core's 1.7 to 2.0 mV above comes from the strap. The regulator deck sets VOUT, FB and FBIN by .nodeset: without it
-an operating point of the regulator deck at slow_cold and at fast_hot (at slow_cold, the first Tian point's) gave up
-gmin stepping before source stepping found it, which the bench counts as a failed run.
+The trim figures are the same as in the runs before the trim selector's FB filter, but for the divider error
+(0.0018 / 0.0009 / 0.0045 mV then). Other figures of those earlier runs, on the schematic with the selector's
+switch driving FB directly: model_vout_1ma_v 0.89951 / 0.89940 / 0.89964 V, lowest model phase margin 69.9 / 70.7
+/ 69.7 deg, largest PM difference model - Tian +3.07 / +3.91 / +1.32 deg, noise 157 / 155 / 164 uV rms with the
+divider's units (the shunt's among them) at 39 / 45 / 28 %, bench time 27 / 32 / 25 s, and an FB pole of 7.2 /
+5.3 / 11.5 MHz, against 15.8 / 11.9 / 25.1 MHz in the earlier table, from the divider before the trim string. The
+extracted core's dc_error_mv of 1.7 to 2.0 mV comes from the drain strap, which the schematic does not have.
+Without the .nodeset on VOUT, FB and FBIN, an operating point of the regulator deck at slow_cold and at fast_hot
+(at slow_cold, the first Tian point's) gave up gmin stepping before source stepping found it.
 
 ## Rows
 
