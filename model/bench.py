@@ -538,7 +538,8 @@ def noise_vectors(divider_instances):
 
 
 def regulator_deck(header, netlist, supply, noisy_instances, filter_nodes=()):
-    """The drawn core as extracted, with the sources and neighbours of benches/regulation.sp and stability.sp."""
+    """The core as signoff gives it (extracted or its schematic), with the sources and neighbours of
+    benches/regulation.sp and stability.sp."""
     loads = " ".join(f"{load * 1e-3:g}" for load in DC_LOADS_MA)
     points = [(load, cpar) for load in STABILITY_LOADS_MA for cpar in STABILITY_CPAR_PF]
     tian = []
@@ -559,7 +560,7 @@ wrdata tian_i_{index}.txt v(fbin) i(vprobe)
 destroy""")
     tian = "\n".join(tian)
     nodesets = " ".join(f"v(xcore.{node})={V_REF:g}" for node in filter_nodes)
-    return f"""gulvo model: the regulator on transistors, the drawn core extracted
+    return f"""gulvo model: the regulator on transistors, the core that signoff gives
 {header_lines(header)}* ngspice's .noise does not run with the KLU solver, which the header may select
 .option sparse
 .include "{netlist}"
