@@ -105,6 +105,13 @@ def points(output, expected):
     return [found[index] for index in range(len(expected))]
 
 
+def worst_error(values, target=trim_code.TARGET_V):
+    """The deviation from the target with the largest magnitude, with its sign."""
+    if not values:
+        raise BenchError("no trimmed values")
+    return max((value - target for value in values), key=abs)
+
+
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -134,8 +141,7 @@ def main():
     print(f"trimmed_at_trim_v = {vout[code]:.6f}")
     for value in trimmed:
         print(f"trimmed_vout_v = {value:.6f}")
-    worst = max(trimmed, key=lambda value: abs(value - trim_code.TARGET_V))
-    print(f"trimmed_error_mv = {1e3 * (worst - trim_code.TARGET_V):.4f}")
+    print(f"trimmed_error_mv = {1e3 * (worst_error(trimmed)):.4f}")
 
 
 if __name__ == "__main__":

@@ -23,16 +23,25 @@ VOUT pulls it down when VOUT falls fast. It is idle in steady state and costs 0.
    |     |          BOOST_EN --->| gulvo_boost |<------+---+ VOUT           |
    |     |            VREF ----->| comparator, |<------------+ FB           |
    |     |                       | step detect |             |              |
-   |   FBIN                      +-------------+  +----------+---+          |
-   |     :                                        | gulvo_divider |  rhigh, |
-   |    FB <--------------------------------------| TLO  FB  THI  | 36 units|
-   |                                              +--+-------+----+         |
-   +-------------------------------------------------|-------|--------------+
-   IBIAS --> gulvo_bias --IB_OTA (always)            v       v
-                 |  |---IB_CMP (WIN_EN) --> gulvo_window (2 x gulvo_comp) --FLAG_HI, FLAG_LO--+
-                 |  +---IB_SNK (TEST_EN) --> gulvo_sink (VOUT -> SGND)                       |
-   TCK, TRST_N, TEST_EN (pulled down) --> gulvo_seq --SINK_EN[2:0], WIN_EN, CHECK, MUX_SEL <---+
-                                    TDO <--'                     gulvo_testmux --> ATB pad (VOUT or VSS)
+   |   FBIN                      +-------------+  +----------+----------+   |
+   |     :                                        | gulvo_trimsel       |   |
+   |    FB <--------------------------------------| 16 switches, 1 MOhm |<- TSEL[15:0]
+   |                                              | and 0.6 pF on FB    |   |
+   |                                              +----------+----------+   |
+   |                                                         | FINE[15:0]   |
+   |                                              +----------+---------+    |
+   |                                              | gulvo_divider      |    |
+   |                                              | 36 rhigh units,    |    |
+   |                                              | 24 fine units      |    |
+   |                                              | across THI - TLO   |    |
+   |                                              +--+--------------+--+    |
+   +-------------------------------------------------|--------------|-------+
+   IBIAS --> gulvo_bias --IB_OTA (always)            v THI          v TLO
+                 |  |---IB_CMP (WIN_EN) --> gulvo_window (2 x gulvo_comp) --FLAG_HI, FLAG_LO---------------+
+                 |  +---IB_SNK (TEST_EN) --> gulvo_sink (VOUT -> SGND)                                     |
+   TCK, TRST_N, TEST_EN (pulled down) --> gulvo_logic: gulvo_seq --SINK_EN[2:0], WIN_EN, CHECK, MUX_SEL <--+
+                                    TDO <--'           gulvo_trim  TRIM[3:0] --> TSEL[15:0]
+                                                       gulvo_testmux --> ATB pad (VOUT or VSS)
 ```
 
 FB and FBIN are separate ports of gulvo_core and gulvo_analog. They are joined at the island's top level, and the

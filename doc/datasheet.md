@@ -38,16 +38,25 @@ Corners: tt (tt devices, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, resistors and
    |     |          BOOST_EN --->| gulvo_boost |<------+---+ VOUT           |
    |     |            VREF ----->| comparator, |<------------+ FB           |
    |     |                       | step detect |             |              |
-   |   FBIN                      +-------------+  +----------+---+          |
-   |     :                                        | gulvo_divider |  rhigh, |
-   |    FB <--------------------------------------| TLO  FB  THI  | 36 units|
-   |                                              +--+-------+----+         |
-   +-------------------------------------------------|-------|--------------+
-   IBIAS --> gulvo_bias --IB_OTA (always)            v       v
-                 |  |---IB_CMP (WIN_EN) --> gulvo_window (2 x gulvo_comp) --FLAG_HI, FLAG_LO--+
-                 |  +---IB_SNK (TEST_EN) --> gulvo_sink (VOUT -> SGND)                       |
-   TCK, TRST_N, TEST_EN (pulled down) --> gulvo_seq --SINK_EN[2:0], WIN_EN, CHECK, MUX_SEL <---+
-                                    TDO <--'                     gulvo_testmux --> ATB pad (VOUT or VSS)
+   |   FBIN                      +-------------+  +----------+----------+   |
+   |     :                                        | gulvo_trimsel       |   |
+   |    FB <--------------------------------------| 16 switches, 1 MOhm |<- TSEL[15:0]
+   |                                              | and 0.6 pF on FB    |   |
+   |                                              +----------+----------+   |
+   |                                                         | FINE[15:0]   |
+   |                                              +----------+---------+    |
+   |                                              | gulvo_divider      |    |
+   |                                              | 36 rhigh units,    |    |
+   |                                              | 24 fine units      |    |
+   |                                              | across THI - TLO   |    |
+   |                                              +--+--------------+--+    |
+   +-------------------------------------------------|--------------|-------+
+   IBIAS --> gulvo_bias --IB_OTA (always)            v THI          v TLO
+                 |  |---IB_CMP (WIN_EN) --> gulvo_window (2 x gulvo_comp) --FLAG_HI, FLAG_LO---------------+
+                 |  +---IB_SNK (TEST_EN) --> gulvo_sink (VOUT -> SGND)                                     |
+   TCK, TRST_N, TEST_EN (pulled down) --> gulvo_logic: gulvo_seq --SINK_EN[2:0], WIN_EN, CHECK, MUX_SEL <--+
+                                    TDO <--'           gulvo_trim  TRIM[3:0] --> TSEL[15:0]
+                                                       gulvo_testmux --> ATB pad (VOUT or VSS)
 ```
 
 FB and FBIN are joined at the island's top level; the stability benches break the loop there with a Tian probe.
@@ -68,6 +77,7 @@ FB and FBIN are joined at the island's top level; the stability benches break th
 | ATB | analog out | VOUT, then VSS, through 2 to 5 kOhm |
 | SGND | ground | return of the sink's legs only, for the tester's current reading |
 | BOOST_EN | in | boost path on when high; the chip ties it high for normal use; low leaves the first release's loop alone |
+| TRIM[3:0] | in (logic) | output trim code, two's complement, -8 to +7; 0 (unprogrammed fuses) is the untrimmed output; the logic (gulvo_trim) decodes it into TSEL[15:0], one select high, which gulvo_analog takes |
 
 Mission mode (TEST_EN low, or the pins left open): the regulator runs alone; the sink, window detector and test mux
 are off and draw no current. Test mode (TEST_EN high): the sequencer runs the self-test below.
