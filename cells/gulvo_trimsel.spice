@@ -7,7 +7,7 @@
 * from all sixteen at ff, 100 C).
 * Filter: a code change moves the selected tap by up to 30 mV at once (-8 to +7); on FB directly, the boost path's
 * release comparator takes that for a load release and pulls GATE up, and VOUT fell to 0.841 V after +7 -> -8 at
-* 0.1 mA. 1 MOhm from the switches to FB with 0.6 pF on FB makes FB move over about 1 us, which the loop follows.
+* 0.1 mA. 0.5 MOhm from the switches to FB with 1.4 pF on FB makes FB move over about 1 us, which the loop follows.
 * Most of FB's capacitance goes to VOUT, so VOUT drives FB through a capacitive divider of about one half, as the
 * resistive one does: the loop sees no new pole, and the boost path still sees VOUT's fast edges.
 .subckt gulvo_trimsel VSS VOUT FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
@@ -28,17 +28,14 @@ XN12 tap TSEL12 FINE12 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XN13 tap TSEL13 FINE13 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XN14 tap TSEL14 FINE14 VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XN15 tap TSEL15 FINE15 VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* 1 MOhm: eight rhigh units of 0.5 um by 40 um, about 130 kOhm each
+* 0.5 MOhm: four rhigh units of 0.5 um by 40 um, about 130 kOhm each
 XRS1 tap rs1 VSS rhigh w=0.5u l=40u b=0
 XRS2 rs1 rs2 VSS rhigh w=0.5u l=40u b=0
 XRS3 rs2 rs3 VSS rhigh w=0.5u l=40u b=0
-XRS4 rs3 rs4 VSS rhigh w=0.5u l=40u b=0
-XRS5 rs4 rs5 VSS rhigh w=0.5u l=40u b=0
-XRS6 rs5 rs6 VSS rhigh w=0.5u l=40u b=0
-XRS7 rs6 rs7 VSS rhigh w=0.5u l=40u b=0
-XRS8 rs7 FB VSS rhigh w=0.5u l=40u b=0
-* 0.4 pF from VOUT to FB and 0.2 pF to VSS: with the amplifier's and the boost path's gates (about 0.2 pF) on FB,
-* VOUT reaches FB through a ratio of one half at high frequency; top plates on FB
-XCtop FB VOUT cap_cmim w=16.3u l=16.3u
-XCbot FB VSS cap_cmim w=11.5u l=11.5u
+XRS4 rs3 FB VSS rhigh w=0.5u l=40u b=0
+* 0.8 pF from VOUT to FB and 0.4 pF to VSS: with the amplifier's and the boost path's gates (about 0.2 pF) on FB,
+* VOUT reaches FB through a ratio near one half at high frequency; top plates on FB. With 0.5 MOhm and the tap's own
+* 0.15 MOhm, FB moves over about 0.9 us; 0.5 MOhm with 0.2 pF each way (0.4 us) still let the release trip.
+XCtop FB VOUT cap_cmim w=23.1u l=23.1u
+XCbot FB VSS cap_cmim w=16.3u l=16.3u
 .ends gulvo_trimsel

@@ -17,16 +17,18 @@ longer and did not help.
 
 ## Fix
 
-A filter between the switches and FB (cells/gulvo_trimsel.spice): eight rhigh units (about 1 MOhm) from the switches
-to FB, 0.4 pF from FB to VOUT and 0.2 pF from FB to VSS. With the gates already on FB, VOUT reaches FB through a
-capacitive ratio of about one half, as through the resistive divider, so the loop sees no new pole (phase margin on
-the schematic went from 66.8 to 73.2 deg at worst), and the boost path still sees VOUT's edges at once; a code
-change moves FB over about a microsecond, which the loop follows. Tried first with ideal parts: 0.5 MOhm with
-0.5 pF each way left 0.03 mV, 0.5 MOhm with 0.2 pF each way 14 mV. After the fix the excursion was under 0.07 mV at
-tt, slow_cold and fast_hot on the schematic.
+A filter between the switches and FB (cells/gulvo_trimsel.spice): four rhigh units (about 0.5 MOhm) from the
+switches to FB, 0.8 pF from FB to VOUT and 0.4 pF from FB to VSS. With the gates already on FB, VOUT reaches FB
+through a capacitive ratio near one half, as through the resistive divider, so the loop sees no new pole (phase
+margin on the schematic went from 66.8 to 73.9 deg at worst), and the boost path still sees VOUT's edges at once; a
+code change moves FB over about a microsecond, which the loop follows. Tried first with ideal parts: 0.5 MOhm with
+0.5 pF each way left 0.03 mV, 0.5 MOhm with 0.2 pF each way 14 mV, 0.25 MOhm with 0.3 pF each way 15 mV. A first
+cut with 1 MOhm and 0.4 and 0.2 pF also worked; the larger capacitors and the smaller resistor were kept for their
+lower noise and smaller resistor, since the capacitors can sit over the divider. After the fix the excursion was
+under 0.07 mV at tt, slow_cold and fast_hot on the schematic.
 
 ## Cost
 
-About 600 um2 of MIM and 300 um2 of rhigh in the core, and the filter resistor's noise on FB: kT/C on 0.8 pF is about
-72 uV rms at FB, up to twice that at VOUT inside the loop's bandwidth (the output noise is an estimate that gates
-nothing; the model bench prints it).
+About 800 um2 of MIM, placed over the divider, and 100 um2 of rhigh in the core, and the filter resistor's noise
+on FB: kT/C on about 1.4 pF is about 54 uV rms at FB, up to twice that at VOUT inside the loop's bandwidth (the
+output noise is an estimate that gates nothing; the model bench prints it).
