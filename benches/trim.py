@@ -2,107 +2,105 @@
 """Command bench of the output trim, one mismatch sample at one corner a run.
 
 The drawn core (signoff's netlist for the corner and sample) with the sources and neighbours of
-benches/regulation.sp, BOOST_EN high. First run: VOUT at each of the 16 codes at the tester's trimming point, the
-nominal 1.2 V supply and 1 mA at the corner's process and temperature, from which the steps and the range, and the
-code that the tester's computation (scripts/trim_code.py) picks from VOUT at code 0. The trimming point sits in the
-middle of the supply range, so that the line regulation that is left after the trim falls on both sides of it.
-Second run, the same netlist and seed and so the same sample: that code over 1.14 to 1.32 V and
-0.1 to 5 mA, with code 0 at the trimming point again, which must read as in the first run.
+benches/regulation.sp, BOOST_EN high. The selects come from the supply through a code source, as the decoder drives
+them: TSEL[c + 8] high for code c, so that a DC sweep of the code steps through the taps, each point starting from
+the one before.
+First run: VOUT at each of the 16 codes at the tester's trimming point, the nominal 1.2 V supply and 1 mA at the
+corner's process and temperature, from which the steps and the range, and the code that the tester's computation
+(scripts/trim_code.py) picks from VOUT at code 0. The trimming point sits in the middle of the supply range, so that
+the line regulation that is left after the trim falls on both sides of it.
+Second run, the same netlist and seed and so the same sample: the first run's code sweep again, which must read the
+same, then the picked code over 0.1 to 5 mA in 0.1 mA steps at 1.14, 1.20, 1.26 and 1.32 V.
+An analysis's first operating point may reach source stepping after both gmin steppings give up, which is taken as
+a step on the way; source stepping that fails, or ngspice's fall-back to a transient, fails the run.
 Prints name = value lines; exits non-zero when a run fails or its output cannot be read.
 """
 import os
-import re
-import subprocess
 import sys
+
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import spice_run  # noqa: E402
 import trim_code  # noqa: E402
 
 TRIM_SUPPLY = 1.2
 TRIM_LOAD = 1e-3
-LINE_V = [1.14, 1.2, 1.32]
-LOADS = [0.1e-3, 0.5e-3, 1e-3, 2e-3, 5e-3]
-SAME_SAMPLE_V = 1e-6
+LOADS = (1e-4, 5e-3, 1e-4)
+SUPPLIES = (1.14, 1.32, 0.06)
+# the second run repeats the first run's code sweep: on the same sample it reads the same to rounding
+SAME_SAMPLE_V = 1e-9
 
-# From a cold start the operating point often needs ngspice's last resort, source stepping, after both gmin
-# steppings give up; those two warnings are steps on the way. Source stepping that fails ends the analysis.
-FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|doanalyses|timestep too small|no such vector|"
-                     r"source stepping failed|can't find|cannot find|unknown subckt|unable to find", re.IGNORECASE)
-RESULT = re.compile(r"^trim_point\s+(\d+)\s+(\S+)\s*$")
+BenchError = spice_run.SpiceError
 
 
-class BenchError(Exception):
-    pass
+def sweep_points(start, stop, step):
+    return int(round((stop - start) / step)) + 1
 
 
-def deck(header, netlist, supply, selects):
-    """The core at its select levels; the control block runs `selects` (code, supply, load) points."""
-    ports = " ".join(f"tsel{i}" for i in range(16))
-    lines = [f"gulvo trim bench, {len(selects)} points",
+def deck(header, netlist, control):
+    """The core with its sources, neighbours and island; `control` is the control block's body."""
+    selects = [f"Bsel{i} tsel{i} 0 V = v(vin) * u(0.5 - abs(v(code) - {i - 8}))" for i in range(16)]
+    lines = ["gulvo trim bench",
              f'.include "{header}"',
              f'.include "{netlist}"',
              f'.include "{ROOT}/benches/common.inc"',
-             f"XSOURCES vin vref ibn bench_core_sources level={supply}",
+             # the sources of bench_core_sources (benches/common.inc), here at the top so that a sweep reaches them
+             f"Vsupply vin_src 0 {TRIM_SUPPLY}",
+             "Rsupply vin_src vin 0.2",
+             "Vreference vref_src 0 0.45",
+             "Rreference vref_src vref 10k",
+             "Ibias ibn 0 1u",
+             "Rbias ibn 0 100meg",
              "XCORE vin 0 vref ibn fb fb vout tlo thi vin",
-             f"+ {ports} gulvo_core",
+             "+ " + " ".join(f"tsel{i}" for i in range(16)) + " gulvo_core",
              "XNEXT vin vref vout thi tlo ibn bench_core_next",
-             # the island as in bench_island (benches/common.inc), resistive towards 0 V so that no operating
-             # point balances with VOUT below ground; its current set by a source that the control block alters
+             # the island as bench_island, resistive towards 0 V so that no operating point balances with VOUT below
+             # ground; its current is the voltage of a source that a sweep can step
              f"Vload load_set 0 {TRIM_LOAD}",
              "Bisland vout 0 I = v(load_set) * tanh(v(vout) / 0.05)",
-             "Cpar vout 0 100p"]
-    lines += [f"Vsel{i} tsel{i} 0 0" for i in range(16)]
-    lines += [".control"]
-    for point, (code, level, load) in enumerate(selects):
-        index = code + 8
-        lines += [f"alter vsel{index} dc = {level}",
-                  f"alter v.xsources.vsupply dc = {level}",
-                  f"alter vload dc = {load}",
-                  "op",
-                  "let out = v(vout)",
-                  f'echo "trim_point {point} $&out"',
-                  "destroy",
-                  f"alter vsel{index} dc = 0"]
-    # quit here: a batch run would otherwise go on to an operating point of its own, with every select low
+             "Cpar vout 0 100p",
+             "Vcode code 0 0",
+             # each analysis's first operating point starts near regulation rather than from all zero
+             ".nodeset v(vout)=0.9 v(fb)=0.45"] + selects
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"] + control
+    # quit here: a batch run would otherwise go on to an operating point of its own
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
+# steps of 4 mV read to a few microvolts: the code sweep runs with the solver's tolerance a hundred times tighter
+# than the header's, the load and line sweep with the header's
+TIGHT = "option reltol=1e-6 vntol=1e-8"
+USUAL = "option reltol=1e-4 vntol=1e-6"
+
+
+def codes_control():
+    return [TIGHT, "dc vcode -8 7 1", "wrdata codes.txt v(vout)"]
+
+
+def trimmed_control(code):
+    return [TIGHT, "dc vcode -8 7 1", "wrdata again.txt v(vout)", "destroy", USUAL,
+            f"alter vcode dc = {code}",
+            f"dc vload {LOADS[0]:g} {LOADS[1]:g} {LOADS[2]:g} vsupply {SUPPLIES[0]:g} {SUPPLIES[1]:g} {SUPPLIES[2]:g}",
+            "wrdata trimmed.txt v(vout)"]
+
+
+def read_vout(path, count):
+    """The VOUT column of a wrdata file with its header line: exactly `count` regulated values."""
     try:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=900)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past 900 s")
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(output)
-    bad = [line for line in output.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}): {'; '.join(bad[:3])}")
-    return output
-
-
-def points(output, expected):
-    """VOUT of each asked (code, supply, load) point, in the order asked; every point exactly once."""
-    found = {}
-    for line in output.splitlines():
-        match = RESULT.match(line)
-        if not match:
-            continue
-        index = int(match.group(1))
-        if index in found or index >= len(expected):
-            raise BenchError(f"point {index} printed twice or never asked")
-        found[index] = float(match.group(2))
-    if len(found) != len(expected):
-        raise BenchError(f"{len(expected) - len(found)} of {len(expected)} points missing")
-    for index, value in found.items():
-        if not 0.3 < value < 1.4:
-            raise BenchError(f"VOUT {value} V at {expected[index]} is not a regulated output")
-    return [found[index] for index in range(len(expected))]
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}")
+    if len(header) != 2 or data.shape != (count, 2):
+        raise BenchError(f"{path}: {data.shape} values under {header}, expected {count} rows of 2 columns")
+    values = data[:, 1]
+    if not np.all(np.isfinite(values)) or np.any(values < 0.3) or np.any(values > 1.4):
+        raise BenchError(f"{path}: VOUT outside a regulated output ({values.min():.4f} to {values.max():.4f} V)")
+    return [float(value) for value in values]
 
 
 def worst_error(values, target=trim_code.TARGET_V):
@@ -120,17 +118,16 @@ def main():
     except KeyError as error:
         raise BenchError(f"signoff's environment is incomplete: {error}")
 
-    # every code at the trimming point
-    sweep = [(code, TRIM_SUPPLY, TRIM_LOAD) for code in trim_code.CODES]
-    values = points(run(folder, "codes", deck(header, netlist, TRIM_SUPPLY, sweep)), sweep)
-    vout = {code: value for (code, _, _), value in zip(sweep, values)}
+    spice_run.run_deck(folder, "codes", deck(header, netlist, codes_control()), failure=spice_run.FAILURE_AFTER_GMIN)
+    vout = dict(zip(trim_code.CODES, read_vout(os.path.join(folder, "codes.txt"), len(trim_code.CODES))))
     code = trim_code.pick(vout[0])
 
-    # the picked code over line and load, and code 0 at the trimming point again
-    check = [(0, TRIM_SUPPLY, TRIM_LOAD)] + [(code, level, load) for level in LINE_V for load in LOADS]
-    again, *trimmed = points(run(folder, "trimmed", deck(header, netlist, TRIM_SUPPLY, check)), check)
-    if abs(again - vout[0]) > SAME_SAMPLE_V:
-        raise BenchError(f"code 0 reads {again} V in the second run against {vout[0]} V: not the same sample")
+    spice_run.run_deck(folder, "trimmed", deck(header, netlist, trimmed_control(code)),
+                       failure=spice_run.FAILURE_AFTER_GMIN)
+    again = read_vout(os.path.join(folder, "again.txt"), len(trim_code.CODES))
+    if max(abs(a - b) for a, b in zip(again, vout.values())) > SAME_SAMPLE_V:
+        raise BenchError("the second run's code sweep reads other values than the first's: not the same sample")
+    trimmed = read_vout(os.path.join(folder, "trimmed.txt"), sweep_points(*LOADS) * sweep_points(*SUPPLIES))
 
     print(f"untrimmed_vout_v = {vout[0]:.6f}")
     print(f"trim_code = {code}")
@@ -139,9 +136,9 @@ def main():
     print(f"range_up_mv = {1e3 * (vout[7] - vout[0]):.4f}")
     print(f"range_down_mv = {1e3 * (vout[0] - vout[-8]):.4f}")
     print(f"trimmed_at_trim_v = {vout[code]:.6f}")
-    for value in trimmed:
-        print(f"trimmed_vout_v = {value:.6f}")
-    print(f"trimmed_error_mv = {1e3 * (worst_error(trimmed)):.4f}")
+    print(f"trimmed_vout_v = {min(trimmed):.6f}")
+    print(f"trimmed_vout_v = {max(trimmed):.6f}")
+    print(f"trimmed_error_mv = {1e3 * worst_error(trimmed):.4f}")
 
 
 if __name__ == "__main__":

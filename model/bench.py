@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import gulvo  # noqa: E402
 import loopgain  # noqa: E402
+import spice_run  # noqa: E402
 
 V_REF = 0.45
 # bench_core_sources in benches/common.inc: 0.2 Ohm in series with the supply
@@ -52,34 +53,10 @@ CORE_PORTS = (["VIN", "VSS", "VREF", "IBN", "FB", "FBIN", "VOUT", "TLO", "THI", 
 DIVIDER_PORTS = ["VOUT", "TLO", "THI", "VSS"] + [f"FINE{index}" for index in range(TRIM_SELECTS)]
 
 
-class BenchError(Exception):
-    pass
-
-
-# running ngspice
-
-# a singular matrix on the way through gmin stepping is not a failure; a step that gives up is
-FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|doanalyses|timestep too small|no such vector|"
-                     r"gmin stepping failed|source stepping failed|can't find|cannot find|unknown subckt|"
-                     r"unable to find|non-existent node", re.IGNORECASE)
-
-
-def run_deck(folder, name, text, timeout=600):
-    deck = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {timeout} s")
-    output = result.stdout + result.stderr
-    with open(log, "w") as handle:
-        handle.write(output)
-    bad = [line for line in output.splitlines() if FAILURE.search(line)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}): {'; '.join(bad[:3])}; see {log}")
-    return output
+# ngspice runs through the runner that the trim bench uses too; its error is the bench's
+BenchError = spice_run.SpiceError
+FAILURE = spice_run.FAILURE
+run_deck = spice_run.run_deck
 
 
 def read_table(path, columns):

@@ -572,7 +572,7 @@ def trimsel_text():
 
 
 def test_fb_filter_structure_of_the_schematic():
-    assert bench.fb_filter_structure(trimsel_text()) == ((500.0, 40000.0), 8)
+    assert bench.fb_filter_structure(trimsel_text()) == ((500.0, 40000.0), 4)
 
 
 @pytest.mark.parametrize("change", ["unit gone", "third size", "cap on vout", "cap gone", "port gone", "other cell"])

@@ -46,24 +46,34 @@ def test_pick_refuses_an_unregulated_output():
         trim_code.tap_position(8)
 
 
-def test_points_in_order():
-    asked = [(0, 1.2, 1e-3), (1, 1.2, 1e-3), (2, 1.14, 5e-3)]
-    output = "noise\ntrim_point 1 0.9041\ntrim_point 0 0.9002\ntrim_point 2 0.9080\n"
-    assert trim.points(output, asked) == [0.9002, 0.9041, 0.9080]
+def write(tmp_path, text):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    return str(path)
 
 
-def test_points_missing_twice_or_garbled_fail():
-    asked = [(0, 1.2, 1e-3), (1, 1.2, 1e-3)]
+def test_read_vout_in_order(tmp_path):
+    path = write(tmp_path, "v-sweep v(vout)\n-8 0.8690\n-7 0.8728\n-6 0.8767\n")
+    assert trim.read_vout(path, 3) == [0.8690, 0.8728, 0.8767]
+
+
+def test_read_vout_missing_short_garbled_or_unregulated_fail(tmp_path):
     with pytest.raises(trim.BenchError):
-        trim.points("trim_point 0 0.9\n", asked)
+        trim.read_vout(str(tmp_path / "none.txt"), 3)
     with pytest.raises(trim.BenchError):
-        trim.points("trim_point 0 0.9\ntrim_point 0 0.9\ntrim_point 1 0.9\n", asked)
+        trim.read_vout(write(tmp_path, "v-sweep v(vout)\n-8 0.8690\n-7 0.8728\n"), 3)
     with pytest.raises(trim.BenchError):
-        trim.points("trim_point 0 0.9\ntrim_point 5 0.9\n", asked)
+        trim.read_vout(write(tmp_path, "v-sweep v(vout)\n-8 0.8690\n-7 oops\n-6 0.8767\n"), 3)
     with pytest.raises(trim.BenchError):
-        trim.points("trim_point 0 0.9\ntrim_point 1 -3.8\n", asked)
+        trim.read_vout(write(tmp_path, "v-sweep v(vout)\n-8 0.8690\n-7 -3.80\n-6 0.8767\n"), 3)
     with pytest.raises(trim.BenchError):
-        trim.points("", asked)
+        trim.read_vout(write(tmp_path, "v-sweep v(vout) v(fb)\n-8 0.8690 0.45\n"), 1)
+
+
+def test_sweep_points():
+    # 0.1 to 5 mA in 0.1 mA steps, 1.14 to 1.32 V in 60 mV steps
+    assert trim.sweep_points(*trim.LOADS) == 50
+    assert trim.sweep_points(*trim.SUPPLIES) == 4
 
 
 def test_worst_error_keeps_its_sign_in_both_orders():
