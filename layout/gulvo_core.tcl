@@ -480,40 +480,85 @@ proc draw_gulvo_pass {} {
     writeall force [instance list celldef XMP] [instance list celldef XC] gulvo_pass
 }
 
-proc draw_gulvo_divider {} {
-    lay_new_cell gulvo_divider
-
-    # 38 units in one row: dummy, 36 units, dummy; column i sits at x0 + i * pitch
-    set x0 4.3
-    set pitch 2.48
-    set yr 9.2
+# a rhigh array of nx units, m rows, centred at (cx, cy); the generator's own spacing unless res_spacing is given
+proc div_rhigh {name w l nx m cx cy {spacing {}}} {
     set r [sg13g2::rhigh_defaults]
-    dict set r w 2
-    dict set r l 12
-    dict set r nx 38
+    dict set r w $w
+    dict set r l $l
+    dict set r nx $nx
+    dict set r m $m
     dict set r bar 0
     dict set r guard 0
     dict set r vias 0
     dict set r doports 0
-    magic::gencell sg13g2::rhigh XR {*}$r
-    set saved [units]
-    units microns
-    select cell XR
-    set bb [box values]
-    set dx [expr {$x0 + 18.5 * $pitch - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
-    set dy [expr {$yr - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
-    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
-    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
-    select clear
-    units {*}$saved
+    if {$spacing ne {}} {dict set r res_spacing $spacing}
+    box values 0 0 0 0
+    magic::gencell sg13g2::rhigh $name {*}$r
+    gulvo_pass_place $name $cx $cy
+    lappend ::div_defs [instance list celldef $name]
+}
 
-    # head pads, 0.3 um tall so that a via fits
+# via1 and a Metal2 pad at (x, y) on a Metal1 head or bar, and via2 up to Metal3 when asked
+proc div_up {x y {up 1}} {
+    ota_paint metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    ota_via via1 $x $y
+    if {$up} {ota_via via2 $x $y}
+}
+
+proc draw_gulvo_divider {} {
+    lay_new_cell gulvo_divider
+    set ::div_defs {}
+    array unset ::ota_defs
+
+    # main row: dummy, 36 units, dummy at a pitch of 2.48 um; columns 0 to 34 as before, then the THI-TLO
+    # region where units 19 (column 35) and 18 (column 36) stand between the fine columns, then the dummy
+    set x0 4.3
+    set pitch 2.48
+    set yr 9.2
+    for {set i 0} {$i <= 34} {incr i} {set mx($i) [expr {$x0 + $i * $pitch}]}
+    # fine columns 1.36 um apart (1 um units, 0.36 um gaps); a main and a fine unit 1.9 um apart, 0.4 um
+    # between bodies, so that their salicide-block shapes meet and clear each other's heads by 0.2 um (Sal.d)
+    set fp 1.36
+    set mf 1.9
+    set fx(0) [expr {$mx(34) + $mf}]
+    for {set c 1} {$c <= 5} {incr c} {set fx($c) [expr {$fx(0) + $c * $fp}]}
+    set mx(35) [expr {$fx(5) + $mf}]
+    set fx(6) [expr {$mx(35) + $mf}]
+    set mx(36) [expr {$fx(6) + $mf}]
+    set fx(7) [expr {$mx(36) + $mf}]
+    for {set c 8} {$c <= 12} {incr c} {set fx($c) [expr {$fx(7) + ($c - 7) * $fp}]}
+    set mx(37) [expr {$fx(12) + $mf}]
+
+    div_rhigh XR 2 12 35 0 [expr {$x0 + 17 * $pitch}] $yr
+    foreach {name col} {XR19 35 XR18 36 XRD1 37} {div_rhigh $name 2 12 1 0 $mx($col) $yr}
+
+    # fine string, two rows of 6 um units: the lower row holds the dummy XFD0 and F1 to F12 left to right,
+    # the upper row F24 to F13 left to right and the dummy XFD1, so each row has its dummy at the string's end
+    # and both rows see the same neighbours; the two rows of every column make one 12 um column like a main unit
+    # 0.16 um above the main row: the lowest fine heads' Metal2 clears the VSS strap by 0.24 um (M2.e)
+    set yc [expr {$yr + 0.16}]
+    div_rhigh XFA 1 6 6 2 [expr {($fx(0) + $fx(5)) / 2.0}] $yc 0.36
+    div_rhigh XFB 1 6 1 2 $fx(6) $yc 0.36
+    div_rhigh XFC 1 6 6 2 [expr {($fx(7) + $fx(12)) / 2.0}] $yc 0.36
+    # head rows of the fine columns: bottom, middle low, middle high, top
+    set fy(bot) [expr {$yc - 6.97}]
+    set fy(lo) [expr {$yc - 0.41}]
+    set fy(hi) [expr {$yc + 0.41}]
+    set fy(top) [expr {$yc + 6.97}]
+
+    # main head pads, 0.3 um tall so that a via fits
     set top [list [expr {$yr + 6.14}] [expr {$yr + 6.44}]]
     set bot [list [expr {$yr - 6.44}] [expr {$yr - 6.14}]]
-    for {set i 0} {$i < 38} {incr i} {
-        set x [expr {$x0 + $i * $pitch}]
+    for {set i 0} {$i <= 37} {incr i} {
         foreach y [list $top $bot] {
-            lay_paint metal1 [expr {$x - 0.98}] [lindex $y 0] [expr {$x + 0.98}] [lindex $y 1]
+            lay_paint metal1 [expr {$mx($i) - 0.98}] [lindex $y 0] [expr {$mx($i) + 0.98}] [lindex $y 1]
+        }
+    }
+    # fine head pads
+    for {set c 0} {$c <= 12} {incr c} {
+        foreach level {bot lo hi top} {
+            lay_paint metal1 [expr {$fx($c) - 0.48}] [expr {$fy($level) - 0.15}] \
+                [expr {$fx($c) + 0.48}] [expr {$fy($level) + 0.15}]
         }
     }
 
@@ -525,16 +570,18 @@ proc draw_gulvo_divider {} {
     }
 
     # series string from VSS: units 1 to 18 left to right on L, 19 to 36 right to left on U
-    # unit k's upper node is its top head for odd k within each half
+    # unit k's upper node is its top head for odd k within each half; neighbours in the main run join on
+    # Metal1, others on Metal2, but for the links of units 18 and 19 (k = 17, under the fine string's lowest
+    # Metal2) and of units 19 and 20 (k = 18, TLO, under the THI link) on Metal1
     set chain [concat $lower $upper]
     for {set k 0} {$k < 35} {incr k} {
         set a [lindex $chain $k]
         set b [lindex $chain [expr {$k + 1}]]
         set y [expr {$k % 2 == 0 ? $top : $bot}]
-        set xa [expr {$x0 + $a * $pitch}]
-        set xb [expr {$x0 + $b * $pitch}]
+        set xa $mx($a)
+        set xb $mx($b)
         if {$xa > $xb} {set t $xa; set xa $xb; set xb $t}
-        if {abs($a - $b) == 1} {
+        if {(abs($a - $b) == 1 && $a <= 34 && $b <= 34) || $k == 17 || $k == 18} {
             lay_paint metal1 [expr {$xa - 0.98}] [lindex $y 0] [expr {$xb + 0.98}] [lindex $y 1]
         } else {
             lay_paint metal2 [expr {$xa - 0.6}] [lindex $y 0] [expr {$xb + 0.6}] [lindex $y 1]
@@ -544,9 +591,32 @@ proc draw_gulvo_divider {} {
         }
     }
 
+    # shunt nodes: node n of the fine string at (column, head row); node 0 is THI, 24 TLO, 12 joins the rows
+    for {set n 1} {$n <= 11} {incr n} {
+        set fnode($n) [list $n [expr {$n + 1}] [expr {$n % 2 ? "bot" : "lo"}]]
+    }
+    for {set n 13} {$n <= 23} {incr n} {
+        set fnode($n) [list [expr {23 - $n}] [expr {24 - $n}] [expr {$n % 2 ? "top" : "hi"}]]
+    }
+    foreach n [array names fnode] {
+        lassign $fnode($n) ca cb level
+        lay_paint metal1 [expr {$fx($ca) - 0.48}] [expr {$fy($level) - 0.15}] \
+            [expr {$fx($cb) + 0.48}] [expr {$fy($level) + 0.15}]
+    }
+    # node 12: F12's upper head (column 12) to F13's lower head (column 11) on Metal2
+    set x12 [expr {$fx(12) - 0.07}]
+    ota_via via1 $x12 $fy(lo)
+    ota_via via1 $fx(11) $fy(hi)
+    ota_paint metal2 [expr {$x12 - 0.15}] [expr {$fy(lo) - 0.15}] [expr {$x12 + 0.15}] [expr {$fy(hi) + 0.15}]
+    ota_paint metal2 [expr {$fx(11) - 0.15}] [expr {$fy(hi) - 0.15}] [expr {$x12 + 0.15}] [expr {$fy(hi) + 0.15}]
+    # dummies: XFD0's heads down to the lower tie, XFD1's up to the upper one, over their own bodies
+    ota_paint metal1 [expr {$fx(0) - 0.15}] 0.4 [expr {$fx(0) + 0.15}] $fy(lo)
+    ota_paint metal1 [expr {$fx(12) - 0.15}] $fy(hi) [expr {$fx(12) + 0.15}] [expr {$yr + 8.4}]
+
     # substrate ties above and below the row, joined at both ends, no resistor more than 8 um from one
-    set xe [expr {$x0 + 37 * $pitch + 1.3}]
-    set ytie [expr {$yr + 7.8}]
+    set xe [expr {$mx(37) + 1.3}]
+    # the upper tie 0.64 um above the fine string's implant, so that magic keeps the two pSD areas apart
+    set ytie [expr {$yr + 8.1}]
     foreach y [list 0.5 $ytie] {
         lay_paint psd 2.65 $y [expr {$xe + 0.35}] [expr {$y + 0.5}]
         lay_paint psc 2.85 [expr {$y + 0.17}] [expr {$xe + 0.15}] [expr {$y + 0.33}]
@@ -557,7 +627,7 @@ proc draw_gulvo_divider {} {
     }
     foreach y [list $top $bot] {
         lay_paint metal1 2.6 [lindex $y 0] [expr {$x0 + 0.98}] [lindex $y 1]
-        lay_paint metal1 [expr {$x0 + 37 * $pitch - 0.98}] [lindex $y 0] [expr {$xe + 0.4}] [lindex $y 1]
+        lay_paint metal1 [expr {$mx(37) - 0.98}] [lindex $y 0] [expr {$xe + 0.4}] [lindex $y 1]
     }
     set x1 [expr {$x0 + $pitch}]
     lay_paint metal1 [expr {$x1 - 0.3}] 0.4 [expr {$x1 + 0.3}] [lindex $bot 1]
@@ -567,26 +637,92 @@ proc draw_gulvo_divider {} {
     lay_paint via1 2.8 0.6 [expr {$xe + 0.2}] 0.9
     lay_paint via2 2.8 0.2 [expr {$xe + 0.2}] 1.8
 
-    # taps and ends out to the pins: VOUT left, FB THI TLO right
+    # VOUT left; THI on the THI link's Metal2 out to the right edge
     set w [expr {$xe + 2.6}]
+    set ::divider_width $w
     set xv [expr {$x0 + 2 * $pitch}]
     lay_paint via1 [expr {$xv - 0.5}] [expr {[lindex $bot 0] + 0.05}] [expr {$xv + 0.5}] [expr {[lindex $bot 1] - 0.05}]
     lay_paint metal2 0 [lindex $bot 0] [expr {$xv + 0.6}] [lindex $bot 1]
-    set xf [expr {$x0 + 36 * $pitch}]
-    lay_paint via1 [expr {$xf - 0.5}] [expr {[lindex $bot 0] + 0.05}] [expr {$xf + 0.5}] [expr {[lindex $bot 1] - 0.05}]
-    lay_paint metal2 [expr {$xf - 0.6}] [lindex $bot 0] $w [lindex $bot 1]
-    lay_paint metal2 [expr {$xf - 0.6}] [lindex $top 0] $w [lindex $top 1]
-    set xt [expr {$x0 + 35 * $pitch}]
-    set yt [expr {$yr + 6.9}]
-    lay_paint metal1 [expr {$xt - 0.3}] [lindex $top 0] [expr {$xt + 0.3}] [expr {$yt + 0.4}]
-    lay_paint via1 [expr {$xt - 0.15}] [expr {$yt + 0.1}] [expr {$xt + 0.15}] [expr {$yt + 0.3}]
-    lay_paint metal2 [expr {$xt - 0.3}] $yt $w [expr {$yt + 0.4}]
+    lay_paint metal2 [expr {$mx(36) - 0.6}] [lindex $top 0] $w [lindex $top 1]
+    # the shunt's THI end (node 0, F1's upper head) rises on Metal3 to the THI link
+    div_up $fx(1) $fy(lo)
+    ota_paint metal3 [expr {$fx(1) - 0.15}] [expr {$fy(lo) - 0.15}] [expr {$fx(1) + 0.15}] [lindex $top 1]
+    ota_via via2 $fx(1) [expr {[lindex $top 0] + 0.15}]
+    # TLO: the shunt's TLO end (node 24, F24's lower head) on Metal1 in the gap beside unit 20 up to the
+    # Metal1 TLO link, and down that line to a Metal2 track out to the right edge
+    set xg [expr {$fx(0) - 0.68}]
+    set ytlo [expr {$yr + 2.8}]
+    lay_paint metal1 [expr {$xg - 0.1}] [expr {$fy(hi) - 0.15}] $fx(0) [expr {$fy(hi) + 0.15}]
+    lay_paint metal1 [expr {$xg - 0.1}] [expr {$fy(hi) - 0.15}] [expr {$xg + 0.1}] [lindex $top 1]
+    lay_paint metal1 [expr {$xg - 0.15}] [expr {$ytlo - 0.2}] [expr {$xg + 0.15}] [expr {$ytlo + 0.2}]
+    ota_via via1 $xg $ytlo
+    lay_paint metal2 [expr {$xg - 0.15}] [expr {$ytlo - 0.15}] $w [expr {$ytlo + 0.15}]
+
+    # trim selector above the row: switch k's source column sits on the riser of its fine tap, in the
+    # order of the taps along the row (FINE i is node 20 - i); each tap reaches its riser on Metal2 along
+    # its own head row, the risers climb on Metal3 to the sources, the drains join the FB rail on Metal2
+    # under the switches, and each gate rises to Metal4
+    set order {0 1 2 15 3 14 4 13 5 12 6 11 7 10 9 8}
+    set vx0 [expr {$fx(3) - 0.06}]
+    set vp 1.13
+    set cy [expr {$yr + 10.0}]
+    set yfb [expr {$cy - 0.85}]
+    set k 0
+    foreach i $order {
+        set v [expr {$vx0 + $k * $vp}]
+        set n [expr {20 - $i}]
+        if {$n == 12} {
+            set xl $x12
+            set level lo
+        } else {
+            lassign $fnode($n) ca cb level
+            set lo [expr {min($fx($ca), $fx($cb)) - 0.33}]
+            set hi [expr {max($fx($ca), $fx($cb)) + 0.33}]
+            set xl [expr {min(max($v, $lo), $hi)}]
+        }
+        set y $fy($level)
+        set straight [expr {abs($xl - $v) < 0.001}]
+        div_up $xl $y $straight
+        if {!$straight} {
+            ota_paint metal2 [expr {min($xl, $v) - 0.15}] [expr {$y - 0.15}] [expr {max($xl, $v) + 0.15}] [expr {$y + 0.15}]
+            ota_via via2 $v $y
+        }
+        ota_paint metal3 [expr {$v - 0.15}] [expr {$y - 0.15}] [expr {$v + 0.15}] [expr {$cy - 0.05}]
+        ota_fet nmos 1 0.13 1 0 XN$i [expr {$v + 0.255}] $cy 0.4
+        ota_via via2 $v [expr {$cy - 0.2}]
+        # drain down to the FB rail
+        ota_paint metal2 [expr {$v + 0.41}] [expr {$yfb - 0.15}] [expr {$v + 0.61}] [expr {$cy - 0.3}]
+        # gate up to Metal4
+        set g [expr {$v + 0.255}]
+        ota_paint metal2 [expr {$g - 0.15}] [expr {$cy + 0.755}] [expr {$g + 0.15}] [expr {$cy + 1.25}]
+        ota_paint metal3 [expr {$g - 0.15}] [expr {$cy + 0.75}] [expr {$g + 0.15}] [expr {$cy + 1.25}]
+        ota_via via2 $g [expr {$cy + 0.9}]
+        ota_via via3 $g [expr {$cy + 0.9}]
+        set gate($i) $g
+        incr k
+    }
+    ota_paint metal2 [expr {$vx0 + 0.41}] [expr {$yfb - 0.15}] $w [expr {$yfb + 0.15}]
+
+    # TSEL ports along the bottom edge in the schematic's order, TSEL0 at the right (left once the row is
+    # turned over in the core), each between two gate columns; a gate falls on Metal4 to its own Metal5
+    # track and across to its port's column, which falls to the edge
+    for {set i 0} {$i < 16} {incr i} {
+        set xp [expr {$vx0 + 0.255 + (15 - $i + 0.5) * $vp}]
+        set yt [expr {3.6 + 0.6 * $i}]
+        set g $gate($i)
+        ota_paint metal4 [expr {$g - 0.15}] [expr {$yt - 0.15}] [expr {$g + 0.15}] [expr {$cy + 1.05}]
+        ota_paint metal4 [expr {$xp - 0.15}] 0 [expr {$xp + 0.15}] [expr {$yt + 0.15}]
+        ota_paint metal5 [expr {min($g, $xp) - 0.15}] [expr {$yt - 0.15}] [expr {max($g, $xp) + 0.15}] [expr {$yt + 0.15}]
+        ota_via via4 $g $yt
+        ota_via via4 $xp $yt
+        lay_pin gulvo_divider TSEL$i [expr {$xp - 0.15}] 0 [expr {$xp + 0.15}] 1.0 metal4
+    }
 
     # name, pin's lower-left corner, bottom of its via row
     set xp [expr {$w - 2.0}]
     set pins [list VOUT 0 [lindex $bot 0] [lindex $bot 0] \
-        TLO $xp $yt $yt \
-        FB $xp [lindex $bot 0] [lindex $bot 0] \
+        TLO $xp [expr {$ytlo - 1.0}] [expr {$ytlo - 0.2}] \
+        FB $xp [expr {$yfb - 1.0}] [expr {$yfb - 0.2}] \
         THI $xp [expr {[lindex $top 1] - 2.0}] [expr {[lindex $top 1] - 0.4}]]
     foreach {name x y yv} $pins {
         lay_paint metal2 $x $yv [expr {$x + 2.0}] [expr {$yv + 0.4}]
@@ -596,7 +732,9 @@ proc draw_gulvo_divider {} {
     }
     lay_pin gulvo_divider VSS 2.6 0 [expr {$xe + 0.4}] 2.0
 
-    writeall force [instance list celldef XR] gulvo_divider
+    set defs $::div_defs
+    foreach {k d} [array get ::ota_defs] {lappend defs $d}
+    writeall force gulvo_divider {*}$defs
 }
 
 # metal4 riser from ya to yb, via3 on every y in ys
@@ -894,8 +1032,9 @@ proc draw_gulvo_core {} {
     delete
     select clear
 
-    # floorplan: divider row along the bottom, taps at the left edge; error amplifier and pass device above it
-    set divider_width 99.96
+    # floorplan: divider row along the bottom, taps at the left edge, the trim selector on top of its left end
+    # and the TSEL ports under it; error amplifier and pass device above it
+    set divider_width $::divider_width
     core_place gulvo_divider XDIV 0 0 1
     set ota_x 0
     set ota_y 22.0
@@ -932,17 +1071,20 @@ proc draw_gulvo_core {} {
     lay_paint metal4 40.0 $y1 [expr {$x2 - 4.0}] $y2
     lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.3}] [expr {$x2 - 4.4}] [expr {$y2 - 0.3}]
 
-    # VSS: the two straps joined at the left edge
+    # VSS: the two straps joined under the amplifier's right end, clear of the trim selector's Metal4
     lassign $div_vss x1 y1 x2 y2
-    set vss_x [expr {$x1 + 0.8}]
+    set vss_x 33.0
     lay_paint metal4 $vss_x $y1 [expr {$vss_x + 2.0}] [lindex $ota_vss 3]
     lay_paint via3 [expr {$vss_x + 0.3}] [expr {$y1 + 0.3}] [expr {$vss_x + 1.7}] [expr {$y2 - 0.3}]
     lay_paint via3 [expr {$vss_x + 0.3}] [expr {[lindex $ota_vss 1] + 0.3}] [expr {$vss_x + 1.7}] [expr {[lindex $ota_vss 3] - 0.3}]
 
-    # VOUT: the divider's top end rises on Metal4 into the pass device's drain strap
+    # VOUT: the divider's top end rises on Metal4 at the right edge and crosses to the pass device's VOUT pin
     lassign $div_vout x1 y1 x2 y2
     lay_paint metal4 $x1 $y1 $x2 [lindex $pass_vout 3]
     lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+    lassign $pass_vout x1 y1 x2 y2
+    lay_paint metal4 $x1 $y1 $divider_width $y2
+    lay_paint via3 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
 
     # GATE: Metal3 from the amplifier's output down the gap into the pass device's gate rail
     lassign $ota_out x1 y1 x2 y2
@@ -1000,6 +1142,9 @@ proc draw_gulvo_core {} {
     core_port TLO metal3 [core_pin gulvo_divider TLO 0 0 1 $divider_width]
     core_port THI metal3 [core_pin gulvo_divider THI 0 0 1 $divider_width]
     core_port BOOST_EN metal4 [list 0 [lindex $boost_en 1] 2.0 [lindex $boost_en 3]]
+    for {set i 0} {$i < 16} {incr i} {
+        core_port TSEL$i metal4 [core_pin gulvo_divider TSEL$i 0 0 1 $divider_width]
+    }
 
     save gulvo_core
 }
