@@ -505,6 +505,17 @@ proc div_up {x y {up 1}} {
     if {$up} {ota_via via2 $x $y}
 }
 
+# a fine tap's head at (xl, y) to its riser at (v, y): via1 there, and a Metal2 stub along the head row when
+# the riser stands elsewhere
+proc div_tap {xl v y} {
+    set straight [expr {abs($xl - $v) < 0.001}]
+    div_up $xl $y $straight
+    if {!$straight} {
+        ota_paint metal2 [expr {min($xl, $v) - 0.15}] [expr {$y - 0.15}] [expr {max($xl, $v) + 0.15}] [expr {$y + 0.15}]
+        ota_via via2 $v $y
+    }
+}
+
 proc draw_gulvo_divider {} {
     lay_new_cell gulvo_divider
     set ::div_defs {}
@@ -672,20 +683,15 @@ proc draw_gulvo_divider {} {
         set v [expr {$vx0 + $k * $vp}]
         set n [expr {20 - $i}]
         if {$n == 12} {
-            set xl $x12
-            set level lo
+            # code 0's tap: node 12 at F12's upper head, where its Metal2 link to F13 starts
+            set y $fy(lo)
+            div_tap $x12 $v $y
         } else {
             lassign $fnode($n) ca cb level
             set lo [expr {min($fx($ca), $fx($cb)) - 0.33}]
             set hi [expr {max($fx($ca), $fx($cb)) + 0.33}]
-            set xl [expr {min(max($v, $lo), $hi)}]
-        }
-        set y $fy($level)
-        set straight [expr {abs($xl - $v) < 0.001}]
-        div_up $xl $y $straight
-        if {!$straight} {
-            ota_paint metal2 [expr {min($xl, $v) - 0.15}] [expr {$y - 0.15}] [expr {max($xl, $v) + 0.15}] [expr {$y + 0.15}]
-            ota_via via2 $v $y
+            set y $fy($level)
+            div_tap [expr {min(max($v, $lo), $hi)}] $v $y
         }
         ota_paint metal3 [expr {$v - 0.15}] [expr {$y - 0.15}] [expr {$v + 0.15}] [expr {$cy - 0.05}]
         ota_fet nmos 1 0.13 1 0 XN$i [expr {$v + 0.255}] $cy 0.4
