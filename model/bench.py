@@ -35,6 +35,21 @@ NOISE_LOAD_MA = 0.1
 NOISE_CPAR_PF = 100
 CAP_FREQUENCY = 1e5
 POLE_FIT_HZ = (2e5, 2e6)
+# FB's capacitance and its high-frequency ratio are read around the crossover; the fitted beta(s) is checked against
+# the divider run from 1 kHz to 10 MHz
+FB_FIT_HZ = (2e5, 2e6)
+FB_CHECK_HZ = (1e3, 1e7)
+# the trim selector: TSEL0 to TSEL15 join FINE0 to FINE15 to FB, and the decoder drives TSEL[c + 8] for code c
+# (cells/gulvo_trimsel.spice, cells/gulvo_core.spice), so TSEL8 is code 0, the first release's FB position
+TRIM_SELECTS = 16
+CODE_ZERO_SELECT = 8
+# drop across each rhigh unit in the unit deck: a main unit of the divider drops about 25 mV at 0.9 V, a fine unit
+# about 1 mV; at tt the kit's rhigh gave r_f / r_u = 1.01706 (1.5 um by 9 um against 2 um by 12 um) with 1, 20 and
+# 25 mV across both units and with 20 mV about 0.05, 0.45 and 0.85 V, its sixth digit unchanged
+UNIT_DROP = 0.02
+CORE_PORTS = (["VIN", "VSS", "VREF", "IBN", "FB", "FBIN", "VOUT", "TLO", "THI", "BOOST_EN"]
+              + [f"TSEL{index}" for index in range(TRIM_SELECTS)])
+DIVIDER_PORTS = ["VOUT", "TLO", "THI", "VSS"] + [f"FINE{index}" for index in range(TRIM_SELECTS)]
 
 
 class BenchError(Exception):
@@ -46,7 +61,7 @@ class BenchError(Exception):
 # a singular matrix on the way through gmin stepping is not a failure; a step that gives up is
 FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|doanalyses|timestep too small|no such vector|"
                      r"gmin stepping failed|source stepping failed|can't find|cannot find|unknown subckt|"
-                     r"unable to find", re.IGNORECASE)
+                     r"unable to find|non-existent node", re.IGNORECASE)
 
 
 def run_deck(folder, name, text, timeout=600):
@@ -84,8 +99,8 @@ def read_table(path, columns):
     return data
 
 
-def tagged(output, tag, count):
-    """Values echoed by a deck as 'tag value ...'."""
+def tagged(output, tag, count, columns=None):
+    """Values echoed by a deck as 'tag value ...', `columns` values a line where given."""
     rows = []
     for line in output.splitlines():
         fields = line.split()
@@ -94,12 +109,177 @@ def tagged(output, tag, count):
                 rows.append([float(field) for field in fields[1:]])
             except ValueError:
                 raise BenchError(f"garbled line: {line}")
+            if columns is not None and len(rows[-1]) != columns:
+                raise BenchError(f"expected {columns} values in: {line}")
     if len(rows) != count:
         raise BenchError(f"expected {count} lines '{tag}', found {len(rows)}")
     values = np.array(rows)
     if not np.all(np.isfinite(values)):
         raise BenchError(f"a '{tag}' value is not a number")
     return values
+
+
+# netlists
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value such as 2u, 1.5e-6 or 3meg."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise BenchError(f"unread value: {text}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def logical_lines(text):
+    """A netlist's lines with '+' continuations joined, comments and blank lines left out."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"continuation with no line before it: {raw}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance(line):
+    """An X line: (name, nodes, cell, parameters)."""
+    fields = line.split()
+    plain = [field for field in fields[1:] if "=" not in field and field.lower() != "params:"]
+    if len(plain) < 2:
+        raise BenchError(f"unread instance line: {line}")
+    parameters = {}
+    for field in fields[1:]:
+        if "=" in field:
+            key, _, value = field.partition("=")
+            parameters[key.lower()] = value
+    return fields[0], plain[:-1], plain[-1], parameters
+
+
+def subcircuits(text):
+    """Every .subckt of a netlist: name -> (ports, instance lines)."""
+    found, current = {}, None
+    for line in logical_lines(text):
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(fields) < 2:
+                raise BenchError(f"unread subcircuit line: {line}")
+            ports = [field for field in fields[2:] if "=" not in field and field.lower() != "params:"]
+            current = fields[1].lower()
+            found[current] = (ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise BenchError(f".ends with no .subckt: {line}")
+            current = None
+        elif current is not None and keyword[:1] == "x":
+            found[current][1].append(line)
+    if current is not None:
+        raise BenchError(f"subcircuit {current} has no .ends")
+    return found
+
+
+def core_ports(netlist_text):
+    """The ports of gulvo_core in the netlist that signoff gives; they must be the ones the regulator deck wires."""
+    cells = subcircuits(netlist_text)
+    if "gulvo_core" not in cells:
+        raise BenchError("the netlist holds no gulvo_core")
+    ports = [port.upper() for port in cells["gulvo_core"][0]]
+    if ports != CORE_PORTS:
+        raise BenchError(f"gulvo_core's ports are {' '.join(ports)}, expected {' '.join(CORE_PORTS)}")
+    return ports
+
+
+def chain(edges, what):
+    """A string of equal two-terminal units from one end to the other: its nodes, and each node's place counted in
+    units from the first, a step of 1 / n between two nodes that n units join in parallel. A branch, loop or break
+    fails."""
+    parallel = {}
+    for a, b in edges:
+        pair = tuple(sorted((a, b)))
+        parallel[pair] = parallel.get(pair, 0) + 1
+    neighbours = {}
+    for a, b in parallel:
+        neighbours.setdefault(a, []).append(b)
+        neighbours.setdefault(b, []).append(a)
+    ends = sorted(node for node, near in neighbours.items() if len(near) == 1)
+    if len(ends) != 2 or any(len(near) > 2 for near in neighbours.values()) or len(parallel) != len(neighbours) - 1:
+        raise BenchError(f"the {what} is not one unbroken string")
+    path, places = [ends[0]], [0.0]
+    while len(path) < len(neighbours):
+        following = [node for node in neighbours[path[-1]] if len(path) < 2 or node != path[-2]]
+        if len(following) != 1:
+            raise BenchError(f"the {what} is not one unbroken string")
+        places.append(places[-1] + 1.0 / parallel[tuple(sorted((path[-1], following[0])))])
+        path.append(following[0])
+    if path[-1] != ends[1]:
+        raise BenchError(f"the {what} is not one unbroken string")
+    return path, places
+
+
+def divider_structure(text):
+    """The divider's two strings from its schematic: the main string from VSS to VOUT, the shunt of fine units
+    across two of its nodes, and the place of each FINE port on the shunt. Places are counted in units of each
+    string (n units in parallel count 1 / n). Dummies (both ends on one net) are left out."""
+    cells = subcircuits(text)
+    if "gulvo_divider" not in cells:
+        raise BenchError("no gulvo_divider in the divider's netlist")
+    ports, lines = cells["gulvo_divider"]
+    ports = [port.upper() for port in ports]
+    if sorted(ports) != sorted(DIVIDER_PORTS):
+        raise BenchError(f"gulvo_divider's ports are {' '.join(ports)}, expected {' '.join(DIVIDER_PORTS)}")
+    groups = {}
+    for line in lines:
+        name, nodes, cell, parameters = instance(line)
+        if cell.lower() != "rhigh" or len(nodes) != 3:
+            raise BenchError(f"the divider holds a device that is not a three-terminal rhigh: {line}")
+        if "w" not in parameters or "l" not in parameters:
+            raise BenchError(f"a divider unit without w and l: {line}")
+        a, b = nodes[0].upper(), nodes[1].upper()
+        if a == b:
+            continue
+        size = tuple(sorted((key, spice_number(value)) for key, value in parameters.items()))
+        groups.setdefault(size, []).append((a, b))
+    if len(groups) != 2:
+        raise BenchError(f"the divider has units of {len(groups)} sizes, expected main units and fine units")
+    strings = {size: chain(edges, f"string of {dict(size)} units") for size, edges in groups.items()}
+    main = [size for size, (path, _) in strings.items() if {path[0], path[-1]} == {"VSS", "VOUT"}]
+    if len(main) != 1:
+        raise BenchError("no string of one size runs from VSS to VOUT")
+    main = main[0]
+    fine = next(size for size in strings if size != main)
+
+    def from_first(path, places, first):
+        """Places counted from the end named `first`."""
+        if path[0] == first:
+            return dict(zip(path, places))
+        return {node: places[-1] - place for node, place in zip(path, places)}
+
+    main_path, main_places = strings[main]
+    main_at = from_first(main_path, main_places, "VSS")
+    fine_path, fine_places = strings[fine]
+    if fine_path[0] not in main_at or fine_path[-1] not in main_at:
+        raise BenchError("the fine string does not end on the main string")
+    low_end = min((fine_path[0], fine_path[-1]), key=lambda node: main_at[node])
+    fine_at = from_first(fine_path, fine_places, low_end)
+    high_end = fine_path[-1] if low_end == fine_path[0] else fine_path[0]
+    if "THI" not in main_at or "TLO" not in main_at:
+        raise BenchError("THI or TLO is not on the main string")
+    taps = []
+    for index in range(TRIM_SELECTS):
+        port = f"FINE{index}"
+        if port not in fine_path[1:-1]:
+            raise BenchError(f"{port} is not an inner node of the fine string")
+        taps.append(fine_at[port])
+    return {"units": main_at["VOUT"], "shunt_from": main_at[low_end], "shunt_to": main_at[high_end],
+            "fine_units": fine_at[high_end], "tap_nodes": taps, "thi": main_at["THI"], "tlo": main_at["TLO"],
+            "main_size": dict(main), "fine_size": dict(fine)}
 
 
 # decks
@@ -219,19 +399,62 @@ end
 """
 
 
+def fine_nodes(prefix="fine", code_zero_node=None):
+    """The nets of FINE0 to FINE15, PREFIX and the index; the code-0 tap named code_zero_node if given."""
+    return " ".join(code_zero_node if index == CODE_ZERO_SELECT and code_zero_node else f"{prefix}{index}"
+                    for index in range(TRIM_SELECTS))
+
+
+def code_zero_selects(high):
+    """TSEL0 to TSEL15 at trim code 0: TSEL8 on `high`, the others on 0."""
+    return " ".join(high if index == CODE_ZERO_SELECT else "0" for index in range(TRIM_SELECTS))
+
+
+def units_deck(header, structure):
+    """One main and one fine unit of the divider, each across the same drop about VREF, the bulk on VSS."""
+    def sizes(size):
+        return " ".join(f"{key}={value:g}" for key, value in size.items())
+    return f"""gulvo model: one main and one fine rhigh unit of the divider, valued by the kit's model at the corner
+{header_lines(header)}Vhigh high 0 {V_REF + UNIT_DROP / 2:g}
+Vlow low 0 {V_REF - UNIT_DROP / 2:g}
+Vmain high main 0
+XMAIN main low 0 rhigh {sizes(structure["main_size"])}
+Vfine high fine 0
+XFINE fine low 0 rhigh {sizes(structure["fine_size"])}
+.control
+op
+let r_main = (v(high) - v(low)) / i(vmain)
+let r_fine = (v(high) - v(low)) / i(vfine)
+echo "units $&r_main $&r_fine"
+.endc
+.end
+"""
+
+
 def divider_deck(header, supply):
-    return f"""gulvo model: divider alone, from its schematic, FB loaded by the error amplifier's input
+    taps = " ".join(f"$&tap{index}" for index in range(TRIM_SELECTS))
+    ratios = "\n".join(f"let tap{index} = v(fine{index}) / v(vout)" for index in range(TRIM_SELECTS))
+    return f"""gulvo model: divider alone, from its schematic, FB behind the trim selector and its filter at code 0, loaded by
+* the error amplifier's input and the boost path's release comparator as in gulvo_core
 {header_lines(header)}.include "{ROOT}/cells/gulvo_divider.spice"
+.include "{ROOT}/cells/gulvo_trimsel.spice"
 .include "{ROOT}/cells/gulvo_ota.spice"
+.include "{ROOT}/cells/gulvo_boost.spice"
 Vsupply vin 0 {supply}
 Vout vout 0 DC 0.9 AC 1
-XDIV vout tlo fb thi 0 gulvo_divider
+Vref vref 0 {V_REF}
+XDIV vout tlo thi 0 {fine_nodes()} gulvo_divider
+XTRIM 0 vout {fine_nodes()} {code_zero_selects("vin")} fb gulvo_trimsel
 XOTA vin 0 inn fb ibn out gulvo_ota
+* the boost path enabled, its gate node on the amplifier's output as in the core
+XBOOST vin 0 vout fb vref out ibn vin gulvo_boost
 Ibias ibn 0 1u
 * servo on the inverting input holds the amplifier's output at 0.6 V at DC only
 Bservo servo 0 V = v(fb) + v(out) - 0.6
 Lservo servo inn 1e9
 Cload out 0 1p
+* FB's impedance: 1 A into FB with VOUT at ac ground, in the second ac run
+Ifb 0 fb DC 0 AC 0
 .control
 set wr_singlescale
 set wr_vecnames
@@ -239,8 +462,15 @@ op
 let beta = v(fb) / v(vout)
 let resistance = v(vout) / -i(vout)
 echo "divider_dc $&beta $&resistance"
+{ratios}
+echo "divider_taps {taps}"
 ac dec 20 1k 1g
 wrdata divider_ac.txt v(fb)
+destroy
+alter @vout[acmag] = 0
+alter @ifb[acmag] = 1
+ac dec 20 1k 1g
+wrdata divider_zfb.txt v(fb)
 .endc
 .end
 """
@@ -276,7 +506,8 @@ def capacitor_deck(header, groups):
 
 
 def mismatch_deck(header, supply):
-    lines = ["gulvo model: mismatch of the error amplifier and the divider, one draw per copy, from the schematics",
+    lines = ["gulvo model: mismatch of the error amplifier and the divider, one draw per copy, from the schematics;",
+             "* each divider's FINE8, trim code 0's tap, is its FB",
              header_lines(header).strip(),
              f'.include "{ROOT}/cells/gulvo_ota.spice"',
              f'.include "{ROOT}/cells/gulvo_divider.spice"',
@@ -287,7 +518,8 @@ def mismatch_deck(header, supply):
         lines.append(f"XOTA{index} vin 0 inn{index} inp ibn{index} out{index} gulvo_ota")
         lines.append(f"Ibias{index} ibn{index} 0 1u")
         lines.append(f"Vshift{index} out{index} inn{index} 0.15")
-        lines.append(f"XDIV{index} vout tlo{index} fb{index} thi{index} 0 gulvo_divider")
+        lines.append(f"XDIV{index} vout tlo{index} thi{index} 0 {fine_nodes(f'fine{index}_', f'fb{index}')} "
+                     "gulvo_divider")
     lines += [".control", "op"]
     for index in range(MISMATCH_COPIES):
         lines.append(f"let offset = v(inp) - v(inn{index})")
@@ -305,8 +537,9 @@ def noise_vectors(divider_instances):
             + [f"onoise_r.xsources.{name}" for name in BENCH_RESISTORS])
 
 
-def regulator_deck(header, netlist, supply, divider_instances):
-    """The drawn core as extracted, with the sources and neighbours of benches/regulation.sp and stability.sp."""
+def regulator_deck(header, netlist, supply, noisy_instances, filter_nodes=()):
+    """The core as signoff gives it (extracted or its schematic), with the sources and neighbours of
+    benches/regulation.sp and stability.sp."""
     loads = " ".join(f"{load * 1e-3:g}" for load in DC_LOADS_MA)
     points = [(load, cpar) for load in STABILITY_LOADS_MA for cpar in STABILITY_CPAR_PF]
     tian = []
@@ -326,18 +559,25 @@ ac dec 20 100 1g
 wrdata tian_i_{index}.txt v(fbin) i(vprobe)
 destroy""")
     tian = "\n".join(tian)
-    return f"""gulvo model: the regulator on transistors, the drawn core extracted
+    nodesets = " ".join(f"v(xcore.{node})={V_REF:g}" for node in filter_nodes)
+    return f"""gulvo model: the regulator on transistors, the core that signoff gives
 {header_lines(header)}* ngspice's .noise does not run with the KLU solver, which the header may select
 .option sparse
 .include "{netlist}"
 .include "{ROOT}/benches/common.inc"
 .param iload=1m cpar=100p vac=1 iac=0 supply={supply}
 XSOURCES vin vref ibn bench_core_sources level={{supply}}
-XCORE vin 0 vref ibn fb fbin vout tlo thi vin gulvo_core
+* BOOST_EN on VIN; TSEL8 on VIN, trim code 0
+XCORE vin 0 vref ibn fb fbin vout tlo thi vin {code_zero_selects("vin")} gulvo_core
 XNEXT vin vref vout thi tlo ibn bench_core_next
 XISLAND vout bench_island iload={{iload}} cpar={{cpar}}
 Vprobe fb fbin DC 0 AC {{vac}}
 Iprobe 0 fbin DC 0 AC {{iac}}
+* without it, the operating point of the first Tian point at slow_cold, on the core's schematic with the shunt's
+* doubled end units, gave up gmin stepping before source stepping found it
+* the FB filter's inner nets, which carry no DC current, sit at FB's level; without them the operating points at
+* 5 mA gave up gmin stepping before source stepping found them, at tt on the core's schematic
+.nodeset v(vout)=0.9 v(fb)=0.45 v(fbin)=0.45 {nodesets}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -372,7 +612,7 @@ noise v(vout) vprobe dec 20 10 10meg 1
 let total = noise2.onoise_total
 echo "regulator_noise $&total"
 setplot noise1
-wrdata noise_spectrum.txt {" ".join(noise_vectors(divider_instances))}
+wrdata noise_spectrum.txt {" ".join(noise_vectors(noisy_instances))}
 .endc
 .end
 """
@@ -447,13 +687,75 @@ def fit_pass(folder, supply, c_c_schematic):
                             supply - np.array(gates), np.array(c_gp), np.array(c_gd))
 
 
+def divider_taps(output):
+    """FINE0 to FINE15 over VOUT in the divider's schematic; each must lie between 0 and 1."""
+    taps = tagged(output, "divider_taps", 1, TRIM_SELECTS)[0]
+    if len(taps) != TRIM_SELECTS or np.any(taps <= 0) or np.any(taps >= 1):
+        raise BenchError(f"divider taps {taps} are not {TRIM_SELECTS} ratios between 0 and 1")
+    return taps
+
+
+def fit_trim(structure, output):
+    """The trim string: the divider schematic's structure and r_f / r_u from the unit deck."""
+    r_main, r_fine = tagged(output, "units", 1, 2)[0]
+    if r_main <= 0 or r_fine <= 0:
+        raise BenchError(f"rhigh units of {r_main} and {r_fine} Ohm")
+    trim = gulvo.TrimString(structure["units"], structure["shunt_from"], structure["shunt_to"],
+                            structure["fine_units"], tuple(structure["tap_nodes"]), CODE_ZERO_SELECT,
+                            float(r_fine / r_main))
+    return trim, float(r_main), float(r_fine)
+
+
+def fb_filter(frequency, impedance):
+    """R_th and C_FB of FB with VOUT at ac ground: its admittance Y = 1 / R_th + s C_FB. R_th from Re Y at the lowest
+    frequency, C_FB from Im Y / w over FB_FIT_HZ (around the crossover)."""
+    admittance = 1 / np.asarray(impedance)
+    band = (frequency >= FB_FIT_HZ[0]) & (frequency <= FB_FIT_HZ[1])
+    if band.sum() < 3:
+        raise BenchError("too few points in FB's fit band")
+    conductance = admittance[0].real
+    capacitance = float(np.median(admittance[band].imag / (2 * np.pi * frequency[band])))
+    if not (conductance > 0 and capacitance > 0):
+        raise BenchError(f"FB's admittance {admittance[0]:.4g} S and {capacitance:.4g} F are not an RC")
+    return float(1 / conductance), capacitance
+
+
+def compensated_divider(frequency, response, beta_dc, tau):
+    """beta_hf of beta(s) = (beta_dc + s tau beta_hf) / (1 + s tau) with beta_dc and tau given: beta (1 + s tau) -
+    beta_dc = s tau beta_hf, least squares over FB_FIT_HZ."""
+    band = (frequency >= FB_FIT_HZ[0]) & (frequency <= FB_FIT_HZ[1])
+    if band.sum() < 3:
+        raise BenchError("too few points in FB's fit band")
+    s = 2j * np.pi * frequency[band]
+    left = response[band] * (1 + s * tau) - beta_dc
+    right = s * tau
+    beta_hf = float(np.sum((np.conj(right) * left).real) / np.sum(abs(right) ** 2))
+    if not 0 < beta_hf < 1:
+        raise BenchError(f"FB's high-frequency ratio {beta_hf:.4g} is not between 0 and 1")
+    return beta_hf
+
+
 def fit_divider(folder, output, sigma_beta):
-    beta, resistance = tagged(output, "divider_dc", 1)[0]
-    data = read_table(os.path.join(folder, "divider_ac.txt"), 3)
-    pole = pole_from_phase(data[:, 0], complex_columns(data, 1))
+    """beta and R_DIV from the operating point; tau = R_th C_FB from FB's impedance, beta_hf from the transfer.
+    Returns the Divider, R_th, C_FB and the fit's largest error against the transfer, relative, over FB_CHECK_HZ."""
+    beta, resistance = tagged(output, "divider_dc", 1, 2)[0]
     if not 0 < beta < 1 or resistance <= 0:
         raise BenchError(f"divider ratio {beta} or resistance {resistance} out of range")
-    return gulvo.Divider(float(beta), float(resistance), pole, sigma_beta)
+    transfer = read_table(os.path.join(folder, "divider_ac.txt"), 3)
+    impedance = read_table(os.path.join(folder, "divider_zfb.txt"), 3)
+    if transfer.shape != impedance.shape or np.any(transfer[:, 0] != impedance[:, 0]):
+        raise BenchError("FB's transfer and impedance runs do not share their frequencies")
+    frequency, response = transfer[:, 0], complex_columns(transfer, 1)
+    r_th, c_fb = fb_filter(frequency, complex_columns(impedance, 1))
+    tau = r_th * c_fb
+    beta_hf = compensated_divider(frequency, response, float(beta), tau)
+    divider = gulvo.Divider(float(beta), float(resistance), beta_hf, tau, sigma_beta)
+    check = (frequency >= FB_CHECK_HZ[0]) & (frequency <= FB_CHECK_HZ[1])
+    if check.sum() < 3:
+        raise BenchError("too few points in FB's check band")
+    fitted = divider.transfer(2j * np.pi * frequency[check])
+    error = float(np.max(abs(fitted - response[check]) / abs(response[check])))
+    return divider, r_th, c_fb, error
 
 
 def net(node):
@@ -462,8 +764,9 @@ def net(node):
 
 def core_parasitics(netlist_text):
     """cap_cmim units of the extracted core and its wiring capacitance around GATE and VOUT."""
-    # the boost path's sensing capacitor has its top plate on VOUT; every other unit is the Miller array's
-    units = [unit for unit in cmim_lines(netlist_text) if net(unit[0]) != "VOUT"]
+    # the boost path's sensing capacitor has its top plate on VOUT, and the trim selector's filter capacitors have
+    # theirs on FB; every other unit is the Miller array's
+    units = [unit for unit in cmim_lines(netlist_text) if net(unit[0]) not in ("VOUT", "FB")]
     if not units:
         raise BenchError("no Miller cap_cmim in the extracted netlist")
     gate_nets = {net(top) for top, _, _, _ in units}
@@ -493,7 +796,7 @@ def core_parasitics(netlist_text):
 
 
 def fit_mismatch(output):
-    values = tagged(output, "mismatch", MISMATCH_COPIES)
+    values = tagged(output, "mismatch", MISMATCH_COPIES, 2)
     return float(np.std(values[:, 0], ddof=1)), float(np.std(values[:, 1], ddof=1))
 
 
@@ -511,9 +814,10 @@ def tian_margins(folder, index):
     return pm, ugf
 
 
-def noise_shares(folder, divider_instances):
-    """Output noise integrated from 10 Hz to 10 MHz, and the shares of the divider's resistors and the bench's sources."""
-    names = noise_vectors(divider_instances)
+def noise_shares(folder, divider_instances, filter_instances):
+    """Output noise integrated from 10 Hz to 10 MHz, and the shares of the divider's rhigh units, of FB's filter's
+    rhigh units and of the bench's source resistors, in % of the total power."""
+    names = noise_vectors(divider_instances + filter_instances)
     data = read_table(os.path.join(folder, "noise_spectrum.txt"), len(names) + 1)
     frequency = data[:, 0]
     if frequency[0] > 10 * 1.001 or frequency[-1] < 10e6 * 0.999:
@@ -523,18 +827,114 @@ def noise_shares(folder, divider_instances):
         return float(np.trapezoid(data[:, column] ** 2, frequency))
 
     total = power(1)
+    first_filter = 2 + len(divider_instances)
+    first_bench = first_filter + len(filter_instances)
     divider = sum(power(2 + index) for index in range(len(divider_instances)))
-    bench = sum(power(2 + len(divider_instances) + index) for index in range(len(BENCH_RESISTORS)))
+    fb_filter = sum(power(first_filter + index) for index in range(len(filter_instances)))
+    bench = sum(power(first_bench + index) for index in range(len(BENCH_RESISTORS)))
     if total <= 0:
         raise BenchError("the output noise is zero")
     if divider <= 0:
         raise BenchError("the divider's resistors make no noise in this run")
-    return math.sqrt(total), 100 * divider / total, 100 * bench / total
+    if filter_instances and fb_filter <= 0:
+        raise BenchError("the FB filter's resistors make no noise in this run")
+    return math.sqrt(total), 100 * divider / total, 100 * fb_filter / total, 100 * bench / total
+
+
+def unit_size(parameters):
+    """(w, l) of a resistor unit in nm, to compare sizes written in any SPICE form."""
+    if "w" not in parameters or "l" not in parameters:
+        raise BenchError(f"an rhigh unit without w and l: {parameters}")
+    return tuple(round(spice_number(parameters[key]) * 1e9, 3) for key in ("w", "l"))
+
+
+def rhigh_units(netlist_text):
+    """Every rhigh unit in gulvo_core, through the subcircuits that the netlist defines: its path (x4 in the flat
+    extracted core, xdiv.xr1 in its schematic), its two ends and its size. An end on a port of gulvo_core keeps the
+    port's name (FB); an inner net is named by its path from gulvo_core (xtrim.rs1). A unit with both ends on one net
+    (a dummy) is left out: it makes no noise."""
+    cells = subcircuits(netlist_text)
+    if "gulvo_core" not in cells:
+        raise BenchError("the netlist holds no gulvo_core")
+    found = []
+
+    def walk(cell, prefix, nets, depth):
+        if depth > 20:
+            raise BenchError(f"subcircuits nest deeper than 20 levels at {prefix}")
+
+        def resolve(node):
+            return nets.get(node.upper(), prefix + node.lower())
+
+        for line in cells[cell][1]:
+            name, nodes, model, parameters = instance(line)
+            model = model.lower()
+            if model == "rhigh":
+                if len(nodes) != 3:
+                    raise BenchError(f"unread rhigh line: {line}")
+                ends = (resolve(nodes[0]), resolve(nodes[1]))
+                if ends[0] != ends[1]:
+                    found.append((prefix + name.lower(), ends, unit_size(parameters)))
+            elif model in cells:
+                ports = cells[model][0]
+                if len(ports) != len(nodes):
+                    raise BenchError(f"{name} has {len(nodes)} nodes for the {len(ports)} ports of {model}")
+                walk(model, f"{prefix}{name.lower()}.",
+                     {port.upper(): resolve(node) for port, node in zip(ports, nodes)}, depth + 1)
+
+    walk("gulvo_core", "", {port.upper(): port.upper() for port in cells["gulvo_core"][0]}, 0)
+    return found
 
 
 def rhigh_instances(netlist_text):
-    return [line.split()[0].lower() for line in netlist_text.splitlines()
-            if line[:1].upper() == "X" and " rhigh " in f" {line} "]
+    """Paths from gulvo_core to every rhigh unit in it that can make noise."""
+    return [path for path, _, _ in rhigh_units(netlist_text)]
+
+
+def fb_filter_structure(text):
+    """The trim selector's filter from its schematic: its rhigh units, all of one size, in one string from the
+    switches' common node to FB, and its cap_cmim units with their top plates on FB. Returns the units' size (w, l
+    in nm) and their number."""
+    cells = subcircuits(text)
+    if "gulvo_trimsel" not in cells:
+        raise BenchError("no gulvo_trimsel in the trim selector's netlist")
+    ports, lines = cells["gulvo_trimsel"]
+    expected = (["VSS", "VOUT"] + [f"FINE{index}" for index in range(TRIM_SELECTS)]
+                + [f"TSEL{index}" for index in range(TRIM_SELECTS)] + ["FB"])
+    if [port.upper() for port in ports] != expected:
+        raise BenchError(f"gulvo_trimsel's ports are {' '.join(ports)}, expected {' '.join(expected)}")
+    sizes, edges = set(), []
+    for line in lines:
+        name, nodes, model, parameters = instance(line)
+        if model.lower() == "rhigh":
+            if len(nodes) != 3:
+                raise BenchError(f"unread rhigh line: {line}")
+            sizes.add(unit_size(parameters))
+            edges.append((nodes[0].upper(), nodes[1].upper()))
+    if len(sizes) != 1:
+        raise BenchError(f"the FB filter has rhigh units of {len(sizes)} sizes, expected one")
+    path, _ = chain(edges, "FB filter")
+    if "FB" not in (path[0], path[-1]):
+        raise BenchError("the FB filter's string does not end on FB")
+    caps = cmim_lines(text)
+    if len(caps) != 2 or any(top.upper() != "FB" for top, _, _, _ in caps):
+        raise BenchError("the FB filter does not have two cap_cmim units with their top plates on FB")
+    if {bottom.upper() for _, bottom, _, _ in caps} != {"VOUT", "VSS"}:
+        raise BenchError("the FB filter's capacitors do not go to VOUT and to VSS")
+    return sizes.pop(), len(edges)
+
+
+def split_rhigh(units, filter_size):
+    """The divider's units and the FB filter's units (by the filter's unit size) of rhigh_units, and the filter's
+    inner nets (not ports of gulvo_core), which the regulator deck sets near V_REF to start its operating point."""
+    divider = [path for path, _, size in units if size != filter_size]
+    fb_filter = [path for path, _, size in units if size == filter_size]
+    inner = sorted({end for _, ends, size in units if size == filter_size for end in ends
+                    if end not in CORE_PORTS})
+    if not divider:
+        raise BenchError("the core holds no divider units")
+    if not fb_filter:
+        raise BenchError("the core holds no FB filter units")
+    return divider, fb_filter, inner
 
 
 # the bench
@@ -571,28 +971,36 @@ def main():
         netlist_text = handle.read()
     with open(os.path.join(ROOT, "cells", "gulvo_pass.spice")) as handle:
         schematic_units = cmim_lines(handle.read())
+    with open(os.path.join(ROOT, "cells", "gulvo_divider.spice")) as handle:
+        structure = divider_structure(handle.read())
+    with open(os.path.join(ROOT, "cells", "gulvo_trimsel.spice")) as handle:
+        filter_size, _ = fb_filter_structure(handle.read())
+    core_ports(netlist_text)
 
     # block runs, schematics
     units, c_between, c_gate_wire, c_out_wire = core_parasitics(netlist_text)
     capacitance = tagged(run_deck(folder, "capacitors", capacitor_deck(header, {"ext": units, "sch": schematic_units})),
-                         "capacitance", 2)
+                         "capacitance", 2, 1)
     c_c_extracted, c_c_schematic = float(capacitance[0][0]), float(capacitance[1][0])
     run_deck(folder, "ota", ota_deck(header, supply))
     run_deck(folder, "pass", pass_deck(header, supply))
     divider_output = run_deck(folder, "divider", divider_deck(header, supply))
+    trim, r_main, r_fine = fit_trim(structure, run_deck(folder, "units", units_deck(header, structure)))
+    taps = divider_taps(divider_output)
     sigma_offset, sigma_beta = fit_mismatch(
         run_deck(folder, "mismatch", mismatch_deck(mismatch_header(header, folder), supply)))
 
     ota = fit_ota(folder, supply)
     device = fit_pass(folder, supply, c_c_schematic)
-    divider = fit_divider(folder, divider_output, sigma_beta)
+    divider, r_th, c_fb, fb_fit_error = fit_divider(folder, divider_output, sigma_beta)
     core = gulvo.Core(ota, device, divider, c_c_extracted + c_between, c_gate_wire, c_out_wire, V_REF, sigma_offset)
 
     # the regulator, transistors
-    divider_instances = rhigh_instances(netlist_text)
-    output = run_deck(folder, "regulator", regulator_deck(header, netlist, supply, divider_instances))
-    dc = tagged(output, "regulator_dc", len(DC_LOADS_MA))
-    line = tagged(output, "regulator_line", 2)
+    divider_instances, filter_instances, filter_nodes = split_rhigh(rhigh_units(netlist_text), filter_size)
+    output = run_deck(folder, "regulator", regulator_deck(header, netlist, supply, divider_instances + filter_instances,
+                                                          filter_nodes))
+    dc = tagged(output, "regulator_dc", len(DC_LOADS_MA), 3)
+    line = tagged(output, "regulator_line", 2, 2)
 
     def supply_at(load):
         return supply - SUPPLY_RESISTANCE * (load + V_REF / divider.beta / divider.resistance)
@@ -631,16 +1039,29 @@ def main():
                 ("vout_3sigma_mv", 3e3 * gulvo.sigma_vout(core, v_out))]
     figures.append(("min_load_ua", 1e6 * gulvo.minimum_load(core, 100e-12, supply)))
 
-    noise, divider_share, bench_share = noise_shares(folder, divider_instances)
-    figures += [("noise_uvrms", 1e6 * noise), ("noise_divider_pct", divider_share), ("noise_bench_pct", bench_share)]
+    noise, divider_share, filter_share, bench_share = noise_shares(folder, divider_instances, filter_instances)
+    figures += [("noise_uvrms", 1e6 * noise), ("noise_divider_pct", divider_share),
+                ("noise_fb_filter_pct", filter_share), ("noise_bench_pct", bench_share)]
 
     point = gulvo.operating_point(core, 0.1e-3, supply_at(0.1e-3))
     terms = gulvo.small_signal(core, point, 100e-12)
     p1, p2, zero = gulvo.poles_and_zero(terms)
     figures += [("beta", divider.beta), ("c_c_pf", core.c_c * 1e12), ("g_ma_us", terms.g_ma * 1e6),
                 ("g_mp_0p1ma_ms", terms.g_mp * 1e3), ("mirror_pole_mhz", ota.mirror_pole_hz / 1e6),
-                ("fb_pole_mhz", divider.pole_hz / 1e6), ("p1_0p1ma_100pf_khz", p1 / 1e3),
+                ("fb_beta_hf", divider.beta_hf), ("fb_tau_us", divider.tau * 1e6),
+                ("fb_corner_khz", 1e-3 / (2 * np.pi * divider.tau)), ("fb_r_th_mohm", r_th / 1e6),
+                ("fb_c_pf", c_fb * 1e12), ("fb_fit_error_pct", 100 * fb_fit_error), ("p1_0p1ma_100pf_khz", p1 / 1e3),
                 ("p2_0p1ma_100pf_mhz", p2 / 1e6), ("rhp_zero_0p1ma_mhz", zero / 1e6)]
+
+    # trim: VOUT(c) = V_REF R_total / R_below(c), against the divider schematic's taps, V_REF / (V_FINE / V_OUT)
+    codes = list(trim.codes())
+    model_levels = np.array([trim.vout(code, V_REF) for code in codes])
+    divider_levels = V_REF / taps
+    figures += [("model_trim_step_mv", 1e3 * step) for step in trim.steps(V_REF)]
+    figures += [("model_trim_range_up_mv", 1e3 * (trim.vout(codes[-1], V_REF) - trim.vout(0, V_REF))),
+                ("model_trim_range_down_mv", 1e3 * (trim.vout(0, V_REF) - trim.vout(codes[0], V_REF))),
+                ("model_trim_divider_error_mv", 1e3 * worst_difference(model_levels, divider_levels)),
+                ("r_unit_kohm", r_main / 1e3), ("fine_unit_ratio", trim.ratio)]
     figures.append(("bench_seconds", time.time() - started))
 
     for name, value in figures:
@@ -653,11 +1074,11 @@ def main():
         writer.writerow(["iload_ma", "cpar_pf", "pm_model_deg", "pm_tian_deg"])
         writer.writerows(points)
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
-        json.dump(parameters(core, supply), handle, indent=1)
+        json.dump(parameters(core, trim, supply), handle, indent=1)
     return 0
 
 
-def parameters(core, supply):
+def parameters(core, trim, supply):
     """The fitted model, for the maps drawn outside CI."""
     def plain(value):
         return value.tolist() if isinstance(value, np.ndarray) else value
@@ -665,6 +1086,7 @@ def parameters(core, supply):
             "ota": {key: plain(value) for key, value in vars(core.ota).items()},
             "device": {key: plain(value) for key, value in vars(core.device).items()},
             "divider": vars(core.divider),
+            "trim": {key: list(value) if isinstance(value, tuple) else value for key, value in vars(trim).items()},
             "core": {key: plain(getattr(core, key)) for key in ("c_c", "c_gate_wire", "c_out_wire", "v_ref",
                                                                    "sigma_offset")}}
 
