@@ -480,8 +480,9 @@ proc draw_gulvo_pass {} {
     writeall force [instance list celldef XMP] [instance list celldef XC] gulvo_pass
 }
 
-# a rhigh array of nx units, m rows, centred at (cx, cy); the generator's own spacing unless res_spacing is given
-proc div_rhigh {name w l nx m cx cy {spacing {}}} {
+# a rhigh array of nx units, m rows, centred at (cx, cy); the generator's own spacing unless res_spacing is given;
+# turned a quarter turn when asked, so that its bodies run along x
+proc div_rhigh {name w l nx m cx cy {spacing {}} {turn 0}} {
     set r [sg13g2::rhigh_defaults]
     dict set r w $w
     dict set r l $l
@@ -494,6 +495,11 @@ proc div_rhigh {name w l nx m cx cy {spacing {}}} {
     if {$spacing ne {}} {dict set r res_spacing $spacing}
     box values 0 0 0 0
     magic::gencell sg13g2::rhigh $name {*}$r
+    if {$turn} {
+        select cell $name
+        clockwise 90
+        select clear
+    }
     gulvo_pass_place $name $cx $cy
     lappend ::div_defs [instance list celldef $name]
 }
@@ -516,6 +522,15 @@ proc div_tap {xl v y} {
     }
 }
 
+# via1 to via4 stacked at (x, y), from a Metal1 head up to Metal5
+proc div_stack {x y} {
+    foreach layer {metal2 metal3 metal4} {
+        ota_paint $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
+    ota_paint metal5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    foreach via {via1 via2 via3 via4} {ota_via $via $x $y}
+}
+
 proc draw_gulvo_divider {} {
     lay_new_cell gulvo_divider
     set ::div_defs {}
@@ -527,35 +542,39 @@ proc draw_gulvo_divider {} {
     set pitch 2.48
     set yr 9.2
     for {set i 0} {$i <= 34} {incr i} {set mx($i) [expr {$x0 + $i * $pitch}]}
-    # fine columns 1.36 um apart (1 um units, 0.36 um gaps); a main and a fine unit 1.9 um apart, 0.4 um
-    # between bodies, so that their salicide-block shapes meet and clear each other's heads by 0.2 um (Sal.d)
-    set fp 1.36
-    set mf 1.9
+    # fine columns 1.74 um apart (1.5 um units, 0.24 um gaps: poly, head metal and contacts clear, and the
+    # salicide blocks merge); a main and a fine unit 2.15 um apart, 0.4 um between bodies, so that their
+    # salicide-block shapes meet and clear each other's heads by 0.28 um (Sal.e). Six fine columns, unit 19,
+    # two fine columns, unit 18, six fine columns: the string's centre is the pair's centre
+    set fp 1.74
+    set mf 2.15
     set fx(0) [expr {$mx(34) + $mf}]
     for {set c 1} {$c <= 5} {incr c} {set fx($c) [expr {$fx(0) + $c * $fp}]}
     set mx(35) [expr {$fx(5) + $mf}]
     set fx(6) [expr {$mx(35) + $mf}]
-    set mx(36) [expr {$fx(6) + $mf}]
-    set fx(7) [expr {$mx(36) + $mf}]
-    for {set c 8} {$c <= 12} {incr c} {set fx($c) [expr {$fx(7) + ($c - 7) * $fp}]}
-    set mx(37) [expr {$fx(12) + $mf}]
+    set fx(7) [expr {$fx(6) + $fp}]
+    set mx(36) [expr {$fx(7) + $mf}]
+    set fx(8) [expr {$mx(36) + $mf}]
+    for {set c 9} {$c <= 13} {incr c} {set fx($c) [expr {$fx(8) + ($c - 8) * $fp}]}
+    set mx(37) [expr {$fx(13) + $mf}]
 
     div_rhigh XR 2 12 35 0 [expr {$x0 + 17 * $pitch}] $yr
     foreach {name col} {XR19 35 XR18 36 XRD1 37} {div_rhigh $name 2 12 1 0 $mx($col) $yr}
 
-    # fine string, two rows of 6 um units: the lower row holds the dummy XFD0 and F1 to F12 left to right,
-    # the upper row F24 to F13 left to right and the dummy XFD1, so each row has its dummy at the string's end
-    # and both rows see the same neighbours; the two rows of every column make one 12 um column like a main unit
-    # 0.16 um above the main row: the lowest fine heads' Metal2 clears the VSS strap by 0.24 um (M2.e)
-    set yc [expr {$yr + 0.16}]
-    div_rhigh XFA 1 6 6 2 [expr {($fx(0) + $fx(5)) / 2.0}] $yc 0.36
-    div_rhigh XFB 1 6 1 2 $fx(6) $yc 0.36
-    div_rhigh XFC 1 6 6 2 [expr {($fx(7) + $fx(12)) / 2.0}] $yc 0.36
+    # fine string, two rows of 9 um units: the lower row holds the dummy XFD0, the twins F1A F1B and F2 to F12
+    # left to right, the upper row the twins F24A F24B, F23 to F13 and the dummy XFD1, so each row has its dummy
+    # at the string's end and the twins stand side by side; a column holds F k under F 24 - k, but for the end
+    # columns with a dummy or a twin. The lowest heads 2.4 um up: their Metal2 clears the VSS strap by 0.25 um
+    # (M2.e); the top heads 22.34 um up, 3.8 um above the row's upper tie, which stops short of the string
+    set yc 12.37
+    div_rhigh XFA 1.5 9 6 2 [expr {($fx(0) + $fx(5)) / 2.0}] $yc 0.24
+    div_rhigh XFB 1.5 9 2 2 [expr {($fx(6) + $fx(7)) / 2.0}] $yc 0.24
+    div_rhigh XFC 1.5 9 6 2 [expr {($fx(8) + $fx(13)) / 2.0}] $yc 0.24
     # head rows of the fine columns: bottom, middle low, middle high, top
-    set fy(bot) [expr {$yc - 6.97}]
+    set fy(bot) [expr {$yc - 9.97}]
     set fy(lo) [expr {$yc - 0.41}]
     set fy(hi) [expr {$yc + 0.41}]
-    set fy(top) [expr {$yc + 6.97}]
+    set fy(top) [expr {$yc + 9.97}]
 
     # main head pads, 0.3 um tall so that a via fits
     set top [list [expr {$yr + 6.14}] [expr {$yr + 6.44}]]
@@ -566,10 +585,10 @@ proc draw_gulvo_divider {} {
         }
     }
     # fine head pads
-    for {set c 0} {$c <= 12} {incr c} {
+    for {set c 0} {$c <= 13} {incr c} {
         foreach level {bot lo hi top} {
-            lay_paint metal1 [expr {$fx($c) - 0.48}] [expr {$fy($level) - 0.15}] \
-                [expr {$fx($c) + 0.48}] [expr {$fy($level) + 0.15}]
+            lay_paint metal1 [expr {$fx($c) - 0.73}] [expr {$fy($level) - 0.15}] \
+                [expr {$fx($c) + 0.73}] [expr {$fy($level) + 0.15}]
         }
     }
 
@@ -582,8 +601,8 @@ proc draw_gulvo_divider {} {
 
     # series string from VSS: units 1 to 18 left to right on L, 19 to 36 right to left on U
     # unit k's upper node is its top head for odd k within each half; neighbours in the main run join on
-    # Metal1, others on Metal2, but for the links of units 18 and 19 (k = 17, under the fine string's lowest
-    # Metal2) and of units 19 and 20 (k = 18, TLO, under the THI link) on Metal1
+    # Metal1, others on Metal2, but for the links of units 18 and 19 (k = 17, between the fine string's lowest
+    # heads and its first Metal2) and of units 19 and 20 (k = 18, TLO, under the THI link) on Metal1
     set chain [concat $lower $upper]
     for {set k 0} {$k < 35} {incr k} {
         set a [lindex $chain $k]
@@ -602,40 +621,43 @@ proc draw_gulvo_divider {} {
         }
     }
 
-    # shunt nodes: node n of the fine string at (column, head row); node 0 is THI, 24 TLO, 12 joins the rows
+    # shunt nodes: node n of the fine string at (first column, last column, head row); node 0 is THI (F1A and
+    # F1B), 1 joins the twins to F2, 23 joins F23 to the twins F24A F24B, 24 is TLO, 12 joins the rows
     for {set n 1} {$n <= 11} {incr n} {
-        set fnode($n) [list $n [expr {$n + 1}] [expr {$n % 2 ? "bot" : "lo"}]]
+        set fnode($n) [list [expr {$n + 1}] [expr {$n + 2}] [expr {$n % 2 ? "bot" : "lo"}]]
     }
     for {set n 13} {$n <= 23} {incr n} {
-        set fnode($n) [list [expr {23 - $n}] [expr {24 - $n}] [expr {$n % 2 ? "top" : "hi"}]]
+        set fnode($n) [list [expr {24 - $n}] [expr {25 - $n}] [expr {$n % 2 ? "top" : "hi"}]]
     }
+    set fnode(0) {1 2 lo}
+    set fnode(1) {1 3 bot}
+    set fnode(23) {0 2 top}
+    set fnode(24) {0 1 hi}
     foreach n [array names fnode] {
         lassign $fnode($n) ca cb level
-        lay_paint metal1 [expr {$fx($ca) - 0.48}] [expr {$fy($level) - 0.15}] \
-            [expr {$fx($cb) + 0.48}] [expr {$fy($level) + 0.15}]
+        lay_paint metal1 [expr {$fx($ca) - 0.73}] [expr {$fy($level) - 0.15}] \
+            [expr {$fx($cb) + 0.73}] [expr {$fy($level) + 0.15}]
     }
-    # node 12: F12's upper head (column 12) to F13's lower head (column 11) on Metal2
-    set x12 [expr {$fx(12) - 0.07}]
+    # node 12: F12's upper head (column 13) to F13's lower head (column 12) on Metal2
+    set x12 [expr {$fx(13) - 0.07}]
     ota_via via1 $x12 $fy(lo)
-    ota_via via1 $fx(11) $fy(hi)
+    ota_via via1 $fx(12) $fy(hi)
     ota_paint metal2 [expr {$x12 - 0.15}] [expr {$fy(lo) - 0.15}] [expr {$x12 + 0.15}] [expr {$fy(hi) + 0.15}]
-    ota_paint metal2 [expr {$fx(11) - 0.15}] [expr {$fy(hi) - 0.15}] [expr {$x12 + 0.15}] [expr {$fy(hi) + 0.15}]
-    # dummies: XFD0's heads down to the lower tie, XFD1's up to the upper one, over their own bodies
-    ota_paint metal1 [expr {$fx(0) - 0.15}] 0.4 [expr {$fx(0) + 0.15}] $fy(lo)
-    ota_paint metal1 [expr {$fx(12) - 0.15}] $fy(hi) [expr {$fx(12) + 0.15}] [expr {$yr + 8.4}]
+    ota_paint metal2 [expr {$fx(12) - 0.15}] [expr {$fy(hi) - 0.15}] [expr {$x12 + 0.15}] [expr {$fy(hi) + 0.15}]
 
-    # substrate ties above and below the row, joined at both ends, no resistor more than 8 um from one
+    # substrate ties above and below the row, joined at both ends, no resistor more than 8 um from one; the
+    # upper tie stops short of the fine string, which stands higher than the row
     set xe [expr {$mx(37) + 1.3}]
-    # the upper tie 0.64 um above the fine string's implant, so that magic keeps the two pSD areas apart
     set ytie [expr {$yr + 8.1}]
-    foreach y [list 0.5 $ytie] {
-        lay_paint psd 2.65 $y [expr {$xe + 0.35}] [expr {$y + 0.5}]
-        lay_paint psc 2.85 [expr {$y + 0.17}] [expr {$xe + 0.15}] [expr {$y + 0.33}]
-        lay_paint metal1 2.6 [expr {$y - 0.1}] [expr {$xe + 0.4}] [expr {$y + 0.6}]
+    # both 0.6 um or more from the resistors' implants: Magic joins pSD areas closer than that
+    set xtie [expr {$mx(34) + 0.2}]
+    foreach {y x2} [list 0.5 $xe $ytie $xtie] {
+        lay_paint psd 2.65 $y [expr {$x2 + 0.35}] [expr {$y + 0.5}]
+        lay_paint psc 2.85 [expr {$y + 0.17}] [expr {$x2 + 0.15}] [expr {$y + 0.33}]
+        lay_paint metal1 2.6 [expr {$y - 0.1}] [expr {$x2 + 0.4}] [expr {$y + 0.6}]
     }
-    foreach x [list 2.6 $xe] {
-        lay_paint metal1 $x 0.4 [expr {$x + 0.4}] [expr {$ytie + 0.6}]
-    }
+    lay_paint metal1 2.6 0.4 3.0 [expr {$ytie + 0.6}]
+    lay_paint metal1 $xe 0.4 [expr {$xe + 0.4}] [expr {$ytie + 0.6}]
     foreach y [list $top $bot] {
         lay_paint metal1 2.6 [lindex $y 0] [expr {$x0 + 0.98}] [lindex $y 1]
         lay_paint metal1 [expr {$mx(37) - 0.98}] [lindex $y 0] [expr {$xe + 0.4}] [lindex $y 1]
@@ -647,6 +669,11 @@ proc draw_gulvo_divider {} {
     }
     lay_paint via1 2.8 0.6 [expr {$xe + 0.2}] 0.9
     lay_paint via2 2.8 0.2 [expr {$xe + 0.2}] 1.8
+    # dummies: XFD0's heads down to the lower tie over its own body; XFD1's heads joined over its own body and
+    # across the dummy main unit to the tie column at the right end
+    ota_paint metal1 [expr {$fx(0) - 0.15}] 0.4 [expr {$fx(0) + 0.15}] $fy(lo)
+    ota_paint metal1 [expr {$fx(13) - 0.15}] $fy(hi) [expr {$fx(13) + 0.15}] $fy(top)
+    ota_paint metal1 $fx(13) [expr {$fy(hi) - 0.15}] [expr {$xe + 0.4}] [expr {$fy(hi) + 0.15}]
 
     # VOUT left; THI on the THI link's Metal2 out to the right edge
     set w [expr {$xe + 2.6}]
@@ -655,59 +682,88 @@ proc draw_gulvo_divider {} {
     lay_paint via1 [expr {$xv - 0.5}] [expr {[lindex $bot 0] + 0.05}] [expr {$xv + 0.5}] [expr {[lindex $bot 1] - 0.05}]
     lay_paint metal2 0 [lindex $bot 0] [expr {$xv + 0.6}] [lindex $bot 1]
     lay_paint metal2 [expr {$mx(36) - 0.6}] [lindex $top 0] $w [lindex $top 1]
-    # the shunt's THI end (node 0, F1's upper head) rises on Metal3 to the THI link
+    # the shunt's THI end (node 0, the twins' upper heads) rises on Metal3 to the THI link
     div_up $fx(1) $fy(lo)
     ota_paint metal3 [expr {$fx(1) - 0.15}] [expr {$fy(lo) - 0.15}] [expr {$fx(1) + 0.15}] [lindex $top 1]
     ota_via via2 $fx(1) [expr {[lindex $top 0] + 0.15}]
-    # TLO: the shunt's TLO end (node 24, F24's lower head) on Metal1 in the gap beside unit 20 up to the
-    # Metal1 TLO link, and down that line to a Metal2 track out to the right edge
-    set xg [expr {$fx(0) - 0.68}]
-    set ytlo [expr {$yr + 2.8}]
+    # TLO: the shunt's TLO end (node 24, the twins' lower heads) on Metal1 in the gap beside unit 20 up to the
+    # Metal1 TLO link, and down that line to a Metal2 track out to the right edge, between the high heads and
+    # the THI link
+    set xg [expr {$fx(0) - 0.95}]
+    set ytlo [expr {$yr + 4.8}]
     lay_paint metal1 [expr {$xg - 0.1}] [expr {$fy(hi) - 0.15}] $fx(0) [expr {$fy(hi) + 0.15}]
     lay_paint metal1 [expr {$xg - 0.1}] [expr {$fy(hi) - 0.15}] [expr {$xg + 0.1}] [lindex $top 1]
     lay_paint metal1 [expr {$xg - 0.15}] [expr {$ytlo - 0.2}] [expr {$xg + 0.15}] [expr {$ytlo + 0.2}]
     ota_via via1 $xg $ytlo
     lay_paint metal2 [expr {$xg - 0.15}] [expr {$ytlo - 0.15}] $w [expr {$ytlo + 0.15}]
 
-    # trim selector above the row: switch k's source column sits on the riser of its fine tap, in the
-    # order of the taps along the row (FINE i is node 20 - i); each tap reaches its riser on Metal2 along
-    # its own head row, the risers climb on Metal3 to the sources, the drains join the FB rail on Metal2
-    # under the switches, and each gate rises to Metal4
+    # trim selector above the fine string: switch k's source column sits on the riser of its fine tap, in the
+    # order of the taps along the row (FINE i is node 20 - i); each tap reaches its riser on Metal2 along its
+    # own head row, the risers climb on Metal3 to the sources, the drains join the tap rail on Metal2 under the
+    # switches, and each gate rises to Metal4. Risers 1.32 um apart, the taps' own mean pitch
     set order {0 1 2 15 3 14 4 13 5 12 6 11 7 10 9 8}
-    set vx0 [expr {$fx(3) - 0.06}]
-    set vp 1.13
-    set cy [expr {$yr + 10.0}]
+    set vp 1.32
+    set vx0 [expr {$x12 - 15 * $vp}]
+    set cy [expr {$fy(top) + 1.36}]
     set yfb [expr {$cy - 0.85}]
     set k 0
     foreach i $order {
         set v [expr {$vx0 + $k * $vp}]
         set n [expr {20 - $i}]
         if {$n == 12} {
-            # code 0's tap: node 12 at F12's upper head, where its Metal2 link to F13 starts
+            # code 0's tap: node 12 at F12's upper head, where its Metal2 link to F13 rises
             set y $fy(lo)
-            div_tap $x12 $v $y
+            ota_via via2 $v $y
         } else {
             lassign $fnode($n) ca cb level
-            set lo [expr {min($fx($ca), $fx($cb)) - 0.33}]
-            set hi [expr {max($fx($ca), $fx($cb)) + 0.33}]
+            set lo [expr {min($fx($ca), $fx($cb)) - 0.58}]
+            set hi [expr {max($fx($ca), $fx($cb)) + 0.58}]
             set y $fy($level)
             div_tap [expr {min(max($v, $lo), $hi)}] $v $y
         }
         ota_paint metal3 [expr {$v - 0.15}] [expr {$y - 0.15}] [expr {$v + 0.15}] [expr {$cy - 0.05}]
         ota_fet nmos 1 0.13 1 0 XN$i [expr {$v + 0.255}] $cy 0.4
         ota_via via2 $v [expr {$cy - 0.2}]
-        # drain down to the FB rail
+        # drain down to the tap rail
         ota_paint metal2 [expr {$v + 0.41}] [expr {$yfb - 0.15}] [expr {$v + 0.61}] [expr {$cy - 0.3}]
         # gate up to Metal4
         set g [expr {$v + 0.255}]
         ota_paint metal2 [expr {$g - 0.15}] [expr {$cy + 0.755}] [expr {$g + 0.15}] [expr {$cy + 1.25}]
-        ota_paint metal3 [expr {$g - 0.15}] [expr {$cy + 0.75}] [expr {$g + 0.15}] [expr {$cy + 1.25}]
+        ota_paint metal3 [expr {$g - 0.15}] [expr {$cy + 0.55}] [expr {$g + 0.15}] [expr {$cy + 1.05}]
         ota_via via2 $g [expr {$cy + 0.9}]
         ota_via via3 $g [expr {$cy + 0.9}]
         set gate($i) $g
         incr k
     }
-    ota_paint metal2 [expr {$vx0 + 0.41}] [expr {$yfb - 0.15}] $w [expr {$yfb + 0.15}]
+
+    # FB's filter left of the fine string, above the upper tie: four units of 0.5 um by 40 um along x, one over
+    # another, 0.25 um apart, their implant 0.6 um above the tie's; from the top, RS1 (its near end on the tap
+    # rail) to RS4 (its near end FB), joined at alternate ends. The near ends stand over unit 20, their implant
+    # 1 um short of the fine string's; the top unit, the tap's, is the one nearest the pass device's VIN strap
+    set fl 40.0
+    set xh [expr {$mx(34) - 0.12}]
+    set bx [expr {$xh - $fl / 2.0 - 0.28}]
+    set by 20.0
+    div_rhigh XRS 0.5 $fl 4 1 $bx $by 0.25 1
+    set xf [expr {$bx - ($xh - $bx)}]
+    set ry {21.125 20.375 19.625 18.875}
+    foreach {x ya yb} [list $xf [lindex $ry 0] [lindex $ry 1] $xf [lindex $ry 2] [lindex $ry 3] \
+                            $xh [lindex $ry 1] [lindex $ry 2]] {
+        ota_paint metal1 [expr {$x - 0.15}] [expr {$yb - 0.15}] [expr {$x + 0.15}] [expr {$ya + 0.15}]
+    }
+    foreach y [list [lindex $ry 0] [lindex $ry 3]] {
+        ota_paint metal1 [expr {$xh - 0.15}] [expr {$y - 0.15}] [expr {$xh + 0.15}] [expr {$y + 0.15}]
+    }
+    # tap rail: from the switches' drains along under them and down to RS1's near end
+    div_up $xh [lindex $ry 0] 0
+    ota_paint metal2 [expr {$xh - 0.15}] [expr {[lindex $ry 0] - 0.15}] [expr {$xh + 0.15}] [expr {$yfb + 0.15}]
+    ota_paint metal2 [expr {$xh - 0.15}] [expr {$yfb - 0.15}] [expr {$vx0 + 15 * $vp + 0.61}] [expr {$yfb + 0.15}]
+    # FB: RS4's near end up to Metal5, down to a Metal5 line across the fine string to the right edge
+    set yfl 14.7
+    div_stack $xh [lindex $ry 3]
+    ota_paint metal5 [expr {$xh - 0.3}] [expr {$yfl - 0.3}] [expr {$xh + 0.3}] [lindex $ry 3]
+    ota_paint metal5 [expr {$xh - 0.3}] [expr {$yfl - 0.3}] [expr {$w - 0.4}] [expr {$yfl + 0.3}]
+    lay_pin gulvo_divider FB [expr {$w - 1.4}] [expr {$yfl - 0.3}] [expr {$w - 0.4}] [expr {$yfl + 0.3}] metal5
 
     # TSEL ports along the bottom edge in the schematic's order, TSEL0 at the right (left once the row is
     # turned over in the core), each between two gate columns; a gate falls on Metal4 to its own Metal5
@@ -728,8 +784,7 @@ proc draw_gulvo_divider {} {
     set xp [expr {$w - 2.0}]
     set pins [list VOUT 0 [lindex $bot 0] [lindex $bot 0] \
         TLO $xp [expr {$ytlo - 1.0}] [expr {$ytlo - 0.2}] \
-        FB $xp [expr {$yfb - 1.0}] [expr {$yfb - 0.2}] \
-        THI $xp [expr {[lindex $top 1] - 2.0}] [expr {[lindex $top 1] - 0.4}]]
+        THI $xp [lindex $top 0] [expr {[lindex $top 1] - 0.4}]]
     foreach {name x y yv} $pins {
         lay_paint metal2 $x $yv [expr {$x + 2.0}] [expr {$yv + 0.4}]
         lay_paint via2 [expr {$x + 0.2}] [expr {$yv + 0.1}] [expr {$x + 1.8}] [expr {$yv + 0.3}]
@@ -1039,11 +1094,13 @@ proc draw_gulvo_core {} {
     select clear
 
     # floorplan: divider row along the bottom, taps at the left edge, the trim selector on top of its left end
-    # and the TSEL ports under it; error amplifier and pass device above it
+    # and the TSEL ports under it; error amplifier above the trim selector, pass device above the rest of the
+    # row, FB's filter capacitors over the row between them
     set divider_width $::divider_width
     core_place gulvo_divider XDIV 0 0 1
+    # the amplifier's VSS strap 0.3 um above the trim switches' gate landings
     set ota_x 0
-    set ota_y 22.0
+    set ota_y 25.05
     core_place gulvo_ota XOTA $ota_x $ota_y
     set pass_x 44.0
     set pass_y 22.0
@@ -1055,11 +1112,13 @@ proc draw_gulvo_core {} {
 
     set div_vout [core_pin gulvo_divider VOUT 0 0 1 $divider_width]
     set div_vss [core_pin gulvo_divider VSS 0 0 1 $divider_width]
+    set div_fb [core_pin gulvo_divider FB 0 0 1 $divider_width]
     set ota_vin [core_pin gulvo_ota VIN $ota_x $ota_y]
     set ota_vss [core_pin gulvo_ota VSS $ota_x $ota_y]
     set ota_inn [core_pin gulvo_ota INN $ota_x $ota_y]
     set ota_inp [core_pin gulvo_ota INP $ota_x $ota_y]
     set ota_out [core_pin gulvo_ota OUT $ota_x $ota_y]
+    set ota_ibn [core_pin gulvo_ota IBN $ota_x $ota_y]
     set pass_vin [core_pin gulvo_pass VIN $pass_x $pass_y]
     set pass_gate [core_pin gulvo_pass GATE $pass_x $pass_y]
     set pass_vout [core_pin gulvo_pass VOUT $pass_x $pass_y]
@@ -1067,12 +1126,15 @@ proc draw_gulvo_core {} {
         set boost_[string tolower $port] [core_pin gulvo_boost $port $boost_x $boost_y]
     }
 
-    # VIN: Metal4 over both supply straps and down the gap beside the error amplifier, 3 um wide but
-    # 2.7 um at the amplifier's VIN pin: 1.85 mA/um at 5 mA
+    # VIN: Metal4 over both supply straps and down the gap beside the error amplifier, 3 um wide; over the
+    # amplifier it reaches 3 um below its VIN pin, so that the part right of the amplifier, kept 0.24 um under
+    # the boost path's a_d track, still carries the 5 mA over 4.6 um (1.1 mA/um)
     lassign $ota_vin x1 y1 x2 y2
-    lay_paint metal4 $x1 $y1 43.0 $y2
+    set vin_top [expr {$boost_y + 34.6 - 0.24}]
+    lay_paint metal4 $x1 [expr {$y1 - 3.0}] [expr {$x2 - 0.21}] $y2
+    lay_paint metal4 [expr {$x2 - 0.21}] [expr {$y1 - 3.0}] 43.0 $vin_top
     lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.3}] [expr {$x2 - 0.4}] [expr {$y2 - 0.3}]
-    lay_paint metal4 40.0 [lindex $pass_vin 1] 43.0 $y2
+    lay_paint metal4 40.0 [lindex $pass_vin 1] 43.0 $vin_top
     lassign $pass_vin x1 y1 x2 y2
     lay_paint metal4 40.0 $y1 [expr {$x2 - 4.0}] $y2
     lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.3}] [expr {$x2 - 4.4}] [expr {$y2 - 0.3}]
@@ -1107,47 +1169,83 @@ proc draw_gulvo_core {} {
         lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.5}] [expr {$x2 - 0.4}] [expr {$y2 - 0.5}]
     }
 
-    # boost path: VIN from the VIN route, VSS from the amplifier's strap, GATE from the GATE route;
-    # IBN (taken off the amplifier's IBN track), FB, VREF and BOOST_EN cross the amplifier on Metal4
-    # and pass between the GATE and VIN routes down to Metal3
+    # boost path: VIN from the VIN route, GATE from the GATE route; VSS on Metal3 from the VSS joint, under
+    # the amplifier's strap, to a Metal2 column up to its pin. IBN (taken off the amplifier's IBN track), FB,
+    # VREF (the amplifier's INN line) and BOOST_EN cross the amplifier on Metal4, in the order FB, IBN, INP,
+    # VREF, BOOST_EN upwards, and fall on Metal3 columns in the gap to their pins: IBN and VREF 0.25 um right
+    # of the GATE route, FB and BOOST_EN beside them
     lassign $boost_vin x1 y1 x2 y2
     lay_paint metal4 43.0 $y1 $x2 $y2
     lay_paint via3 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
     lassign $boost_vss x1 y1 x2 y2
-    lay_paint metal3 [lindex $ota_vss 2] [lindex $ota_vss 1] $x2 [expr {[lindex $ota_vss 1] + 1.0}]
-    lay_paint via2 $x1 [expr {[lindex $ota_vss 1] + 0.3}] $x2 [expr {[lindex $ota_vss 1] + 0.7}]
-    lay_paint metal2 $x1 [lindex $ota_vss 1] $x2 $y2
+    lay_paint metal3 $vss_x 22.0 $x2 23.0
+    lay_paint via3 [expr {$vss_x + 0.3}] 22.3 [expr {$vss_x + 1.7}] 22.7
+    lay_paint via2 $x1 22.3 $x2 22.7
+    lay_paint metal2 $x1 22.0 $x2 $y2
     lassign $boost_gate x1 y1 x2 y2
     lay_paint metal3 38.5 $y1 $x2 $y2
-    set ibn_y [expr {([lindex $boost_ibn 1] + [lindex $boost_ibn 3]) / 2.0}]
+    set ibn_y [expr {[lindex $ota_ibn 1] + 0.49}]
+    set fb_y [expr {$ibn_y - 1.39}]
+    set inn_y [expr {([lindex $ota_inn 1] + [lindex $ota_inn 3]) / 2.0}]
+    set en_y [expr {$inn_y + 1.31}]
     lay_paint via3 14.9 [expr {$ibn_y - 0.1}] 15.1 [expr {$ibn_y + 0.1}]
-    lay_paint metal4 14.6 [lindex $boost_ibn 1] 39.7 [lindex $boost_ibn 3]
-    lassign [core_pin gulvo_divider FB 0 0 1 $divider_width] x1 y1 x2 y2
-    lay_paint metal4 0.4 $y1 1.4 [lindex $boost_fb 3]
-    lay_paint via3 0.5 [expr {$y1 + 0.4}] 1.3 [expr {$y2 - 0.4}]
-    lay_paint metal4 0.4 [lindex $boost_fb 1] 39.7 [lindex $boost_fb 3]
-    lay_paint metal4 [lindex $ota_inn 2] [lindex $boost_vref 1] 39.7 [lindex $boost_vref 3]
-    lay_paint metal4 0 [lindex $boost_en 1] 39.7 [lindex $boost_en 3]
-    foreach rect [list $boost_ibn $boost_fb $boost_vref $boost_en] {
+    lay_paint metal4 14.6 [expr {$ibn_y - 0.4}] 39.05 [expr {$ibn_y + 0.4}]
+    lay_paint metal4 [lindex $ota_inn 2] [expr {$inn_y - 0.5}] 39.05 [expr {$inn_y + 0.5}]
+    lay_paint metal4 0.4 [expr {$fb_y - 0.4}] 39.7 [expr {$fb_y + 0.4}]
+    lay_paint metal4 0 [expr {$en_y - 0.4}] 39.7 [expr {$en_y + 0.4}]
+    foreach {rect y x} [list $boost_ibn $ibn_y 38.9 $boost_vref $inn_y 38.9 $boost_fb $fb_y 39.5 $boost_en $en_y 39.5] {
         lassign $rect x1 y1 x2 y2
-        lay_paint via3 39.0 [expr {$y1 + 0.3}] 39.4 [expr {$y2 - 0.3}]
-        lay_paint metal3 38.8 $y1 $x2 $y2
+        set xa [expr {$x - 0.15}]
+        lay_paint via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        lay_paint metal3 $xa [expr {min($y1, $y - 0.25)}] [expr {$x + 0.15}] [expr {max($y2, $y + 0.25)}]
+        lay_paint metal3 $xa $y1 $x2 $y2
     }
+    # FB: the divider's Metal5 FB line rises at the left edge on Metal4 to the boost path's FB line
+    lassign $div_fb x1 y1 x2 y2
+    lay_paint metal4 $x1 [expr {$y1 - 0.2}] $x2 [expr {$fb_y + 0.4}]
+    lay_paint via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
     # VOUT: the detector capacitor's top plate joins the array's bottom plates on Metal5
     lassign $boost_vout x1 y1 x2 y2
     lay_paint metal5 $x2 $y1 [expr {$boost_x + 0.5}] $y2
+
+    # FB's filter capacitors over the divider row right of the trim selector, top plates (TopMetal1) on FB:
+    # XCbot (bottom plate VSS) first, its plate 0.94 um right of the FB line's end, then XCtop (bottom plate
+    # VOUT) with its plate 0.6 um from XCbot's (wide Metal5); their TopMetal1 stays 6 um below and 9 um right
+    # of the pass device's GATE landing on TopMetal1
+    set c [sg13g2::cap_cmim_defaults]
+    dict set c doports 0
+    foreach {name side x1 y1} {XCbot 16.3 37.3 2.6 XCtop 23.1 55.4 0.3} {
+        dict set c w $side
+        dict set c l $side
+        box values 0 0 0 0
+        magic::gencell sg13g2::cap_cmim $name {*}$c
+        set plate [expr {$side + 1.2}]
+        gulvo_pass_place $name [expr {$x1 + $plate / 2.0}] [expr {$y1 + $plate / 2.0}]
+    }
+    # XCbot's plate down to the VSS strap beside its MIM, Via4 1.7 um from it
+    lay_paint metal5 37.3 0.3 54.8 2.6
+    lay_paint metal4 37.3 0.3 54.8 1.7
+    lay_paint via4 37.6 0.5 54.5 1.5
+    lay_paint via3 37.6 0.5 54.5 1.5
+    # XCtop's plate up to the pass device's VOUT strap on Metal5
+    lay_paint metal5 60.0 24.0 63.0 [expr {[lindex $pass_vout 1] + 0.3}]
+    # top plates joined on TopMetal1, and down through TopVia1 to the FB line beside XCbot
+    lay_paint metal6 53.5 6.0 56.5 12.0
+    lay_paint metal5 33.6 13.3 36.3 16.1
+    lay_paint via5 34.0 13.7 35.9 15.7
+    lay_paint metal6 33.3 13.3 38.9 16.4
 
     # ports in the schematic's order
     core_port VIN metal4 [list 0 [lindex $ota_vin 1] 2.0 [lindex $ota_vin 3]]
     core_port VSS metal3 [list 0 [lindex $ota_vss 1] 2.0 [lindex $ota_vss 3]]
     core_port VREF metal4 [list 0 [expr {[lindex $ota_inn 1] + 0.5}] 2.0 [expr {[lindex $ota_inn 3] - 0.5}]]
     core_port IBN metal3 [core_pin gulvo_ota IBN $ota_x $ota_y]
-    core_port FB metal3 [core_pin gulvo_divider FB 0 0 1 $divider_width]
+    core_port FB metal4 [list [lindex $div_fb 0] [expr {[lindex $div_fb 1] - 0.2}] [lindex $div_fb 2] [expr {[lindex $div_fb 3] + 0.2}]]
     core_port FBIN metal4 [list 0 [expr {[lindex $ota_inp 1] + 0.5}] 2.0 [expr {[lindex $ota_inp 3] - 0.5}]]
     core_port VOUT metal3 $pass_vout
     core_port TLO metal3 [core_pin gulvo_divider TLO 0 0 1 $divider_width]
     core_port THI metal3 [core_pin gulvo_divider THI 0 0 1 $divider_width]
-    core_port BOOST_EN metal4 [list 0 [lindex $boost_en 1] 2.0 [lindex $boost_en 3]]
+    core_port BOOST_EN metal4 [list 0 [expr {$en_y - 0.4}] 2.0 [expr {$en_y + 0.4}]]
     for {set i 0} {$i < 16} {incr i} {
         core_port TSEL$i metal4 [core_pin gulvo_divider TSEL$i 0 0 1 $divider_width]
     }
