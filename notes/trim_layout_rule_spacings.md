@@ -17,8 +17,8 @@ the pads stood 0.15 um above the 2 um wide Metal2 and Metal3 VSS strap: 4 M2.b, 
 one mx_wide_space violation in layout/rules.py. Fix: the lowest heads 2.4 um up, 0.25 um of Metal2 clearance,
 above the 0.24 um that lines wider than 0.195 um ask for.
 
-## Pads under the gate stacks (M2.d, M3.d)
+## Pads under the gate stacks (M3.d)
 
 A trim switch's gate climbs from its poly contact through Via2 and Via3 to Metal4. A Metal3 pad of 0.3 by 0.3 um
-there gave 16 M3.d errors (0.09 against 0.144 um2). Fix: Metal3 pads of 0.3 by 0.5 um and Metal2 stubs of 0.3 by
-0.495 um; the Metal2 to Metal4 pads of the FB stack on the filter's near end are 0.3 by 0.5 um too.
+there gave 16 M3.d errors (0.09 against 0.144 um2). Fix: Metal3 pads of 0.3 by 0.5 um; the Metal2 stubs are
+0.3 by 0.495 um (0.148 um2), and the Metal2 to Metal4 pads of the FB stack on the filter's near end 0.3 by 0.5 um.
