@@ -542,11 +542,11 @@ proc draw_gulvo_divider {} {
     set pitch 2.48
     set yr 9.2
     for {set i 0} {$i <= 34} {incr i} {set mx($i) [expr {$x0 + $i * $pitch}]}
-    # fine columns 1.74 um apart (1.5 um units, 0.24 um gaps: poly, head metal and contacts clear, and the
-    # salicide blocks merge); a main and a fine unit 2.15 um apart, 0.4 um between bodies, so that their
-    # salicide-block shapes meet and clear each other's heads by 0.28 um (Sal.e). Six fine columns, unit 19,
-    # two fine columns, unit 18, six fine columns: the string's centre is the pair's centre
-    set fp 1.74
+    # fine columns 1.68 um apart (1.5 um units, 0.18 um gaps, the kit's least poly space: head metal 0.22 um
+    # apart, and the salicide blocks merge); a main and a fine unit 2.15 um apart, 0.4 um between bodies, so
+    # that their salicide-block shapes meet and clear each other's heads by 0.28 um (Sal.e). Six fine columns,
+    # unit 19, two fine columns, unit 18, six fine columns: the string's centre is the pair's centre
+    set fp 1.68
     set mf 2.15
     set fx(0) [expr {$mx(34) + $mf}]
     for {set c 1} {$c <= 5} {incr c} {set fx($c) [expr {$fx(0) + $c * $fp}]}
@@ -567,9 +567,9 @@ proc draw_gulvo_divider {} {
     # columns with a dummy or a twin. The lowest heads 2.4 um up: their Metal2 clears the VSS strap by 0.25 um
     # (M2.e); the top heads 22.34 um up, 3.8 um above the row's upper tie, which stops short of the string
     set yc 12.37
-    div_rhigh XFA 1.5 9 6 2 [expr {($fx(0) + $fx(5)) / 2.0}] $yc 0.24
-    div_rhigh XFB 1.5 9 2 2 [expr {($fx(6) + $fx(7)) / 2.0}] $yc 0.24
-    div_rhigh XFC 1.5 9 6 2 [expr {($fx(8) + $fx(13)) / 2.0}] $yc 0.24
+    div_rhigh XFA 1.5 9 6 2 [expr {($fx(0) + $fx(5)) / 2.0}] $yc 0.18
+    div_rhigh XFB 1.5 9 2 2 [expr {($fx(6) + $fx(7)) / 2.0}] $yc 0.18
+    div_rhigh XFC 1.5 9 6 2 [expr {($fx(8) + $fx(13)) / 2.0}] $yc 0.18
     # head rows of the fine columns: bottom, middle low, middle high, top
     set fy(bot) [expr {$yc - 9.97}]
     set fy(lo) [expr {$yc - 0.41}]
