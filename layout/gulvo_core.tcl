@@ -1139,9 +1139,10 @@ proc draw_gulvo_core {} {
     lay_paint metal4 40.0 $y1 [expr {$x2 - 4.0}] $y2
     lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.3}] [expr {$x2 - 4.4}] [expr {$y2 - 0.3}]
 
-    # VSS: the two straps joined under the amplifier's right end, clear of the trim selector's Metal4
+    # VSS: the two straps joined under the amplifier's right end, clear of the trim selector's Metal4 and 0.65 um
+    # from the FB stack at the filter's near end
     lassign $div_vss x1 y1 x2 y2
-    set vss_x 33.0
+    set vss_x 32.6
     lay_paint metal4 $vss_x $y1 [expr {$vss_x + 2.0}] [lindex $ota_vss 3]
     lay_paint via3 [expr {$vss_x + 0.3}] [expr {$y1 + 0.3}] [expr {$vss_x + 1.7}] [expr {$y2 - 0.3}]
     lay_paint via3 [expr {$vss_x + 0.3}] [expr {[lindex $ota_vss 1] + 0.3}] [expr {$vss_x + 1.7}] [expr {[lindex $ota_vss 3] - 0.3}]
