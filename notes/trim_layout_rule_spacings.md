@@ -13,8 +13,8 @@ head's contact then clears the main unit's block by 0.36 um and a main head's co
 ## Lowest fine heads beside the wide VSS strap (M2.e)
 
 The taps on the fine string's lowest heads reach their risers through Metal2 pads. With those heads 2.3 um up,
-the pads stood 0.15 um above the 2 um wide Metal2 and Metal3 VSS strap: 4 M2.b, 1 M2.e and 4 M3.b errors, and
-one mx_wide_space violation in layout/rules.py. Fix: the lowest heads 2.4 um up, 0.25 um of Metal2 clearance,
+the pads stood 0.15 um above the 2 um wide Metal2 and Metal3 VSS strap: 4 M2.b, 2 M2.e and 4 M3.b errors, and
+two mx_wide_space violations in layout/rules.py. Fix: the lowest heads 2.4 um up, 0.25 um of Metal2 clearance,
 above the 0.24 um that lines wider than 0.195 um ask for.
 
 ## Pads under the gate stacks (M3.d)
