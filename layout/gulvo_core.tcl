@@ -480,40 +480,115 @@ proc draw_gulvo_pass {} {
     writeall force [instance list celldef XMP] [instance list celldef XC] gulvo_pass
 }
 
-proc draw_gulvo_divider {} {
-    lay_new_cell gulvo_divider
-
-    # 38 units in one row: dummy, 36 units, dummy; column i sits at x0 + i * pitch
-    set x0 4.3
-    set pitch 2.48
-    set yr 9.2
+# a rhigh array of nx units, m rows, centred at (cx, cy); the generator's own spacing unless res_spacing is given;
+# turned a quarter turn when asked, so that its bodies run along x
+proc div_rhigh {name w l nx m cx cy {spacing {}} {turn 0}} {
     set r [sg13g2::rhigh_defaults]
-    dict set r w 2
-    dict set r l 12
-    dict set r nx 38
+    dict set r w $w
+    dict set r l $l
+    dict set r nx $nx
+    dict set r m $m
     dict set r bar 0
     dict set r guard 0
     dict set r vias 0
     dict set r doports 0
-    magic::gencell sg13g2::rhigh XR {*}$r
-    set saved [units]
-    units microns
-    select cell XR
-    set bb [box values]
-    set dx [expr {$x0 + 18.5 * $pitch - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
-    set dy [expr {$yr - ([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
-    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
-    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
-    select clear
-    units {*}$saved
+    if {$spacing ne {}} {dict set r res_spacing $spacing}
+    box values 0 0 0 0
+    magic::gencell sg13g2::rhigh $name {*}$r
+    if {$turn} {
+        select cell $name
+        clockwise 90
+        select clear
+    }
+    gulvo_pass_place $name $cx $cy
+    lappend ::div_defs [instance list celldef $name]
+}
 
-    # head pads, 0.3 um tall so that a via fits
+# via1 and a Metal2 pad at (x, y) on a Metal1 head or bar, and via2 up to Metal3 when asked
+proc div_up {x y {up 1}} {
+    ota_paint metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    ota_via via1 $x $y
+    if {$up} {ota_via via2 $x $y}
+}
+
+# a fine tap's head at (xl, y) to its riser at (v, y): via1 there, and a Metal2 stub along the head row when
+# the riser stands elsewhere
+proc div_tap {xl v y} {
+    set straight [expr {abs($xl - $v) < 0.001}]
+    div_up $xl $y $straight
+    if {!$straight} {
+        ota_paint metal2 [expr {min($xl, $v) - 0.15}] [expr {$y - 0.15}] [expr {max($xl, $v) + 0.15}] [expr {$y + 0.15}]
+        ota_via via2 $v $y
+    }
+}
+
+# via1 to via4 stacked at (x, y), from a Metal1 head up to Metal5
+proc div_stack {x y} {
+    foreach layer {metal2 metal3 metal4} {
+        ota_paint $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    }
+    ota_paint metal5 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    foreach via {via1 via2 via3 via4} {ota_via $via $x $y}
+}
+
+proc draw_gulvo_divider {} {
+    lay_new_cell gulvo_divider
+    set ::div_defs {}
+    array unset ::ota_defs
+
+    # main row: dummy, 36 units, dummy at a pitch of 2.48 um; columns 0 to 34 as before, then the THI-TLO
+    # region where units 19 (column 35) and 18 (column 36) stand between the fine columns, then the dummy
+    set x0 4.3
+    set pitch 2.48
+    set yr 9.2
+    for {set i 0} {$i <= 34} {incr i} {set mx($i) [expr {$x0 + $i * $pitch}]}
+    # fine columns 1.68 um apart (1.5 um units, 0.18 um gaps, the kit's least poly space: head metal 0.22 um
+    # apart, and the salicide blocks merge); a main and a fine unit 2.15 um apart, 0.4 um between bodies, so
+    # that their salicide-block shapes meet and clear each other's heads by 0.28 um (Sal.e). Six fine columns,
+    # unit 19, two fine columns, unit 18, six fine columns: the string's centre is the pair's centre
+    set fp 1.68
+    set mf 2.15
+    set fx(0) [expr {$mx(34) + $mf}]
+    for {set c 1} {$c <= 5} {incr c} {set fx($c) [expr {$fx(0) + $c * $fp}]}
+    set mx(35) [expr {$fx(5) + $mf}]
+    set fx(6) [expr {$mx(35) + $mf}]
+    set fx(7) [expr {$fx(6) + $fp}]
+    set mx(36) [expr {$fx(7) + $mf}]
+    set fx(8) [expr {$mx(36) + $mf}]
+    for {set c 9} {$c <= 13} {incr c} {set fx($c) [expr {$fx(8) + ($c - 8) * $fp}]}
+    set mx(37) [expr {$fx(13) + $mf}]
+
+    div_rhigh XR 2 12 35 0 [expr {$x0 + 17 * $pitch}] $yr
+    foreach {name col} {XR19 35 XR18 36 XRD1 37} {div_rhigh $name 2 12 1 0 $mx($col) $yr}
+
+    # fine string, two rows of 9 um units: the lower row holds the dummy XFD0, the twins F1A F1B and F2 to F12
+    # left to right, the upper row the twins F24A F24B, F23 to F13 and the dummy XFD1, so each row has its dummy
+    # at the string's end and the twins stand side by side; a column holds F k under F 24 - k, but for the end
+    # columns with a dummy or a twin. The lowest heads 2.4 um up: their Metal2 clears the VSS strap by 0.25 um
+    # (M2.e); the top heads 22.34 um up, 3.8 um above the row's upper tie, which stops short of the string
+    set yc 12.37
+    div_rhigh XFA 1.5 9 6 2 [expr {($fx(0) + $fx(5)) / 2.0}] $yc 0.18
+    div_rhigh XFB 1.5 9 2 2 [expr {($fx(6) + $fx(7)) / 2.0}] $yc 0.18
+    div_rhigh XFC 1.5 9 6 2 [expr {($fx(8) + $fx(13)) / 2.0}] $yc 0.18
+    # head rows of the fine columns: bottom, middle low, middle high, top
+    set fy(bot) [expr {$yc - 9.97}]
+    set fy(lo) [expr {$yc - 0.41}]
+    set fy(hi) [expr {$yc + 0.41}]
+    set fy(top) [expr {$yc + 9.97}]
+
+    # main head pads, 0.3 um tall so that a via fits
     set top [list [expr {$yr + 6.14}] [expr {$yr + 6.44}]]
     set bot [list [expr {$yr - 6.44}] [expr {$yr - 6.14}]]
-    for {set i 0} {$i < 38} {incr i} {
-        set x [expr {$x0 + $i * $pitch}]
+    for {set i 0} {$i <= 37} {incr i} {
         foreach y [list $top $bot] {
-            lay_paint metal1 [expr {$x - 0.98}] [lindex $y 0] [expr {$x + 0.98}] [lindex $y 1]
+            lay_paint metal1 [expr {$mx($i) - 0.98}] [lindex $y 0] [expr {$mx($i) + 0.98}] [lindex $y 1]
+        }
+    }
+    # fine head pads
+    for {set c 0} {$c <= 13} {incr c} {
+        foreach level {bot lo hi top} {
+            lay_paint metal1 [expr {$fx($c) - 0.73}] [expr {$fy($level) - 0.15}] \
+                [expr {$fx($c) + 0.73}] [expr {$fy($level) + 0.15}]
         }
     }
 
@@ -525,16 +600,18 @@ proc draw_gulvo_divider {} {
     }
 
     # series string from VSS: units 1 to 18 left to right on L, 19 to 36 right to left on U
-    # unit k's upper node is its top head for odd k within each half
+    # unit k's upper node is its top head for odd k within each half; neighbours in the main run join on
+    # Metal1, others on Metal2, but for the links of units 18 and 19 (k = 17, between the fine string's lowest
+    # heads and its first Metal2) and of units 19 and 20 (k = 18, TLO, under the THI link) on Metal1
     set chain [concat $lower $upper]
     for {set k 0} {$k < 35} {incr k} {
         set a [lindex $chain $k]
         set b [lindex $chain [expr {$k + 1}]]
         set y [expr {$k % 2 == 0 ? $top : $bot}]
-        set xa [expr {$x0 + $a * $pitch}]
-        set xb [expr {$x0 + $b * $pitch}]
+        set xa $mx($a)
+        set xb $mx($b)
         if {$xa > $xb} {set t $xa; set xa $xb; set xb $t}
-        if {abs($a - $b) == 1} {
+        if {(abs($a - $b) == 1 && $a <= 34 && $b <= 34) || $k == 17 || $k == 18} {
             lay_paint metal1 [expr {$xa - 0.98}] [lindex $y 0] [expr {$xb + 0.98}] [lindex $y 1]
         } else {
             lay_paint metal2 [expr {$xa - 0.6}] [lindex $y 0] [expr {$xb + 0.6}] [lindex $y 1]
@@ -544,20 +621,46 @@ proc draw_gulvo_divider {} {
         }
     }
 
-    # substrate ties above and below the row, joined at both ends, no resistor more than 8 um from one
-    set xe [expr {$x0 + 37 * $pitch + 1.3}]
-    set ytie [expr {$yr + 7.8}]
-    foreach y [list 0.5 $ytie] {
-        lay_paint psd 2.65 $y [expr {$xe + 0.35}] [expr {$y + 0.5}]
-        lay_paint psc 2.85 [expr {$y + 0.17}] [expr {$xe + 0.15}] [expr {$y + 0.33}]
-        lay_paint metal1 2.6 [expr {$y - 0.1}] [expr {$xe + 0.4}] [expr {$y + 0.6}]
+    # shunt nodes: node n of the fine string at (first column, last column, head row); node 0 is THI (F1A and
+    # F1B), 1 joins the twins to F2, 23 joins F23 to the twins F24A F24B, 24 is TLO, 12 joins the rows
+    for {set n 1} {$n <= 11} {incr n} {
+        set fnode($n) [list [expr {$n + 1}] [expr {$n + 2}] [expr {$n % 2 ? "bot" : "lo"}]]
     }
-    foreach x [list 2.6 $xe] {
-        lay_paint metal1 $x 0.4 [expr {$x + 0.4}] [expr {$ytie + 0.6}]
+    for {set n 13} {$n <= 23} {incr n} {
+        set fnode($n) [list [expr {24 - $n}] [expr {25 - $n}] [expr {$n % 2 ? "top" : "hi"}]]
     }
+    set fnode(0) {1 2 lo}
+    set fnode(1) {1 3 bot}
+    set fnode(23) {0 2 top}
+    set fnode(24) {0 1 hi}
+    foreach n [array names fnode] {
+        lassign $fnode($n) ca cb level
+        lay_paint metal1 [expr {$fx($ca) - 0.73}] [expr {$fy($level) - 0.15}] \
+            [expr {$fx($cb) + 0.73}] [expr {$fy($level) + 0.15}]
+    }
+    # node 12: F12's upper head (column 13) to F13's lower head (column 12) on Metal2
+    set x12 [expr {$fx(13) - 0.07}]
+    ota_via via1 $x12 $fy(lo)
+    ota_via via1 $fx(12) $fy(hi)
+    ota_paint metal2 [expr {$x12 - 0.15}] [expr {$fy(lo) - 0.15}] [expr {$x12 + 0.15}] [expr {$fy(hi) + 0.15}]
+    ota_paint metal2 [expr {$fx(12) - 0.15}] [expr {$fy(hi) - 0.15}] [expr {$x12 + 0.15}] [expr {$fy(hi) + 0.15}]
+
+    # substrate ties above and below the row, joined at both ends, no resistor more than 8 um from one; the
+    # upper tie stops short of the fine string, which stands higher than the row
+    set xe [expr {$mx(37) + 1.3}]
+    set ytie [expr {$yr + 8.1}]
+    # both 0.6 um or more from the resistors' implants: Magic joins pSD areas closer than that
+    set xtie [expr {$mx(34) + 0.2}]
+    foreach {y x2} [list 0.5 $xe $ytie $xtie] {
+        lay_paint psd 2.65 $y [expr {$x2 + 0.35}] [expr {$y + 0.5}]
+        lay_paint psc 2.85 [expr {$y + 0.17}] [expr {$x2 + 0.15}] [expr {$y + 0.33}]
+        lay_paint metal1 2.6 [expr {$y - 0.1}] [expr {$x2 + 0.4}] [expr {$y + 0.6}]
+    }
+    lay_paint metal1 2.6 0.4 3.0 [expr {$ytie + 0.6}]
+    lay_paint metal1 $xe 0.4 [expr {$xe + 0.4}] [expr {$ytie + 0.6}]
     foreach y [list $top $bot] {
         lay_paint metal1 2.6 [lindex $y 0] [expr {$x0 + 0.98}] [lindex $y 1]
-        lay_paint metal1 [expr {$x0 + 37 * $pitch - 0.98}] [lindex $y 0] [expr {$xe + 0.4}] [lindex $y 1]
+        lay_paint metal1 [expr {$mx(37) - 0.98}] [lindex $y 0] [expr {$xe + 0.4}] [lindex $y 1]
     }
     set x1 [expr {$x0 + $pitch}]
     lay_paint metal1 [expr {$x1 - 0.3}] 0.4 [expr {$x1 + 0.3}] [lindex $bot 1]
@@ -566,28 +669,122 @@ proc draw_gulvo_divider {} {
     }
     lay_paint via1 2.8 0.6 [expr {$xe + 0.2}] 0.9
     lay_paint via2 2.8 0.2 [expr {$xe + 0.2}] 1.8
+    # dummies: XFD0's heads down to the lower tie over its own body; XFD1's heads joined over its own body and
+    # across the dummy main unit to the tie column at the right end
+    ota_paint metal1 [expr {$fx(0) - 0.15}] 0.4 [expr {$fx(0) + 0.15}] $fy(lo)
+    ota_paint metal1 [expr {$fx(13) - 0.15}] $fy(hi) [expr {$fx(13) + 0.15}] $fy(top)
+    ota_paint metal1 $fx(13) [expr {$fy(hi) - 0.15}] [expr {$xe + 0.4}] [expr {$fy(hi) + 0.15}]
 
-    # taps and ends out to the pins: VOUT left, FB THI TLO right
+    # VOUT left; THI on the THI link's Metal2 out to the right edge
     set w [expr {$xe + 2.6}]
+    set ::divider_width $w
     set xv [expr {$x0 + 2 * $pitch}]
     lay_paint via1 [expr {$xv - 0.5}] [expr {[lindex $bot 0] + 0.05}] [expr {$xv + 0.5}] [expr {[lindex $bot 1] - 0.05}]
     lay_paint metal2 0 [lindex $bot 0] [expr {$xv + 0.6}] [lindex $bot 1]
-    set xf [expr {$x0 + 36 * $pitch}]
-    lay_paint via1 [expr {$xf - 0.5}] [expr {[lindex $bot 0] + 0.05}] [expr {$xf + 0.5}] [expr {[lindex $bot 1] - 0.05}]
-    lay_paint metal2 [expr {$xf - 0.6}] [lindex $bot 0] $w [lindex $bot 1]
-    lay_paint metal2 [expr {$xf - 0.6}] [lindex $top 0] $w [lindex $top 1]
-    set xt [expr {$x0 + 35 * $pitch}]
-    set yt [expr {$yr + 6.9}]
-    lay_paint metal1 [expr {$xt - 0.3}] [lindex $top 0] [expr {$xt + 0.3}] [expr {$yt + 0.4}]
-    lay_paint via1 [expr {$xt - 0.15}] [expr {$yt + 0.1}] [expr {$xt + 0.15}] [expr {$yt + 0.3}]
-    lay_paint metal2 [expr {$xt - 0.3}] $yt $w [expr {$yt + 0.4}]
+    lay_paint metal2 [expr {$mx(36) - 0.6}] [lindex $top 0] $w [lindex $top 1]
+    # the shunt's THI end (node 0, the twins' upper heads) rises on Metal3 to the THI link
+    div_up $fx(1) $fy(lo)
+    ota_paint metal3 [expr {$fx(1) - 0.15}] [expr {$fy(lo) - 0.15}] [expr {$fx(1) + 0.15}] [lindex $top 1]
+    ota_via via2 $fx(1) [expr {[lindex $top 0] + 0.15}]
+    # TLO: the shunt's TLO end (node 24, the twins' lower heads) on Metal1 in the gap beside unit 20 up to the
+    # Metal1 TLO link, and down that line to a Metal2 track out to the right edge, between the high heads and
+    # the THI link
+    set xg [expr {$fx(0) - 0.95}]
+    set ytlo [expr {$yr + 4.8}]
+    lay_paint metal1 [expr {$xg - 0.1}] [expr {$fy(hi) - 0.15}] $fx(0) [expr {$fy(hi) + 0.15}]
+    lay_paint metal1 [expr {$xg - 0.1}] [expr {$fy(hi) - 0.15}] [expr {$xg + 0.1}] [lindex $top 1]
+    lay_paint metal1 [expr {$xg - 0.15}] [expr {$ytlo - 0.2}] [expr {$xg + 0.15}] [expr {$ytlo + 0.2}]
+    ota_via via1 $xg $ytlo
+    lay_paint metal2 [expr {$xg - 0.15}] [expr {$ytlo - 0.15}] $w [expr {$ytlo + 0.15}]
+
+    # trim selector above the fine string: switch k's source column sits on the riser of its fine tap, in the
+    # order of the taps along the row (FINE i is node 20 - i); each tap reaches its riser on Metal2 along its
+    # own head row, the risers climb on Metal3 to the sources, the drains join the tap rail on Metal2 under the
+    # switches, and each gate rises to Metal4. Risers 1.32 um apart, the taps' own mean pitch
+    set order {0 1 2 15 3 14 4 13 5 12 6 11 7 10 9 8}
+    set vp 1.32
+    set vx0 [expr {$x12 - 15 * $vp}]
+    set cy [expr {$fy(top) + 1.36}]
+    set yfb [expr {$cy - 0.85}]
+    set k 0
+    foreach i $order {
+        set v [expr {$vx0 + $k * $vp}]
+        set n [expr {20 - $i}]
+        if {$n == 12} {
+            # code 0's tap: node 12 at F12's upper head, where its Metal2 link to F13 rises
+            set y $fy(lo)
+            ota_via via2 $v $y
+        } else {
+            lassign $fnode($n) ca cb level
+            set lo [expr {min($fx($ca), $fx($cb)) - 0.58}]
+            set hi [expr {max($fx($ca), $fx($cb)) + 0.58}]
+            set y $fy($level)
+            div_tap [expr {min(max($v, $lo), $hi)}] $v $y
+        }
+        ota_paint metal3 [expr {$v - 0.15}] [expr {$y - 0.15}] [expr {$v + 0.15}] [expr {$cy - 0.05}]
+        ota_fet nmos 1 0.13 1 0 XN$i [expr {$v + 0.255}] $cy 0.4
+        ota_via via2 $v [expr {$cy - 0.2}]
+        # drain down to the tap rail
+        ota_paint metal2 [expr {$v + 0.41}] [expr {$yfb - 0.15}] [expr {$v + 0.61}] [expr {$cy - 0.3}]
+        # gate up to Metal4
+        set g [expr {$v + 0.255}]
+        ota_paint metal2 [expr {$g - 0.15}] [expr {$cy + 0.755}] [expr {$g + 0.15}] [expr {$cy + 1.25}]
+        ota_paint metal3 [expr {$g - 0.15}] [expr {$cy + 0.55}] [expr {$g + 0.15}] [expr {$cy + 1.05}]
+        ota_via via2 $g [expr {$cy + 0.9}]
+        ota_via via3 $g [expr {$cy + 0.9}]
+        set gate($i) $g
+        incr k
+    }
+
+    # FB's filter left of the fine string, above the upper tie: four units of 0.5 um by 40 um along x, one over
+    # another, 0.25 um apart, their implant 0.6 um above the tie's; from the top, RS1 (its near end on the tap
+    # rail) to RS4 (its near end FB), joined at alternate ends. The near ends stand over unit 20, their implant
+    # 1 um short of the fine string's; the top unit, the tap's, is the one nearest the pass device's VIN strap
+    set fl 40.0
+    set xh [expr {$mx(34) - 0.12}]
+    set bx [expr {$xh - $fl / 2.0 - 0.28}]
+    set by 20.0
+    div_rhigh XRS 0.5 $fl 4 1 $bx $by 0.25 1
+    set xf [expr {$bx - ($xh - $bx)}]
+    set ry {21.125 20.375 19.625 18.875}
+    foreach {x ya yb} [list $xf [lindex $ry 0] [lindex $ry 1] $xf [lindex $ry 2] [lindex $ry 3] \
+                            $xh [lindex $ry 1] [lindex $ry 2]] {
+        ota_paint metal1 [expr {$x - 0.15}] [expr {$yb - 0.15}] [expr {$x + 0.15}] [expr {$ya + 0.15}]
+    }
+    foreach y [list [lindex $ry 0] [lindex $ry 3]] {
+        ota_paint metal1 [expr {$xh - 0.15}] [expr {$y - 0.15}] [expr {$xh + 0.15}] [expr {$y + 0.15}]
+    }
+    # tap rail: from the switches' drains along under them and down to RS1's near end
+    div_up $xh [lindex $ry 0] 0
+    ota_paint metal2 [expr {$xh - 0.15}] [expr {[lindex $ry 0] - 0.15}] [expr {$xh + 0.15}] [expr {$yfb + 0.15}]
+    ota_paint metal2 [expr {$xh - 0.15}] [expr {$yfb - 0.15}] [expr {$vx0 + 15 * $vp + 0.61}] [expr {$yfb + 0.15}]
+    # FB: RS4's near end up to Metal5, down to a Metal5 line across the fine string to the right edge
+    set yfl 14.7
+    div_stack $xh [lindex $ry 3]
+    ota_paint metal5 [expr {$xh - 0.3}] [expr {$yfl - 0.3}] [expr {$xh + 0.3}] [lindex $ry 3]
+    ota_paint metal5 [expr {$xh - 0.3}] [expr {$yfl - 0.3}] [expr {$w - 0.4}] [expr {$yfl + 0.3}]
+    lay_pin gulvo_divider FB [expr {$w - 1.4}] [expr {$yfl - 0.3}] [expr {$w - 0.4}] [expr {$yfl + 0.3}] metal5
+
+    # TSEL ports along the bottom edge in the schematic's order, TSEL0 at the right (left once the row is
+    # turned over in the core), each between two gate columns; a gate falls on Metal4 to its own Metal5
+    # track and across to its port's column, which falls to the edge
+    for {set i 0} {$i < 16} {incr i} {
+        set xp [expr {$vx0 + 0.255 + (15 - $i + 0.5) * $vp}]
+        set yt [expr {3.6 + 0.6 * $i}]
+        set g $gate($i)
+        ota_paint metal4 [expr {$g - 0.15}] [expr {$yt - 0.15}] [expr {$g + 0.15}] [expr {$cy + 1.05}]
+        ota_paint metal4 [expr {$xp - 0.15}] 0 [expr {$xp + 0.15}] [expr {$yt + 0.15}]
+        ota_paint metal5 [expr {min($g, $xp) - 0.15}] [expr {$yt - 0.15}] [expr {max($g, $xp) + 0.15}] [expr {$yt + 0.15}]
+        ota_via via4 $g $yt
+        ota_via via4 $xp $yt
+        lay_pin gulvo_divider TSEL$i [expr {$xp - 0.15}] 0 [expr {$xp + 0.15}] 1.0 metal4
+    }
 
     # name, pin's lower-left corner, bottom of its via row
     set xp [expr {$w - 2.0}]
     set pins [list VOUT 0 [lindex $bot 0] [lindex $bot 0] \
-        TLO $xp $yt $yt \
-        FB $xp [lindex $bot 0] [lindex $bot 0] \
-        THI $xp [expr {[lindex $top 1] - 2.0}] [expr {[lindex $top 1] - 0.4}]]
+        TLO $xp [expr {$ytlo - 1.0}] [expr {$ytlo - 0.2}] \
+        THI $xp [lindex $top 0] [expr {[lindex $top 1] - 0.4}]]
     foreach {name x y yv} $pins {
         lay_paint metal2 $x $yv [expr {$x + 2.0}] [expr {$yv + 0.4}]
         lay_paint via2 [expr {$x + 0.2}] [expr {$yv + 0.1}] [expr {$x + 1.8}] [expr {$yv + 0.3}]
@@ -596,7 +793,9 @@ proc draw_gulvo_divider {} {
     }
     lay_pin gulvo_divider VSS 2.6 0 [expr {$xe + 0.4}] 2.0
 
-    writeall force [instance list celldef XR] gulvo_divider
+    set defs $::div_defs
+    foreach {k d} [array get ::ota_defs] {lappend defs $d}
+    writeall force gulvo_divider {*}$defs
 }
 
 # metal4 riser from ya to yb, via3 on every y in ys
@@ -894,11 +1093,14 @@ proc draw_gulvo_core {} {
     delete
     select clear
 
-    # floorplan: divider row along the bottom, taps at the left edge; error amplifier and pass device above it
-    set divider_width 99.96
+    # floorplan: divider row along the bottom, taps at the left edge, the trim selector on top of its left end
+    # and the TSEL ports under it; error amplifier above the trim selector, pass device above the rest of the
+    # row, FB's filter capacitors over the row between them
+    set divider_width $::divider_width
     core_place gulvo_divider XDIV 0 0 1
+    # the amplifier's VSS strap 0.3 um above the trim switches' gate landings
     set ota_x 0
-    set ota_y 22.0
+    set ota_y 25.05
     core_place gulvo_ota XOTA $ota_x $ota_y
     set pass_x 44.0
     set pass_y 22.0
@@ -910,11 +1112,13 @@ proc draw_gulvo_core {} {
 
     set div_vout [core_pin gulvo_divider VOUT 0 0 1 $divider_width]
     set div_vss [core_pin gulvo_divider VSS 0 0 1 $divider_width]
+    set div_fb [core_pin gulvo_divider FB 0 0 1 $divider_width]
     set ota_vin [core_pin gulvo_ota VIN $ota_x $ota_y]
     set ota_vss [core_pin gulvo_ota VSS $ota_x $ota_y]
     set ota_inn [core_pin gulvo_ota INN $ota_x $ota_y]
     set ota_inp [core_pin gulvo_ota INP $ota_x $ota_y]
     set ota_out [core_pin gulvo_ota OUT $ota_x $ota_y]
+    set ota_ibn [core_pin gulvo_ota IBN $ota_x $ota_y]
     set pass_vin [core_pin gulvo_pass VIN $pass_x $pass_y]
     set pass_gate [core_pin gulvo_pass GATE $pass_x $pass_y]
     set pass_vout [core_pin gulvo_pass VOUT $pass_x $pass_y]
@@ -922,27 +1126,34 @@ proc draw_gulvo_core {} {
         set boost_[string tolower $port] [core_pin gulvo_boost $port $boost_x $boost_y]
     }
 
-    # VIN: Metal4 over both supply straps and down the gap beside the error amplifier, 3 um wide but
-    # 2.7 um at the amplifier's VIN pin: 1.85 mA/um at 5 mA
+    # VIN: Metal4 over both supply straps and down the gap beside the error amplifier, 3 um wide; over the
+    # amplifier it reaches 3 um below its VIN pin, so that the part right of the amplifier, kept 0.24 um under
+    # the boost path's a_d track, still carries the 5 mA over 4.6 um (1.1 mA/um)
     lassign $ota_vin x1 y1 x2 y2
-    lay_paint metal4 $x1 $y1 43.0 $y2
+    set vin_top [expr {$boost_y + 34.6 - 0.24}]
+    lay_paint metal4 $x1 [expr {$y1 - 3.0}] [expr {$x2 - 0.21}] $y2
+    lay_paint metal4 [expr {$x2 - 0.21}] [expr {$y1 - 3.0}] 43.0 $vin_top
     lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.3}] [expr {$x2 - 0.4}] [expr {$y2 - 0.3}]
-    lay_paint metal4 40.0 [lindex $pass_vin 1] 43.0 $y2
+    lay_paint metal4 40.0 [lindex $pass_vin 1] 43.0 $vin_top
     lassign $pass_vin x1 y1 x2 y2
     lay_paint metal4 40.0 $y1 [expr {$x2 - 4.0}] $y2
     lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.3}] [expr {$x2 - 4.4}] [expr {$y2 - 0.3}]
 
-    # VSS: the two straps joined at the left edge
+    # VSS: the two straps joined under the amplifier's right end, clear of the trim selector's Metal4 and 0.65 um
+    # from the FB stack at the filter's near end
     lassign $div_vss x1 y1 x2 y2
-    set vss_x [expr {$x1 + 0.8}]
+    set vss_x 32.6
     lay_paint metal4 $vss_x $y1 [expr {$vss_x + 2.0}] [lindex $ota_vss 3]
     lay_paint via3 [expr {$vss_x + 0.3}] [expr {$y1 + 0.3}] [expr {$vss_x + 1.7}] [expr {$y2 - 0.3}]
     lay_paint via3 [expr {$vss_x + 0.3}] [expr {[lindex $ota_vss 1] + 0.3}] [expr {$vss_x + 1.7}] [expr {[lindex $ota_vss 3] - 0.3}]
 
-    # VOUT: the divider's top end rises on Metal4 into the pass device's drain strap
+    # VOUT: the divider's top end rises on Metal4 at the right edge and crosses to the pass device's VOUT pin
     lassign $div_vout x1 y1 x2 y2
     lay_paint metal4 $x1 $y1 $x2 [lindex $pass_vout 3]
     lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
+    lassign $pass_vout x1 y1 x2 y2
+    lay_paint metal4 $x1 $y1 $divider_width $y2
+    lay_paint via3 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
 
     # GATE: Metal3 from the amplifier's output down the gap into the pass device's gate rail
     lassign $ota_out x1 y1 x2 y2
@@ -959,47 +1170,86 @@ proc draw_gulvo_core {} {
         lay_paint via3 [expr {$x1 + 0.4}] [expr {$y1 + 0.5}] [expr {$x2 - 0.4}] [expr {$y2 - 0.5}]
     }
 
-    # boost path: VIN from the VIN route, VSS from the amplifier's strap, GATE from the GATE route;
-    # IBN (taken off the amplifier's IBN track), FB, VREF and BOOST_EN cross the amplifier on Metal4
-    # and pass between the GATE and VIN routes down to Metal3
+    # boost path: VIN from the VIN route, GATE from the GATE route; VSS on Metal3 from the VSS joint, under
+    # the amplifier's strap, to a Metal2 column up to its pin. IBN (taken off the amplifier's IBN track), FB,
+    # VREF (the amplifier's INN line) and BOOST_EN cross the amplifier on Metal4, in the order FB, IBN, INP,
+    # VREF, BOOST_EN upwards, and fall on Metal3 columns in the gap to their pins: IBN and VREF 0.25 um right
+    # of the GATE route, FB and BOOST_EN beside them
     lassign $boost_vin x1 y1 x2 y2
     lay_paint metal4 43.0 $y1 $x2 $y2
     lay_paint via3 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
     lassign $boost_vss x1 y1 x2 y2
-    lay_paint metal3 [lindex $ota_vss 2] [lindex $ota_vss 1] $x2 [expr {[lindex $ota_vss 1] + 1.0}]
-    lay_paint via2 $x1 [expr {[lindex $ota_vss 1] + 0.3}] $x2 [expr {[lindex $ota_vss 1] + 0.7}]
-    lay_paint metal2 $x1 [lindex $ota_vss 1] $x2 $y2
+    lay_paint metal3 $vss_x 22.0 $x2 23.0
+    lay_paint via3 [expr {$vss_x + 0.3}] 22.3 [expr {$vss_x + 1.7}] 22.7
+    lay_paint via2 $x1 22.3 $x2 22.7
+    lay_paint metal2 $x1 22.0 $x2 $y2
     lassign $boost_gate x1 y1 x2 y2
     lay_paint metal3 38.5 $y1 $x2 $y2
-    set ibn_y [expr {([lindex $boost_ibn 1] + [lindex $boost_ibn 3]) / 2.0}]
+    set ibn_y [expr {[lindex $ota_ibn 1] + 0.49}]
+    set fb_y [expr {$ibn_y - 1.39}]
+    set inn_y [expr {([lindex $ota_inn 1] + [lindex $ota_inn 3]) / 2.0}]
+    set en_y [expr {$inn_y + 1.31}]
     lay_paint via3 14.9 [expr {$ibn_y - 0.1}] 15.1 [expr {$ibn_y + 0.1}]
-    lay_paint metal4 14.6 [lindex $boost_ibn 1] 39.7 [lindex $boost_ibn 3]
-    lassign [core_pin gulvo_divider FB 0 0 1 $divider_width] x1 y1 x2 y2
-    lay_paint metal4 0.4 $y1 1.4 [lindex $boost_fb 3]
-    lay_paint via3 0.5 [expr {$y1 + 0.4}] 1.3 [expr {$y2 - 0.4}]
-    lay_paint metal4 0.4 [lindex $boost_fb 1] 39.7 [lindex $boost_fb 3]
-    lay_paint metal4 [lindex $ota_inn 2] [lindex $boost_vref 1] 39.7 [lindex $boost_vref 3]
-    lay_paint metal4 0 [lindex $boost_en 1] 39.7 [lindex $boost_en 3]
-    foreach rect [list $boost_ibn $boost_fb $boost_vref $boost_en] {
+    lay_paint metal4 14.6 [expr {$ibn_y - 0.4}] 39.05 [expr {$ibn_y + 0.4}]
+    lay_paint metal4 [lindex $ota_inn 2] [expr {$inn_y - 0.5}] 39.05 [expr {$inn_y + 0.5}]
+    lay_paint metal4 0.4 [expr {$fb_y - 0.4}] 39.7 [expr {$fb_y + 0.4}]
+    lay_paint metal4 0 [expr {$en_y - 0.4}] 39.7 [expr {$en_y + 0.4}]
+    foreach {rect y x} [list $boost_ibn $ibn_y 38.9 $boost_vref $inn_y 38.9 $boost_fb $fb_y 39.5 $boost_en $en_y 39.5] {
         lassign $rect x1 y1 x2 y2
-        lay_paint via3 39.0 [expr {$y1 + 0.3}] 39.4 [expr {$y2 - 0.3}]
-        lay_paint metal3 38.8 $y1 $x2 $y2
+        set xa [expr {$x - 0.15}]
+        lay_paint via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        lay_paint metal3 $xa [expr {min($y1, $y - 0.25)}] [expr {$x + 0.15}] [expr {max($y2, $y + 0.25)}]
+        lay_paint metal3 $xa $y1 $x2 $y2
     }
+    # FB: the divider's Metal5 FB line rises at the left edge on Metal4 to the boost path's FB line
+    lassign $div_fb x1 y1 x2 y2
+    lay_paint metal4 $x1 [expr {$y1 - 0.2}] $x2 [expr {$fb_y + 0.4}]
+    lay_paint via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
     # VOUT: the detector capacitor's top plate joins the array's bottom plates on Metal5
     lassign $boost_vout x1 y1 x2 y2
     lay_paint metal5 $x2 $y1 [expr {$boost_x + 0.5}] $y2
+
+    # FB's filter capacitors over the divider row right of the trim selector, top plates (TopMetal1) on FB:
+    # XCbot (bottom plate VSS) first, its plate 0.94 um right of the FB line's end, then XCtop (bottom plate
+    # VOUT) with its plate 0.6 um from XCbot's (wide Metal5); their TopMetal1 stays 6 um below and 9 um right
+    # of the pass device's GATE landing on TopMetal1
+    set c [sg13g2::cap_cmim_defaults]
+    dict set c doports 0
+    foreach {name side x1 y1} {XCbot 16.3 37.3 2.6 XCtop 23.1 55.4 0.3} {
+        dict set c w $side
+        dict set c l $side
+        box values 0 0 0 0
+        magic::gencell sg13g2::cap_cmim $name {*}$c
+        set plate [expr {$side + 1.2}]
+        gulvo_pass_place $name [expr {$x1 + $plate / 2.0}] [expr {$y1 + $plate / 2.0}]
+    }
+    # XCbot's plate down to the VSS strap beside its MIM, Via4 1.7 um from it
+    lay_paint metal5 37.3 0.3 54.8 2.6
+    lay_paint metal4 37.3 0.3 54.8 1.7
+    lay_paint via4 37.6 0.5 54.5 1.5
+    lay_paint via3 37.6 0.5 54.5 1.5
+    # XCtop's plate up to the pass device's VOUT strap on Metal5
+    lay_paint metal5 60.0 24.0 63.0 [expr {[lindex $pass_vout 1] + 0.3}]
+    # top plates joined on TopMetal1, and down through TopVia1 to the FB line beside XCbot
+    lay_paint metal6 53.5 6.0 56.5 12.0
+    lay_paint metal5 33.6 13.3 36.3 16.1
+    lay_paint via5 34.0 13.7 35.9 15.7
+    lay_paint metal6 33.3 13.3 38.9 16.4
 
     # ports in the schematic's order
     core_port VIN metal4 [list 0 [lindex $ota_vin 1] 2.0 [lindex $ota_vin 3]]
     core_port VSS metal3 [list 0 [lindex $ota_vss 1] 2.0 [lindex $ota_vss 3]]
     core_port VREF metal4 [list 0 [expr {[lindex $ota_inn 1] + 0.5}] 2.0 [expr {[lindex $ota_inn 3] - 0.5}]]
     core_port IBN metal3 [core_pin gulvo_ota IBN $ota_x $ota_y]
-    core_port FB metal3 [core_pin gulvo_divider FB 0 0 1 $divider_width]
+    core_port FB metal4 [list [lindex $div_fb 0] [expr {[lindex $div_fb 1] - 0.2}] [lindex $div_fb 2] [expr {[lindex $div_fb 3] + 0.2}]]
     core_port FBIN metal4 [list 0 [expr {[lindex $ota_inp 1] + 0.5}] 2.0 [expr {[lindex $ota_inp 3] - 0.5}]]
     core_port VOUT metal3 $pass_vout
     core_port TLO metal3 [core_pin gulvo_divider TLO 0 0 1 $divider_width]
     core_port THI metal3 [core_pin gulvo_divider THI 0 0 1 $divider_width]
-    core_port BOOST_EN metal4 [list 0 [lindex $boost_en 1] 2.0 [lindex $boost_en 3]]
+    core_port BOOST_EN metal4 [list 0 [expr {$en_y - 0.4}] 2.0 [expr {$en_y + 0.4}]]
+    for {set i 0} {$i < 16} {incr i} {
+        core_port TSEL$i metal4 [core_pin gulvo_divider TSEL$i 0 0 1 $divider_width]
+    }
 
     save gulvo_core
 }
