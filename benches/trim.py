@@ -61,9 +61,7 @@ def deck(header, netlist, control):
              f"Vload load_set 0 {TRIM_LOAD}",
              "Bisland vout 0 I = v(load_set) * tanh(v(vout) / 0.05)",
              "Cpar vout 0 100p",
-             "Vcode code 0 0",
-             # each analysis's first operating point starts near regulation rather than from all zero
-             ".nodeset v(vout)=0.9 v(fb)=0.45"] + selects
+             "Vcode code 0 0"] + selects
     lines += [".control", "set wr_singlescale", "set wr_vecnames"] + control
     # quit here: a batch run would otherwise go on to an operating point of its own
     lines += ["quit", ".endc", ".end", ""]
