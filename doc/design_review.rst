@@ -8,7 +8,8 @@ first cut, with single bench runs on the schematic, added C1 to C5. This record
 also holds the review of the drawn core, D1 to D4, made with single bench runs
 on the extracted core and by reading, the review of the second-release plan,
 P1 to P4, and the review of its current-limit addition, L1 to L4, both made by
-reading and hand estimates with no simulation. The figures in
+reading and hand estimates with no simulation, and the review of the built output
+trim, T1 to T4, made with single bench runs on the core's schematic. The figures in
 the failing cases of D1 to D4 come from those single runs on the extracted core,
 and those of P1 to P4 and L1 to L4 are hand estimates, each redone before the plan was
 changed. The status column gives what each test or run showed in the last whole
@@ -275,7 +276,13 @@ fast_hot unless a corner is named.
        re-centred for the window taps that the shunt moves.
      - trim bench (step, range and trimmed VOUT over 30 mismatch samples at
        every corner); rows ``window_low``, ``window_high``
-     - built by later work, the output trim
+     - met, with 24 fine units of 1.5 um by 9 um whose end ones are doubled
+       (T1): rows ``trim_step`` 3.60 to 4.40 mV, ``trim_range_up`` 28.2 mV
+       and ``trim_range_down`` 30.5 mV at least, ``trim_vout`` 0.8958 to
+       0.9033 V over 30 samples at every corner (core extracted); the
+       window's raw thresholds 0.949 and 0.856 V, its skews re-centred:
+       ``window_low`` 0.8540 to 0.8620 V, ``window_high`` 0.9382 to
+       0.9473 V
    * - P2
      - A stability row for the boost path taken at rest cannot fail. At its
        peak the boost adds 100 to 370 uS to the loop, while the Miller rule
@@ -367,3 +374,67 @@ fast_hot unless a corner is named.
        replica's own current; the amplifier's line is 8.2 uA.
      - quiescent row of the project's own at 12 uA
      - built by later work, the output current limit
+   * - T1
+     - The step budget of P1 still fails with its own fix, and the first
+       fine unit mismatched too much for it. The step rises from the lowest
+       code to the highest, since VOUT goes as the inverse of the tap's
+       position: 26 units step 3.40 mV at the lowest code, 24 plain units
+       3.63 mV, leaving 4 % of room; and a step is one fine unit's share,
+       2.3 % sigma for 1 um by 6 um. The trim bench read 3.43 mV in one of
+       30 samples at tt.
+     - high
+     - Fine units of 1.5 um by 9 um (the same 6 squares, 1.4 % sigma), and
+       the end unit at each side doubled by a twin in parallel, so the shunt
+       reads 23 units, stays symmetric about code 0 and steps 3.77 to
+       4.27 mV; notes/trim_fine_unit_mismatch.md.
+     - row ``trim_step``, 30 samples at every corner; the model's
+       ``model_trim_step_mv`` beside it
+     - met: 3.60 to 4.40 mV (core extracted); the model predicts 3.77 to
+       4.27 mV from the divider's parameters
+   * - T2
+     - A large trim code change looks like a load release to the boost path.
+       With the switches straight on FB, a change from +7 to -8 moved FB by
+       about 30 mV at once; the release comparator pulled GATE up and VOUT
+       fell to 0.841 V at 0.1 mA, 100 pF, against the new level of 0.869 V.
+     - high
+     - A filter between the switches and FB: 0.5 MOhm from the switches,
+       0.8 pF from FB to VOUT and 0.4 pF from FB to VSS, so that FB moves
+       over about a microsecond while VOUT still reaches it at once through
+       a ratio near one half; notes/trim_code_change_release.md.
+     - rows ``trim_change_low`` and ``trim_change_high`` (0 to +7 to -8 to +7
+       to 0, with a gap and with an overlap between selects, 0.1 and 5 mA,
+       20 and 100 pF)
+     - met: 0.8672 to 0.9294 V, the intended levels 0.867 to 0.929 V (core
+       extracted); the excursion beyond them is under 0.1 mV. The filter also
+       raised the locked phase margin from 66.8 to 73.0 deg at worst, and the
+       test-mode margin (P3) from 55.6 to about 70 deg
+   * - T3
+     - The boost path's release comparator idles near its trip point in some
+       mismatch samples. Its output then sits well below VIN (0.39 V below
+       at 1.14 V and 0.42 V at 1.32 V in the worst sample at slow_cold), its
+       switch leaks the 3 uA pull-up into GATE, and VOUT falls by up to
+       4.45 mV from 1.14 to 1.32 V at slow_cold (half of 30 samples; under
+       0.3 mV in the other half). Trimmed at 1.14 V, one sample read 0.8937 V
+       at 1.32 V against 0.894 V.
+     - medium
+     - The tester trims at the nominal 1.2 V, the middle of the supply range,
+       so that the line error falls on both sides; the comparator's idle
+       margin (about 30 % of its load current against about 12 % sigma) is
+       to be widened when the core is next redrawn;
+       notes/boost_comparator_idle_line.md.
+     - row ``trim_vout`` over 1.14 to 1.32 V
+     - open in the comparator; the trim rows are met with the trimming point
+       at 1.2 V
+   * - T4
+     - The trim decoder in d_cosim beside the sequencer crashed ngspice: two
+       d_cosim instances with the same ``irreversible`` value, and two
+       libraries built by ``ngspice vlnggen`` with the same model class,
+       which d_cosim opens with RTLD_GLOBAL, so the second ran the first's
+       model.
+     - medium
+     - ``irreversible=2`` on the decoder, and both libraries relinked with
+       ``-Bsymbolic`` and checked by the Makefile; notes/cosim_two_libraries.md.
+     - every whole-circuit bench (start-up, function, self-test) with both
+       libraries in one deck
+     - met: the sequencer runs to DONE in step with its run alone, and the
+       decoder drives TSEL8 at code 0

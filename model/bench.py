@@ -514,9 +514,12 @@ def noise_vectors(divider_instances):
             + [f"onoise_r.xsources.{name}" for name in BENCH_RESISTORS])
 
 
-def regulator_deck(header, netlist, supply, noisy_instances, filter_nodes=()):
+def regulator_deck(header, netlist, supply, noisy_instances, filter_nodes=(), part="loop"):
     """The core as signoff gives it (extracted or its schematic), with the sources and neighbours of
-    benches/regulation.sp and stability.sp."""
+    benches/regulation.sp and stability.sp. part "loop": the load sweep, line points and Tian points, on the
+    header's solver; part "noise": the noise run alone, on ngspice's default solver, since .noise refuses KLU."""
+    if part not in ("loop", "noise"):
+        raise BenchError(f"no regulator deck part {part}")
     loads = " ".join(f"{load * 1e-3:g}" for load in DC_LOADS_MA)
     points = [(load, cpar) for load in STABILITY_LOADS_MA for cpar in STABILITY_CPAR_PF]
     tian = []
@@ -537,28 +540,8 @@ wrdata tian_i_{index}.txt v(fbin) i(vprobe)
 destroy""")
     tian = "\n".join(tian)
     nodesets = " ".join(f"v(xcore.{node})={V_REF:g}" for node in filter_nodes)
-    return f"""gulvo model: the regulator on transistors, the core that signoff gives
-{header_lines(header)}* ngspice's .noise does not run with the KLU solver, which the header may select
-.option sparse
-.include "{netlist}"
-.include "{ROOT}/benches/common.inc"
-.param iload=1m cpar=100p vac=1 iac=0 supply={supply}
-XSOURCES vin vref ibn bench_core_sources level={{supply}}
-* BOOST_EN on VIN; TSEL8 on VIN, trim code 0
-XCORE vin 0 vref ibn fb fbin vout tlo thi vin {code_zero_selects("vin")} gulvo_core
-XNEXT vin vref vout thi tlo ibn bench_core_next
-XISLAND vout bench_island iload={{iload}} cpar={{cpar}}
-Vprobe fb fbin DC 0 AC {{vac}}
-Iprobe 0 fbin DC 0 AC {{iac}}
-* without it, the operating point of the first Tian point at slow_cold, on the core's schematic with the shunt's
-* doubled end units, gave up gmin stepping before source stepping found it
-* the FB filter's inner nets, which carry no DC current, sit at FB's level; without them the operating points at
-* 5 mA gave up gmin stepping before source stepping found them, at tt on the core's schematic
-.nodeset v(vout)=0.9 v(fb)=0.45 v(fbin)=0.45 {nodesets}
-.control
-set wr_singlescale
-set wr_vecnames
-foreach load {loads}
+    solver = "* ngspice's .noise does not run with the KLU solver, which the header may select\n.option sparse\n"
+    loop = f"""foreach load {loads}
   alterparam iload=$load
   reset
   op
@@ -579,8 +562,8 @@ foreach step -1 1
   destroy
 end
 alterparam supply={supply}
-{tian}
-alterparam iload={NOISE_LOAD_MA:g}m
+{tian}"""
+    noise = f"""alterparam iload={NOISE_LOAD_MA:g}m
 alterparam cpar={NOISE_CPAR_PF:g}p
 alterparam vac=0
 alterparam iac=0
@@ -589,7 +572,27 @@ noise v(vout) vprobe dec 20 10 10meg 1
 let total = noise2.onoise_total
 echo "regulator_noise $&total"
 setplot noise1
-wrdata noise_spectrum.txt {" ".join(noise_vectors(noisy_instances))}
+wrdata noise_spectrum.txt {" ".join(noise_vectors(noisy_instances))}"""
+    return f"""gulvo model: the regulator on transistors, the core that signoff gives ({part})
+{header_lines(header)}{solver if part == "noise" else ""}.include "{netlist}"
+.include "{ROOT}/benches/common.inc"
+.param iload=1m cpar=100p vac=1 iac=0 supply={supply}
+XSOURCES vin vref ibn bench_core_sources level={{supply}}
+* BOOST_EN on VIN; TSEL8 on VIN, trim code 0
+XCORE vin 0 vref ibn fb fbin vout tlo thi vin {code_zero_selects("vin")} gulvo_core
+XNEXT vin vref vout thi tlo ibn bench_core_next
+XISLAND vout bench_island iload={{iload}} cpar={{cpar}}
+Vprobe fb fbin DC 0 AC {{vac}}
+Iprobe 0 fbin DC 0 AC {{iac}}
+* without it, the operating point of the first Tian point at slow_cold, on the core's schematic with the shunt's
+* doubled end units, gave up gmin stepping before source stepping found it
+* the FB filter's inner nets, which carry no DC current, sit at FB's level; without them the operating points at
+* 5 mA gave up gmin stepping before source stepping found them, at tt on the core's schematic
+.nodeset v(vout)=0.9 v(fb)=0.45 v(fbin)=0.45 {nodesets}
+.control
+set wr_singlescale
+set wr_vecnames
+{loop if part == "loop" else noise}
 .endc
 .end
 """
@@ -974,8 +977,13 @@ def main():
 
     # the regulator, transistors
     divider_instances, filter_instances, filter_nodes = split_rhigh(rhigh_units(netlist_text), filter_size)
-    output = run_deck(folder, "regulator", regulator_deck(header, netlist, supply, divider_instances + filter_instances,
-                                                          filter_nodes))
+    # each operating point is judged by the comparison with the model, so gmin stepping that gives up on the way to
+    # source stepping does not fail the run
+    noisy = divider_instances + filter_instances
+    output = run_deck(folder, "regulator", regulator_deck(header, netlist, supply, noisy, filter_nodes, "loop"),
+                      failure=spice_run.FAILURE_AFTER_GMIN)
+    output += run_deck(folder, "noise", regulator_deck(header, netlist, supply, noisy, filter_nodes, "noise"),
+                       failure=spice_run.FAILURE_AFTER_GMIN)
     dc = tagged(output, "regulator_dc", len(DC_LOADS_MA), 3)
     line = tagged(output, "regulator_line", 2, 2)
 

@@ -26,3 +26,14 @@ corners) started late.
   the self-test at tt (`signoff sim` of each on a scratch copy). ngspice's .noise refuses KLU ("Noise simulation
   is not (yet) supported with 'option KLU'"), so the model bench's regulator deck, which holds the noise run,
   selects the default solver again; its figures at tt were unchanged.
+
+## Again with the output trim
+
+`.ci/run` on a clean clone of the trim's first whole commit took 25.9 minutes before it stopped at the first
+configuration's verdict, so the core's own configuration had not run. The model bench's regulator deck took about
+5 minutes a corner, in the spec check and again in the planted model fault: the extracted core grew by the trim
+string, its switches and FB's filter, and the whole deck (load sweep, line points, twelve Tian runs and the noise
+run) ran on ngspice's default solver, which only the noise run needs. Split into a deck for the load, line and Tian
+runs on the header's KLU solver and one for the noise run alone on the default solver, the bench took 56 s at
+slow_cold, 109 s at tt and 74 s at fast_hot (`signoff sim ... model`, core extracted), the noise run 4 s of it.
+The new trim benches cost about 620 s (trim_change, 12 transients) and 540 s (trim, 90 samples) of simulation.
