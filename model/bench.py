@@ -951,8 +951,15 @@ def main():
         netlist_text = handle.read()
     with open(os.path.join(ROOT, "cells", "gulvo_pass.spice")) as handle:
         schematic_units = cmim_lines(handle.read())
+    # the trim string as the divider's schematic draws it; a divider that is not a main string with a shunt of fine
+    # units between THI and TLO has no trim prediction, which the figure model_trim_read = 0 and its row report,
+    # and the model's other figures still come out
     with open(os.path.join(ROOT, "cells", "gulvo_divider.spice")) as handle:
-        structure = divider_structure(handle.read())
+        try:
+            structure = divider_structure(handle.read())
+        except BenchError as error:
+            print(f"model bench: no trim prediction: {error}", file=sys.stderr)
+            structure = None
     with open(os.path.join(ROOT, "cells", "gulvo_trimsel.spice")) as handle:
         filter_size, _ = fb_filter_structure(handle.read())
     core_ports(netlist_text)
@@ -965,8 +972,9 @@ def main():
     run_deck(folder, "ota", ota_deck(header, supply))
     run_deck(folder, "pass", pass_deck(header, supply))
     divider_output = run_deck(folder, "divider", divider_deck(header, supply))
-    trim, r_main, r_fine = fit_trim(structure, run_deck(folder, "units", units_deck(header, structure)))
-    taps = divider_taps(divider_output)
+    if structure is not None:
+        trim, r_main, r_fine = fit_trim(structure, run_deck(folder, "units", units_deck(header, structure)))
+        taps = divider_taps(divider_output)
     sigma_offset, sigma_beta = fit_mismatch(
         run_deck(folder, "mismatch", mismatch_deck(mismatch_header(header, folder), supply)))
 
@@ -1039,14 +1047,16 @@ def main():
                 ("p2_0p1ma_100pf_mhz", p2 / 1e6), ("rhp_zero_0p1ma_mhz", zero / 1e6)]
 
     # trim: VOUT(c) = V_REF R_total / R_below(c), against the divider schematic's taps, V_REF / (V_FINE / V_OUT)
-    codes = list(trim.codes())
-    model_levels = np.array([trim.vout(code, V_REF) for code in codes])
-    divider_levels = V_REF / taps
-    figures += [("model_trim_step_mv", 1e3 * step) for step in trim.steps(V_REF)]
-    figures += [("model_trim_range_up_mv", 1e3 * (trim.vout(codes[-1], V_REF) - trim.vout(0, V_REF))),
-                ("model_trim_range_down_mv", 1e3 * (trim.vout(0, V_REF) - trim.vout(codes[0], V_REF))),
-                ("model_trim_divider_error_mv", 1e3 * worst_difference(model_levels, divider_levels)),
-                ("r_unit_kohm", r_main / 1e3), ("fine_unit_ratio", trim.ratio)]
+    figures.append(("model_trim_read", 0 if structure is None else 1))
+    if structure is not None:
+        codes = list(trim.codes())
+        model_levels = np.array([trim.vout(code, V_REF) for code in codes])
+        divider_levels = V_REF / taps
+        figures += [("model_trim_step_mv", 1e3 * step) for step in trim.steps(V_REF)]
+        figures += [("model_trim_range_up_mv", 1e3 * (trim.vout(codes[-1], V_REF) - trim.vout(0, V_REF))),
+                    ("model_trim_range_down_mv", 1e3 * (trim.vout(0, V_REF) - trim.vout(codes[0], V_REF))),
+                    ("model_trim_divider_error_mv", 1e3 * worst_difference(model_levels, divider_levels)),
+                    ("r_unit_kohm", r_main / 1e3), ("fine_unit_ratio", trim.ratio)]
     figures.append(("bench_seconds", time.time() - started))
 
     for name, value in figures:

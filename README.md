@@ -151,7 +151,8 @@ twice that.
 
 ## The drawn core
 
-gulvo_core (error amplifier, pass device, Miller capacitor, divider and boost path) is drawn by one Magic Tcl script,
+gulvo_core (error amplifier, pass device, Miller capacitor, divider with its trim string, trim selector and boost
+path) is drawn by one Magic Tcl script,
 layout/gulvo_core.tcl, with the kit's device generators; `make layout` runs it in batch and writes
 build/layout/gulvo_core.gds. Devices are placed by coordinates and every wire is drawn by the script.
 
@@ -169,10 +170,18 @@ build/layout/gulvo_core.gds. Devices are placed by coordinates and every wire is
 - C_C: a 2 by 2 array of 30.3 um cap_cmim units, top plates on GATE, bottom plates on VOUT.
 - Boost path: a cell of its own, gulvo_boost, its device rows under the capacitor array above the pass device
   and its 0.86 pF detector capacitor above the error amplifier, beside the array; IBN, FB, VREF and BOOST_EN cross
-  the error amplifier on Metal4, and GATE, VIN and VSS come from the core's routes. The core's bounding box is the
-  first release's.
-- Divider: 38 rhigh units in one row, the two dummies at its ends; the halves above and below FB are interleaved
-  (groups L U U L) so that both have their centroid in the row's middle.
+  the error amplifier on Metal4, and GATE, VIN and VSS come from the core's routes.
+- Divider: 38 rhigh units in one row, the two dummies at its ends; the halves above and below the middle are
+  interleaved (groups L U U L) so that both have their centroid in the row's middle.
+- Trim string: its 28 fine units (24, the two doubled end ones' twins and two dummies) stand in two rows of 14
+  columns around main units 18 and 19, the pair it shunts, split six, unit 19, two, unit 18, six, with the string's
+  centre on the pair's centre, each twin beside its twin and the dummies at the string's ends.
+- Trim selector: the sixteen switches on top of the fine string, each above its tap, feeding a Metal2 rail; the
+  filter's four 0.5 um by 40 um rhigh units beside the string, and its two capacitors over the divider row, so
+  that they add no area (the kit's deck has no rule against devices or lower metals under a cap_cmim). TSEL0 to
+  TSEL15 are Metal4 ports on the bottom edge. The error amplifier moved up 3.05 um to clear the switches, and the
+  core grew from 107.6 um to 123.9 um in width at the same 95.4 um height; the drawing's other devices are as in the
+  first release.
 - Substrate ties within 20 um of every N+ area (the layout_rules bench measures 5.6 um at the farthest), a tie in
   every NWell, and every port labelled on metal in the top cell, in the schematic's order.
 

@@ -174,6 +174,71 @@ of the path, with the causes of their failures, are in notes/ (slope detectors t
 level detector that held the start-up, comparator trip points that moved with the corner, a pull-down that lifted
 the start-up peak, pull-ups that stalled the operating-point search, detectors slowed by the drawn wiring).
 
+## Output trim
+
+TRIM[3:0] sets VOUT in 16 steps. The logic (rtl/gulvo_trim.sv, through the stock flow with the sequencer) decodes
+the two's-complement code c, -8 to +7, into one select, TSEL[c + 8]; TRIM = 0, as unprogrammed fuses read, gives the
+untrimmed output, the first release's FB position. In the core, a shunt string of 24 fine rhigh units (1.5 um by
+9 um, the same 6 squares as the divider's 2 um by 12 um units, so the ratio holds over process and temperature) lies
+across the two divider units between THI and TLO, its end unit at each side doubled by a twin in parallel; sixteen
+of its nodes are the trim taps, code 0 on its middle. One NMOS switch a tap (gulvo_trimsel) joins the selected tap to
+FB through 0.5 MOhm, and FB carries 0.8 pF to VOUT and 0.4 pF to VSS: VOUT reaches FB at once through a ratio near
+one half, while a code change moves FB over about a microsecond, slowly enough that the boost path's release
+comparator does not take it for a load release (notes/trim_code_change_release.md). Each code moves VOUT by the
+ratio of the taps' positions, VOUT(c) / VOUT(0) = p(0) / p(c), whatever the amplifier's offset:
+
+| code | select | VOUT(c) / VOUT(0) | at 0.9 V |
+|---|---|---|---|
+| -8 | TSEL0 | 0.96547 | -31.1 mV |
+| -7 | TSEL1 | 0.96966 | -27.3 mV |
+| -6 | TSEL2 | 0.97388 | -23.5 mV |
+| -5 | TSEL3 | 0.97814 | -19.7 mV |
+| -4 | TSEL4 | 0.98243 | -15.8 mV |
+| -3 | TSEL5 | 0.98677 | -11.9 mV |
+| -2 | TSEL6 | 0.99114 | -8.0 mV |
+| -1 | TSEL7 | 0.99555 | -4.0 mV |
+| +0 | TSEL8 | 1.00000 | +0.0 mV |
+| +1 | TSEL9 | 1.00449 | +4.0 mV |
+| +2 | TSEL10 | 1.00902 | +8.1 mV |
+| +3 | TSEL11 | 1.01359 | +12.2 mV |
+| +4 | TSEL12 | 1.01821 | +16.4 mV |
+| +5 | TSEL13 | 1.02286 | +20.6 mV |
+| +6 | TSEL14 | 1.02756 | +24.8 mV |
+| +7 | TSEL15 | 1.03230 | +29.1 mV |
+
+The table is the string's design at the kit's typical ratio of a fine unit to a main unit (1.017; scripts/trim_code.py
+holds it and prints it). The model bench predicts 3.77 to 4.27 mV a step and +29.1 / -31.1 mV of range from the
+divider's parameters at each corner (model; doc/model.md).
+
+Trim procedure for the tester:
+
+1. Power the part at VIN = 1.2 V with TRIM at 0 (fuses unprogrammed) and the island at its test load; the trim rows
+   are judged with the code picked at 1 mA, and VOUT moves by under 2 mV from 0.1 to 5 mA.
+2. Raise TEST_EN with TRST_N low, or high with no TCK edge: the sequencer holds its outputs low, so the test mux
+   puts VOUT on ATB through 2 to 5 kOhm and the sink and window detector stay off. Read VOUT on ATB with a
+   high-impedance meter (V0).
+3. Compute the code: the c whose VOUT(c) = V0 x p(0) / p(c) lies nearest 0.9 V, from the table above
+   (`python3 scripts/trim_code.py V0` prints it).
+4. Program the code into the fuses that drive TRIM[3:0], drop TEST_EN, and optionally read VOUT again.
+
+Trimmed spread (extracted core; trim bench, 30 fixed-seed mismatch samples at each corner, each sample's code picked
+as above at 1.2 V and 1 mA at the corner's process and temperature, then held over 1.14 to 1.32 V and 0.1 to 5 mA):
+
+| | tt | slow_cold | fast_hot | limit (own) |
+|---|---|---|---|---|
+| VOUT at code 0, 1.2 V, 1 mA (untrimmed) | 0.8926 to 0.9061 V | 0.8926 to 0.9041 V | 0.8924 to 0.9057 V | |
+| codes picked | -2 to +2 | -1 to +2 | -1 to +2 | |
+| trimmed VOUT over line and load | 0.8958 to 0.9027 V | 0.8960 to 0.9033 V | 0.8968 to 0.9031 V | 0.894 to 0.906 V |
+| step between adjacent codes | 3.64 to 4.40 mV | 3.60 to 4.40 mV | 3.60 to 4.40 mV | 3.5 to 4.5 mV |
+| range up (code +7) and down (code -8) | +28.2 to +29.4, -30.5 to -31.6 mV | the same | the same | at least 24 mV each way |
+
+What is left after the trim is half a step of quantisation (up to about 2.2 mV), the line and load regulation about
+the trimming point, and, at slow_cold, a line error of up to 4.5 mV in some samples from the boost path's release
+comparator (see Known limitations). A code change while regulating, the largest steps of the range (0 to +7 to -8 to
++7 to 0, 0.1 and 5 mA, 20 and 100 pF, with a 20 ns gap and a 20 ns overlap between selects), keeps VOUT within
+0.8672 to 0.9294 V, the new levels themselves, with less than 0.1 mV beyond them (extracted, trim_change bench).
+The selector's off leakage into FB is at most 7.5 pA at 100 C (trimsel bench, schematic), against 1 nA (own).
+
 ## Pass device and Miller capacitor
 
 The pass device's W/L comes from I_LOAD_MAX / (mu Cox V_DO (V_IN_MIN - V_OEA_MIN - |V_TH| - V_DO/2)) (Man, Mok and
@@ -260,8 +325,15 @@ In the selftest bench (extracted, tt), the last sink code ends 77 us after TEST_
   0.9003 V, 0.8964 V at dropout).
 - **Strap drop.** The divider senses VOUT on the pass device's drain strap, not at the port, so VOUT at the port sits
   1.7 mV lower at 5 mA than at the sense point. Every row that it touches is met with 11 mV or more to spare.
-- **No trim.** VOUT is set by VREF and the divider; the specification's band is held before any trim. A digitally
-  trimmed reference is later work.
+- **The release comparator's idle margin, seen by the trim.** In some mismatch samples the boost path's release
+  comparator idles near its trip point: its output sits about 0.4 V below VIN and its switch leaks the 3 uA
+  pull-up into GATE. At slow_cold this moves VOUT by up to 4.5 mV from 1.14 to 1.32 V in half of 30 samples (under
+  0.3 mV in the others; trim bench, core's schematic). The tester therefore trims at 1.2 V, the middle of the supply
+  range, and the trimmed rows hold; the comparator's margin (about 30 % of its load current against about 12 %
+  sigma of mismatch) is to be widened when the core is next redrawn (notes/boost_comparator_idle_line.md).
+- **Noise from FB's filter.** The trim selector's 0.5 MOhm and FB's 1.2 pF set about 54 uV rms of kT/C on FB, which
+  the loop passes to VOUT at about twice that inside its bandwidth; the filter's units make about half of the
+  output noise estimate (model bench).
 - **Only the core is drawn.** The bias, sink, window detector, test mux and sequencer are schematics (or RTL) in
   every figure; the sequencer has been through the kit's stock flow (doc/flow.md) but is not placed beside the core.
   The flow's zero route violations come from its detailed router, which skips the LEF58 enclosure rules that it does
