@@ -972,6 +972,7 @@ def main():
     run_deck(folder, "ota", ota_deck(header, supply))
     run_deck(folder, "pass", pass_deck(header, supply))
     divider_output = run_deck(folder, "divider", divider_deck(header, supply))
+    trim = None
     if structure is not None:
         trim, r_main, r_fine = fit_trim(structure, run_deck(folder, "units", units_deck(header, structure)))
         taps = divider_taps(divider_output)
@@ -1081,7 +1082,8 @@ def parameters(core, trim, supply):
             "ota": {key: plain(value) for key, value in vars(core.ota).items()},
             "device": {key: plain(value) for key, value in vars(core.device).items()},
             "divider": vars(core.divider),
-            "trim": {key: list(value) if isinstance(value, tuple) else value for key, value in vars(trim).items()},
+            "trim": None if trim is None else {key: list(value) if isinstance(value, tuple) else value
+                                                for key, value in vars(trim).items()},
             "core": {key: plain(getattr(core, key)) for key in ("c_c", "c_gate_wire", "c_out_wire", "v_ref",
                                                                    "sigma_offset")}}
 
