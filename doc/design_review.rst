@@ -37,8 +37,8 @@ fast_hot unless a corner is named.
      - high
      - C_C of 5.5 pF, g_ma near 50 uS, every phase term budgeted.
      - row ``phase_margin``; row ``miller_rule``
-     - met: 69.49 deg at worst (fast_hot, 0.1 mA, 100 pF), core extracted;
-       crossover 0.43 to 0.60 MHz; C_C asked 2.18 pF (fast_hot, schematic)
+     - met: 73.02 deg at worst (fast_hot, 0.1 mA, 100 pF), core extracted;
+       crossover 0.49 to 0.67 MHz; C_C asked 2.18 pF (fast_hot, schematic)
        against 4.95 pF
    * - R2
      - One 1 uA bench current is shared by four bias inputs, so the OTA bias
@@ -62,7 +62,7 @@ fast_hot unless a corner is named.
      - Output pair in weak inversion with NMOS cascodes; the pass device is
        widened until its gate stays at 0.25 V or more.
      - rows ``dropout``, ``ota_gain_low_output``, ``pass_width``
-     - met: dropout 0.8964 V (slow_cold, 100 C, core extracted), gate 0.30 V
+     - met: dropout 0.8979 V (slow_cold, 100 C, core extracted), gate 0.297 V
        or more; gain 42.5 dB (fast_hot); W/L 976 asked against 1385 drawn
    * - R5
      - VREF switched to the test pad is kicked by the pad's charge, and the
@@ -72,21 +72,21 @@ fast_hot unless a corner is named.
        2 to 5 kOhm.
      - rows ``selftest_vout_low``, ``selftest_vout_high``, ``testmux_ron``,
        ``testmux_leak``, ``testmux_bbm``
-     - met: VOUT 0.875 to 0.927 V through the self-test; on resistance 2.62 to
+     - met: VOUT 0.877 to 0.926 V through the self-test; on resistance 2.62 to
        3.87 kOhm; leakage at most 3.8 nA; break-before-make gap 4.4 ns or more
    * - R6
      - Tester pins float in mission mode.
      - medium
      - Weak pull-downs on TEST_EN, TRST_N and TCK.
      - rows ``function``, ``mission_outputs``, ``quiescent``
-     - met: VOUT 0.8967 to 0.9003 V, outputs at most 9.2 uV
+     - met: VOUT 0.8982 to 0.9003 V, outputs at most 9.2 uV
    * - R7
      - A 5 mA leg turning off in nanoseconds lifts VOUT towards VIN.
      - high
      - Every leg's switch gate is ramped by a small current both ways, on
        the reset path too.
      - rows ``selftest_vout_high``, ``abort_peak``, ``abort_low``
-     - met: VOUT 0.891 to 0.927 V after either abort
+     - met: VOUT 0.892 to 0.926 V after either abort
    * - R8
      - A dead window detector reports PASS.
      - high
@@ -101,15 +101,15 @@ fast_hot unless a corner is named.
      - Large rhigh units and a large OTA input pair.
      - row ``accuracy_mismatch``; the model bench prints the divider's
        ratio sigma and the offset sigma from 100 mismatch copies
-     - met: 0.8902 to 0.9059 V; ratio sigma 1700 ppm, offset sigma 1.23 mV
-       at tt (model bench, schematics)
+     - met: 0.8912 to 0.9068 V; offset sigma 1.29 mV and 9.0 mV of VOUT at
+       3 sigma at tt (model bench, schematics)
    * - R10
      - The window thresholds do not fit the 14 mV guard band.
      - high
      - Taps at 17, 18 and 19 of 36 units, with a designed input offset in each
        comparator.
      - rows ``window_low``, ``window_high``
-     - met: 0.853 to 0.861 V and 0.939 to 0.949 V
+     - met: 0.854 to 0.862 V and 0.938 to 0.947 V (with the trim string, T1)
    * - R11
      - Sink legs leak, and a 1:5000 mirror loads the bias line.
      - medium
@@ -135,7 +135,7 @@ fast_hot unless a corner is named.
      - ``signoff/gulvo_core.toml``: drc, lvs, pex and row
        ``core_phase_margin``; rows ``dropout`` and ``phase_margin`` on the
        core alone, extracted
-     - met: DRC clean, LVS match, core_phase_margin 69.86 deg at worst,
+     - met: DRC clean, LVS match, core_phase_margin 73.03 deg at worst,
        extracted; dropout and phase_margin on the extracted core; the
        extracted straps put VOUT 1.7 mV lower at 5 mA
    * - S2
@@ -146,7 +146,7 @@ fast_hot unless a corner is named.
      - SINK_ON is TEST_EN, and ``gulvo_bias`` holds the sink's 50 uA for
        longer than the legs take to ramp off.
      - rows ``abort_peak``, ``abort_low`` (aborts by TEST_EN and by TRST_N)
-     - met: VOUT 0.891 to 0.927 V after either abort
+     - met: VOUT 0.892 to 0.926 V after either abort
    * - S3
      - A part with an open 5 mA leg and a weak pass device reads PASS, because
        VOUT never leaves the window when no load is applied.
@@ -170,7 +170,7 @@ fast_hot unless a corner is named.
        last 5 us, held to 0.864 to 0.936 V.
      - row ``startup_final``; the 0.80 V start-up case in the measurement
        tests
-     - met: final VOUT 0.8968 to 0.9003 V; the 0.80 V case fails in the tests
+     - met: final VOUT 0.8982 to 0.9003 V; the 0.80 V case fails in the tests
    * - C2
      - A 0.1 to 5 to 0.1 mA step in 1 us lifts VOUT to 1.06 V for about
        1 us at fast_hot with 20 pF, because the error amplifier's few
@@ -183,10 +183,10 @@ fast_hot unless a corner is named.
      - row ``load_release`` (100 mV, binding); row
        ``load_undershoot_light`` (100 mV); fault
        ``boost_comparator_inputs_swapped``
-     - met: overshoot 50 to 88 mV (fast_hot, 20 pF, worst), 147 to 170 mV
+     - met: overshoot 55 to 88 mV (fast_hot, 20 pF, worst), 137 to 162 mV
        with BOOST_EN low; the fault is caught. The undershoot from 0.1 mA is
-       104 to 117 mV, unmet, in signoff/pending after three recorded
-       attempts
+       94 to 111 mV, met at tt and slow_cold and unmet at fast_hot, in
+       signoff/pending after three recorded attempts
    * - C3
      - When WIN_EN rises, the comparators' tails and the input-pair wells
        tied to them kick THI and TLO next to FB. VOUT falls to 0.861 V at
@@ -197,8 +197,8 @@ fast_hot unless a corner is named.
        mode. Row ``selftest_vout_low`` raised from 0.85 to 0.864 V.
      - row ``selftest_vout_low``; one selftest run of 30 mismatch samples
        at ss, 1.32 V, 0 C, recorded in the notes
-     - met: lowest VOUT 0.875 V (slow_cold); 30 samples at ss, 1.32 V, 0 C:
-       0.873 V at the lowest, PASS in each
+     - met: lowest VOUT 0.877 V (slow_cold); 30 samples at ss, 1.32 V, 0 C
+       (first release, not rerun): 0.873 V at the lowest, PASS in each
    * - C4
      - The function bench leaves DONE out of the test outputs, and the abort
        bench would pass if the 5 mA code were never reached.
@@ -226,8 +226,8 @@ fast_hot unless a corner is named.
      - A stability bench in test mode, at the detector step and at the
        0.1 mA code, with a row of the project's own at every corner.
      - row ``stability_test_mode``
-     - met: 55.6 deg at slow_cold, 100 pF, the 0.1 mA code; 55.6 to
-       67.5 deg over the 12 points (whole run, core extracted, other
+     - met: 70.4 deg at fast_hot, 100 pF, the detector check; 70.4 to
+       83.4 deg over the 12 points (whole run, core extracted, other
        blocks as schematics)
    * - D2
      - The README names neither PDK_ROOT nor FLOW_HOME, so a fresh machine
@@ -249,9 +249,9 @@ fast_hot unless a corner is named.
      - README and datasheet quote the narrowest strap, named by the current
        that it carries, with the coordinates that its width is read from.
      - reading the drawn core's coordinates
-     - done: 1.85 mA/um against the kit's 2 mA/um, 5 mA on 2.7 um of Metal4
-       (y = 62.0 to 64.7 um in the core, x = 36.1 to 40.0 um), read from the
-       layout script of the drawn core
+     - done: 1.67 mA/um against the kit's 2 mA/um, 5 mA on the 3 um Metal4
+       column (x = 40.0 to 43.0 um in the core), read from the layout script
+       of the drawn core
    * - D4
      - The tester procedure leaves the island's load unstated, and the
        selftest bench runs with the island at 0.1 mA and 100 pF only.
@@ -301,9 +301,9 @@ fast_hot unless a corner is named.
        boost-on step)
      - met: boost_stability 180 deg at all 48 points, the loop gain below
        0 dB at rest and engaged (core's schematic); boost_main_loop
-       69.9 deg at fast_hot, 100 pF (core's schematic); load_ringdown 1.22
-       to 1.73 us (core extracted). Held at its trip point instead, where
-       its gain peaks, the release comparator's loop has -63.9 to 77.8 deg;
+       73.4 deg at fast_hot, 100 pF (core's schematic); load_ringdown 1.06
+       to 1.75 us (core extracted). Held at its trip point instead, where
+       its gain peaks, the release comparator's loop has -45.6 to 83.9 deg;
        the stretch row ``boost_trip_margin`` prints it and gates
        nothing
    * - P3
@@ -319,8 +319,9 @@ fast_hot unless a corner is named.
        and the mission-mode margin is judged with it in place.
      - rows ``stability_test_mode`` and ``phase_margin``, every corner
      - built by later work, the leaner core; until then row
-       ``stability_test_mode`` guards the loop in test mode:
-       55.6 deg at slow_cold, 100 pF (whole run, first-release divider)
+       ``stability_test_mode`` guards the loop in test mode: 70.4 deg at
+       fast_hot, 100 pF (whole run, the 300 kOhm divider with the trim
+       selector's 0.8 pF from VOUT to FB, T2)
    * - P4
      - The 18,000 um2 budget of the whole analog part cannot hold the
        capacitors already in the cells. With its enclosure cap_cmim takes

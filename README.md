@@ -3,7 +3,8 @@
 Gulvo is a capless 0.9 V low-dropout regulator for the always-on islands of an accelerator chip on IHP SG13G2.
 It delivers up to 5 mA from a 1.14 to 1.32 V rail into 20 to 100 pF of routing capacitance, with no external
 capacitor, on about 14 uA of quiescent current. A production self-test, driven by a tester over a few pins,
-loads the regulator with an on-chip sink at 0.1, 1 and 5 mA and judges VOUT with a window detector.
+loads the regulator with an on-chip sink at 0.1, 1 and 5 mA and judges VOUT with a window detector, and a 4-bit
+output trim (TRIM[3:0]) sets each part to 0.9 V within 6 mV after the tester reads VOUT once.
 doc/datasheet.md gives its pins, electrical characteristics, curves, sizing, tester procedure and known limitations.
 
 The pass device is an sg13_lv PMOS sized to sit in its linear region at dropout, so its gate capacitance stays
@@ -50,14 +51,16 @@ stability bench breaks the loop there with a Tian probe.
 ## Results
 
 In the column "extracted", figures from the whole `signoff run` of both configurations in signoff/, made by
-`.ci/run` on a clean clone of commit 32d2008 (the run that the datasheet quotes). There the core (error amplifier, pass device, Miller capacitor, divider and boost path) is simulated from
+`.ci/run` on a clean clone of commit f84ed68 (the run that the datasheet quotes), and, for the core's own
+configuration, `signoff run signoff/gulvo_core.toml` of the same tree. There the core (error amplifier, pass
+device, Miller capacitor, divider with its trim string, trim selector and boost path) is simulated from
 its drawn layout, extracted with wire resistance and capacitance; where a row's bench holds other blocks too (bias,
 window, sink, test mux, the sequencer through d_cosim), those are schematics, as signoff's status "met on the
 schematic" says. The benches of the boost path's own loops (boost_stability, boost_trip, boost_main_loop) probe
 nodes inside the core and build it from the schematics of its blocks; their figures are schematic figures. The
 column "schematic" is `signoff sim signoff/gulvo.toml BENCH --schematic` of the same benches and samples, every
-block a schematic, from the first release, before the boost path: it was not run again, and rows added since read
-"not run". Worst over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs) and
+block a schematic, from the first release, before the boost path and the trim: it was not run again, and rows added
+since read "not run". Worst over the corners tt (1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, resistors and capacitors wcs) and
 fast_hot (ff, 1.32 V, 100 C, bcs); notes/extracted_core_figures.md gives the cause of each first-release figure that
 moved by more than 1 mV between the two columns. The behavioural model (doc/model.md) takes its parameters from
 block benches on the schematics and is compared with the extracted core.
@@ -65,55 +68,68 @@ block benches on the schematics and is compared with the extracted core.
 | row | limit | schematic (first release) | extracted | where |
 |---|---|---|---|---|
 | quiescent current, test mode off, pins open | at most 30 uA | 14.1 uA | 14.4 uA | tt (the only corner specified) |
-| VOUT at 5 mA, VIN 1.14 V, 0 and 100 C (dropout), core alone | at least 0.88 V | 0.8983 V | 0.8964 V | slow_cold, 100 C |
-| VOUT over line and 0.1 to 5 mA (accuracy), core alone | 0.864 to 0.936 V | 0.8985 to 0.9007 V | 0.8965 to 0.9003 V | all |
-| the same, 30 mismatch samples at every corner | 0.864 to 0.936 V | 0.8908 to 0.9064 V | 0.8902 to 0.9059 V | all |
-| phase margin, 0.1 to 5 mA, 20 to 100 pF, Tian probe, core alone | at least 45 deg | 70.4 deg | 69.5 deg | fast_hot, 0.1 mA, 100 pF |
-| the core alone, its own configuration (core_phase_margin) | at least 45 deg | 70.7 deg | 69.9 deg | fast_hot, 0.1 mA, 100 pF |
-| start-up, settled within 2 % from the ramp's start | at most 50 us | 9.8 us | 9.8 us | slow_cold, 0.1 mA, 100 pF |
-| start-up, highest VOUT | at most 0.95 V | 0.916 V | 0.915 V | fast_hot, 0.1 mA, 100 pF |
+| VOUT at 5 mA, VIN 1.14 V, 0 and 100 C (dropout), core alone | at least 0.88 V | 0.8983 V | 0.8979 V | slow_cold, 100 C |
+| VOUT over line and 0.1 to 5 mA (accuracy), core alone, trim code 0 | 0.864 to 0.936 V | 0.8985 to 0.9007 V | 0.8980 to 0.9003 V | all |
+| the same, 30 mismatch samples at every corner | 0.864 to 0.936 V | 0.8908 to 0.9064 V | 0.8912 to 0.9068 V | all |
+| phase margin, 0.1 to 5 mA, 20 to 100 pF, Tian probe, core alone | at least 45 deg | 70.4 deg | 73.0 deg | fast_hot, 0.1 mA, 100 pF |
+| the core alone, its own configuration (core_phase_margin) | at least 45 deg | 70.7 deg | 73.0 deg | fast_hot, 0.1 mA, 100 pF |
+| start-up, settled within 2 % from the ramp's start | at most 50 us | 9.8 us | 12.4 us | slow_cold, 5 mA, 20 pF |
+| start-up, highest VOUT | at most 0.95 V | 0.916 V | 0.900 V | fast_hot, 0.1 mA, 20 pF |
 | self-test of the whole circuit reports PASS | PASS | PASS | PASS | all |
 | each sink code, measured on SGND during the self-test | within 15 % | 3.2 % | 3.2 % | slow_cold |
-| whole circuit in mission mode, VOUT at 0.1 and 5 mA | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8967 to 0.9003 V | all |
-| undershoot, 0.5 to 5 mA in 1 us into 100 pF (stretch), boost on | at most 150 mV | 68 mV | 73 mV | fast_hot |
+| whole circuit in mission mode, VOUT at 0.1 and 5 mA | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8982 to 0.9003 V | all |
+| undershoot, 0.5 to 5 mA in 1 us into 100 pF (stretch), boost on | at most 150 mV | 68 mV | 68 mV | fast_hot |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus |
-| sequencer through the stock flow: worst setup, hold slack | at least 0 ns | | 49.72 ns, 0.128 ns | slow (setup), fast (hold); routed, OpenRCX |
+| sequencer and trim decoder through the stock flow: worst setup, hold slack | at least 0 ns | | 49.72 ns, 0.117 ns | slow (setup), fast (hold); routed, OpenRCX |
 | the same: detailed-route violations | 0 | | 0 | routed layout |
-| model agreement, largest VOUT difference over 0.1 to 5 mA | at most 5 mV | | 1.69 mV (model against the extracted core) | tt |
+| model agreement, largest VOUT difference over 0.1 to 5 mA | at most 5 mV | | 0.21 mV (model against the extracted core) | tt |
 
 Rows of the project's own, same runs:
 
 | row | limit | schematic (first release) | extracted | where |
 |---|---|---|---|---|
-| dropout, phase margin, lowest accuracy figure, in the whole analog part | as above | 0.8983 V, 69.7 deg, 0.8979 V | 0.8964 V, 68.8 deg, 0.8960 V | slow_cold 100 C; fast_hot; slow_cold (schematic), fast_hot (extracted) |
-| phase margin with BOOST_EN low, the locked points (phase_margin_boost_off) | at least 45 deg | not run | 69.3 deg | fast_hot, 0.1 mA, 100 pF |
-| phase margin in test mode, detector check and 0.1 mA code (stability_test_mode) | at least 45 deg | not run | 55.6 deg | slow_cold, 100 pF, 0.1 mA code |
-| VOUT through the self-test | 0.864 to 0.95 V | 0.877 to 0.931 V | 0.875 to 0.927 V | slow_cold, fast_hot |
-| VOUT after the tester aborts at the 5 mA code | 0.85 to 0.95 V | 0.893 to 0.931 V | 0.891 to 0.927 V | fast_hot |
-| start-up, final VOUT | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8968 to 0.9003 V | all |
-| 5 to 0.1 mA in 1 us into 20 and 100 pF, boost on: overshoot (load_release) | at most 100 mV | not run | 50 to 88 mV | fast_hot, 20 pF |
-| 0.1 to 5 mA in 1 us into 20 and 100 pF, boost on: undershoot (load_undershoot_light) | at most 100 mV | not run | 104 to 117 mV, unmet (signoff/pending) | fast_hot, 100 pF |
-| the same two steps with BOOST_EN low, printed | | not run | overshoot 147 to 170 mV, undershoot 104 to 123 mV | fast_hot, 20 pF; fast_hot, 100 pF |
-| the specification's step, 0.5 to 5 mA into 100 pF, with BOOST_EN low (load_step_boost_off, stretch) | at most 150 mV | not run | 73.5 mV | fast_hot |
-| back within 0.9 V +-2 % after every boost-on step (load_ringdown) | at most 5 us | not run | 1.2 to 1.7 us | slow_cold |
+| dropout, phase margin, lowest accuracy figure, in the whole analog part | as above | 0.8983 V, 69.7 deg, 0.8979 V | 0.8979 V, 72.3 deg, 0.8974 V | slow_cold 100 C; fast_hot; slow_cold (schematic), fast_hot (extracted) |
+| phase margin with BOOST_EN low, the locked points (phase_margin_boost_off) | at least 45 deg | not run | 72.8 deg | fast_hot, 0.1 mA, 100 pF |
+| phase margin in test mode, detector check and 0.1 mA code (stability_test_mode) | at least 45 deg | not run | 70.4 deg | fast_hot, 100 pF, detector check |
+| VOUT through the self-test | 0.864 to 0.95 V | 0.877 to 0.931 V | 0.877 to 0.926 V | slow_cold, fast_hot |
+| VOUT after the tester aborts at the 5 mA code | 0.85 to 0.95 V | 0.893 to 0.931 V | 0.892 to 0.926 V | fast_hot |
+| start-up, final VOUT | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8982 to 0.9003 V | all |
+| 5 to 0.1 mA in 1 us into 20 and 100 pF, boost on: overshoot (load_release) | at most 100 mV | not run | 55 to 88 mV | fast_hot, 20 pF |
+| 0.1 to 5 mA in 1 us into 20 and 100 pF, boost on: undershoot (load_undershoot_light) | at most 100 mV | not run | 94 to 111 mV, met at tt and slow_cold, unmet at fast_hot (signoff/pending) | fast_hot, 100 pF |
+| the same two steps with BOOST_EN low, printed | | not run | overshoot 137 to 162 mV, undershoot 93 to 114 mV | fast_hot, 20 pF; fast_hot, 100 pF |
+| the specification's step, 0.5 to 5 mA into 100 pF, with BOOST_EN low (load_step_boost_off, stretch) | at most 150 mV | not run | 67.5 mV | fast_hot |
+| back within 0.9 V +-2 % after every boost-on step (load_ringdown) | at most 5 us | not run | 1.1 to 1.7 us | slow_cold |
 | boost path's static current (boost_static) | at most 0.5 uA | not run | 0.39 uA | tt |
-| VOUT while BOOST_EN toggles, 0.1 and 5 mA | 0.864 to 0.936 V | not run | 0.8955 to 0.9013 V | slow_cold, fast_hot |
+| VOUT while BOOST_EN toggles, 0.1 and 5 mA | 0.864 to 0.936 V | not run | 0.8958 to 0.9033 V | slow_cold, fast_hot |
 | boost path's own loops, at rest and engaged (boost_stability) | at least 45 deg | not run | 180 deg at every point: loop gain below 0 dB (core's schematic) | all |
-| main loop with the boost engaged, 0.1 mA (boost_main_loop) | at least 45 deg | not run | 69.9 deg (core's schematic) | fast_hot, 100 pF |
-| release comparator's loop held at its trip point (boost_trip_margin, stretch) | at least 45 deg | not run | -63.9 to 77.8 deg, missed at 8 of 12 points (core's schematic) | slow_cold, 0.1 mA, 100 pF |
-| window thresholds referred to VOUT, 30 samples at every corner | 0.85 to 0.864, 0.936 to 0.95 V | 0.853 to 0.861, 0.939 to 0.949 V | the same (no core in the bench) | all |
+| main loop with the boost engaged, 0.1 mA (boost_main_loop) | at least 45 deg | not run | 73.4 deg (core's schematic) | fast_hot, 100 pF |
+| release comparator's loop held at its trip point (boost_trip_margin, stretch) | at least 45 deg | not run | -45.6 to 83.9 deg, missed at 8 of 12 points (core's schematic) | slow_cold, 0.1 mA, 100 pF |
+| window thresholds referred to VOUT, 30 samples at every corner | 0.85 to 0.864, 0.936 to 0.95 V | 0.853 to 0.861, 0.939 to 0.949 V | 0.854 to 0.862, 0.938 to 0.947 V (schematic; the divider with its trim string, no core in the bench) | all |
+| trimmed VOUT over 1.14 to 1.32 V and 0.1 to 5 mA, code picked at 1.2 V and 1 mA, 30 samples at every corner (trim_vout) | 0.894 to 0.906 V | not run | 0.8958 to 0.9033 V | tt, slow_cold |
+| VOUT step between adjacent trim codes, 30 samples at every corner (trim_step) | 3.5 to 4.5 mV | not run | 3.60 to 4.40 mV; the model predicts 3.77 to 4.27 mV | all |
+| trim range from code 0 to +7 and to -8 (trim_range_up, trim_range_down) | at least 24 mV each | not run | 28.2 mV up, 30.5 mV down at least | all |
+| VOUT through trim code changes 0, +7, -8, +7, 0 at 0.1 and 5 mA (trim_change_low, trim_change_high) | 0.864 to 0.936 V | not run | 0.8672 to 0.9294 V, the new levels themselves | fast_hot |
+| trim selector's off leakage into FB at 100 C (trimsel_leak) | at most 1 nA | not run | 0.0075 nA (schematic) | fast_hot |
+| trim decoder bench: codes with a wrong or second select (trim_decoder) | 0 | | 0 | Icarus |
 | error amplifier gain with its output at 0.25 V | at least 40 dB | 42.5 dB | (block bench, schematic) | fast_hot |
 | LU.b: farthest N+ area from a substrate tie | at most 20 um | | 5.6 um (built GDS) | |
 | wide-metal spacing violations | 0 | | 0 (built GDS) | |
 
 The boost path (section Boost path of doc/datasheet.md) brings the release from 5 mA to the 0.1 mA minimum within
-its 100 mV row: 50 to 88 mV against 147 to 170 mV with BOOST_EN low. Its step side does little on the drawn core:
-the 0.1 to 5 mA undershoot is 104 to 117 mV with the boost on and 104 to 123 mV with it off, above the 100 mV row,
-which stands in signoff/pending after three recorded attempts (notes/boost_slope_detector_relaxation.md,
+its 100 mV row: 55 to 88 mV against 137 to 162 mV with BOOST_EN low. Its step side does little on the drawn core:
+the 0.1 to 5 mA undershoot is 94 to 111 mV with the boost on and 93 to 114 mV with it off; the trim selector's
+capacitors from VOUT to FB brought it under the 100 mV row at tt and slow_cold, but not at fast_hot (105 and
+111 mV), and the row stands in signoff/pending after three recorded attempts (notes/boost_slope_detector_relaxation.md,
 notes/boost_step_detector_startup.md, notes/boost_extracted_weaker.md). The release comparator's loop, probed at
-its trip point, has gain above 0 dB and a margin as low as -63.9 deg; the trip point lies 30 to 36 mV above VOUT's
+its trip point, has gain above 0 dB and a margin as low as -45.6 deg; the trip point lies 30 to 36 mV above VOUT's
 level and is crossed only during a release, and every boost-on step is back within 0.9 V +-2 % within 1.7 us. The
 stretch row boost_trip_margin prints it and gates nothing.
+
+The output trim (section Output trim of doc/datasheet.md) puts every one of 30 mismatch samples at each corner
+within 0.8958 to 0.9033 V over line and load once the tester has picked its code from one reading at 1.2 V, against
+0.8924 to 0.9061 V at code 0 (trim bench, extracted core). Its sixteen steps are 3.60 to 4.40 mV, the model
+predicting 3.77 to 4.27 mV from the divider's parameters, and a code change across the whole range while the
+island draws 0.1 or 5 mA leaves VOUT at its new level with under 0.1 mV of excursion (trim_change bench).
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints; it holds one row
 now, load_undershoot_light, unmet after three recorded attempts. The stretch row boost_trip_margin is unmet too;
@@ -134,15 +150,18 @@ linear region at V_SD = 0.26 V), are mu Cox = 84 uA/V2 and |V_TH| = 0.53 V. With
 V_DO = 0.26 V (VOUT at its 0.88 V limit) and V_OEA_MIN = 0.25 V from the ota bench at slow_cold, the equation gives
 W/L = 976 (W = 127 um at L = 0.13 um). A device sized for saturation at the same dropout, W/L = 2 I / (mu Cox V_DO^2),
 would need W/L = 1753 (W = 228 um). The schematic's width is 180 um (W/L = 1385), widened from the equation's
-127 um until the gate sits at 0.25 V or more at 1.14 V, 5 mA, ss, at 0 and 100 C; the dropout bench gives 0.30 and
-0.32 V there with the core extracted (0.31 and 0.34 V on the schematic), the straps' resistance taking the rest.
+127 um until the gate sits at 0.25 V or more at 1.14 V, 5 mA, ss, at 0 and 100 C; the dropout bench gives 0.297 and
+0.322 V there with the core extracted (0.31 and 0.34 V on the schematic of the first release), the straps' resistance taking the rest.
 
 C_C >= 2 beta g_ma C_PAR / g_mp at 0.1 mA and 100 pF, with beta = 0.5 and g_ma and g_mp from the regulator's
 operating point at 0.1 mA (miller bench, same run, on the core's schematic, since g_ma and g_mp are single devices'
 gm): g_ma = 49.4 uS and g_mp = 2.29 mS at tt give C_C >= 2.16 pF, and the largest over the corners is 2.18 pF at
 fast_hot (42.0 uS, 1.93 mS). C_C is 5.5 pF (4 cap_cmim units of 30.3 um by 30.3 um, 4.95 pF at bcs), because the
-other phase terms (the OTA's mirror pole, 5.2 to 6.2 MHz in the model bench from the amplifier's schematic, and the FB node) need a lower crossover: 0.43 to 0.60 MHz in the
-stability bench with the core extracted.
+other phase terms (the OTA's mirror pole, 5.2 to 6.2 MHz in the model bench from the amplifier's schematic, and the FB node) need a lower crossover: 0.49 to 0.67 MHz in the
+stability bench with the core extracted. The miller bench takes beta at the divider's DC ratio, 0.5; the trim
+selector's capacitors raise FB's ratio near the crossover to about 0.59 (the model bench's fb_beta_hf), which scales
+the rule's figure by the same factor, to about 2.6 pF at fast_hot, still under 4.95 pF (arithmetic on the two
+benches' figures).
 
 Minimum load. The same rule read the other way gives the least g_mp that keeps the pole split:
 g_mp >= 2 beta g_ma C_PAR / C_C = 49.4 uS x 100 pF / 4.95 pF = 1.0 mS at tt (1.06 mS with 52.6 uS at slow_cold),
@@ -160,13 +179,12 @@ build/layout/gulvo_core.gds. Devices are placed by coordinates and every wire is
   loads, output pair, cascodes and the mirror at the output interdigitated with dummies.
 - Pass device: 90 fingers of 2 um by 0.13 um in one row, centred under the capacitor array, its gate fed from
   both ends. Its source and drain straps are 3 um of Metal2 and Metal3, 1.7 mA/um at 5 mA.
-- VIN enters at the core's left edge on Metal4, runs over the error amplifier's Metal3 supply pin and turns down a
-  3 um Metal4 column into the pass device's source strap. The narrowest strap that carries the pass device's 5 mA
-  is this Metal4 strap where it leaves the amplifier's pin. It is 2.7 um wide (y = 62.0 to 64.7 um in the core's
-  coordinates, the amplifier's VIN pin at y = 40.0 to 42.7 um in its own cell, placed at y = 22.0 um), and Metal4
-  carries the current alone from the end of its Via3 row at x = 36.1 um to the column at x = 40.0 um. That is
-  1.85 mA/um against the kit's 2 mA/um (SG13G2 Process Specification, section 2.15, Maximum Current Densities).
-  The figures are read from the coordinates in layout/gulvo_core.tcl, and the built GDS holds the same shapes.
+- VIN enters at the core's left edge on Metal4, runs over the error amplifier's Metal3 supply pin on a 5.7 um strap
+  (3 um below the pin to its top), passes the amplifier on 4.6 um (kept 0.24 um under the boost path's a_d track)
+  and turns down a 3 um Metal4 column (x = 40.0 to 43.0 um in the core's coordinates) into the pass device's source
+  strap. That column is the narrowest strap that carries the pass device's 5 mA: 1.67 mA/um against the kit's
+  2 mA/um (SG13G2 Process Specification, section 2.15, Maximum Current Densities). The figures are read from the
+  coordinates in layout/gulvo_core.tcl, and the built GDS holds the same shapes.
 - C_C: a 2 by 2 array of 30.3 um cap_cmim units, top plates on GATE, bottom plates on VOUT.
 - Boost path: a cell of its own, gulvo_boost, its device rows under the capacitor array above the pass device
   and its 0.86 pF detector capacitor above the error amplifier, beside the array; IBN, FB, VREF and BOOST_EN cross
@@ -187,7 +205,7 @@ build/layout/gulvo_core.gds. Devices are placed by coordinates and every wire is
 
 signoff/gulvo_core.toml (kind analog, the locked limits of the core) holds it to zero DRC errors in the kit's deck,
 an LVS match with netgen, and the row core_phase_margin on its extracted netlist alone, with wire resistance and
-capacitance. The core's area, printed by signoff, is 10,265 um2 against the architecture's budget of 12,000 um2 (a
+capacitance. The core's area, printed by signoff, is 11,820 um2 against the architecture's budget of 12,000 um2 (a
 goal in that configuration). The drawn core below is drawn from the built GDS by scripts/plot_layout.py.
 
 ![drawn core](doc/gulvo_core_layout.png)
@@ -195,7 +213,7 @@ goal in that configuration). The drawn core below is drawn from the built GDS by
 Area against a saturation-sized pass device. From the coordinates in layout/gulvo_core.tcl, the pass device row takes 45.9 um by 9.5 um (436 um2) and the
 capacitor array 63.6 um by 63.6 um (4,045 um2). A device sized for saturation at the same dropout, W/L 1753
 (114 fingers, W = 228 um), would make the row 58.1 um long (552 um2), still under the capacitor array, so the
-core's bounding box would stay at about 10,265 um2. Its C_C would not shrink: with that device the rule asks
+core's bounding box would stay at 11,820 um2. Its C_C would not shrink: with that device the rule asks
 2.09 pF at tt and 2.12 pF at fast_hot (miller bench on a scratch copy of the schematic with W = 228 um, at the
 three corners), against 2.16 and 2.18 pF with the drawn device, since g_mp at 0.1 mA is set by the device's
 weak-inversion gm/I_D rather than its width; the 5.5 pF drawn is set by the other phase terms in both cases. In
@@ -210,6 +228,10 @@ The planted layout fault core_inputs_swapped (tests/faults/) draws the amplifier
 must fail LVS.
 
 ## Production test
+
+Before the self-test the tester trims the part (doc/datasheet.md, section Output trim): with TRIM at 0 and VIN at
+1.2 V it raises TEST_EN, reads VOUT on ATB, computes the code (`python3 scripts/trim_code.py VOUT`) and programs it
+into the fuses that drive TRIM[3:0].
 
 The tester raises TEST_EN, releases TRST_N and runs TCK at 1 MHz. The sequencer checks the window detector
 (CHECK swaps the taps, so both flags must read 1), then steps the sink through 0.1, 1 and 5 mA, samples both flags
@@ -257,10 +279,10 @@ failed is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer's Verilator library and runs the whole circuit at typical: the function bench (VOUT at 0.1 and 5 mA) and the selftest bench (decoded frame, sink codes, VOUT over the test) |
+| `make` | builds the Verilator libraries of the sequencer and the trim decoder and runs the whole circuit at typical: the function bench (VOUT at 0.1 and 5 mA) and the selftest bench (decoded frame, sink codes, VOUT over the test) |
 | `make layout` | draws the core with Magic in batch (build/layout/gulvo_core.gds) |
 | `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (16.5 minutes on 8 cores in the last clean-clone run, with an empty HOME) |
-| `make flow` | the sequencer through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.md), about 70 s on 2 cores; the flow bench runs the same script |
+| `make flow` | the logic (sequencer and trim decoder) through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.md), about 70 s on 2 cores; the flow bench runs the same script |
 | `make logic-gates` | the logic benches on the flow's routed netlist with the kit's cell models, outside CI |
 | `make model-maps` | the model's phase margin and crossover over 0.05 to 5 mA and 10 to 150 pF at each corner (doc/model_maps.md), outside CI |
 | `make crossings` | runs each block's short bench at the corner crossings, outside CI (doc/crossings.md) |
@@ -274,11 +296,11 @@ Design failures met on the way are kept in notes/.
 | folder | contents |
 |---|---|
 | cells/ | one subcircuit a file; gulvo_divider.spice is generated by gulvo_divider.py |
-| benches/ | ngspice decks; common.inc holds the bench sources and loads, analog.inc the parent cells, whole.inc the whole circuit with its logic |
-| rtl/ | the sequencer and its d_cosim wrapper |
+| benches/ | ngspice decks; common.inc holds the bench sources and loads, analog.inc the parent cells, whole.inc the whole circuit with its logic; trim.py is the trim's command bench |
+| rtl/ | the logic top (gulvo_logic), the sequencer, the trim decoder and their d_cosim wrappers |
 | model/ | the behavioural model and its command bench |
-| flow/ | the stock flow's configuration, constraints and report reader for the sequencer |
-| scripts/ | measurements: loop gain from the Tian probe, settling time, TDO decoding |
+| flow/ | the stock flow's configuration, constraints and report reader for the logic top |
+| scripts/ | measurements: loop gain from the Tian probe, settling time, TDO decoding, ring-down; the tester's trim computation; the command benches' ngspice runner |
 | sweeps/ | configurations for runs outside CI: the corner crossings |
 | layout/ | the drawn core's Magic Tcl script, the project's layout-rule measurement |
 | doc/ | the datasheet, the design review with each finding's status, the crossing record, curves and the drawn core |

@@ -13,8 +13,8 @@ rhigh resistors and cap_cmim capacitors. `make crossings` runs the short bench o
 | fast_passives_slow | ff | 1.32 V | 100 C | wcs |
 
 Every row judged there was met. The figures below are from the last `make crossings`, with no mismatch samples
-(`--samples 0`), run on the first release's core, before the boost path was drawn into it; they were not run
-again with the boost path. The error amplifier, pass device, Miller capacitor and divider are simulated from the drawn core,
+(`--samples 0`), run on the first release's core, before the boost path and the trim were drawn into it; they were not run
+again with either. The error amplifier, pass device, Miller capacitor and divider are simulated from the drawn core,
 extracted with wire resistance and capacitance, in the dropout, accuracy and phase_margin rows, whose benches hold
 the core alone with its neighbours in mission mode; the window, test mux and sink benches and the
 error amplifier's gain bench are schematics. The dropout row holds VIN at 1.14 V (at 0 and 100 C) and the accuracy

@@ -7,15 +7,16 @@ on-chip sink at 0.1, 1 and 5 mA, judges VOUT with a window detector and shifts t
 
 Its pass device is an sg13_lv PMOS sized to sit in its linear region at dropout, which keeps its gate capacitance
 small, and a cap_cmim Miller capacitor from its gate to VOUT splits the poles. A boost path, on while BOOST_EN is
-high, drives the gate during large load steps. The error amplifier, pass device, Miller capacitor, divider and boost
-path (gulvo_core) are drawn in Magic and checked with the kit's DRC deck and netgen; every figure of the core below
+high, drives the gate during large load steps, and a 4-bit trim (TRIM[3:0]) moves the divider's tap in steps of
+about 4 mV. The error amplifier, pass device, Miller capacitor, divider with its trim string, trim selector and
+boost path (gulvo_core) are drawn in Magic and checked with the kit's DRC deck and netgen; every figure of the core below
 comes from its extracted layout unless it says otherwise.
 
 Sources of the figures. Each figure names its run and its source:
 
 - **extracted**: the drawn core, extracted with wire resistance and capacitance, in `signoff run
-  signoff/gulvo.toml` and `signoff run signoff/gulvo_core.toml` as run by `.ci/run` on a clean clone of commit
-  32d2008 (16.5 minutes on 8 cores, with an empty HOME). Where the bench holds other blocks too (bias,
+  signoff/gulvo.toml` as run by `.ci/run` on a clean clone of commit f84ed68 (on 8 cores, with an empty HOME), and
+  `signoff run signoff/gulvo_core.toml` of the same tree. Where the bench holds other blocks too (bias,
   window, sink, test mux, the sequencer through d_cosim), those are schematics.
 - **core's schematic**: the same run's benches of the boost path's own loops (boost_stability, boost_trip,
   boost_main_loop), which probe nodes inside the core and so build it from the schematics of its blocks.
@@ -91,50 +92,55 @@ Minimum, typical (tt) and maximum over tt, slow_cold and fast_hot, and over the 
 |---|---|---|---|---|---|---|
 | quiescent current | tt only, test mode off, pins open, divider and the 1 uA bias included, BOOST_EN high | | 14.4 uA | | at most 30 uA | extracted (whole analog part), quiescent bench |
 | the boost path's share (own) | the same, BOOST_EN high less low | | 0.39 uA | | at most 0.5 uA | extracted (whole analog part), quiescent bench |
-| VOUT at 5 mA (dropout) | VIN 1.14 V, 0 and 100 C | 0.8964 V | 0.8966 to 0.8970 V | 0.8971 V | at least 0.88 V | extracted, dropout bench (core alone) |
-| VOUT over line and load | VIN 1.14 to 1.32 V, 0.1 to 5 mA | 0.8965 V | 0.8970 to 0.9001 V | 0.9003 V | 0.864 to 0.936 V | extracted, regulation bench (core alone) |
-| the same, mismatch | 30 samples at each corner, 1.14 and 1.32 V | 0.8902 V | | 0.9059 V | 0.864 to 0.936 V | extracted, regulation bench |
-| the same, 3 sigma predicted from the block sigmas | every corner | 8.5 mV | 8.7 mV | 8.7 mV | | model (0.8908 to 0.9082 V at tt) |
-| model against transistors, largest VOUT difference | tt, 0.1 to 5 mA | | | 1.69 mV | at most 5 mV | model against the extracted core, model bench |
-| phase margin | 0.1, 1, 5 mA by 20, 100 pF, BOOST_EN high | 69.5 deg | 69.5 to 80.3 deg | 81.2 deg | at least 45 deg | extracted, stability bench (core alone, Tian probe) |
-| the same, BOOST_EN low (own) | the same points | 69.3 deg | 69.9 to 80.6 deg | 81.4 deg | at least 45 deg | extracted, stability bench |
-| crossover | the same points, BOOST_EN high | 0.43 MHz | | 0.60 MHz | | extracted, stability bench |
+| VOUT at 5 mA (dropout) | VIN 1.14 V, 0 and 100 C, trim code 0 | 0.8979 V | 0.8980 to 0.8985 V | 0.8986 V | at least 0.88 V | extracted, dropout bench (core alone) |
+| VOUT over line and load | VIN 1.14 to 1.32 V, 0.1 to 5 mA, trim code 0 | 0.8980 V | 0.8984 to 0.9001 V | 0.9003 V | 0.864 to 0.936 V | extracted, regulation bench (core alone) |
+| the same, mismatch | 30 samples at each corner, 1.14 and 1.32 V, trim code 0 | 0.8912 V | | 0.9068 V | 0.864 to 0.936 V | extracted, regulation bench |
+| the same, 3 sigma predicted from the block sigmas | every corner | 8.9 mV | 9.0 mV | 9.0 mV | | model (0.8905 to 0.9085 V at tt) |
+| model against transistors, largest VOUT difference | tt, 0.1 to 5 mA | | | 0.21 mV | at most 5 mV | model against the extracted core, model bench |
+| phase margin | 0.1, 1, 5 mA by 20, 100 pF, BOOST_EN high | 73.0 deg | 73.9 to 85.6 deg | 86.8 deg | at least 45 deg | extracted, stability bench (core alone, Tian probe) |
+| the same, BOOST_EN low (own) | the same points | 72.8 deg | 73.9 to 85.7 deg | 86.8 deg | at least 45 deg | extracted, stability bench |
+| crossover | the same points, BOOST_EN high | 0.49 MHz | 0.59 to 0.67 MHz | 0.67 MHz | | extracted, stability bench |
 | loop gain at 100 Hz | the same points, BOOST_EN high | 31.0 dB | 55.8 to 57.9 dB | 57.9 dB | | extracted, stability bench (fast_hot lowest, see Known limitations) |
-| phase margin, core alone in its own configuration | 0.1, 5 mA by 20, 100 pF | 69.86 deg | | 81.72 deg | at least 45 deg | extracted, gulvo_core.toml |
-| phase margin, whole analog part (own) | as phase margin | 68.8 deg | 69.1 to 80.2 deg | 81.0 deg | at least 45 deg | extracted, stability_whole bench |
-| phase margin in test mode (own) | 0.1 mA, 20 and 100 pF, at the detector check and the 0.1 mA code; window on the taps, ATB into the pad model | 55.6 deg | 57.0 to 63.7 deg | 67.5 deg | at least 45 deg | extracted, stability_test_mode bench |
-| phase margin with the boost engaged (own) | 0.1 mA, 20 and 100 pF, both sides of the boost path held on | 69.9 deg | 70.2 to 77.3 deg | 78.0 deg | at least 45 deg | core's schematic, boost_main_loop bench |
+| phase margin, core alone in its own configuration | 0.1, 5 mA by 20, 100 pF | 73.03 deg | | 86.74 deg | at least 45 deg | extracted, gulvo_core.toml |
+| phase margin, whole analog part (own) | as phase margin | 72.3 deg | 73.6 to 85.5 deg | 86.7 deg | at least 45 deg | extracted, stability_whole bench |
+| phase margin in test mode (own) | 0.1 mA, 20 and 100 pF, at the detector check and the 0.1 mA code; window on the taps, ATB into the pad model | 70.4 deg | 72.7 to 82.2 deg | 83.4 deg | at least 45 deg | extracted, stability_test_mode bench |
+| phase margin with the boost engaged (own) | 0.1 mA, 20 and 100 pF, both sides of the boost path held on | 73.4 deg | 74.3 to 82.3 deg | 83.0 deg | at least 45 deg | core's schematic, boost_main_loop bench |
 | the boost path's own loops (own) | release and step sides, at rest and engaged, 0.1 and 5 mA, 20 and 100 pF | 180 deg | 180 deg | 180 deg | at least 45 deg | core's schematic, boost_stability bench; loop gain below 0 dB at every point |
-| the release comparator's loop at its trip point (own) | 0.1 and 5 mA, 20 and 100 pF | -63.9 deg | -52.5 to -17.2 deg | 77.8 deg | at least 45 deg (stretch, missed at 8 of 12 points) | core's schematic, boost_trip bench |
-| start-up settling, within 2 % | 10 us ramp of VIN, VREF and IBIAS, BOOST_EN high | 9.66 us | 9.68 to 9.71 us | 9.84 us | at most 50 us | extracted, startup bench |
-| start-up, highest VOUT | the same | | 0.909 to 0.912 V | 0.915 V | at most 0.95 V | extracted, startup bench |
-| start-up, final VOUT (own) | the same, last 5 us | 0.8968 V | | 0.9003 V | 0.864 to 0.936 V | extracted, startup bench |
-| VOUT while BOOST_EN toggles (own) | low to high and back, 0.1 and 5 mA, 100 pF | 0.8955 V | 0.8959 to 0.9009 V | 0.9013 V | 0.864 to 0.936 V | extracted, boost_toggle bench |
-| undershoot, 0.5 to 5 mA in 1 us | 100 pF, BOOST_EN high | 69.3 mV | 69.3 mV | 73.2 mV | at most 150 mV (stretch) | extracted, load_step bench |
-| the same, BOOST_EN low (own) | 100 pF | 68.9 mV | 68.9 mV | 73.5 mV | at most 150 mV (stretch) | extracted, load_step bench |
-| release overshoot, 5 to 0.5 mA in 1 us, printed | 100 pF, BOOST_EN high; low | 46.8 mV; 94.9 mV | 47.4 mV; 94.9 mV | 48.7 mV; 101.3 mV | | extracted, load_step bench |
-| release overshoot, 5 to 0.1 mA in 1 us (own) | 20 and 100 pF, BOOST_EN high | 50.4 mV | 51.6 to 56.3 mV | 88.4 mV | at most 100 mV | extracted, load_step bench |
-| the same, BOOST_EN low | 20 and 100 pF | 146.9 mV | 146.9 to 156.0 mV | 170.3 mV | | extracted, load_step bench |
-| undershoot, 0.1 to 5 mA in 1 us (own) | 20 and 100 pF, BOOST_EN high | 103.6 mV | 103.8 to 107.7 mV | 117.1 mV | at most 100 mV (unmet, signoff/pending) | extracted, load_step bench |
-| the same, BOOST_EN low | 20 and 100 pF | 104.2 mV | 105.2 to 109.1 mV | 122.5 mV | | extracted, load_step bench |
-| ring-down after each boost-on step (own) | back within 0.882 to 0.918 V for good, from the edge | 1.22 us | 1.28 to 1.70 us | 1.73 us | at most 5 us | extracted, load_step bench |
-| output noise, 10 Hz to 10 MHz | 0.1 mA, 100 pF, estimate | 135 uV rms | 140 uV rms | 152 uV rms | none (estimate) | .noise of the extracted core, model bench; the rhigh divider gives 19 to 35 % |
+| the release comparator's loop at its trip point (own) | 0.1 and 5 mA, 20 and 100 pF | -45.6 deg | -39.2 to -4.7 deg | 83.9 deg | at least 45 deg (stretch, missed at 8 of 12 points) | core's schematic, boost_trip bench |
+| start-up settling, within 2 % | 10 us ramp of VIN, VREF and IBIAS, BOOST_EN high | 9.86 us | 10.77 to 10.92 us | 12.38 us | at most 50 us | extracted, startup bench |
+| start-up, highest VOUT | the same | | 0.8985 to 0.9001 V | 0.9003 V | at most 0.95 V | extracted, startup bench (VOUT rises to its level without overshoot) |
+| start-up, final VOUT (own) | the same, last 5 us | 0.8982 V | | 0.9003 V | 0.864 to 0.936 V | extracted, startup bench |
+| VOUT while BOOST_EN toggles (own) | low to high and back, 0.1 and 5 mA, 100 pF | 0.8958 V | 0.8959 to 0.9026 V | 0.9033 V | 0.864 to 0.936 V | extracted, boost_toggle bench |
+| undershoot, 0.5 to 5 mA in 1 us | 100 pF, BOOST_EN high | 62.2 mV | 62.2 mV | 67.6 mV | at most 150 mV (stretch) | extracted, load_step bench |
+| the same, BOOST_EN low (own) | 100 pF | 61.5 mV | 61.5 mV | 67.5 mV | at most 150 mV (stretch) | extracted, load_step bench |
+| release overshoot, 5 to 0.5 mA in 1 us, printed | 100 pF, BOOST_EN high; low | 39.6 mV; 87.2 mV | 41.4 mV; 87.2 mV | 44.1 mV; 93.8 mV | | extracted, load_step bench |
+| release overshoot, 5 to 0.1 mA in 1 us (own) | 20 and 100 pF, BOOST_EN high | 54.8 mV | 54.8 to 64.5 mV | 87.6 mV | at most 100 mV | extracted, load_step bench |
+| the same, BOOST_EN low | 20 and 100 pF | 136.7 mV | 136.7 to 145.5 mV | 162.0 mV | | extracted, load_step bench |
+| undershoot, 0.1 to 5 mA in 1 us (own) | 20 and 100 pF, BOOST_EN high | 93.5 mV | 95.4 to 99.1 mV | 111.1 mV | at most 100 mV (unmet at fast_hot, signoff/pending) | extracted, load_step bench |
+| the same, BOOST_EN low | 20 and 100 pF | 92.8 mV | 95.3 to 99.0 mV | 114.3 mV | | extracted, load_step bench |
+| ring-down after each boost-on step (own) | back within 0.882 to 0.918 V for good, from the edge | 1.06 us | 1.28 to 1.67 us | 1.75 us | at most 5 us | extracted, load_step bench |
+| output noise, 10 Hz to 10 MHz | 0.1 mA, 100 pF, estimate | 132 uV rms | 144 uV rms | 167 uV rms | none (estimate) | .noise of the extracted core, model bench; FB's filter resistors give 32 to 35 %, the divider 8 % |
+| trimmed VOUT (own) | code picked at 1.2 V, 1 mA; then 1.14 to 1.32 V, 0.1 to 5 mA; 30 samples at each corner | 0.8958 V | 0.8958 to 0.9027 V | 0.9033 V | 0.894 to 0.906 V | extracted, trim bench |
+| trim step (own) | between adjacent codes, 30 samples at each corner | 3.60 mV | 3.64 to 4.40 mV | 4.40 mV | 3.5 to 4.5 mV | extracted, trim bench; model 3.77 to 4.27 mV |
+| trim range (own) | code 0 to +7; code 0 to -8 | 28.2 mV; 30.5 mV | | | at least 24 mV each | extracted, trim bench |
+| VOUT through trim code changes (own) | 0, +7, -8, +7, 0 at 0.1 and 5 mA, 20 and 100 pF | 0.8672 V | 0.8675 to 0.9292 V | 0.9294 V | 0.864 to 0.936 V | extracted, trim_change bench |
+| trim selector's off leakage into FB (own) | every select low, 100 C | | 0.0027 nA | 0.0075 nA | at most 1 nA | schematic, trimsel bench |
 | self-test verdict | every corner, island 0.1 mA and 100 pF | PASS | PASS | PASS | PASS | extracted (whole circuit), selftest bench |
-| sink codes on SGND during the self-test | against 0.1, 1, 5 mA | | 0.08 to 0.17 % | 3.2 % | within 15 % | extracted (whole circuit), selftest bench |
-| VOUT through the self-test (own) | island 0.1 mA and 100 pF, ATB pad loaded | 0.875 V | 0.877 to 0.922 V | 0.927 V | 0.864 to 0.95 V | extracted (whole circuit), selftest bench |
-| the same, mismatch (own) | ss, 1.32 V, 0 C, 30 samples | 0.873 V | | 0.928 V | 0.864 V | extracted, one selftest run of the first release, before the boost path (notes) |
-| VOUT after a tester abort at 5 mA (own) | TEST_EN, then TRST_N dropped | 0.891 V | | 0.927 V | 0.85 to 0.95 V | extracted (whole circuit), selftest_abort bench |
-| window thresholds referred to VOUT (own) | 30 samples at each corner | 0.853 V | | 0.861 V | 0.85 to 0.864 V | schematic, window bench |
-| | | 0.939 V | | 0.949 V | 0.936 to 0.95 V | schematic, window bench |
+| sink codes on SGND during the self-test | against 0.1, 1, 5 mA | | 0.10 to 0.17 % | 3.2 % | within 15 % | extracted (whole circuit), selftest bench |
+| VOUT through the self-test (own) | island 0.1 mA and 100 pF, ATB pad loaded | 0.877 V | 0.879 to 0.921 V | 0.926 V | 0.864 to 0.95 V | extracted (whole circuit), selftest bench |
+| the same, mismatch (own) | ss, 1.32 V, 0 C, 30 samples | 0.873 V | | 0.928 V | 0.864 V | extracted, one selftest run of the first release, before the boost path and the trim (notes) |
+| VOUT after a tester abort at 5 mA (own) | TEST_EN, then TRST_N dropped | 0.892 V | | 0.926 V | 0.85 to 0.95 V | extracted (whole circuit), selftest_abort bench |
+| window thresholds referred to VOUT (own) | 30 samples at each corner | 0.854 V | | 0.862 V | 0.85 to 0.864 V | schematic, window bench (divider with its trim string) |
+| | | 0.938 V | | 0.947 V | 0.936 to 0.95 V | schematic, window bench |
 | window response to 10 mV overdrive (own) | | 0.33 us | | 0.45 us | at most 2 us | schematic, window bench |
 | ATB on resistance (own) | VOUT and VSS paths | 2.62 kOhm | 2.87 to 3.11 kOhm | 3.87 kOhm | 2 to 5 kOhm | schematic, testmux bench |
 | sink leakage through SGND in mission mode (own) | tt | | 0.0012 uA | | at most 0.1 uA | extracted (whole circuit), function bench |
 | error amplifier gain at 0.25 V output (own) | | 42.5 dB | 51.6 dB | 53.9 dB | at least 40 dB | schematic, ota bench |
-| sequencer: logic bench failures, unknown outputs after reset | Icarus | | 0, 0 | | 0 | logic_bench, logic_reset |
-| sequencer: worst setup slack, worst hold slack, route violations | stock flow, slow and fast Liberty, 5 % derate | 49.72 ns (slow), 0.128 ns (fast), 0 | | | at least 0 ns, at least 0 ns, 0 | routed layout, OpenRCX; flow bench (doc/flow.md) |
+| logic: sequencer bench failures, trim decoder bench failures, unknown outputs after reset | Icarus | | 0, 0, 0 | | 0 | logic_bench, logic_trim, logic_reset |
+| logic (sequencer and trim decoder): worst setup slack, worst hold slack, route violations | stock flow, slow and fast Liberty, 5 % derate | 49.72 ns (slow), 0.117 ns (fast), 0 | | | at least 0 ns, at least 0 ns, 0 | routed layout, OpenRCX; flow bench (doc/flow.md) |
 
-Every row above that has a limit is met, except two: the 0.1 to 5 mA undershoot with the boost on, a row of the
-project's own that stands in signoff/pending after three recorded attempts, and the release comparator's loop at
+Every row above that has a limit is met, except two: the 0.1 to 5 mA undershoot with the boost on at fast_hot, a
+row of the project's own that stands in signoff/pending after three recorded attempts, and the release comparator's loop at
 its trip point, a stretch row that gates nothing (see Known limitations).
 
 ## Curves
@@ -245,30 +251,32 @@ The pass device's W/L comes from I_LOAD_MAX / (mu Cox V_DO (V_IN_MIN - V_OEA_MIN
 Chan, "Design of Area-Efficient, Low-Quiescent-Current LDOs for Chip-Level Power Management", section II). At
 slow_cold the pass_sizing bench (schematic) gives mu Cox = 84 uA/V2 and |V_TH| = 0.53 V; with I_LOAD_MAX = 5 mA,
 V_IN_MIN = 1.14 V, V_DO = 0.26 V and V_OEA_MIN = 0.25 V the equation asks W/L = 976. The drawn device is 90 fingers of
-2 um by 0.13 um, W/L = 1385, widened until its gate sits at 0.25 V or more at dropout: the dropout bench reads 0.30 V
-at 0 C and 0.32 V at 100 C (slow_cold, extracted). A saturation-sized device would need W/L = 1753 and 27 % more gate
+2 um by 0.13 um, W/L = 1385, widened until its gate sits at 0.25 V or more at dropout: the dropout bench reads 0.297 V
+at 0 C and 0.322 V at 100 C (slow_cold, extracted). A saturation-sized device would need W/L = 1753 and 27 % more gate
 capacitance.
 
 **Current density.** The pass device's source and drain straps are 3 um of Metal2 and Metal3, 1.7 mA/um at 5 mA. The
-narrowest strap that carries the pass device's 5 mA is the Metal4 VIN strap that runs from the core's VIN port over
-the error amplifier's supply pin and turns down a 3 um column into the pass device's source strap. Beyond the
-amplifier's pin it carries the current alone on 2.7 um, 1.85 mA/um against the kit's 2 mA/um (SG13G2 Process
-Specification, section 2.15, Maximum Current Densities). The width is read from the drawn core's coordinates in its
-layout script (y = 62.0 to 64.7 um in the core, from the end of the strap's Via3 row at x = 36.1 um to the column at
-x = 40.0 um), and the built GDS holds the same shapes.
+Metal4 VIN strap runs from the core's VIN port over the error amplifier's supply pin on 5.7 um, passes the amplifier
+on 4.6 um and turns down a 3 um column (x = 40.0 to 43.0 um in the core) into the pass device's source strap; that
+column is its narrowest part, 1.67 mA/um against the kit's 2 mA/um (SG13G2 Process Specification, section 2.15,
+Maximum Current Densities). The widths are read from the drawn core's coordinates in its layout script, and the
+built GDS holds the same shapes.
 
 C_C is 5.5 pF (a 2 by 2 array of 30.3 um cap_cmim units, 4.95 pF at bcs). The rule C_C >= 2 beta g_ma C_PAR / g_mp,
 with beta = 0.5 and C_PAR = 100 pF at the minimum load of 0.1 mA, asks 2.16 pF at tt (g_ma = 49.4 uS, g_mp =
 2.29 mS) and 2.18 pF at fast_hot (42.0 uS, 1.93 mS), from the miller bench on the core's schematic (g_ma and g_mp
-are single devices' gm, which the flat extracted netlist does not name). The rest of C_C lowers the crossover to
-0.43 to 0.60 MHz, below the error amplifier's mirror pole, 5.2 to 6.2 MHz (model bench, from the amplifier's schematic).
+are single devices' gm, which the flat extracted netlist does not name). With FB's ratio near the crossover, about
+0.59 with the trim selector's capacitors (model bench), the rule asks about 2.6 pF at fast_hot (arithmetic on the two
+benches' figures). The rest of C_C lowers the crossover to 0.49 to 0.67 MHz, below the error amplifier's mirror
+pole, 5.2 to 6.2 MHz (model bench, from the amplifier's schematic).
 
 **Minimum load.** Read the other way, the rule asks g_mp >= 2 beta g_ma C_PAR / C_C. With C_C = 4.95 pF (bcs) and
 C_PAR = 100 pF that is 1.0 mS at tt and 1.06 mS at slow_cold (g_ma = 52.6 uS). With g_mp / I_D = 2.29 mS / 0.1 mA = 22 /V
 (miller bench, schematic), the pass device reaches it near 1.0 mS / (22 /V) = 45 uA. The model, with g_mp against I_LOAD from the pass device's fit, g_ma
-as the amplifier's short-circuit transconductance (45.2 uS at tt) and C_C as extracted, finds the rule holding
-down to 29.5 uA at tt, 24.1 uA at slow_cold and 34.9 uA at fast_hot (model bench, doc/model.md). The minimum
-load is set at 0.1 mA, about twice the hand estimate and three times the model's worst, and every phase-margin row
+as the amplifier's short-circuit transconductance (45.2 uS at tt) and C_C as extracted, and beta as the divider's ratio at the
+crossover (between 0.50 at DC and 0.59, FB's capacitive ratio from the trim selector's capacitors), finds the rule holding down to
+35.2 uA at tt, 29.2 uA at slow_cold and 40.4 uA at fast_hot (model bench, doc/model.md). The minimum load is set at
+0.1 mA, about twice the hand estimate and two and a half times the model's worst, and every phase-margin row
 includes 0.1 mA.
 
 ## Production test
@@ -299,30 +307,32 @@ Tester procedure:
 6. Drop TEST_EN. The sink's legs ramp off in about a microsecond, whichever pin drops first.
 
 In the selftest bench (extracted, tt), the last sink code ends 77 us after TEST_EN rises, and VOUT stays within
-0.877 to 0.922 V from test entry to the end of the frame.
+0.879 to 0.921 V from test entry to the end of the frame.
 
 ## Known limitations and open items
 
-- **Undershoot from the minimum load.** A load that rises from 0.1 mA to 5 mA in 1 us pulls VOUT down by 103.6 to
-  117.1 mV with the boost on (104.2 to 122.5 mV with it off), against the project's 100 mV row. The step side's
+- **Undershoot from the minimum load.** A load that rises from 0.1 mA to 5 mA in 1 us pulls VOUT down by 93.5 to
+  111.1 mV with the boost on (92.8 to 114.3 mV with it off), against the project's 100 mV row, which it meets at tt
+  and slow_cold and misses at fast_hot (105.4 mV at 20 pF, 111.1 mV at 100 pF); the trim selector's capacitors from
+  VOUT to FB took 5 to 13 mV off it. The step side's
   detector runs on about 60 nA, and its pull-down is limited to about the amplifier's 4 uA so that the supply ramp
   cannot hold GATE low; at 20 pF the undershoot is over within about 150 ns, before its node swings on the drawn
   core. The row stands in signoff/pending after three recorded attempts (notes/boost_slope_detector_relaxation.md,
   notes/boost_step_detector_startup.md, notes/boost_extracted_weaker.md). The specification's step, 0.5 to 5 mA
-  into 100 pF, is 69.3 to 73.2 mV, within its 150 mV stretch row.
+  into 100 pF, is 62.2 to 67.6 mV, within its 150 mV stretch row.
 - **The release comparator at its trip point.** Held at its trip point, where its gain peaks, the release
-  comparator's loop (VOUT, comparator, GATE, pass device) crosses 0 dB with a margin of -63.9 to 77.8 deg (boost_trip
+  comparator's loop (VOUT, comparator, GATE, pass device) crosses 0 dB with a margin of -45.6 to 83.9 deg (boost_trip
   bench, core's schematic), under 45 deg at 8 of 12 points. The trip point lies 30 to 36 mV above VOUT's level and
-  is crossed only while a release passes; VOUT is back within 0.9 V +-2 % within 1.73 us of every boost-on step
+  is crossed only while a release passes; VOUT is back within 0.9 V +-2 % within 1.75 us of every boost-on step
   (load_ringdown), and the boost path's loops at rest and fully engaged stay below 0 dB. The stretch row
   boost_trip_margin prints the figure and gates nothing; a load that parks VOUT 30 mV above its level would find
   the loop there.
 - **Loop gain with the boost on.** The boost path loads GATE in steady state: the loop gain at 100 Hz is 31.0 to
-  32.3 dB at fast_hot and 42.3 to 49.1 dB at slow_cold with BOOST_EN high, against 65.8 to 70.3 dB with it low, and
-  55.8 to 57.9 dB against 61.4 to 70.1 dB at tt (stability bench, extracted). At fast_hot the release comparator's
+  32.3 dB at fast_hot and 42.3 to 49.4 dB at slow_cold with BOOST_EN high, against 65.8 to 68.0 dB and 56.3 to
+  70.3 dB with it low, and 55.8 to 57.9 dB against 61.4 to 70.1 dB at tt (stability bench, extracted). At fast_hot the release comparator's
   output idles about 130 mV below VIN, so that its switches conduct in weak inversion (notes/core_bench_boost_en.md);
-  the slow_cold loss has not been traced to a device. The accuracy and dropout rows hold with it (0.8965 to
-  0.9003 V, 0.8964 V at dropout).
+  at slow_cold the same comparator idles near its trip point in some mismatch samples (below). The accuracy and
+  dropout rows hold with it (0.8980 to 0.9003 V, 0.8979 V at dropout).
 - **Strap drop.** The divider senses VOUT on the pass device's drain strap, not at the port, so VOUT at the port sits
   1.7 mV lower at 5 mA than at the sense point. Every row that it touches is met with 11 mV or more to spare.
 - **The release comparator's idle margin, seen by the trim.** In some mismatch samples the boost path's release
@@ -334,10 +344,10 @@ In the selftest bench (extracted, tt), the last sink code ends 77 us after TEST_
 - **Noise from FB's filter.** The trim selector's 0.5 MOhm and FB's 1.2 pF set about 54 uV rms of kT/C on FB, which
   the loop passes to VOUT at about twice that inside its bandwidth; the filter's units make about half of the
   output noise estimate (model bench).
-- **Only the core is drawn.** The bias, sink, window detector, test mux and sequencer are schematics (or RTL) in
-  every figure; the sequencer has been through the kit's stock flow (doc/flow.md) but is not placed beside the core.
-  The flow's zero route violations come from its detailed router, which skips the LEF58 enclosure rules that it does
-  not support; the flow's own KLayout DRC and LVS of the sequencer were not run.
+- **Only the core is drawn.** The bias, sink, window detector, test mux and the logic (sequencer and trim decoder)
+  are schematics (or RTL) in every figure; the logic has been through the kit's stock flow (doc/flow.md) but is not
+  placed beside the core. The flow's zero route violations come from its detailed router, which skips the LEF58
+  enclosure rules that it does not support; the flow's own KLayout DRC and LVS of the logic were not run.
 - **Noise** is an estimate from .noise, which ngspice computes at the operating point; the regulator is not clocked
   in mission mode.
 - **Open items.** signoff/pending holds one row, load_undershoot_light above, unmet after three recorded
@@ -345,4 +355,5 @@ In the selftest bench (extracted, tt), the last sink code ends 77 us after TEST_
   stretch row and refuses a pending row for it, since nothing fails under it. Every other row of the
   specification and of the project has its bench and is met. The self-test at 20 pF of island capacitance (selftest bench,
   `--at cpar=20p`, slow_cold and fast_hot, core extracted, run on its own after the whole run) reads PASS at both
-  corners, with the sink codes within 3.2 % and VOUT within 0.875 to 0.927 V; tt was not run at 20 pF.
+  corners, with the sink codes within 3.2 % and VOUT within 0.875 to 0.927 V; tt was not run at 20 pF, and that run
+  was made on the core before the trim and was not repeated.

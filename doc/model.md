@@ -3,8 +3,8 @@
 model/gulvo.py models the regulator from the figures of its blocks. model/bench.py is the command bench `model`.
 It simulates the blocks at the corner that signoff gives it, fits the parameters, runs the regulator on
 transistors through the same header and prints the model beside the transistors. The transistors are the core
-that signoff gives the bench: today its schematic (`--schematic`), since the drawn core in build/layout predates
-the TSEL ports and the trim selector's FB filter, and the bench stops on a core without the TSEL ports.
+that signoff gives the bench: its extracted layout in the whole run, its schematic under `--schematic`; the bench
+stops on a core without the TSEL ports.
 
 ## Equations
 
@@ -30,11 +30,11 @@ give
     beta(s) = (beta + s tau beta_hf) / (1 + s tau),  tau = R_th C_FB,  beta_hf = C_top / C_FB
 
 beta(s) is FB over VOUT through the divider and the trim selector's filter, a compensated divider. The selected
-tap reaches FB through the on switch and eight rhigh units (about 1 MOhm); FB carries C_top (cap_cmim, 16.3 um
-square) to VOUT, C_bot (11.5 um square) to VSS and the gates of the amplifier's input and the boost path's release
+tap reaches FB through the on switch and four rhigh units (about 0.5 MOhm); FB carries C_top (cap_cmim, 23.1 um
+square) to VOUT, C_bot (16.3 um square) to VSS and the gates of the amplifier's input and the boost path's release
 comparator. R_th is the tap's Thevenin resistance, the switch and the filter's units; C_FB is all of FB's
 capacitance. Below 1 / (2 pi tau) FB follows the resistive ratio beta, above it the capacitive one beta_hf, and
-beta(1 / tau) = (beta + beta_hf) / 2 (known answers in tests/test_model.py). C_top also loads VOUT, 0.4 pF beside
+beta(1 / tau) = (beta + beta_hf) / 2 (known answers in tests/test_model.py). C_top also loads VOUT, 0.8 pF beside
 a C_PAR of 20 pF or more, which the model leaves out.
 
 The roots of D(s) are the dominant pole and the output pole that C_C splits apart, g_mp / C_C' is the
@@ -101,67 +101,65 @@ the bench counts as a failed run.
 
 ## Figures
 
-`signoff sim signoff/gulvo.toml model --corner CORNER --schematic -j 2` at tt, slow_cold and fast_hot: the model
-against the core's schematic (cells/gulvo_core.spice with the divider's trim string, the trim selector with its FB
+The model bench in the whole `signoff run` of signoff/gulvo.toml made by `.ci/run` on a clean clone of commit
+f84ed68: the model against the drawn core extracted (with the divider's trim string, the trim selector with its FB
 filter, and the boost path with BOOST_EN high; the boost path is in the transistors, not in the model, and idle in
 steady state), trim code 0. Block parameters are from the block schematics at the same corner.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| dc_error_mv, largest model - transistors, 0.1 to 5 mA | 0.020 | 0.047 | 0.336 |
-| model VOUT at 1 mA (V) | 0.89949 | 0.89939 | 0.89960 |
-| R_OUT at 0.1 mA, model / transistors (Ohm) | 2.46 / 1.64 | 1.88 / 1.28 | 5.93 / 3.28 |
-| R_OUT at 1 mA, model / transistors (Ohm) | 0.35 / 0.36 | 0.32 / 0.32 | 0.47 / 0.51 |
-| R_OUT at 5 mA, model / transistors (Ohm) | 0.13 / 0.14 | 0.14 / 0.25 | 0.14 / 0.15 |
-| line regulation at 1 mA, model / transistors (mV/V) | 0.53 / 0.48 | 0.70 / 0.55 | 0.44 / 0.03 |
-| lowest phase margin, model / Tian (deg), 0.1 mA, 100 pF | 74.69 / 74.53 | 76.53 / 76.42 | 72.87 / 73.24 |
-| PM difference, model - Tian, over the six points (deg) | +0.16 to +0.32 | +0.11 to +0.24 | -0.67 to -0.37 |
-| crossover at 0.1 mA, 100 pF, model / Tian (MHz) | 0.625 / 0.615 | 0.600 / 0.593 | 0.593 / 0.599 |
+| dc_error_mv, largest model - transistors, 0.1 to 5 mA | 0.21 | 0.24 | 0.53 |
+| model VOUT at 1 mA (V) | 0.89950 | 0.89939 | 0.89962 |
+| R_OUT at 0.1 mA, model / transistors (Ohm) | 2.46 / 1.67 | 1.88 / 1.33 | 5.93 / 3.29 |
+| R_OUT at 1 mA, model / transistors (Ohm) | 0.35 / 0.39 | 0.32 / 0.36 | 0.47 / 0.52 |
+| R_OUT at 5 mA, model / transistors (Ohm) | 0.13 / 0.16 | 0.14 / 0.19 | 0.14 / 0.17 |
+| line regulation at 1 mA, model / transistors (mV/V) | 0.53 / 0.55 | 0.70 / 0.63 | 0.44 / 0.02 |
+| lowest phase margin, model / Tian (deg), 0.1 mA, 100 pF | 74.35 / 73.94 | 75.96 / 75.59 | 73.64 / 73.02 |
+| PM difference, model - Tian, over the six points (deg) | +0.42 to +0.71 | +0.35 to +0.61 | +0.38 to +0.62 |
+| crossover at 0.1 mA, 100 pF, model / Tian (MHz) | 0.689 / 0.663 | 0.659 / 0.633 | 0.650 / 0.645 |
 | offset sigma (mV) | 1.29 | 1.29 | 1.28 |
 | divider ratio sigma (ppm) | 1678 | 1681 | 1673 |
-| VOUT 3 sigma from the block sigmas (mV) | 8.97 | 8.96 | 8.88 |
-| least load for the Miller rule at 100 pF (uA) | 31.3 | 26.1 | 36.1 |
-| C_C, the schematic's four units (pF) | 5.53 | 6.08 | 4.98 |
+| VOUT 3 sigma from the block sigmas (mV) | 8.97 | 8.96 | 8.89 |
+| least load for the Miller rule at 100 pF (uA) | 35.2 | 29.2 | 40.4 |
+| C_C extracted (pF) | 5.57 | 6.12 | 5.02 |
 | g_ma (uS) / g_mp at 0.1 mA (mS) | 45.2 / 2.29 | 46.7 / 2.52 | 39.7 / 1.93 |
 | mirror pole (MHz) | 5.92 | 6.25 | 5.16 |
-| beta / beta_hf | 0.50001 / 0.5249 | 0.50001 / 0.5343 | 0.50002 / 0.5139 |
-| R_th (MOhm) / C_FB (pF) | 1.165 / 0.750 | 1.551 / 0.811 | 0.737 / 0.689 |
-| tau (us) / filter corner 1 / (2 pi tau) (kHz) | 0.874 / 182 | 1.258 / 127 | 0.508 / 314 |
-| fb_fit_error_pct, beta(s) against the divider deck, 1 kHz to 10 MHz | 1.68 | 1.86 | 1.46 |
-| dominant pole (kHz) / output pole (MHz) / RHP zero (MHz), 0.1 mA, 100 pF | 0.162 / 3.75 / 65.0 | 0.138 / 4.15 / 65.2 | 0.449 / 3.14 / 60.7 |
-| output noise, 10 Hz to 10 MHz, 0.1 mA, 100 pF (uV rms, estimate) | 175 | 161 | 200 |
-| its shares: divider's units / FB filter's units / bench's source resistors (%) | 6.2 / 51.5 / 2.0 | 6.3 / 52.4 / 1.9 | 5.9 / 49.1 / 2.0 |
-| bench run time (s, alone) | 26 | 29 | 32 |
+| beta / beta_hf | 0.50001 / 0.5884 | 0.50000 / 0.5941 | 0.50001 / 0.5815 |
+| R_th (MOhm) / C_FB (pF) | 0.645 / 1.351 | 0.860 / 1.472 | 0.408 / 1.229 |
+| tau (us) / filter corner 1 / (2 pi tau) (kHz) | 0.872 / 183 | 1.266 / 126 | 0.502 / 317 |
+| fb_fit_error_pct, beta(s) against the divider deck, 1 kHz to 10 MHz | 0.84 | 0.94 | 0.72 |
+| dominant pole (kHz) / output pole (MHz) / RHP zero (MHz), 0.1 mA, 100 pF | 0.161 / 3.69 / 64.6 | 0.137 / 4.10 / 64.8 | 0.445 / 3.09 / 60.3 |
+| output noise, 10 Hz to 10 MHz, 0.1 mA, 100 pF (uV rms, estimate) | 144 | 132 | 167 |
+| its shares: divider's units / FB filter's units / bench's source resistors (%) | 8.2 / 34.1 / 2.8 | 8.3 / 34.8 / 2.7 | 7.7 / 32.2 / 2.7 |
+| bench run time (s, in the whole run beside other benches) | 111 | 59 | 67 |
 
-The model's phase margin and the Tian probe's agree to 0.7 deg at every point and corner, the crossover within
-2 %. The filter leads: FB's ratio rises from beta to beta_hf (by 5 % at tt, 7 % at slow_cold, 3 % at fast_hot)
-mostly below the crossover, and at the crossover the divider deck's beta(f) leads by about 0.9 deg at tt. Before
-the filter, with one FB pole fitted to the divider behind the selector's switch, the model's lowest margin was
-69.9 / 70.7 / 69.7 deg and its largest difference from the Tian probe +3.07 / +3.91 / +1.32 deg (runs of the trim
-prediction below). The model leaves out the amplifier's cascode nodes and the boost path; no run has separated
-their shares of the remaining difference.
+The model's phase margin and the Tian probe's agree to 0.71 deg at every point and corner, the model the higher,
+and the crossover within 4 %. The filter leads: FB's ratio rises from beta to beta_hf (by 18 % at tt, 19 % at
+slow_cold, 16 % at fast_hot) mostly below the crossover. Before the filter, with one FB pole fitted to the divider
+behind the selector's switch, the model's lowest margin was 69.9 / 70.7 / 69.7 deg on the core's schematic and its
+largest difference from the Tian probe +3.07 / +3.91 / +1.32 deg. The model leaves out the amplifier's cascode
+nodes and the boost path; no run has separated their shares of the remaining difference.
 
-beta_hf = C_top / C_FB: C_top, 16.3 um square at 1.5 fF/um2, is about 0.40 pF, and 0.40 / 0.750 = 0.53 at tt
-against the fitted 0.525. R_th holds the eight filter units (80 squares each of rhigh) and the tap's Thevenin
-resistance, about 9 r_u (77 kOhm at tt), so it follows rhigh's corner and temperature: 0.74 to 1.55 MOhm.
+beta_hf = C_top / C_FB: C_top, 23.1 um square at 1.5 fF/um2, is about 0.80 pF, and 0.80 / 1.351 = 0.59 at tt
+against the fitted 0.588. R_th holds the four filter units (80 squares each of rhigh) and the tap's Thevenin
+resistance, about 9 r_u (77 kOhm at tt), so it follows rhigh's corner and temperature: 0.41 to 0.86 MOhm.
 
-DC: on the schematic, which has no drain strap, the model is within 0.05 mV of the transistors at tt and
-slow_cold and 0.34 mV at fast_hot, where the boost path's idle switches load GATE (notes/core_bench_boost_en.md)
-and the transistors' line regulation, 0.03 mV/V, is far below the model's 0.44 mV/V; no run has separated that
-share. signoff notes at tt and slow_cold that dc_error_mv, 0.02 and 0.05 against at most 5, seems not to be
-printed in mV; it is in mV, and the row is judged at tt only.
+DC: on the extracted core the model is within 0.21 mV of the transistors at tt, 0.24 mV at slow_cold and 0.53 mV
+at fast_hot, where the boost path's idle switches load GATE (notes/core_bench_boost_en.md) and the transistors'
+line regulation, 0.02 mV/V, is far below the model's 0.44 mV/V; no run has separated that share.
 
-Noise. The FB filter's units make half of the output noise power, 125 of the 175 uV rms at tt. Their noise at FB
-is low-passed at the filter's corner, 127 to 314 kHz, below the loop's crossover, and the loop copies FB's noise to
-VOUT as 1 / beta up to its crossover: all of FB's kT / C noise copied so would be sqrt(kT / C_FB) / beta = 149 uV
-rms at tt. The divider's units, behind the same filter, fell from 39 % of 157 uV rms (before the filter) to 6 %.
+Noise. The FB filter's units make a third of the output noise power, 84 of the 144 uV rms at tt. Their noise at FB
+is low-passed at the filter's corner, 126 to 317 kHz, below the loop's crossover, and the loop copies FB's noise to
+VOUT as 1 / beta up to its crossover: all of FB's kT / C noise copied so would be sqrt(kT / C_FB) / beta = 110 uV
+rms at tt. The divider's units, behind the same filter, fell from 29 % of 140 uV rms (before the trim) to 8 %.
 
-The 3 sigma spread that the model predicts, 8.9 to 9.0 mV about 0.8995 V, is 0.8905 to 0.9085 V. The accuracy
-band is 0.864 to 0.936 V.
+The 3 sigma spread that the model predicts, 8.9 to 9.0 mV about 0.8995 V, is 0.8905 to 0.9085 V at trim code 0.
+The accuracy band is 0.864 to 0.936 V, and the trim brings each part to 0.9 V within 6 mV (datasheet, Output trim).
 
-Minimum load. The Miller rule C_C >= 2 beta_u g_ma C_PAR / g_mp at 100 pF, with g_mp against I_LOAD from the pass
-device's fit, holds down to 26 to 36 uA. The stated minimum load, 0.1 mA, is about three times the worst of these,
-and the row model_minimum_load holds the figure to 100 uA.
+Minimum load. The Miller rule C_C >= 2 beta g_ma C_PAR / g_mp at 100 pF, with beta the divider's ratio at the
+crossover and g_mp against I_LOAD from the pass device's fit, holds down to 29 to 40 uA. The stated minimum load,
+0.1 mA, is about two and a half times the worst of these, and the row model_minimum_load holds the figure to
+100 uA.
 
 Noise is an estimate from .noise. ngspice gives each rhigh unit of the divider and of the FB filter its thermal
 and 1/f noise (the bench fails when either group is silent), and their shares are printed as noise_divider_pct
@@ -228,9 +226,8 @@ its schematic), the shunt's fine units among them, and leaves out the dummies, w
 
 ## Trim prediction
 
-`signoff sim signoff/gulvo.toml model --corner CORNER --schematic -j 2` at tt, slow_cold and fast_hot, on the
-core's schematic with the divider's trim string (fine units 1.5 um by 9 um, the end ones doubled) and the trim
-selector with its FB filter, the same runs as the Figures above. The bench prints model_trim_step_mv for each of
+The same runs as the Figures above (the whole run of commit f84ed68): the string is read from the divider's
+schematic (fine units 1.5 um by 9 um, the end ones doubled) and r_f / r_u from the kit's rhigh at the corner. The bench prints model_trim_step_mv for each of
 the 15 steps from code -8 up, the VOUT step, positive as the code rises.
 
 | figure | tt | slow_cold | fast_hot |
@@ -270,12 +267,12 @@ Without the .nodeset on VOUT, FB and FBIN, an operating point of the regulator d
 | model_vout_1ma | model_vout_1ma_v | 0.864 to 0.936 V | all |
 | model_phase_margin | model_pm_deg, the lowest of the six points | at least 45 deg | all |
 | model_minimum_load | min_load_ua | at most 100 uA | all |
+| model_trim_read | model_trim_read, 1 when the divider's schematic reads as a main string with its shunt of fine units | at least 1 | all |
 
-The planted fault divider_taps_swapped (tests/faults/) moves the FB tap from 18 to 17 units of 36. It was written
-for the divider before the trim string, which had an FB tap; `git apply --check` refuses it on the divider with the
-trim string, so the record below is of that divider. With the patch
-applied to a scratch copy, `make layout` and the model bench at tt gave model_vout_1ma_v = 0.9524 V, outside the
-band, and dc_error_mv = 1.72 (the transistors moved with it). The fault entry divider_taps_swapped_model holds
-that row to failing.
+The planted fault divider_taps_swapped (tests/faults/) makes THI and the code-0 trim tap FINE8 trade places in the
+divider's generator, its output and the layout, so the loop regulates FB on the main string's node 17. With the
+patch applied to a scratch copy, `make layout` and the model bench at tt gave model_vout_1ma_v = 0.9482 V, outside
+the band, and model_trim_read = 0, since the divider no longer reads as a shunt between THI and TLO; the bench's
+other figures still came out. The fault entry divider_taps_swapped_model holds model_vout_1ma to failing.
 
 The phase margin over a dense grid of load and C_PAR is in doc/model_maps.md.

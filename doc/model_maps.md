@@ -10,7 +10,8 @@ scripts/plot_model_maps.py draws doc/model_pm_map.png from them.
 ## Result
 
 The margin falls with less load and more C_PAR, as the output pole g_mp / C_PAR comes down. Figures are from
-the model.
+the model, of a `make model-maps` run made before the boost path and the trim; it was not run again since, and the
+model now carries the trim selector's FB filter (doc/model.md).
 
 | corner | lowest over the map | lowest within 0.1 to 5 mA, 20 to 100 pF | crossover over the map |
 |---|---|---|---|
