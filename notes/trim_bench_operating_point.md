@@ -21,5 +21,5 @@ The selects come from the supply through a code source, so the 16 codes are one 
 points one nested DC sweep, each from a single operating point; the code sweep runs at reltol 1e-6, and the second
 run repeats it and must read the same to 1 nV, which shows it is the same sample. Gmin stepping that gives up on the
 way to source stepping is a step on the way (scripts/spice_run.py, FAILURE_AFTER_GMIN); source stepping that gives
-up fails the run. No nodeset. The steps then read 3.66 to 4.39 mV at tt on the schematic against the model's 3.77 to
-4.27 mV, and all 90 runs converged on the extracted core.
+up fails the run. No nodeset. Without mismatch at tt on the schematic the steps then read 3.763 to 4.263 mV against
+the model's 3.766 to 4.267 mV, and all 90 runs converged on the extracted core.
