@@ -237,8 +237,8 @@ fast_hot unless a corner is named.
        where it lists the tools.
      - reading; .ci/run on a clean clone
      - done in the README, section Building and checking; clean clone:
-       .ci/run with an empty HOME exited 0 in 16.5 minutes on 8 cores
-       (commit 32d2008): SIGNOFF OPEN on gulvo.toml, its one open row
+       .ci/run with an empty HOME exited 0 in 24.2 minutes on 8 cores
+       (commit a31ad05): SIGNOFF OPEN on gulvo.toml, its one open row
        load_undershoot_light in signoff/pending, and SIGNOFF PASS on
        gulvo_core.toml
    * - D3

@@ -51,11 +51,10 @@ stability bench breaks the loop there with a Tian probe.
 ## Results
 
 In the column "extracted", figures from the whole `signoff run` of both configurations in signoff/, made by
-`.ci/run` on a clean clone of commit f84ed68 (the run that the datasheet quotes), and, for the core's own
-configuration, `signoff run signoff/gulvo_core.toml` of the same tree. There the core (error amplifier, pass
-device, Miller capacitor, divider with its trim string, trim selector and boost path) is simulated from
-its drawn layout, extracted with wire resistance and capacitance; where a row's bench holds other blocks too (bias,
-window, sink, test mux, the sequencer through d_cosim), those are schematics, as signoff's status "met on the
+`.ci/run` on a clean clone of commit a31ad05 (the run that the datasheet quotes). There the core (error amplifier,
+pass device, Miller capacitor, divider with its trim string, trim selector and boost path) is simulated from its
+drawn layout, extracted with wire resistance and capacitance; where a row's bench holds other blocks too (bias,
+window, sink, test mux, the logic through d_cosim), those are schematics, as signoff's status "met on the
 schematic" says. The benches of the boost path's own loops (boost_stability, boost_trip, boost_main_loop) probe
 nodes inside the core and build it from the schematics of its blocks; their figures are schematic figures. The
 column "schematic" is `signoff sim signoff/gulvo.toml BENCH --schematic` of the same benches and samples, every
@@ -281,7 +280,7 @@ failed is listed in signoff/pending.
 |---|---|
 | `make` | builds the Verilator libraries of the sequencer and the trim decoder and runs the whole circuit at typical: the function bench (VOUT at 0.1 and 5 mA) and the selftest bench (decoded frame, sink codes, VOUT over the test) |
 | `make layout` | draws the core with Magic in batch (build/layout/gulvo_core.gds) |
-| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (16.5 minutes on 8 cores in the last clean-clone run, with an empty HOME) |
+| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (24.2 minutes on 8 cores in the last clean-clone run, with an empty HOME) |
 | `make flow` | the logic (sequencer and trim decoder) through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.md), about 70 s on 2 cores; the flow bench runs the same script |
 | `make logic-gates` | the logic benches on the flow's routed netlist with the kit's cell models, outside CI |
 | `make model-maps` | the model's phase margin and crossover over 0.05 to 5 mA and 10 to 150 pF at each corner (doc/model_maps.md), outside CI |

@@ -15,8 +15,8 @@ comes from its extracted layout unless it says otherwise.
 Sources of the figures. Each figure names its run and its source:
 
 - **extracted**: the drawn core, extracted with wire resistance and capacitance, in `signoff run
-  signoff/gulvo.toml` as run by `.ci/run` on a clean clone of commit f84ed68 (on 8 cores, with an empty HOME), and
-  `signoff run signoff/gulvo_core.toml` of the same tree. Where the bench holds other blocks too (bias,
+  signoff/gulvo.toml` and `signoff run signoff/gulvo_core.toml` as run by `.ci/run` on a clean clone of commit
+  a31ad05 (24.2 minutes on 8 cores, with an empty HOME). Where the bench holds other blocks too (bias,
   window, sink, test mux, the sequencer through d_cosim), those are schematics.
 - **core's schematic**: the same run's benches of the boost path's own loops (boost_stability, boost_trip,
   boost_main_loop), which probe nodes inside the core and so build it from the schematics of its blocks.

@@ -37,3 +37,6 @@ run) ran on ngspice's default solver, which only the noise run needs. Split into
 runs on the header's KLU solver and one for the noise run alone on the default solver, the bench took 56 s at
 slow_cold, 109 s at tt and 74 s at fast_hot (`signoff sim ... model`, core extracted), the noise run 4 s of it.
 The new trim benches cost about 620 s (trim_change, 12 transients) and 540 s (trim, 90 samples) of simulation.
+With the split, `.ci/run` on a clean clone of commit a31ad05 (with the lock beside it and an empty HOME) exited 0
+in 24.2 minutes: the spec check of signoff/gulvo.toml 827 s, its planted faults 477 s, the core's configuration
+about 2.3 minutes, the rest the builds, the flow and the project's tests.
