@@ -130,8 +130,10 @@ within 0.8958 to 0.9033 V over line and load once the tester has picked its code
 predicting 3.77 to 4.27 mV from the divider's parameters, and a code change across the whole range while the
 island draws 0.1 or 5 mA leaves VOUT at its new level with under 0.1 mV of excursion (trim_change bench).
 
-Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints; it holds one row
-now, load_undershoot_light, unmet after three recorded attempts. The stretch row boost_trip_margin is unmet too;
+Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints; it holds one unmet
+row, load_undershoot_light, after three recorded attempts, and, under keys of the project's own, the parts of the
+second release not built yet (the current limit, the supply-rejection curves, the leaner and smaller core, the
+drawn analog part). The stretch row boost_trip_margin is unmet too;
 signoff prints it as a missed stretch row in its report and refuses a pending row for it, since nothing fails
 under it. The curves below are drawn by `make plots` from `signoff sim` runs at tt, with the
 core extracted.

@@ -350,10 +350,11 @@ In the selftest bench (extracted, tt), the last sink code ends 77 us after TEST_
   enclosure rules that it does not support; the flow's own KLayout DRC and LVS of the logic were not run.
 - **Noise** is an estimate from .noise, which ngspice computes at the operating point; the regulator is not clocked
   in mission mode.
-- **Open items.** signoff/pending holds one row, load_undershoot_light above, unmet after three recorded
-  attempts. The stretch row boost_trip_margin above is unmet as well; signoff prints it in its report as a missed
+- **Open items.** signoff/pending holds one unmet row, load_undershoot_light above, after three recorded
+  attempts, and the parts of the second release not built yet (current limit, supply-rejection and output-impedance
+  curves, the leaner and smaller core, the drawn analog part). The stretch row boost_trip_margin above is unmet as well; signoff prints it in its report as a missed
   stretch row and refuses a pending row for it, since nothing fails under it. Every other row of the
-  specification and of the project has its bench and is met. The self-test at 20 pF of island capacitance (selftest bench,
+  project that has a bench is met. The self-test at 20 pF of island capacitance (selftest bench,
   `--at cpar=20p`, slow_cold and fast_hot, core extracted, run on its own after the whole run) reads PASS at both
   corners, with the sink codes within 3.2 % and VOUT within 0.875 to 0.927 V; tt was not run at 20 pF, and that run
   was made on the core before the trim and was not repeated.
