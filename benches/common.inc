@@ -78,3 +78,14 @@ XWTHI THI 0 cparasitic c=20f
 XWTLO TLO 0 cparasitic c=20f
 XWIBN IBN 0 cparasitic c=15f
 .ends bench_core_next
+
+* a logic output's buffer, two inverters, so that a pin of the sequencer or the trim decoder is driven by
+* transistors from the rail and not by the d_cosim bridge
+.subckt bench_logic_buffer IN OUT VIN
+XN1 middle IN 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
+* pmos twice the nmos for a centred trip point
+XP1 middle IN VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
+* output stage about 3x, like a small library buffer
+XN2 OUT middle 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XP2 OUT middle VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1
+.ends bench_logic_buffer

@@ -16,22 +16,12 @@ Adrive [sink_en0_logic sink_en1_logic sink_en2_logic win_en_logic check_logic mu
 .model drive dac_bridge out_low=0 out_high={vhigh} t_rise=5n t_fall=5n
 
 * output buffers on VIN
-Xbuffer0 sink_en0_a SINK_EN0 VIN gulvo_seq_buffer
-Xbuffer1 sink_en1_a SINK_EN1 VIN gulvo_seq_buffer
-Xbuffer2 sink_en2_a SINK_EN2 VIN gulvo_seq_buffer
-Xbuffer3 win_en_a WIN_EN VIN gulvo_seq_buffer
-Xbuffer4 check_a CHECK VIN gulvo_seq_buffer
-Xbuffer5 mux_sel_a MUX_SEL VIN gulvo_seq_buffer
-Xbuffer6 tdo_a TDO VIN gulvo_seq_buffer
-Xbuffer7 done_a DONE VIN gulvo_seq_buffer
+Xbuffer0 sink_en0_a SINK_EN0 VIN bench_logic_buffer
+Xbuffer1 sink_en1_a SINK_EN1 VIN bench_logic_buffer
+Xbuffer2 sink_en2_a SINK_EN2 VIN bench_logic_buffer
+Xbuffer3 win_en_a WIN_EN VIN bench_logic_buffer
+Xbuffer4 check_a CHECK VIN bench_logic_buffer
+Xbuffer5 mux_sel_a MUX_SEL VIN bench_logic_buffer
+Xbuffer6 tdo_a TDO VIN bench_logic_buffer
+Xbuffer7 done_a DONE VIN bench_logic_buffer
 .ends gulvo_seq_spice
-
-* two inverters, so a pin is driven by transistors from the rail and not by the bridge
-.subckt gulvo_seq_buffer IN OUT VIN
-XN1 middle IN 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
-* pmos twice the nmos for a centred trip point
-XP1 middle IN VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
-* output stage about 3x, like a small library buffer
-XN2 OUT middle 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XP2 OUT middle VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1
-.ends gulvo_seq_buffer

@@ -28,12 +28,12 @@ Rclock tck_source tck 1k
 Vwin_en win_en_logic 0 {vdd}
 Vcheck check_logic 0 {check_level}
 Vsink0 sink_en0_logic 0 {sink0_level}
-Xbuffer0 sink_en0_logic sink_en0 vin gulvo_seq_buffer
-Xbuffer1 0 sink_en1 vin gulvo_seq_buffer
-Xbuffer2 0 sink_en2 vin gulvo_seq_buffer
-Xbuffer3 win_en_logic win_en vin gulvo_seq_buffer
-Xbuffer4 check_logic check vin gulvo_seq_buffer
-Xbuffer5 0 mux_sel vin gulvo_seq_buffer
+Xbuffer0 sink_en0_logic sink_en0 vin bench_logic_buffer
+Xbuffer1 0 sink_en1 vin bench_logic_buffer
+Xbuffer2 0 sink_en2 vin bench_logic_buffer
+Xbuffer3 win_en_logic win_en vin bench_logic_buffer
+Xbuffer4 check_logic check vin bench_logic_buffer
+Xbuffer5 0 mux_sel vin bench_logic_buffer
 
 * probe: voltage in series, current into the amplifier side
 Vprobe fb fbin DC 0 AC {vac}

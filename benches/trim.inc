@@ -24,31 +24,21 @@ Adrive [tsel0_logic tsel1_logic tsel2_logic tsel3_logic tsel4_logic tsel5_logic 
 + tsel8_a tsel9_a tsel10_a tsel11_a tsel12_a tsel13_a tsel14_a tsel15_a] trim_drive
 .model trim_drive dac_bridge out_low=0 out_high={vhigh} t_rise=5n t_fall=5n
 
-* select buffers on VIN
-Xbuffer0 tsel0_a TSEL0 VIN gulvo_trim_buffer
-Xbuffer1 tsel1_a TSEL1 VIN gulvo_trim_buffer
-Xbuffer2 tsel2_a TSEL2 VIN gulvo_trim_buffer
-Xbuffer3 tsel3_a TSEL3 VIN gulvo_trim_buffer
-Xbuffer4 tsel4_a TSEL4 VIN gulvo_trim_buffer
-Xbuffer5 tsel5_a TSEL5 VIN gulvo_trim_buffer
-Xbuffer6 tsel6_a TSEL6 VIN gulvo_trim_buffer
-Xbuffer7 tsel7_a TSEL7 VIN gulvo_trim_buffer
-Xbuffer8 tsel8_a TSEL8 VIN gulvo_trim_buffer
-Xbuffer9 tsel9_a TSEL9 VIN gulvo_trim_buffer
-Xbuffer10 tsel10_a TSEL10 VIN gulvo_trim_buffer
-Xbuffer11 tsel11_a TSEL11 VIN gulvo_trim_buffer
-Xbuffer12 tsel12_a TSEL12 VIN gulvo_trim_buffer
-Xbuffer13 tsel13_a TSEL13 VIN gulvo_trim_buffer
-Xbuffer14 tsel14_a TSEL14 VIN gulvo_trim_buffer
-Xbuffer15 tsel15_a TSEL15 VIN gulvo_trim_buffer
+* select buffers on VIN (bench_logic_buffer in benches/common.inc)
+Xbuffer0 tsel0_a TSEL0 VIN bench_logic_buffer
+Xbuffer1 tsel1_a TSEL1 VIN bench_logic_buffer
+Xbuffer2 tsel2_a TSEL2 VIN bench_logic_buffer
+Xbuffer3 tsel3_a TSEL3 VIN bench_logic_buffer
+Xbuffer4 tsel4_a TSEL4 VIN bench_logic_buffer
+Xbuffer5 tsel5_a TSEL5 VIN bench_logic_buffer
+Xbuffer6 tsel6_a TSEL6 VIN bench_logic_buffer
+Xbuffer7 tsel7_a TSEL7 VIN bench_logic_buffer
+Xbuffer8 tsel8_a TSEL8 VIN bench_logic_buffer
+Xbuffer9 tsel9_a TSEL9 VIN bench_logic_buffer
+Xbuffer10 tsel10_a TSEL10 VIN bench_logic_buffer
+Xbuffer11 tsel11_a TSEL11 VIN bench_logic_buffer
+Xbuffer12 tsel12_a TSEL12 VIN bench_logic_buffer
+Xbuffer13 tsel13_a TSEL13 VIN bench_logic_buffer
+Xbuffer14 tsel14_a TSEL14 VIN bench_logic_buffer
+Xbuffer15 tsel15_a TSEL15 VIN bench_logic_buffer
 .ends gulvo_trim_spice
-
-* two inverters, so a select is driven by transistors from the rail and not by the bridge
-.subckt gulvo_trim_buffer IN OUT VIN
-XN1 middle IN 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1
-* pmos twice the nmos for a centred trip point
-XP1 middle IN VIN VIN sg13_lv_pmos w=0.6u l=0.13u ng=1
-* output stage about 3x, like a small library buffer
-XN2 OUT middle 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XP2 OUT middle VIN VIN sg13_lv_pmos w=2u l=0.13u ng=1
-.ends gulvo_trim_buffer

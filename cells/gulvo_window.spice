@@ -52,7 +52,7 @@ XPlow_ref LOW_IN ENT VREF VIN sg13_lv_pmos w=1u l=0.13u ng=1
 XChigh_wire HIGH_IN VSS cparasitic c=5f
 XClow_wire LOW_IN VSS cparasitic c=5f
 
-* The taps alone would put the thresholds at 0.949 and 0.856 V (17 and 18.85 of 35.85 divider units, with the trim
+* The taps alone would put the thresholds at 0.949 and 0.856 V (17 and 18.84 of 35.84 divider units, with the trim
 * string across THI and TLO), off the centres of their guard bands. Each comparator is skewed to trip early, by
 * 2.9 mV (high) and 0.6 mV (low) at its inputs, which centres them at 0.943 and 0.857 V.
 
