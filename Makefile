@@ -20,7 +20,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 BUILD_TARGETS := $(COSIM_LIB) $(COSIM_TRIM_LIB) $(BUILD)/divider.checked $(LAYOUT)
 
-.PHONY: main all cosim layout logic logic-reset logic-bench logic-trim logic-gates flow flow-plot unit signoff test plots crossings clean model-maps
+.PHONY: main all cosim layout logic logic-reset logic-bench logic-trim logic-gates flow flow-plot unit signoff test plots crossings clean model-maps boost-rest
 
 main: all
 	signoff sim signoff/gulvo.toml function --corner tt
@@ -161,6 +161,15 @@ plots: all
 crossings: all
 	signoff sim sweeps/crossings.toml ota sink window testmux regulation dropout stability \
 		--corner slow_cold_high,fast_hot_low,slow_passives_fast,fast_passives_slow --samples 0 --out $(BUILD)/crossings
+
+# the loop at rest with BOOST_EN high over mismatch, outside CI (doc/boost_rest.md): the rows phase_margin_mismatch
+# and ring_rest with 100 samples at slow_cold, then the phase margin and the release comparator's trip point over
+# 30 samples at every process corner at 0 and 100 C; each run's table is left in its folder's spec/table.md
+BOOST_REST_CORNERS := tt,slow_cold,fast_hot,slow_hot,typical_cold,typical_hot,fast_cold
+boost-rest: all
+	signoff sim signoff/gulvo.toml stability ring --corner slow_cold --samples 100 --out $(BUILD)/boost_rest/slow_cold
+	signoff sim sweeps/boost_rest.toml stability boost_trip --corner $(BOOST_REST_CORNERS) --samples 30 \
+		--out $(BUILD)/boost_rest/corners
 
 # the model's phase margin and crossover over load and C_PAR at each corner, outside CI (doc/model_maps.md)
 MODEL_CORNERS := tt slow_cold fast_hot

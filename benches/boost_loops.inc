@@ -1,8 +1,8 @@
 * The boost path's inputs are inside the drawn core, so this bench builds the core from the schematics of its
 * blocks (gulvo_ota, gulvo_pass, gulvo_divider, gulvo_trimsel, gulvo_boost) to put a probe at each input.
-* side 1: the release comparator's loop, probe between FB and the boost's FB input
+* side 1: the release comparator's loop, probe between FBIN and the boost's FB input
 * side 2: the step detector's loop, probe between VOUT and the boost's VOUT input
-* side 3: the main loop, probe between FB and FBIN
+* side 3: the main loop, probe between FB and FBIN, which the amplifier and the release comparator both read
 * state 0: at rest; 1: engaged, the release side held at its peak by 60 mV at its input and the step side by
 * 1 uA drawn from its sense node, ten times its trip current; 2: the release side held at its trip point
 .include "$ROOT/benches/common.inc"
@@ -39,7 +39,7 @@ Rhold gate_hold gate_level {hold}
 Vhold gate_level 0 {vgate}
 
 * probes: voltage in series, current into the input side; the ones not in use are plain wires
-Vrelease fb boost_fb DC {-offset} AC {vac * on1}
+Vrelease fbin boost_fb DC {-offset} AC {vac * on1}
 Irelease 0 boost_fb DC 0 AC {iac * on1}
 Vstep vout boost_vout DC 0 AC {vac * on2}
 Istep 0 boost_vout DC 0 AC {iac * on2}

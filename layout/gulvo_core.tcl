@@ -1171,10 +1171,10 @@ proc draw_gulvo_core {} {
     }
 
     # boost path: VIN from the VIN route, GATE from the GATE route; VSS on Metal3 from the VSS joint, under
-    # the amplifier's strap, to a Metal2 column up to its pin. IBN (taken off the amplifier's IBN track), FB,
-    # VREF (the amplifier's INN line) and BOOST_EN cross the amplifier on Metal4, in the order FB, IBN, INP,
-    # VREF, BOOST_EN upwards, and fall on Metal3 columns in the gap to their pins: IBN and VREF 0.25 um right
-    # of the GATE route, FB and BOOST_EN beside them
+    # the amplifier's strap, to a Metal2 column up to its pin. IBN (taken off the amplifier's IBN track), its FB
+    # input (FBIN), VREF (the amplifier's INN line) and BOOST_EN cross the amplifier on Metal4, in the order FB,
+    # IBN, INP, VREF, BOOST_EN upwards, and fall on Metal3 columns in the gap to their pins: IBN and VREF 0.25 um
+    # right of the GATE route, FB and BOOST_EN beside them
     lassign $boost_vin x1 y1 x2 y2
     lay_paint metal4 43.0 $y1 $x2 $y2
     lay_paint via3 [expr {$x1 + 0.3}] [expr {$y1 + 0.3}] [expr {$x2 - 0.3}] [expr {$y2 - 0.3}]
@@ -1201,10 +1201,11 @@ proc draw_gulvo_core {} {
         lay_paint metal3 $xa [expr {min($y1, $y - 0.25)}] [expr {$x + 0.15}] [expr {max($y2, $y + 0.25)}]
         lay_paint metal3 $xa $y1 $x2 $y2
     }
-    # FB: the divider's Metal5 FB line rises at the left edge on Metal4 to the boost path's FB line
+    # FB: the divider's Metal5 FB line ends in the FB port at the left edge; the boost path's FB line rises there
+    # on Metal4 to the FBIN line instead, so that the release comparator reads FBIN as the amplifier does
     lassign $div_fb x1 y1 x2 y2
-    lay_paint metal4 $x1 [expr {$y1 - 0.2}] $x2 [expr {$fb_y + 0.4}]
     lay_paint via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    lay_paint metal4 $x1 [expr {$fb_y - 0.4}] $x2 [expr {[lindex $ota_inp 3] - 0.5}]
     # VOUT: the detector capacitor's top plate joins the array's bottom plates on Metal5
     lassign $boost_vout x1 y1 x2 y2
     lay_paint metal5 $x2 $y1 [expr {$boost_x + 0.5}] $y2
