@@ -5,12 +5,12 @@
 XPen enb EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u
 XNen enb EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* release comparator: FB above VREF by 15 to 18 mV (30 to 36 mV at VOUT)
-* unit copies of the amplifier's 1 uA bias diode, about 60 nA each; the tail is two units, and the output
-* load two units against a copy of twice the diode, so the trip point rests on the unit ratio and not on
-* the bias level; the output stage runs at twice the unit to slew its drawn wiring in time
-XPt1 tail_s IBN VIN VIN sg13_lv_pmos w=0.5u l=10u
-XPt2 tail_s IBN VIN VIN sg13_lv_pmos w=0.5u l=10u
+* release comparator: FB above VREF by about 11 to 18 mV at rest (twice that at VOUT)
+* unit copies of the amplifier's 1 uA bias diode, about 60 nA each; the tail and the output load are one finger
+* of two units' width each, and the output copy is two fingers of the diode's width, so that the trip point rests
+* on ratios of equal fingers and not on the bias level; the output stage runs at twice the unit to slew its drawn
+* wiring in time
+XPt tail_s IBN VIN VIN sg13_lv_pmos w=1u l=10u
 XPts tail enb tail_s VIN sg13_lv_pmos w=0.5u l=0.13u
 * the wider FB half skews the trip by n V_T ln(5.6/3)
 XPfb dfb FB tail VIN sg13_lv_pmos w=5.6u l=4u
@@ -18,13 +18,16 @@ XPrf dref VREF tail VIN sg13_lv_pmos w=3u l=4u
 * long channels keep the weak-inversion diodes above 4 V_T at ff, 100 C
 XNdfb dfb dfb VSS VSS sg13_lv_nmos w=0.5u l=10u
 XNdrf dref dref VSS VSS sg13_lv_nmos w=0.5u l=10u
-XNo o_u dref VSS VSS sg13_lv_nmos w=1u l=10u
+* A single 1 um copy of the diode, its drain near VIN, ran 8 to 33 % above twice the diode's current (the narrow
+* width effect and barrier lowering, most at ss, 0 C, 1.32 V): the comparator idled at its trip point and closed
+* a second loop on GATE. The copy is two diode-width fingers under a cascode whose gate is VOUT, which holds their
+* drains near 0.6 V instead of VIN. With VOUT low the cascode is off and so is the pull-up.
+XNo1 o_c dref VSS VSS sg13_lv_nmos w=0.5u l=10u
+XNo2 o_c dref VSS VSS sg13_lv_nmos w=0.5u l=10u
+XNoc o_u VOUT o_c VSS sg13_lv_nmos w=1u l=1u
 XPl ol_s IBN VIN VIN sg13_lv_pmos w=1u l=10u
 XPls o_u enb ol_s VIN sg13_lv_pmos w=0.5u l=0.13u
 XPoffu o_u EN VIN VIN sg13_lv_pmos w=0.3u l=0.13u
-* At ff, 100 C the copy XNo runs 24 % above its diode (barrier lowering at 1.2 V of drain), so o_u idles
-* about 130 mV below VIN and the release switch leaks into GATE, which lowers the loop's DC gain there;
-* a cascode or a rail-to-rail buffer cost the release or the operating point
 
 * release pull-up, a 3 uA copy of the bias
 * It stays below the amplifier's 4 uA tail: a pull-up that can overpower the amplifier, as two

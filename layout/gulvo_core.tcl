@@ -874,21 +874,34 @@ proc draw_gulvo_boost {} {
     ota_track 3.82 0.3 14.85 19.15 {19.0}
     ota_track 6.22 0.29 21.83 62.75 $glim
 
-    # R2: comparator loads XNdfb XNdrf, diode-connected, and XNo at twice their width, grown downward
+    # R2: comparator loads XNdfb XNdrf, diode-connected, the output copy XNo1 XNo2 in fingers of their width,
+    # then the copy's cascode XNoc at twice that width, grown downward
     set c2 [ota_group nmos 0.5 10 1 0 $x0 14.6 {XNdfb XNdrf}]
-    set c2o [ota_group nmos 1 10 1 0 25.48 14.35 {XNo}]
+    set c2o [ota_group nmos 0.5 10 1 0 25.48 14.6 {XNo1 XNo2}]
+    set c2c [ota_group nmos 1 1 1 0 47.2 14.35 {XNoc}]
     set g2 [concat [ota_gates $c2 10] [ota_gates $c2o 10]]
-    foreach x [list [lindex $c2 1] [lindex $c2o 0]] {
+    foreach x [list [lindex $c2 1] [lindex $c2o 1]] {
         ota_paint metal1 [expr {$x - 0.15}] 12.9 [expr {$x + 0.15}] 14.5
         ota_paint metal2 [expr {$x - 0.1}] 13.98 [expr {$x + 0.1}] 14.6
     }
     ota_paint metal2 [expr {[lindex $c2 0] - 0.1}] 14.4 [expr {[lindex $c2 0] + 0.4}] 15.215
     ota_paint metal2 [expr {[lindex $c2 2] - 0.4}] 14.4 [expr {[lindex $c2 2] + 0.1}] 15.215
-    ota_track 15.07 0.29 18.58 [expr {[lindex $g2 2] + 0.15}] [lrange $g2 1 2]
+    ota_track 15.07 0.29 18.58 [expr {[lindex $g2 3] + 0.15}] [lrange $g2 1 3]
     boost_stub [lindex $c2 0] 14.5 13.85
     ota_track 13.85 0.3 $x0 9.4 [lindex $c2 0]
-    boost_stub [lindex $c2o 1] 14.5 12.75
-    ota_track 12.75 0.3 27.75 [expr {[lindex $c2o 1] + 0.15}] [lindex $c2o 1]
+    # o_c: the copy's outer columns, bridged across the gap to the cascode's source and joined under the row
+    ota_paint metal2 [expr {[lindex $c2o 2] - 0.1}] 14.4 [expr {[lindex $c2c 0] + 0.1}] 14.6
+    foreach x [list [lindex $c2o 0] [lindex $c2o 2]] {boost_stub $x 14.5 12.2}
+    ota_track 12.2 0.3 [expr {[lindex $c2o 0] - 0.15}] [expr {[lindex $c2o 2] + 0.15}] [list [lindex $c2o 0] [lindex $c2o 2]]
+    # o_u: the cascode's drain to the o_u riser
+    boost_stub [lindex $c2c 1] 14.5 12.75
+    ota_track 12.75 0.3 27.75 [expr {[lindex $c2c 1] + 0.15}] [lindex $c2c 1]
+    # the cascode's gate on VOUT: up through Via4 to the Miller array's bottom plate, which lies over this row
+    set gc [lindex [ota_gates $c2c 1] 0]
+    ota_paint metal2 [expr {$gc - 0.1}] 14.9 [expr {$gc + 0.1}] 16.05
+    boost_stack $gc 15.85
+    ota_paint metal4 [expr {$gc - 0.2}] 15.65 [expr {$gc + 0.7}] 16.05
+    ota_via via4 [expr {$gc + 0.45}] 15.85
 
     # R3: detector mirror XNsense XNbn, XNbn diode-connected, and XNdet
     set c3 [ota_group nmos 0.5 10 1 0 $x0 17.6 {XNsense XNbn}]
@@ -905,10 +918,11 @@ proc draw_gulvo_boost {} {
     boost_stub [lindex $c3d 1] 17.5 16.3
     ota_track 16.3 0.3 14.85 [expr {[lindex $c3d 1] + 0.15}] [lindex $c3d 1]
 
-    # R4: XPts | XPt1 XPt2 | XPl | XPb3 | XPs3 | XPsense (3 fingers) XPdet | XPls | XPoffu XPen
-    # XPl, at 1 um, has its own diffusion grown downward, so the rows right of it sit 0.72 um further on
+    # R4: XPts | XPt | XPl | XPb3 | XPs3 | XPsense (3 fingers) XPdet | XPls | XPoffu XPen
+    # XPt and XPl, at 1 um, have their own diffusions grown downward, so the rows right of XPl sit 0.72 um
+    # further on; the gap right of XPt is where a second 0.5 um tail finger stood
     set cts [ota_group pmos 0.5 0.13 1 0 $x0 21.85 {XPts} 0.4]
-    set cb [ota_group pmos 0.5 10 1 0 5.23 21.85 {XPt1 XPt2}]
+    set cb [ota_group pmos 1 10 1 0 5.23 21.6 {XPt}]
     set cl [ota_group pmos 1 10 1 0 26.71 21.6 {XPl}]
     set cb3 [ota_group pmos 0.5 10 1 0 37.81 21.85 {XPb3}]
     set ca [list [lindex $cl 0] [lindex $cl 1] [lindex $cb3 1]]
@@ -958,8 +972,7 @@ proc draw_gulvo_boost {} {
     ota_track 19.7 0.3 34.85 [expr {[lindex $cs3 1] + 0.15}] [lindex $cs3 1]
     boost_stub [lindex $cls 1] 21.7 20.25
     ota_track 20.25 0.3 27.75 [expr {[lindex $cls 1] + 0.15}] [lindex $cls 1]
-    foreach x [list [lindex $cb 0] [lindex $cb 2] [lindex $ca 0] [lindex $cls 0]] {boost_stub $x 21.7 20.8}
-    ota_track 20.8 0.3 [lindex $cb 0] [lindex $cb 2] [list [lindex $cb 0] [lindex $cb 2]]
+    foreach x [list [lindex $ca 0] [lindex $cls 0]] {boost_stub $x 21.7 20.8}
     ota_track 20.8 0.3 [lindex $ca 0] [lindex $cls 0] [list [lindex $ca 0] [lindex $cls 0]]
 
     # R5: input pair XPfb XPrf side by side with a dummy at each end, then XPswk XPk
