@@ -8,8 +8,11 @@ first cut, with single bench runs on the schematic, added C1 to C5. This record
 also holds the review of the drawn core, D1 to D4, made with single bench runs
 on the extracted core and by reading, the review of the second-release plan,
 P1 to P4, and the review of its current-limit addition, L1 to L4, both made by
-reading and hand estimates with no simulation, and the review of the built output
-trim, T1 to T4, made with single bench runs on the core's schematic. The figures in
+reading and hand estimates with no simulation, the review of the built output
+trim, T1 to T4, made with single bench runs on the core's schematic, the review of
+the landed boost path and trim, B1 to B5, made with single bench runs on the
+extracted core and by reading, and the review of the boost path's second-cut plan,
+BS1 to BS4 (S1 to S4 in that review), made by reading. The figures in
 the failing cases of D1 to D4 come from those single runs on the extracted core,
 and those of P1 to P4 and L1 to L4 are hand estimates, each redone before the plan was
 changed. The status column gives what each test or run showed in the last whole
@@ -37,7 +40,7 @@ fast_hot unless a corner is named.
      - high
      - C_C of 5.5 pF, g_ma near 50 uS, every phase term budgeted.
      - row ``phase_margin``; row ``miller_rule``
-     - met: 73.02 deg at worst (fast_hot, 0.1 mA, 100 pF), core extracted;
+     - met: 72.38 deg at worst (fast_hot, 0.1 mA, 100 pF), core extracted;
        crossover 0.49 to 0.67 MHz; C_C asked 2.18 pF (fast_hot, schematic)
        against 4.95 pF
    * - R2
@@ -47,7 +50,7 @@ fast_hot unless a corner is named.
      - ``gulvo_bias`` has one diode and separate copies; the OTA copy is
        filtered and always on.
      - row ``ota_tail_shift``
-     - met: 0.031 % at most
+     - met: 0.023 % at most
    * - R3
      - The quiescent bench counts the island's load, or runs with no load and
        a ringing loop.
@@ -55,14 +58,14 @@ fast_hot unless a corner is named.
      - Supply and bias current less the island's, island at 0.1 mA and
        100 pF, averaged at the end of a transient.
      - row ``quiescent``
-     - met: 14.4 uA at tt, 0.39 uA of it the boost path's
+     - met: 14.4 uA at tt, 0.37 uA of it the boost path's
    * - R4
      - The OTA's output stage leaves no gain at dropout.
      - high
      - Output pair in weak inversion with NMOS cascodes; the pass device is
        widened until its gate stays at 0.25 V or more.
      - rows ``dropout``, ``ota_gain_low_output``, ``pass_width``
-     - met: dropout 0.8979 V (slow_cold, 100 C, core extracted), gate 0.297 V
+     - met: dropout 0.8980 V (slow_cold, 100 C, core extracted), gate 0.297 V
        or more; gain 42.5 dB (fast_hot); W/L 976 asked against 1385 drawn
    * - R5
      - VREF switched to the test pad is kicked by the pad's charge, and the
@@ -72,21 +75,21 @@ fast_hot unless a corner is named.
        2 to 5 kOhm.
      - rows ``selftest_vout_low``, ``selftest_vout_high``, ``testmux_ron``,
        ``testmux_leak``, ``testmux_bbm``
-     - met: VOUT 0.877 to 0.926 V through the self-test; on resistance 2.62 to
+     - met: VOUT 0.877 to 0.929 V through the self-test; on resistance 2.62 to
        3.87 kOhm; leakage at most 3.8 nA; break-before-make gap 4.4 ns or more
    * - R6
      - Tester pins float in mission mode.
      - medium
      - Weak pull-downs on TEST_EN, TRST_N and TCK.
      - rows ``function``, ``mission_outputs``, ``quiescent``
-     - met: VOUT 0.8982 to 0.9003 V, outputs at most 9.2 uV
+     - met: VOUT 0.8983 to 0.9005 V, outputs at most 9.2 uV
    * - R7
      - A 5 mA leg turning off in nanoseconds lifts VOUT towards VIN.
      - high
      - Every leg's switch gate is ramped by a small current both ways, on
        the reset path too.
      - rows ``selftest_vout_high``, ``abort_peak``, ``abort_low``
-     - met: VOUT 0.892 to 0.926 V after either abort
+     - met: VOUT 0.893 to 0.929 V after either abort
    * - R8
      - A dead window detector reports PASS.
      - high
@@ -101,7 +104,7 @@ fast_hot unless a corner is named.
      - Large rhigh units and a large OTA input pair.
      - row ``accuracy_mismatch``; the model bench prints the divider's
        ratio sigma and the offset sigma from 100 mismatch copies
-     - met: 0.8912 to 0.9068 V; offset sigma 1.29 mV and 9.0 mV of VOUT at
+     - met: 0.8925 to 0.9054 V; offset sigma 1.29 mV and 9.0 mV of VOUT at
        3 sigma at tt (model bench, schematics)
    * - R10
      - The window thresholds do not fit the 14 mV guard band.
@@ -135,7 +138,7 @@ fast_hot unless a corner is named.
      - ``signoff/gulvo_core.toml``: drc, lvs, pex and row
        ``core_phase_margin``; rows ``dropout`` and ``phase_margin`` on the
        core alone, extracted
-     - met: DRC clean, LVS match, core_phase_margin 73.03 deg at worst,
+     - met: DRC clean, LVS match, core_phase_margin 72.39 deg at worst,
        extracted; dropout and phase_margin on the extracted core; the
        extracted straps put VOUT 1.7 mV lower at 5 mA
    * - S2
@@ -146,7 +149,7 @@ fast_hot unless a corner is named.
      - SINK_ON is TEST_EN, and ``gulvo_bias`` holds the sink's 50 uA for
        longer than the legs take to ramp off.
      - rows ``abort_peak``, ``abort_low`` (aborts by TEST_EN and by TRST_N)
-     - met: VOUT 0.892 to 0.926 V after either abort
+     - met: VOUT 0.893 to 0.929 V after either abort
    * - S3
      - A part with an open 5 mA leg and a weak pass device reads PASS, because
        VOUT never leaves the window when no load is applied.
@@ -170,7 +173,7 @@ fast_hot unless a corner is named.
        last 5 us, held to 0.864 to 0.936 V.
      - row ``startup_final``; the 0.80 V start-up case in the measurement
        tests
-     - met: final VOUT 0.8982 to 0.9003 V; the 0.80 V case fails in the tests
+     - met: final VOUT 0.8983 to 0.9005 V; the 0.80 V case fails in the tests
    * - C2
      - A 0.1 to 5 to 0.1 mA step in 1 us lifts VOUT to 1.06 V for about
        1 us at fast_hot with 20 pF, because the error amplifier's few
@@ -183,9 +186,9 @@ fast_hot unless a corner is named.
      - row ``load_release`` (100 mV, binding); row
        ``load_undershoot_light`` (100 mV); fault
        ``boost_comparator_inputs_swapped``
-     - met: overshoot 55 to 88 mV (fast_hot, 20 pF, worst), 137 to 162 mV
+     - met: overshoot 71 to 89 mV (fast_hot, 20 pF, worst), 137 to 162 mV
        with BOOST_EN low; the fault is caught. The undershoot from 0.1 mA is
-       94 to 111 mV, met at tt and slow_cold and unmet at fast_hot, in
+       93 to 111 mV, met at tt and slow_cold and unmet at fast_hot, in
        signoff/pending after three recorded attempts
    * - C3
      - When WIN_EN rises, the comparators' tails and the input-pair wells
@@ -226,8 +229,8 @@ fast_hot unless a corner is named.
      - A stability bench in test mode, at the detector step and at the
        0.1 mA code, with a row of the project's own at every corner.
      - row ``stability_test_mode``
-     - met: 70.4 deg at fast_hot, 100 pF, the detector check; 70.4 to
-       83.4 deg over the 12 points (whole run, core extracted, other
+     - met: 69.7 deg at fast_hot, 100 pF, the detector check; 69.7 to
+       83.6 deg over the 12 points (whole run, core extracted, other
        blocks as schematics)
    * - D2
      - The README names neither PDK_ROOT nor FLOW_HOME, so a fresh machine
@@ -277,9 +280,9 @@ fast_hot unless a corner is named.
      - trim bench (step, range and trimmed VOUT over 30 mismatch samples at
        every corner); rows ``window_low``, ``window_high``
      - met, with 24 fine units of 1.5 um by 9 um whose end ones are doubled
-       (T1): rows ``trim_step`` 3.60 to 4.40 mV, ``trim_range_up`` 28.2 mV
-       and ``trim_range_down`` 30.5 mV at least, ``trim_vout`` 0.8958 to
-       0.9033 V over 30 samples at every corner (core extracted); the
+       (T1): rows ``trim_step`` 3.58 to 4.41 mV, ``trim_range_up`` 28.5 mV
+       and ``trim_range_down`` 30.4 mV at least, ``trim_vout`` 0.8968 to
+       0.9031 V over 30 samples at every corner (core extracted); the
        window's raw thresholds 0.949 and 0.856 V, its skews re-centred:
        ``window_low`` 0.8540 to 0.8620 V, ``window_high`` 0.9382 to
        0.9473 V
@@ -301,9 +304,9 @@ fast_hot unless a corner is named.
        boost-on step)
      - met: boost_stability 180 deg at all 48 points, the loop gain below
        0 dB at rest and engaged (core's schematic); boost_main_loop
-       73.4 deg at fast_hot, 100 pF (core's schematic); load_ringdown 1.06
-       to 1.75 us (core extracted). Held at its trip point instead, where
-       its gain peaks, the release comparator's loop has -45.6 to 83.9 deg;
+       73.4 deg at fast_hot, 100 pF (core's schematic); load_ringdown 1.27
+       to 1.68 us (core extracted). Held at its trip point instead, where
+       its gain peaks, the release comparator's loop has -58.4 to 73.5 deg;
        the stretch row ``boost_trip_margin`` prints it and gates
        nothing
    * - P3
@@ -319,7 +322,7 @@ fast_hot unless a corner is named.
        and the mission-mode margin is judged with it in place.
      - rows ``stability_test_mode`` and ``phase_margin``, every corner
      - built by later work, the leaner core; until then row
-       ``stability_test_mode`` guards the loop in test mode: 70.4 deg at
+       ``stability_test_mode`` guards the loop in test mode: 69.7 deg at
        fast_hot, 100 pF (whole run, the 300 kOhm divider with the trim
        selector's 0.8 pF from VOUT to FB, T2)
    * - P4
@@ -390,7 +393,7 @@ fast_hot unless a corner is named.
        4.27 mV; notes/trim_fine_unit_mismatch.md.
      - row ``trim_step``, 30 samples at every corner; the model's
        ``model_trim_step_mv`` beside it
-     - met: 3.60 to 4.40 mV (core extracted); the model predicts 3.77 to
+     - met: 3.58 to 4.41 mV (core extracted); the model predicts 3.77 to
        4.27 mV from the divider's parameters
    * - T2
      - A large trim code change looks like a load release to the boost path.
@@ -405,7 +408,7 @@ fast_hot unless a corner is named.
      - rows ``trim_change_low`` and ``trim_change_high`` (0 to +7 to -8 to +7
        to 0, with a gap and with an overlap between selects, 0.1 and 5 mA,
        20 and 100 pF)
-     - met: 0.8672 to 0.9294 V, the intended levels 0.867 to 0.929 V (core
+     - met: 0.8673 to 0.9296 V, the intended levels 0.867 to 0.930 V (core
        extracted); the excursion beyond them is under 0.1 mV. The filter also
        raised the locked phase margin from 66.8 to 73.0 deg at worst, and the
        test-mode margin (P3) from 55.6 to about 70 deg
@@ -424,8 +427,9 @@ fast_hot unless a corner is named.
        to be widened when the core is next redrawn;
        notes/boost_comparator_idle_line.md.
      - row ``trim_vout`` over 1.14 to 1.32 V
-     - open in the comparator; the trim rows are met with the trimming point
-       at 1.2 V
+     - met after the comparator's redraw (B1): trimmed, VOUT moves by at
+       most 0.34 mV from 1.14 to 1.32 V in every sample; the trimming point
+       stays at 1.2 V
    * - T4
      - The trim decoder in d_cosim beside the sequencer crashed ngspice: two
        d_cosim instances with the same ``irreversible`` value, and two
@@ -439,3 +443,87 @@ fast_hot unless a corner is named.
        libraries in one deck
      - met: the sequencer runs to DONE in step with its run alone, and the
        decoder drives TSEL8 at code 0
+   * - B1
+     - At 0 C the release comparator rested linear, closing a second loop:
+       -0.54 deg, ringing.
+     - high
+     - Copy fingers of diode width under a VOUT cascode; input on FBIN.
+     - rows ``phase_margin_mismatch``, ``ring_rest``; ``make boost-rest``
+     - met: 75.26 deg, 0.1 uV
+   * - B2
+     - The boost path's stability rows cannot fail: at rest and engaged by a
+       60 mV offset the loops stay below 0 dB, and boost_stability reads
+       180 deg at all 48 points.
+     - high
+     - Every loop through the boost path judged where its gain peaks, over
+       mismatch (amended by BS1 and BS4).
+     - row ``phase_margin_mismatch`` (the main loop with every reader of FB
+       behind the probe); the step side's peak loop gain
+     - partly met: the main loop at rest over mismatch (B1); the step side's
+       loop is open, signoff/pending ``boost_step_loop``
+   * - B3
+     - After a boost-on release VOUT dips far below its level: 0.809 V at
+       fast_hot, 100 pF, 5 to 0.1 mA in 1 us, against 0.898 V with BOOST_EN
+       low.
+     - high
+     - The release side stops pulling before VOUT is back at its level; a row
+       on the lowest VOUT after every boost-on release, at least 0.864 V.
+     - load_step, every corner, 20 and 100 pF
+     - open: 0.804 V at fast_hot, 100 pF (core extracted), signoff/pending
+       ``boost_release_dip``
+   * - B4
+     - The leaner amplifier leaves about 2.2 uA of GATE swing, below the boost
+       path's fixed 3 uA pull-up and 3.3 to 5.0 uA pull-down.
+     - medium
+     - The boost path's currents taken from the amplifier's bias at fixed
+       fractions, at most 0.6 of its full-scale GATE current.
+     - start-up and accuracy rows with the leaner amplifier
+     - open, with the leaner core: signoff/pending ``boost_current_fraction``
+   * - B5
+     - The trim rows pick the code at the temperature that they judge, while a
+       tester trims once: trimmed at 27 C and run at 0 C, 2 of 100 samples
+       read 0.8937 V.
+     - medium
+     - The trim bench picks the code at 27 C, 1.2 V and 1 mA at the corner's
+       process and judges it at the corner's temperature.
+     - row ``trim_vout``, 30 samples at every corner
+     - open: the code is picked at the corner's own temperature,
+       signoff/pending ``trim_code_27c``
+   * - BS1
+     - Judged in small signal at its trip point inside the main loop, the
+       release side may add only about 60 uS, which leaves the release near
+       110 to 115 mV.
+     - high
+     - The comparator is judged in small signal where it rests and in large
+       signal where it acts; the loop held at its trip point is printed.
+     - rows ``phase_margin_mismatch``, ``ring_rest`` and ``load_release``;
+       stretch row ``boost_trip_margin``
+     - met at rest (B1); the ring and dip rows after each release are open,
+       signoff/pending ``boost_ring_release``, ``boost_release_dip``
+   * - BS2
+     - No port offsets the release side alone on the extracted core, whose
+       netlist names no GATE net, so its trip rows ran on the schematic.
+     - medium
+     - The release side reads a core port of its own, joined to FBIN at the
+       top level.
+     - trip offset through that port on the extracted core, 30 samples
+     - partly met: the comparator reads FBIN inside the core, so one probe
+       breaks both paths; the port and its row are open,
+       signoff/pending ``boost_trip_offset``
+   * - BS3
+     - The planned rows would take CI to 35 to 40 minutes.
+     - medium
+     - Mismatch only at slow_cold, at both supplies; one short transient a
+       sample.
+     - CI time
+     - done for the rows built: 30 samples of phase_margin_mismatch and two of
+       ring_rest a supply in CI, 100 in ``make boost-rest``; notes/ci_time.md
+       records the spec check of gulvo.toml at 2609 s and its planted faults
+       at 1283 s on 8 cores
+   * - BS4
+     - A local loop designed to stay below 0 dB could never pass a rule that
+       refuses 180 deg.
+     - medium
+     - Such a loop passes with its peak gain at most -6 dB where it is judged.
+     - the step side's loop, 30 samples at slow_cold
+     - open: signoff/pending ``boost_step_loop``

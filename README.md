@@ -10,8 +10,9 @@ doc/datasheet.md gives its pins, electrical characteristics, curves, sizing, tes
 The pass device is an sg13_lv PMOS sized to sit in its linear region at dropout, so its gate capacitance stays
 small, a 10 uA error amplifier still slews, and the output pole stays high. A cap_cmim Miller capacitor from the
 gate to VOUT splits the poles. A boost path (gulvo_boost, on while BOOST_EN is high) drives the gate during large
-load steps: a comparator on FB pulls it up when VOUT rises 30 to 36 mV above its level, and a detector coupled to
-VOUT pulls it down when VOUT falls fast. It is idle in steady state and costs 0.39 uA at tt (quiescent bench, BOOST_EN high less low).
+load steps: a comparator on FBIN pulls it up when VOUT rises 23 to 42 mV above its level, and a detector coupled to
+VOUT pulls it down when VOUT falls fast. At rest its switches are off and the loop is the amplifier's alone; it costs 0.37 uA at tt (quiescent bench,
+BOOST_EN high less low).
 
 ```
             VIN (1.14..1.32 V)
@@ -46,12 +47,13 @@ VOUT pulls it down when VOUT falls fast. It is idle in steady state and costs 0.
 ```
 
 FB and FBIN are separate ports of gulvo_core and gulvo_analog. They are joined at the island's top level, and the
-stability bench breaks the loop there with a Tian probe.
+stability bench breaks the loop there with a Tian probe. The error amplifier and the boost path's release comparator
+both read FBIN, so the probe breaks every path from FB at once.
 
 ## Results
 
-In the column "extracted", figures from the whole `signoff run` of both configurations in signoff/, made by
-`.ci/run` on a clean clone of commit a31ad05 (the run that the datasheet quotes). There the core (error amplifier,
+In the column "extracted", figures from the whole `signoff run` of both configurations in signoff/ on the
+netlists, layout and benches of commit b64682f (the run that the datasheet quotes). There the core (error amplifier,
 pass device, Miller capacitor, divider with its trim string, trim selector and boost path) is simulated from its
 drawn layout, extracted with wire resistance and capacitance; where a row's bench holds other blocks too (bias,
 window, sink, test mux, the logic through d_cosim), those are schematics, as signoff's status "met on the
@@ -67,47 +69,49 @@ block benches on the schematics and is compared with the extracted core.
 | row | limit | schematic (first release) | extracted | where |
 |---|---|---|---|---|
 | quiescent current, test mode off, pins open | at most 30 uA | 14.1 uA | 14.4 uA | tt (the only corner specified) |
-| VOUT at 5 mA, VIN 1.14 V, 0 and 100 C (dropout), core alone | at least 0.88 V | 0.8983 V | 0.8979 V | slow_cold, 100 C |
-| VOUT over line and 0.1 to 5 mA (accuracy), core alone, trim code 0 | 0.864 to 0.936 V | 0.8985 to 0.9007 V | 0.8980 to 0.9003 V | all |
-| the same, 30 mismatch samples at every corner | 0.864 to 0.936 V | 0.8908 to 0.9064 V | 0.8912 to 0.9068 V | all |
-| phase margin, 0.1 to 5 mA, 20 to 100 pF, Tian probe, core alone | at least 45 deg | 70.4 deg | 73.0 deg | fast_hot, 0.1 mA, 100 pF |
-| the core alone, its own configuration (core_phase_margin) | at least 45 deg | 70.7 deg | 73.0 deg | fast_hot, 0.1 mA, 100 pF |
+| VOUT at 5 mA, VIN 1.14 V, 0 and 100 C (dropout), core alone | at least 0.88 V | 0.8983 V | 0.8980 V | slow_cold, 100 C |
+| VOUT over line and 0.1 to 5 mA (accuracy), core alone, trim code 0 | 0.864 to 0.936 V | 0.8985 to 0.9007 V | 0.8980 to 0.9005 V | all |
+| the same, 30 mismatch samples at every corner | 0.864 to 0.936 V | 0.8908 to 0.9064 V | 0.8925 to 0.9054 V | all |
+| phase margin, 0.1 to 5 mA, 20 to 100 pF, Tian probe, core alone | at least 45 deg | 70.4 deg | 72.4 deg | fast_hot, 0.1 mA, 100 pF |
+| the core alone, its own configuration (core_phase_margin) | at least 45 deg | 70.7 deg | 72.4 deg | fast_hot, 0.1 mA, 100 pF |
 | start-up, settled within 2 % from the ramp's start | at most 50 us | 9.8 us | 12.4 us | slow_cold, 5 mA, 20 pF |
-| start-up, highest VOUT | at most 0.95 V | 0.916 V | 0.900 V | fast_hot, 0.1 mA, 20 pF |
+| start-up, highest VOUT | at most 0.95 V | 0.916 V | 0.9005 V | fast_hot, 0.1 mA, 20 pF |
 | self-test of the whole circuit reports PASS | PASS | PASS | PASS | all |
 | each sink code, measured on SGND during the self-test | within 15 % | 3.2 % | 3.2 % | slow_cold |
-| whole circuit in mission mode, VOUT at 0.1 and 5 mA | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8982 to 0.9003 V | all |
+| whole circuit in mission mode, VOUT at 0.1 and 5 mA | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8983 to 0.9005 V | all |
 | undershoot, 0.5 to 5 mA in 1 us into 100 pF (stretch), boost on | at most 150 mV | 68 mV | 68 mV | fast_hot |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | Icarus |
 | sequencer and trim decoder through the stock flow: worst setup, hold slack | at least 0 ns | | 49.72 ns, 0.117 ns | slow (setup), fast (hold); routed, OpenRCX |
 | the same: detailed-route violations | 0 | | 0 | routed layout |
-| model agreement, largest VOUT difference over 0.1 to 5 mA | at most 5 mV | | 0.21 mV (model against the extracted core) | tt |
+| model agreement, largest VOUT difference over 0.1 to 5 mA | at most 5 mV | | 0.20 mV (model against the extracted core) | tt |
 
 Rows of the project's own, same runs:
 
 | row | limit | schematic (first release) | extracted | where |
 |---|---|---|---|---|
-| dropout, phase margin, lowest accuracy figure, in the whole analog part | as above | 0.8983 V, 69.7 deg, 0.8979 V | 0.8979 V, 72.3 deg, 0.8974 V | slow_cold 100 C; fast_hot; slow_cold (schematic), fast_hot (extracted) |
-| phase margin with BOOST_EN low, the locked points (phase_margin_boost_off) | at least 45 deg | not run | 72.8 deg | fast_hot, 0.1 mA, 100 pF |
-| phase margin in test mode, detector check and 0.1 mA code (stability_test_mode) | at least 45 deg | not run | 70.4 deg | fast_hot, 100 pF, detector check |
-| VOUT through the self-test | 0.864 to 0.95 V | 0.877 to 0.931 V | 0.877 to 0.926 V | slow_cold, fast_hot |
-| VOUT after the tester aborts at the 5 mA code | 0.85 to 0.95 V | 0.893 to 0.931 V | 0.892 to 0.926 V | fast_hot |
-| start-up, final VOUT | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8982 to 0.9003 V | all |
-| 5 to 0.1 mA in 1 us into 20 and 100 pF, boost on: overshoot (load_release) | at most 100 mV | not run | 55 to 88 mV | fast_hot, 20 pF |
-| 0.1 to 5 mA in 1 us into 20 and 100 pF, boost on: undershoot (load_undershoot_light) | at most 100 mV | not run | 94 to 111 mV, met at tt and slow_cold, unmet at fast_hot (signoff/pending) | fast_hot, 100 pF |
+| dropout, phase margin, lowest accuracy figure, in the whole analog part | as above | 0.8983 V, 69.7 deg, 0.8979 V | 0.8980 V, 71.7 deg, 0.8975 V | slow_cold 100 C; fast_hot; slow_cold (schematic), fast_hot (extracted) |
+| phase margin with BOOST_EN low, the locked points (phase_margin_boost_off) | at least 45 deg | not run | 73.1 deg | fast_hot, 0.1 mA, 100 pF |
+| phase margin over 30 mismatch samples at 1.14 and 1.32 V, 0.1 mA, 100 pF, BOOST_EN high (phase_margin_mismatch) | at least 45 deg | not run | 75.26 deg | slow_cold, 1.32 V |
+| VOUT peak to peak 150 to 200 us after a 0.1 mA kick, the same conditions, 2 samples at each supply (ring_rest) | at most 1 mV | not run | 0.0001 mV | slow_cold, 1.14 V |
+| phase margin in test mode, detector check and 0.1 mA code (stability_test_mode) | at least 45 deg | not run | 69.7 deg | fast_hot, 100 pF, detector check |
+| VOUT through the self-test | 0.864 to 0.95 V | 0.877 to 0.931 V | 0.877 to 0.929 V | slow_cold, fast_hot |
+| VOUT after the tester aborts at the 5 mA code | 0.85 to 0.95 V | 0.893 to 0.931 V | 0.893 to 0.929 V | fast_hot |
+| start-up, final VOUT | 0.864 to 0.936 V | 0.8986 to 0.9007 V | 0.8983 to 0.9005 V | all |
+| 5 to 0.1 mA in 1 us into 20 and 100 pF, boost on: overshoot (load_release) | at most 100 mV | not run | 71 to 89 mV | fast_hot, 20 pF |
+| 0.1 to 5 mA in 1 us into 20 and 100 pF, boost on: undershoot (load_undershoot_light) | at most 100 mV | not run | 93 to 111 mV, met at tt and slow_cold, unmet at fast_hot (signoff/pending) | fast_hot, 100 pF |
 | the same two steps with BOOST_EN low, printed | | not run | overshoot 137 to 162 mV, undershoot 93 to 114 mV | fast_hot, 20 pF; fast_hot, 100 pF |
 | the specification's step, 0.5 to 5 mA into 100 pF, with BOOST_EN low (load_step_boost_off, stretch) | at most 150 mV | not run | 67.5 mV | fast_hot |
-| back within 0.9 V +-2 % after every boost-on step (load_ringdown) | at most 5 us | not run | 1.1 to 1.7 us | slow_cold |
-| boost path's static current (boost_static) | at most 0.5 uA | not run | 0.39 uA | tt |
-| VOUT while BOOST_EN toggles, 0.1 and 5 mA | 0.864 to 0.936 V | not run | 0.8958 to 0.9033 V | slow_cold, fast_hot |
+| back within 0.9 V +-2 % after every boost-on step (load_ringdown) | at most 5 us | not run | 1.3 to 1.7 us | fast_hot |
+| boost path's static current (boost_static) | at most 0.5 uA | not run | 0.37 uA | tt |
+| VOUT while BOOST_EN toggles, 0.1 and 5 mA | 0.864 to 0.936 V | not run | 0.8959 to 0.9031 V | slow_cold, fast_hot |
 | boost path's own loops, at rest and engaged (boost_stability) | at least 45 deg | not run | 180 deg at every point: loop gain below 0 dB (core's schematic) | all |
 | main loop with the boost engaged, 0.1 mA (boost_main_loop) | at least 45 deg | not run | 73.4 deg (core's schematic) | fast_hot, 100 pF |
-| release comparator's loop held at its trip point (boost_trip_margin, stretch) | at least 45 deg | not run | -45.6 to 83.9 deg, missed at 8 of 12 points (core's schematic) | slow_cold, 0.1 mA, 100 pF |
+| release comparator's loop held at its trip point (boost_trip_margin, stretch) | at least 45 deg | not run | -58.4 to 73.5 deg, missed at 8 of 12 points (core's schematic) | slow_cold, 0.1 mA, 100 pF |
 | window thresholds referred to VOUT, 30 samples at every corner | 0.85 to 0.864, 0.936 to 0.95 V | 0.853 to 0.861, 0.939 to 0.949 V | 0.854 to 0.862, 0.938 to 0.947 V (schematic; the divider with its trim string, no core in the bench) | all |
-| trimmed VOUT over 1.14 to 1.32 V and 0.1 to 5 mA, code picked at 1.2 V and 1 mA, 30 samples at every corner (trim_vout) | 0.894 to 0.906 V | not run | 0.8958 to 0.9033 V | tt, slow_cold |
-| VOUT step between adjacent trim codes, 30 samples at every corner (trim_step) | 3.5 to 4.5 mV | not run | 3.60 to 4.40 mV; the model predicts 3.77 to 4.27 mV | all |
-| trim range from code 0 to +7 and to -8 (trim_range_up, trim_range_down) | at least 24 mV each | not run | 28.2 mV up, 30.5 mV down at least | all |
-| VOUT through trim code changes 0, +7, -8, +7, 0 at 0.1 and 5 mA (trim_change_low, trim_change_high) | 0.864 to 0.936 V | not run | 0.8672 to 0.9294 V, the new levels themselves | fast_hot |
+| trimmed VOUT over 1.14 to 1.32 V and 0.1 to 5 mA, code picked at 1.2 V and 1 mA, 30 samples at every corner (trim_vout) | 0.894 to 0.906 V | not run | 0.8968 to 0.9031 V | fast_hot |
+| VOUT step between adjacent trim codes, 30 samples at every corner (trim_step) | 3.5 to 4.5 mV | not run | 3.58 to 4.41 mV; the model predicts 3.77 to 4.27 mV | all |
+| trim range from code 0 to +7 and to -8 (trim_range_up, trim_range_down) | at least 24 mV each | not run | 28.5 mV up, 30.4 mV down at least | all |
+| VOUT through trim code changes 0, +7, -8, +7, 0 at 0.1 and 5 mA (trim_change_low, trim_change_high) | 0.864 to 0.936 V | not run | 0.8673 to 0.9296 V, the new levels themselves | fast_hot |
 | trim selector's off leakage into FB at 100 C (trimsel_leak) | at most 1 nA | not run | 0.0075 nA (schematic) | fast_hot |
 | trim decoder bench: codes with a wrong or second select (trim_decoder) | 0 | | 0 | Icarus |
 | error amplifier gain with its output at 0.25 V | at least 40 dB | 42.5 dB | (block bench, schematic) | fast_hot |
@@ -115,25 +119,29 @@ Rows of the project's own, same runs:
 | wide-metal spacing violations | 0 | | 0 (built GDS) | |
 
 The boost path (section Boost path of doc/datasheet.md) brings the release from 5 mA to the 0.1 mA minimum within
-its 100 mV row: 55 to 88 mV against 137 to 162 mV with BOOST_EN low. Its step side does little on the drawn core:
-the 0.1 to 5 mA undershoot is 94 to 111 mV with the boost on and 93 to 114 mV with it off; the trim selector's
+its 100 mV row: 71 to 89 mV against 137 to 162 mV with BOOST_EN low. Its step side does little on the drawn core:
+the 0.1 to 5 mA undershoot is 93 to 111 mV with the boost on and 93 to 114 mV with it off; the trim selector's
 capacitors from VOUT to FB brought it under the 100 mV row at tt and slow_cold, but not at fast_hot (105 and
 111 mV), and the row stands in signoff/pending after three recorded attempts (notes/boost_slope_detector_relaxation.md,
-notes/boost_step_detector_startup.md, notes/boost_extracted_weaker.md). The release comparator's loop, probed at
-its trip point, has gain above 0 dB and a margin as low as -45.6 deg; the trip point lies 30 to 36 mV above VOUT's
-level and is crossed only during a release, and every boost-on step is back within 0.9 V +-2 % within 1.7 us. The
-stretch row boost_trip_margin prints it and gates nothing.
+notes/boost_step_detector_startup.md, notes/boost_extracted_weaker.md). At rest the release comparator's switch is
+off and the loop is the amplifier's alone: with both readers of FB behind the probe, 30 mismatch samples at
+slow_cold read 75.26 to 76.31 deg at 1.14 and 1.32 V, and VOUT is still 150 us after a load kick
+(phase_margin_mismatch and ring_rest; doc/boost_rest.md records 100 samples and the other corners;
+notes/boost_comparator_rest_loop.md the comparator's redraw). Its trip point lies 23 to 42 mV above VOUT's level, at
+least 5.5 mV in every one of 30 samples at every process corner at 0 and 100 C (core's schematic, doc/boost_rest.md). Probed at its trip point, where
+its gain peaks, the comparator's loop has gain above 0 dB and a margin as low as -58.4 deg; every boost-on step is
+back within 0.9 V +-2 % within 1.7 us, and the stretch row boost_trip_margin prints the margin and gates nothing.
 
 The output trim (section Output trim of doc/datasheet.md) puts every one of 30 mismatch samples at each corner
-within 0.8958 to 0.9033 V over line and load once the tester has picked its code from one reading at 1.2 V, against
-0.8924 to 0.9061 V at code 0 (trim bench, extracted core). Its sixteen steps are 3.60 to 4.40 mV, the model
+within 0.8968 to 0.9031 V over line and load once the tester has picked its code from one reading at 1.2 V, against
+0.8936 to 0.9045 V at code 0 (trim bench, extracted core). Its sixteen steps are 3.58 to 4.41 mV, the model
 predicting 3.77 to 4.27 mV from the divider's parameters, and a code change across the whole range while the
 island draws 0.1 or 5 mA leaves VOUT at its new level with under 0.1 mV of excursion (trim_change bench).
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints; it holds one unmet
 row, load_undershoot_light, after three recorded attempts, and, under keys of the project's own, the parts of the
-second release not built yet (the current limit, the supply-rejection curves, the leaner and smaller core, the
-drawn analog part). The stretch row boost_trip_margin is unmet too;
+second release not built yet (the rest of the boost path's second cut, the current limit, the supply-rejection
+curves, the leaner and smaller core, the drawn analog part). The stretch row boost_trip_margin is unmet too;
 signoff prints it as a missed stretch row in its report and refuses a pending row for it, since nothing fails
 under it. The curves below are drawn by `make plots` from `signoff sim` runs at tt, with the
 core extracted.
@@ -188,8 +196,10 @@ build/layout/gulvo_core.gds. Devices are placed by coordinates and every wire is
   coordinates in layout/gulvo_core.tcl, and the built GDS holds the same shapes.
 - C_C: a 2 by 2 array of 30.3 um cap_cmim units, top plates on GATE, bottom plates on VOUT.
 - Boost path: a cell of its own, gulvo_boost, its device rows under the capacitor array above the pass device
-  and its 0.86 pF detector capacitor above the error amplifier, beside the array; IBN, FB, VREF and BOOST_EN cross
-  the error amplifier on Metal4, and GATE, VIN and VSS come from the core's routes.
+  and its 0.86 pF detector capacitor above the error amplifier, beside the array; IBN, its FB input (joined to the
+  FBIN line at the core's left edge), VREF and BOOST_EN cross the error amplifier on Metal4, and GATE, VIN and VSS
+  come from the core's routes. The release comparator's output cascode takes VOUT through Via4 from the Miller
+  array's bottom plate over its row.
 - Divider: 38 rhigh units in one row, the two dummies at its ends; the halves above and below the middle are
   interleaved (groups L U U L) so that both have their centroid in the row's middle.
 - Trim string: its 28 fine units (24, the two doubled end ones' twins and two dummies) stand in two rows of 14
@@ -282,7 +292,7 @@ failed is listed in signoff/pending.
 |---|---|
 | `make` | builds the Verilator libraries of the sequencer and the trim decoder and runs the whole circuit at typical: the function bench (VOUT at 0.1 and 5 mA) and the selftest bench (decoded frame, sink codes, VOUT over the test) |
 | `make layout` | draws the core with Magic in batch (build/layout/gulvo_core.gds) |
-| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (24.2 minutes on 8 cores in the last clean-clone run, with an empty HOME) |
+| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (over an hour on 8 cores: in the run of commit b64682f's netlists the spec check of signoff/gulvo.toml took 2609 s and its planted faults 1283 s) |
 | `make flow` | the logic (sequencer and trim decoder) through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.md), about 70 s on 2 cores; the flow bench runs the same script |
 | `make logic-gates` | the logic benches on the flow's routed netlist with the kit's cell models, outside CI |
 | `make model-maps` | the model's phase margin and crossover over 0.05 to 5 mA and 10 to 150 pF at each corner (doc/model_maps.md), outside CI |

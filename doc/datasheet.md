@@ -15,8 +15,8 @@ comes from its extracted layout unless it says otherwise.
 Sources of the figures. Each figure names its run and its source:
 
 - **extracted**: the drawn core, extracted with wire resistance and capacitance, in `signoff run
-  signoff/gulvo.toml` and `signoff run signoff/gulvo_core.toml` as run by `.ci/run` on a clean clone of commit
-  a31ad05 (24.2 minutes on 8 cores, with an empty HOME). Where the bench holds other blocks too (bias,
+  signoff/gulvo.toml` and `signoff run signoff/gulvo_core.toml` on the netlists, layout and benches of commit
+  b64682f (on 8 cores: 2609 s for the spec check of gulvo.toml and 1283 s for its planted faults). Where the bench holds other blocks too (bias,
   window, sink, test mux, the sequencer through d_cosim), those are schematics.
 - **core's schematic**: the same run's benches of the boost path's own loops (boost_stability, boost_trip,
   boost_main_loop), which probe nodes inside the core and so build it from the schematics of its blocks.
@@ -60,7 +60,8 @@ Corners: tt (tt devices, 1.2 V, 27 C), slow_cold (ss, 1.14 V, 0 C, resistors and
                                                        gulvo_testmux --> ATB pad (VOUT or VSS)
 ```
 
-FB and FBIN are joined at the island's top level; the stability benches break the loop there with a Tian probe.
+FB and FBIN are joined at the island's top level. The error amplifier and the boost path's release comparator both
+read FBIN, so the stability benches' Tian probe between FB and FBIN breaks every path from FB at once.
 
 ## Pins and modes
 
@@ -91,45 +92,47 @@ Minimum, typical (tt) and maximum over tt, slow_cold and fast_hot, and over the 
 | parameter | conditions | min | typ | max | limit | source, run |
 |---|---|---|---|---|---|---|
 | quiescent current | tt only, test mode off, pins open, divider and the 1 uA bias included, BOOST_EN high | | 14.4 uA | | at most 30 uA | extracted (whole analog part), quiescent bench |
-| the boost path's share (own) | the same, BOOST_EN high less low | | 0.39 uA | | at most 0.5 uA | extracted (whole analog part), quiescent bench |
-| VOUT at 5 mA (dropout) | VIN 1.14 V, 0 and 100 C, trim code 0 | 0.8979 V | 0.8980 to 0.8985 V | 0.8986 V | at least 0.88 V | extracted, dropout bench (core alone) |
-| VOUT over line and load | VIN 1.14 to 1.32 V, 0.1 to 5 mA, trim code 0 | 0.8980 V | 0.8984 to 0.9001 V | 0.9003 V | 0.864 to 0.936 V | extracted, regulation bench (core alone) |
-| the same, mismatch | 30 samples at each corner, 1.14 and 1.32 V, trim code 0 | 0.8912 V | | 0.9068 V | 0.864 to 0.936 V | extracted, regulation bench |
+| the boost path's share (own) | the same, BOOST_EN high less low | | 0.37 uA | | at most 0.5 uA | extracted (whole analog part), quiescent bench |
+| VOUT at 5 mA (dropout) | VIN 1.14 V, 0 and 100 C, trim code 0 | 0.8980 V | 0.8981 to 0.8985 V | 0.8986 V | at least 0.88 V | extracted, dropout bench (core alone) |
+| VOUT over line and load | VIN 1.14 to 1.32 V, 0.1 to 5 mA, trim code 0 | 0.8980 V | 0.8984 to 0.9001 V | 0.9005 V | 0.864 to 0.936 V | extracted, regulation bench (core alone) |
+| the same, mismatch | 30 samples at each corner, 1.14 and 1.32 V, trim code 0 | 0.8925 V | | 0.9054 V | 0.864 to 0.936 V | extracted, regulation bench |
 | the same, 3 sigma predicted from the block sigmas | every corner | 8.9 mV | 9.0 mV | 9.0 mV | | model (0.8905 to 0.9085 V at tt) |
-| model against transistors, largest VOUT difference | tt, 0.1 to 5 mA | | | 0.21 mV | at most 5 mV | model against the extracted core, model bench |
-| phase margin | 0.1, 1, 5 mA by 20, 100 pF, BOOST_EN high | 73.0 deg | 73.9 to 85.6 deg | 86.8 deg | at least 45 deg | extracted, stability bench (core alone, Tian probe) |
-| the same, BOOST_EN low (own) | the same points | 72.8 deg | 73.9 to 85.7 deg | 86.8 deg | at least 45 deg | extracted, stability bench |
-| crossover | the same points, BOOST_EN high | 0.49 MHz | 0.59 to 0.67 MHz | 0.67 MHz | | extracted, stability bench |
-| loop gain at 100 Hz | the same points, BOOST_EN high | 31.0 dB | 55.8 to 57.9 dB | 57.9 dB | | extracted, stability bench (fast_hot lowest, see Known limitations) |
-| phase margin, core alone in its own configuration | 0.1, 5 mA by 20, 100 pF | 73.03 deg | | 86.74 deg | at least 45 deg | extracted, gulvo_core.toml |
-| phase margin, whole analog part (own) | as phase margin | 72.3 deg | 73.6 to 85.5 deg | 86.7 deg | at least 45 deg | extracted, stability_whole bench |
-| phase margin in test mode (own) | 0.1 mA, 20 and 100 pF, at the detector check and the 0.1 mA code; window on the taps, ATB into the pad model | 70.4 deg | 72.7 to 82.2 deg | 83.4 deg | at least 45 deg | extracted, stability_test_mode bench |
-| phase margin with the boost engaged (own) | 0.1 mA, 20 and 100 pF, both sides of the boost path held on | 73.4 deg | 74.3 to 82.3 deg | 83.0 deg | at least 45 deg | core's schematic, boost_main_loop bench |
+| model against transistors, largest VOUT difference | tt, 0.1 to 5 mA | | | 0.20 mV | at most 5 mV | model against the extracted core, model bench |
+| phase margin | 0.1, 1, 5 mA by 20, 100 pF, BOOST_EN high | 72.4 deg | 74.2 to 85.7 deg | 86.9 deg | at least 45 deg | extracted, stability bench (core alone, Tian probe before both readers of FB) |
+| the same, BOOST_EN low (own) | the same points | 73.1 deg | 74.3 to 86.0 deg | 87.1 deg | at least 45 deg | extracted, stability bench |
+| the same over mismatch (own) | 0.1 mA, 100 pF, 1.14 and 1.32 V, 30 samples at slow_cold | 75.26 deg | | 76.31 deg | at least 45 deg | extracted, stability bench (doc/boost_rest.md: 100 samples, other corners) |
+| VOUT peak to peak 150 to 200 us after a 0.1 mA, 0.3 us kick (own) | 0.1 mA, 100 pF, BOOST_EN high, 1.14 and 1.32 V, 2 samples at slow_cold | 0 mV | | 0.0001 mV | at most 1 mV | extracted, ring bench (doc/boost_rest.md: 100 samples) |
+| crossover | the same points, BOOST_EN high | 0.49 MHz | 0.58 to 0.67 MHz | 0.67 MHz | | extracted, stability bench |
+| loop gain at 100 Hz | the same points, BOOST_EN high | 56.3 dB | 61.4 to 70.0 dB | 70.3 dB | | extracted, stability bench (slow_cold, 5 mA lowest) |
+| phase margin, core alone in its own configuration | 0.1, 5 mA by 20, 100 pF | 72.39 deg | | 86.92 deg | at least 45 deg | extracted, gulvo_core.toml |
+| phase margin, whole analog part (own) | as phase margin | 71.7 deg | 73.8 to 85.6 deg | 86.9 deg | at least 45 deg | extracted, stability_whole bench |
+| phase margin in test mode (own) | 0.1 mA, 20 and 100 pF, at the detector check and the 0.1 mA code; window on the taps, ATB into the pad model | 69.7 deg | 72.9 to 82.3 deg | 83.6 deg | at least 45 deg | extracted, stability_test_mode bench |
+| phase margin with the boost engaged (own) | 0.1 mA, 20 and 100 pF, both sides of the boost path held on | 73.4 deg | 74.2 to 82.3 deg | 82.9 deg | at least 45 deg | core's schematic, boost_main_loop bench |
 | the boost path's own loops (own) | release and step sides, at rest and engaged, 0.1 and 5 mA, 20 and 100 pF | 180 deg | 180 deg | 180 deg | at least 45 deg | core's schematic, boost_stability bench; loop gain below 0 dB at every point |
-| the release comparator's loop at its trip point (own) | 0.1 and 5 mA, 20 and 100 pF | -45.6 deg | -39.2 to -4.7 deg | 83.9 deg | at least 45 deg (stretch, missed at 8 of 12 points) | core's schematic, boost_trip bench |
+| the release comparator's loop at its trip point (own) | 0.1 and 5 mA, 20 and 100 pF | -58.4 deg | -42.1 to -11.7 deg | 73.5 deg | at least 45 deg (stretch, missed at 8 of 12 points) | core's schematic, boost_trip bench |
 | start-up settling, within 2 % | 10 us ramp of VIN, VREF and IBIAS, BOOST_EN high | 9.86 us | 10.77 to 10.92 us | 12.38 us | at most 50 us | extracted, startup bench |
-| start-up, highest VOUT | the same | | 0.8985 to 0.9001 V | 0.9003 V | at most 0.95 V | extracted, startup bench (VOUT rises to its level without overshoot) |
-| start-up, final VOUT (own) | the same, last 5 us | 0.8982 V | | 0.9003 V | 0.864 to 0.936 V | extracted, startup bench |
-| VOUT while BOOST_EN toggles (own) | low to high and back, 0.1 and 5 mA, 100 pF | 0.8958 V | 0.8959 to 0.9026 V | 0.9033 V | 0.864 to 0.936 V | extracted, boost_toggle bench |
-| undershoot, 0.5 to 5 mA in 1 us | 100 pF, BOOST_EN high | 62.2 mV | 62.2 mV | 67.6 mV | at most 150 mV (stretch) | extracted, load_step bench |
+| start-up, highest VOUT | the same | | 0.8986 to 0.9001 V | 0.9005 V | at most 0.95 V | extracted, startup bench (VOUT rises to its level without overshoot) |
+| start-up, final VOUT (own) | the same, last 5 us | 0.8983 V | | 0.9005 V | 0.864 to 0.936 V | extracted, startup bench |
+| VOUT while BOOST_EN toggles (own) | low to high and back, 0.1 and 5 mA, 100 pF | 0.8959 V | 0.8961 to 0.9024 V | 0.9031 V | 0.864 to 0.936 V | extracted, boost_toggle bench |
+| undershoot, 0.5 to 5 mA in 1 us | 100 pF, BOOST_EN high | 62.1 mV | 62.1 mV | 67.6 mV | at most 150 mV (stretch) | extracted, load_step bench |
 | the same, BOOST_EN low (own) | 100 pF | 61.5 mV | 61.5 mV | 67.5 mV | at most 150 mV (stretch) | extracted, load_step bench |
-| release overshoot, 5 to 0.5 mA in 1 us, printed | 100 pF, BOOST_EN high; low | 39.6 mV; 87.2 mV | 41.4 mV; 87.2 mV | 44.1 mV; 93.8 mV | | extracted, load_step bench |
-| release overshoot, 5 to 0.1 mA in 1 us (own) | 20 and 100 pF, BOOST_EN high | 54.8 mV | 54.8 to 64.5 mV | 87.6 mV | at most 100 mV | extracted, load_step bench |
-| the same, BOOST_EN low | 20 and 100 pF | 136.7 mV | 136.7 to 145.5 mV | 162.0 mV | | extracted, load_step bench |
-| undershoot, 0.1 to 5 mA in 1 us (own) | 20 and 100 pF, BOOST_EN high | 93.5 mV | 95.4 to 99.1 mV | 111.1 mV | at most 100 mV (unmet at fast_hot, signoff/pending) | extracted, load_step bench |
-| the same, BOOST_EN low | 20 and 100 pF | 92.8 mV | 95.3 to 99.0 mV | 114.3 mV | | extracted, load_step bench |
-| ring-down after each boost-on step (own) | back within 0.882 to 0.918 V for good, from the edge | 1.06 us | 1.28 to 1.67 us | 1.75 us | at most 5 us | extracted, load_step bench |
-| output noise, 10 Hz to 10 MHz | 0.1 mA, 100 pF, estimate | 132 uV rms | 144 uV rms | 167 uV rms | none (estimate) | .noise of the extracted core, model bench; FB's filter resistors give 32 to 35 %, the divider 8 % |
-| trimmed VOUT (own) | code picked at 1.2 V, 1 mA; then 1.14 to 1.32 V, 0.1 to 5 mA; 30 samples at each corner | 0.8958 V | 0.8958 to 0.9027 V | 0.9033 V | 0.894 to 0.906 V | extracted, trim bench |
-| trim step (own) | between adjacent codes, 30 samples at each corner | 3.60 mV | 3.64 to 4.40 mV | 4.40 mV | 3.5 to 4.5 mV | extracted, trim bench; model 3.77 to 4.27 mV |
-| trim range (own) | code 0 to +7; code 0 to -8 | 28.2 mV; 30.5 mV | | | at least 24 mV each | extracted, trim bench |
-| VOUT through trim code changes (own) | 0, +7, -8, +7, 0 at 0.1 and 5 mA, 20 and 100 pF | 0.8672 V | 0.8675 to 0.9292 V | 0.9294 V | 0.864 to 0.936 V | extracted, trim_change bench |
+| release overshoot, 5 to 0.5 mA in 1 us, printed | 100 pF, BOOST_EN high; low | 50.3 mV; 87.1 mV | 55.9 mV; 87.1 mV | 64.3 mV; 93.8 mV | | extracted, load_step bench |
+| release overshoot, 5 to 0.1 mA in 1 us (own) | 20 and 100 pF, BOOST_EN high | 70.9 mV | 70.9 to 79.9 mV | 89.0 mV | at most 100 mV | extracted, load_step bench |
+| the same, BOOST_EN low | 20 and 100 pF | 136.6 mV | 136.6 to 145.4 mV | 161.9 mV | | extracted, load_step bench |
+| undershoot, 0.1 to 5 mA in 1 us (own) | 20 and 100 pF, BOOST_EN high | 93.4 mV | 95.3 to 99.0 mV | 111.1 mV | at most 100 mV (unmet at fast_hot, signoff/pending) | extracted, load_step bench |
+| the same, BOOST_EN low | 20 and 100 pF | 92.8 mV | 95.2 to 99.0 mV | 114.2 mV | | extracted, load_step bench |
+| ring-down after each boost-on step (own) | back within 0.882 to 0.918 V for good, from the edge | 1.27 us | 1.29 to 1.60 us | 1.68 us | at most 5 us | extracted, load_step bench |
+| output noise, 10 Hz to 10 MHz | 0.1 mA, 100 pF, estimate | 132 uV rms | 144 uV rms | 166 uV rms | none (estimate) | .noise of the extracted core, model bench; FB's filter resistors give 32 to 35 %, the divider 8 % |
+| trimmed VOUT (own) | code picked at 1.2 V, 1 mA; then 1.14 to 1.32 V, 0.1 to 5 mA; 30 samples at each corner | 0.8968 V | 0.8970 to 0.9025 V | 0.9031 V | 0.894 to 0.906 V | extracted, trim bench |
+| trim step (own) | between adjacent codes, 30 samples at each corner | 3.58 mV | 3.58 to 4.41 mV | 4.41 mV | 3.5 to 4.5 mV | extracted, trim bench; model 3.77 to 4.27 mV |
+| trim range (own) | code 0 to +7; code 0 to -8 | 28.5 mV; 30.4 mV | | | at least 24 mV each | extracted, trim bench |
+| VOUT through trim code changes (own) | 0, +7, -8, +7, 0 at 0.1 and 5 mA, 20 and 100 pF | 0.8673 V | 0.8675 to 0.9292 V | 0.9296 V | 0.864 to 0.936 V | extracted, trim_change bench |
 | trim selector's off leakage into FB (own) | every select low, 100 C | | 0.0027 nA | 0.0075 nA | at most 1 nA | schematic, trimsel bench |
 | self-test verdict | every corner, island 0.1 mA and 100 pF | PASS | PASS | PASS | PASS | extracted (whole circuit), selftest bench |
 | sink codes on SGND during the self-test | against 0.1, 1, 5 mA | | 0.10 to 0.17 % | 3.2 % | within 15 % | extracted (whole circuit), selftest bench |
-| VOUT through the self-test (own) | island 0.1 mA and 100 pF, ATB pad loaded | 0.877 V | 0.879 to 0.921 V | 0.926 V | 0.864 to 0.95 V | extracted (whole circuit), selftest bench |
+| VOUT through the self-test (own) | island 0.1 mA and 100 pF, ATB pad loaded | 0.877 V | 0.879 to 0.927 V | 0.929 V | 0.864 to 0.95 V | extracted (whole circuit), selftest bench |
 | the same, mismatch (own) | ss, 1.32 V, 0 C, 30 samples | 0.873 V | | 0.928 V | 0.864 V | extracted, one selftest run of the first release, before the boost path and the trim (notes) |
-| VOUT after a tester abort at 5 mA (own) | TEST_EN, then TRST_N dropped | 0.892 V | | 0.926 V | 0.85 to 0.95 V | extracted (whole circuit), selftest_abort bench |
+| VOUT after a tester abort at 5 mA (own) | TEST_EN, then TRST_N dropped | 0.893 V | | 0.929 V | 0.85 to 0.95 V | extracted (whole circuit), selftest_abort bench |
 | window thresholds referred to VOUT (own) | 30 samples at each corner | 0.854 V | | 0.862 V | 0.85 to 0.864 V | schematic, window bench (divider with its trim string) |
 | | | 0.938 V | | 0.947 V | 0.936 to 0.95 V | schematic, window bench |
 | window response to 10 mV overdrive (own) | | 0.33 us | | 0.45 us | at most 2 us | schematic, window bench |
@@ -160,12 +163,15 @@ sim` runs (scripts/plot_datasheet.py, scripts/plot_layout.py); `make model-maps`
 
 gulvo_boost sits inside the drawn core and drives GATE only during large load changes. It has two sides.
 
-- **Release.** A PMOS pair compares FB with VREF, its FB half 5.6 um wide against 3 um, which skews the trip point
-  to 15 to 18 mV above VREF at FB (30 to 36 mV at VOUT). Tail and output load are copies of the amplifier's 1 uA
-  bias diode in units of about 60 nA (two units each, the output copy twice its diode), so the trip point rests on
-  a count of units. When VOUT passes the trip point the comparator's output falls and connects a 3 uA copy of the
-  bias to GATE, which nearly doubles the current that turns the pass device off. The pull-up stays below the
-  amplifier's 4 uA tail, so it cannot hold the pass device off against the amplifier.
+- **Release.** A PMOS pair compares FBIN with VREF, its FB half 5.6 um wide against 3 um, which skews the trip
+  point to 11.6 to 20.8 mV above rest at FB, twice that at VOUT (boost_trip bench, core's schematic, nominal at each
+  process corner at 0 and 100 C and at tt, GATE held, where the comparator's output crosses VIN / 2; doc/boost_rest.md). Tail and output load are one-finger copies of the amplifier's 1 uA bias diode,
+  two units of about 60 nA each. The output copy is two fingers of its diode's width under a cascode whose gate is
+  VOUT, which holds their drains near 0.6 V, so that the trip point rests on ratios of equal fingers at nearly
+  equal drain voltages. When VOUT passes the trip point the comparator's output falls and connects a 3 uA copy of
+  the bias to GATE, which nearly doubles the current that turns the pass device off. The pull-up stays below the
+  amplifier's 4 uA tail, so it cannot hold the pass device off against the amplifier, and while VOUT is low the
+  cascode is off, so the pull-up is too.
 - **Step.** A 0.86 pF cap_cmim couples VOUT into a PMOS diode biased at one unit. A detector device of a third of
   its density draws less than its unit load at rest; only a coupled current of twice the bias, VOUT falling faster
   than about 0.2 V/us, pulls its output up and connects an NMOS pull-down limited by 32 units (4.2 uA at tt, 3.3 to
@@ -173,12 +179,18 @@ gulvo_boost sits inside the drawn core and drives GATE only during large load ch
 
 The release side is a level detector referred to VREF, not to VOUT's recent past, because the release's early rise
 (0.05 to 0.1 V/us) is no faster than the start-up ramp, which a capacitive detector would fight. The step side is a
-slope detector because an undershoot is always fast and the start-up ramp only moves it the other way. Neither side
-conducts in steady state. It costs about 0.4 uA and about 30 devices with the coupling capacitor in the core. With
-BOOST_EN low both sides' bias is cut, the comparator's output is held at VIN and the detector's at VSS. Earlier cuts
-of the path, with the causes of their failures, are in notes/ (slope detectors that rang at 100 pF, a capacitive
-level detector that held the start-up, comparator trip points that moved with the corner, a pull-down that lifted
-the start-up peak, pull-ups that stalled the operating-point search, detectors slowed by the drawn wiring).
+slope detector because an undershoot is always fast and the start-up ramp only moves it the other way. At rest,
+in every one of 30 mismatch samples at every process corner at 0 and 100 C and both supplies, the step side's
+output sits within 42 mV of VSS and the release side's within 0.15 V of VIN, where its switch carries under 1 nA but
+for leakage at 100 C (3.7 nA at tt and up to 17 nA at ff, which lowers VOUT by up to 0.7 mV; DC runs of the core's schematic outside the project's benches,
+notes/boost_comparator_rest_loop.md).
+The loop at rest is the amplifier's alone (section Known limitations). The path costs about 0.4 uA and about 30
+devices with the coupling capacitor in the core. With BOOST_EN low both sides' bias is cut, the comparator's output
+is held at VIN and the detector's at VSS. Earlier cuts of the path, with the causes of their failures, are in
+notes/ (slope detectors that rang at 100 pF, a capacitive level detector that held the start-up, comparator trip
+points that moved with the corner, a pull-down that lifted the start-up peak, pull-ups that stalled the
+operating-point search, detectors slowed by the drawn wiring, a release comparator that idled at its trip point at
+0 C and closed a second loop on GATE).
 
 ## Output trim
 
@@ -232,17 +244,17 @@ as above at 1.2 V and 1 mA at the corner's process and temperature, then held ov
 
 | | tt | slow_cold | fast_hot | limit (own) |
 |---|---|---|---|---|
-| VOUT at code 0, 1.2 V, 1 mA (untrimmed) | 0.8926 to 0.9061 V | 0.8926 to 0.9041 V | 0.8924 to 0.9057 V | |
-| codes picked | -2 to +2 | -1 to +2 | -1 to +2 | |
-| trimmed VOUT over line and load | 0.8958 to 0.9027 V | 0.8960 to 0.9033 V | 0.8968 to 0.9031 V | 0.894 to 0.906 V |
-| step between adjacent codes | 3.64 to 4.40 mV | 3.60 to 4.40 mV | 3.60 to 4.40 mV | 3.5 to 4.5 mV |
-| range up (code +7) and down (code -8) | +28.2 to +29.4, -30.5 to -31.6 mV | the same | the same | at least 24 mV each way |
+| VOUT at code 0, 1.2 V, 1 mA (untrimmed) | 0.8937 to 0.9045 V | 0.8936 to 0.9044 V | 0.8938 to 0.9042 V | |
+| codes picked | -1 to +2 | -1 to +2 | -1 to +2 | |
+| trimmed VOUT over line and load | 0.8970 to 0.9025 V | 0.8971 to 0.9026 V | 0.8968 to 0.9031 V | 0.894 to 0.906 V |
+| step between adjacent codes | 3.58 to 4.41 mV | 3.58 to 4.41 mV | 3.58 to 4.40 mV | 3.5 to 4.5 mV |
+| range up (code +7) and down (code -8) | +28.5 to +29.7, -30.4 to -31.5 mV | the same | +28.5 to +29.6, -30.4 to -31.5 mV | at least 24 mV each way |
 
-What is left after the trim is half a step of quantisation (up to about 2.2 mV), the line and load regulation about
-the trimming point, and, at slow_cold, a line error of up to 4.5 mV in some samples from the boost path's release
-comparator (see Known limitations). A code change while regulating, the largest steps of the range (0 to +7 to -8 to
-+7 to 0, 0.1 and 5 mA, 20 and 100 pF, with a 20 ns gap and a 20 ns overlap between selects), keeps VOUT within
-0.8672 to 0.9294 V, the new levels themselves, with less than 0.1 mV beyond them (extracted, trim_change bench).
+What is left after the trim is half a step of quantisation (up to about 2.2 mV) and the line and load regulation
+about the trimming point; VOUT moves by at most 0.34 mV from 1.14 to 1.32 V at any load in every sample. A code
+change while regulating, the largest steps of the range (0 to +7 to -8 to +7 to 0, 0.1 and 5 mA, 20 and 100 pF, with
+a 20 ns gap and a 20 ns overlap between selects), keeps VOUT within 0.8673 to 0.9296 V, the new levels themselves,
+with less than 0.1 mV beyond them (extracted, trim_change bench).
 The selector's off leakage into FB is at most 7.5 pA at 100 C (trimsel bench, schematic), against 1 nA (own).
 
 ## Pass device and Miller capacitor
@@ -321,26 +333,25 @@ In the selftest bench (extracted, tt), the last sink code ends 77 us after TEST_
   notes/boost_step_detector_startup.md, notes/boost_extracted_weaker.md). The specification's step, 0.5 to 5 mA
   into 100 pF, is 62.2 to 67.6 mV, within its 150 mV stretch row.
 - **The release comparator at its trip point.** Held at its trip point, where its gain peaks, the release
-  comparator's loop (VOUT, comparator, GATE, pass device) crosses 0 dB with a margin of -45.6 to 83.9 deg (boost_trip
-  bench, core's schematic), under 45 deg at 8 of 12 points. The trip point lies 30 to 36 mV above VOUT's level and
-  is crossed only while a release passes; VOUT is back within 0.9 V +-2 % within 1.75 us of every boost-on step
-  (load_ringdown), and the boost path's loops at rest and fully engaged stay below 0 dB. The stretch row
-  boost_trip_margin prints the figure and gates nothing; a load that parks VOUT 30 mV above its level would find
-  the loop there.
-- **Loop gain with the boost on.** The boost path loads GATE in steady state: the loop gain at 100 Hz is 31.0 to
-  32.3 dB at fast_hot and 42.3 to 49.4 dB at slow_cold with BOOST_EN high, against 65.8 to 68.0 dB and 56.3 to
-  70.3 dB with it low, and 55.8 to 57.9 dB against 61.4 to 70.1 dB at tt (stability bench, extracted). At fast_hot the release comparator's
-  output idles about 130 mV below VIN, so that its switches conduct in weak inversion (notes/core_bench_boost_en.md);
-  at slow_cold the same comparator idles near its trip point in some mismatch samples (below). The accuracy and
-  dropout rows hold with it (0.8980 to 0.9003 V, 0.8979 V at dropout).
+  comparator's loop (VOUT, comparator, GATE, pass device) crosses 0 dB with a margin of -58.4 to 73.5 deg (boost_trip
+  bench, core's schematic), under 45 deg at 8 of 12 points. The trip point lies 23 to 42 mV above VOUT's level
+  nominal and at least 5.5 mV above it in every one of 30 mismatch samples at every process corner at 0 and 100 C
+  and both supplies (fast_cold, 1.32 V the lowest; core's schematic, doc/boost_rest.md); at FB that is 2.76 mV, short
+  of the 10 mV that signoff/pending holds for it (boost_trip_offset). A
+  release crosses it, and VOUT is back within 0.9 V +-2 % within 1.68 us of every boost-on step (load_ringdown); a
+  load that parked VOUT that far above its level would find the loop there. The stretch row boost_trip_margin
+  prints the figure and gates nothing.
+- **The loop at rest with the boost on.** The stability benches judge the loop with the release comparator behind
+  the probe, since it reads FBIN as the amplifier does. With BOOST_EN high the phase margin over 30 mismatch samples
+  at slow_cold at 1.14 and 1.32 V, 0.1 mA and 100 pF, is 75.26 to 76.31 deg (phase_margin_mismatch), and 150 to
+  200 us after a 0.1 mA kick VOUT swings by at most 0.1 uV (ring_rest, two samples a supply in CI; both extracted);
+  doc/boost_rest.md records 100 samples there (75.16 to 76.49 deg, none under 45 deg) and 30 at each process
+  corner at 0 and 100 C (71.25 deg the lowest). The loop gain at
+  100 Hz with BOOST_EN high is 61.2 to 62.6 dB at fast_hot, 56.3 to 70.3 dB at slow_cold and 61.4 to 70.0 dB at tt,
+  within 0.1 dB of BOOST_EN low at slow_cold and tt and 4.3 to 5.4 dB under it at fast_hot, where the release
+  switch leaks (stability bench, extracted).
 - **Strap drop.** The divider senses VOUT on the pass device's drain strap, not at the port, so VOUT at the port sits
   1.7 mV lower at 5 mA than at the sense point. Every row that it touches is met with 11 mV or more to spare.
-- **The release comparator's idle margin, seen by the trim.** In some mismatch samples the boost path's release
-  comparator idles near its trip point: its output sits about 0.4 V below VIN and its switch leaks the 3 uA
-  pull-up into GATE. At slow_cold this moves VOUT by up to 4.5 mV from 1.14 to 1.32 V in half of 30 samples (under
-  0.3 mV in the others; trim bench, core's schematic). The tester therefore trims at 1.2 V, the middle of the supply
-  range, and the trimmed rows hold; the comparator's margin (about 30 % of its load current against about 12 %
-  sigma of mismatch) is to be widened when the core is next redrawn (notes/boost_comparator_idle_line.md).
 - **Noise from FB's filter.** The trim selector's 0.5 MOhm and FB's 1.2 pF set about 54 uV rms of kT/C on FB, which
   the loop passes to VOUT at about twice that inside its bandwidth; the filter's units make about half of the
   output noise estimate (model bench).
@@ -351,9 +362,12 @@ In the selftest bench (extracted, tt), the last sink code ends 77 us after TEST_
 - **Noise** is an estimate from .noise, which ngspice computes at the operating point; the regulator is not clocked
   in mission mode.
 - **Open items.** signoff/pending holds one unmet row, load_undershoot_light above, after three recorded
-  attempts, and the parts of the second release not built yet (current limit, supply-rejection and output-impedance
-  curves, the leaner and smaller core, the drawn analog part). The stretch row boost_trip_margin above is unmet as well; signoff prints it in its report as a missed
-  stretch row and refuses a pending row for it, since nothing fails under it. Every other row of the
+  attempts, and the parts of the second release not built yet (the rest of the boost path's second cut: its trip
+  offset through a port of its own, the dip and ring after each release, the fixed current fractions and the step
+  side's loop; the trim code picked at 27 C; the current limit, supply-rejection and output-impedance curves, the
+  leaner and smaller core, the drawn analog part). The stretch row boost_trip_margin above is unmet as well; signoff
+  prints it in its report as a missed stretch row and refuses a pending row for it, since nothing fails under it.
+  Every other row of the
   project that has a bench is met. The self-test at 20 pF of island capacitance (selftest bench,
   `--at cpar=20p`, slow_cold and fast_hot, core extracted, run on its own after the whole run) reads PASS at both
   corners, with the sink codes within 3.2 % and VOUT within 0.875 to 0.927 V; tt was not run at 20 pF, and that run

@@ -31,8 +31,8 @@ give
 
 beta(s) is FB over VOUT through the divider and the trim selector's filter, a compensated divider. The selected
 tap reaches FB through the on switch and four rhigh units (about 0.5 MOhm); FB carries C_top (cap_cmim, 23.1 um
-square) to VOUT, C_bot (16.3 um square) to VSS and the gates of the amplifier's input and the boost path's release
-comparator. R_th is the tap's Thevenin resistance, the switch and the filter's units; C_FB is all of FB's
+square) to VOUT, C_bot (16.3 um square) to VSS and, through the top level's join to FBIN, the gates of the
+amplifier's input and the boost path's release comparator. R_th is the tap's Thevenin resistance, the switch and the filter's units; C_FB is all of FB's
 capacitance. Below 1 / (2 pi tau) FB follows the resistive ratio beta, above it the capacitive one beta_hf, and
 beta(1 / tau) = (beta + beta_hf) / 2 (known answers in tests/test_model.py). C_top also loads VOUT, 0.8 pF beside
 a C_PAR of 20 pF or more, which the model leaves out.
@@ -86,9 +86,9 @@ schematics themselves, since the drawn core is extracted flat.
 | C1, C2 wiring | the extracted netlist's capacitors on GATE and on VOUT (none on the schematic) |
 
 The mirror pole is a single pole fitted to the phase of g_ma(f) from 0.2 to 2 MHz, around the crossover, so it
-stands for the amplifier's pole-zero doublet there. beta(s) follows the divider deck's beta(f) to 0.3 % up to
-2 MHz at tt; above about 3 MHz the measured ratio climbs on to 0.540 (at 100 MHz, tt) against the fit's 0.525, a
-second, smaller step that the single tau leaves out, so the fit's error from 1 kHz to 10 MHz is 1.5 to 1.9 %.
+stands for the amplifier's pole-zero doublet there. beta(s) follows the divider deck's beta(f) to 0.16 % up to
+2 MHz at tt; above about 3 MHz the measured ratio climbs on to 0.598 (at 100 MHz, tt) against the fit's 0.589, a
+second, smaller step that the single tau leaves out, so the fit's error from 1 kHz to 10 MHz is 0.71 to 0.89 %.
 
 The transistor side is the core that signoff gives (its schematic in the figures below), with the sources and
 neighbours of benches/regulation.sp and benches/stability.sp: a DC load sweep at 14 points from 0.1 to 5 mA, VIN stepped by +-30 mV at 1 mA, the Tian
@@ -102,51 +102,54 @@ the bench counts as a failed run.
 ## Figures
 
 The model bench in the whole `signoff run` of signoff/gulvo.toml made by `.ci/run` on a clean clone of commit
-a31ad05: the model against the drawn core extracted (with the divider's trim string, the trim selector with its FB
+b64682f: the model against the drawn core extracted (with the divider's trim string, the trim selector with its FB
 filter, and the boost path with BOOST_EN high; the boost path is in the transistors, not in the model, and idle in
 steady state), trim code 0. Block parameters are from the block schematics at the same corner.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| dc_error_mv, largest model - transistors, 0.1 to 5 mA | 0.21 | 0.24 | 0.53 |
+| dc_error_mv, largest model - transistors, 0.1 to 5 mA | 0.20 | 0.24 | 0.40 |
 | model VOUT at 1 mA (V) | 0.89950 | 0.89939 | 0.89962 |
-| R_OUT at 0.1 mA, model / transistors (Ohm) | 2.46 / 1.67 | 1.88 / 1.33 | 5.93 / 3.29 |
-| R_OUT at 1 mA, model / transistors (Ohm) | 0.35 / 0.39 | 0.32 / 0.36 | 0.47 / 0.52 |
-| R_OUT at 5 mA, model / transistors (Ohm) | 0.13 / 0.16 | 0.14 / 0.19 | 0.14 / 0.17 |
-| line regulation at 1 mA, model / transistors (mV/V) | 0.53 / 0.55 | 0.70 / 0.63 | 0.44 / 0.02 |
-| lowest phase margin, model / Tian (deg), 0.1 mA, 100 pF | 74.35 / 73.94 | 75.96 / 75.59 | 73.64 / 73.02 |
-| PM difference, model - Tian, over the six points (deg) | +0.42 to +0.71 | +0.35 to +0.61 | +0.38 to +0.62 |
-| crossover at 0.1 mA, 100 pF, model / Tian (MHz) | 0.689 / 0.663 | 0.659 / 0.633 | 0.650 / 0.645 |
+| R_OUT at 0.1 mA, model / transistors (Ohm) | 2.46 / 1.68 | 1.88 / 1.35 | 5.93 / 3.32 |
+| R_OUT at 1 mA, model / transistors (Ohm) | 0.35 / 0.39 | 0.32 / 0.36 | 0.47 / 0.53 |
+| R_OUT at 5 mA, model / transistors (Ohm) | 0.13 / 0.17 | 0.14 / 0.19 | 0.14 / 0.17 |
+| line regulation at 1 mA, model / transistors (mV/V) | 0.53 / 0.57 | 0.70 / 0.78 | 0.44 / 0.58 |
+| lowest phase margin, model / Tian (deg), 0.1 mA, 100 pF | 74.35 / 74.18 | 75.95 / 75.94 | 73.64 / 72.38 |
+| PM difference, model - Tian, over the six points (deg) | +0.18 to +0.58 | +0.01 to +0.39 | +1.27 to +1.49 |
+| crossover at 0.1 mA, 100 pF, model / Tian (MHz) | 0.689 / 0.658 | 0.659 / 0.629 | 0.650 / 0.634 |
 | offset sigma (mV) | 1.29 | 1.29 | 1.28 |
 | divider ratio sigma (ppm) | 1678 | 1681 | 1673 |
 | VOUT 3 sigma from the block sigmas (mV) | 8.97 | 8.96 | 8.89 |
-| least load for the Miller rule at 100 pF (uA) | 35.2 | 29.2 | 40.4 |
+| least load for the Miller rule at 100 pF (uA) | 35.2 | 29.3 | 40.4 |
 | C_C extracted (pF) | 5.57 | 6.12 | 5.02 |
 | g_ma (uS) / g_mp at 0.1 mA (mS) | 45.2 / 2.29 | 46.7 / 2.52 | 39.7 / 1.93 |
 | mirror pole (MHz) | 5.92 | 6.25 | 5.16 |
-| beta / beta_hf | 0.50001 / 0.5884 | 0.50000 / 0.5941 | 0.50001 / 0.5815 |
-| R_th (MOhm) / C_FB (pF) | 0.645 / 1.351 | 0.860 / 1.472 | 0.408 / 1.229 |
-| tau (us) / filter corner 1 / (2 pi tau) (kHz) | 0.872 / 183 | 1.266 / 126 | 0.502 / 317 |
-| fb_fit_error_pct, beta(s) against the divider deck, 1 kHz to 10 MHz | 0.84 | 0.94 | 0.72 |
+| beta / beta_hf | 0.50001 / 0.5887 | 0.50000 / 0.5950 | 0.50001 / 0.5820 |
+| R_th (MOhm) / C_FB (pF) | 0.645 / 1.350 | 0.860 / 1.471 | 0.408 / 1.228 |
+| tau (us) / filter corner 1 / (2 pi tau) (kHz) | 0.871 / 183 | 1.265 / 126 | 0.501 / 317 |
+| fb_fit_error_pct, beta(s) against the divider deck, 1 kHz to 10 MHz | 0.84 | 0.89 | 0.71 |
 | dominant pole (kHz) / output pole (MHz) / RHP zero (MHz), 0.1 mA, 100 pF | 0.161 / 3.69 / 64.6 | 0.137 / 4.10 / 64.8 | 0.445 / 3.09 / 60.3 |
-| output noise, 10 Hz to 10 MHz, 0.1 mA, 100 pF (uV rms, estimate) | 144 | 132 | 167 |
-| its shares: divider's units / FB filter's units / bench's source resistors (%) | 8.2 / 34.1 / 2.8 | 8.3 / 34.8 / 2.7 | 7.7 / 32.2 / 2.7 |
-| bench run time (s, in the whole run beside other benches) | 111 | 59 | 67 |
+| output noise, 10 Hz to 10 MHz, 0.1 mA, 100 pF (uV rms, estimate) | 144 | 132 | 166 |
+| its shares: divider's units / FB filter's units / bench's source resistors (%) | 8.2 / 34.1 / 2.8 | 8.3 / 34.7 / 2.7 | 7.7 / 32.2 / 2.7 |
+| bench run time (s, in the whole run of commit f84ed68 beside other benches) | 111 | 59 | 67 |
 
-The model's phase margin and the Tian probe's agree to 0.71 deg at every point and corner, the model the higher,
-and the crossover within 4 %. The filter leads: FB's ratio rises from beta to beta_hf (by 18 % at tt, 19 % at
-slow_cold, 16 % at fast_hot) mostly below the crossover. Before the filter, with one FB pole fitted to the divider
-behind the selector's switch, the model's lowest margin was 69.9 / 70.7 / 69.7 deg on the core's schematic and its
-largest difference from the Tian probe +3.07 / +3.91 / +1.32 deg. The model leaves out the amplifier's cascode
-nodes and the boost path; no run has separated their shares of the remaining difference.
+The model's phase margin is above the Tian probe's at every point and corner, by at most 0.58 deg at tt, 0.39 deg
+at slow_cold and 1.49 deg at fast_hot, and the crossover at 0.1 mA and 100 pF is within 5 %. The filter leads:
+FB's ratio rises from beta to beta_hf (by 18 % at tt, 19 % at slow_cold, 16 % at fast_hot) mostly below the
+crossover. Before the filter, with one FB pole fitted to the divider behind the selector's switch, the model's
+lowest margin was 69.9 / 70.7 / 69.7 deg on the core's schematic and its largest difference from the Tian probe
++3.07 / +3.91 / +1.32 deg. The model leaves out the amplifier's cascode nodes and the boost path; no run has
+separated their shares of the remaining difference.
 
-beta_hf = C_top / C_FB: C_top, 23.1 um square at 1.5 fF/um2, is about 0.80 pF, and 0.80 / 1.351 = 0.59 at tt
-against the fitted 0.588. R_th holds the four filter units (80 squares each of rhigh) and the tap's Thevenin
+beta_hf = C_top / C_FB: C_top, 23.1 um square at 1.5 fF/um2, is about 0.80 pF, and 0.80 / 1.350 = 0.59 at tt
+against the fitted 0.589. R_th holds the four filter units (80 squares each of rhigh) and the tap's Thevenin
 resistance, about 9 r_u (77 kOhm at tt), so it follows rhigh's corner and temperature: 0.41 to 0.86 MOhm.
 
-DC: on the extracted core the model is within 0.21 mV of the transistors at tt, 0.24 mV at slow_cold and 0.53 mV
-at fast_hot, where the boost path's idle switches load GATE (notes/core_bench_boost_en.md) and the transistors'
-line regulation, 0.02 mV/V, is far below the model's 0.44 mV/V; no run has separated that share.
+DC: on the extracted core the model is within 0.20 mV of the transistors at tt, 0.24 mV at slow_cold and 0.40 mV
+at fast_hot. The transistors' line regulation is above the model's at every corner: 0.57 against 0.53 mV/V at tt,
+0.78 against 0.70 mV/V at slow_cold and 0.58 against 0.44 mV/V at fast_hot. The boost path is in the transistors
+and not in the model, and at fast_hot its idle release switches still load GATE a little
+(notes/core_bench_boost_en.md); no run has separated its share of these differences.
 
 Noise. The FB filter's units make a third of the output noise power, 84 of the 144 uV rms at tt. Their noise at FB
 is low-passed at the filter's corner, 126 to 317 kHz, below the loop's crossover, and the loop copies FB's noise to
@@ -226,7 +229,7 @@ its schematic), the shunt's fine units among them, and leaves out the dummies, w
 
 ## Trim prediction
 
-The same runs as the Figures above (the whole run of commit a31ad05): the string is read from the divider's
+The same runs as the Figures above (the whole run of commit b64682f): the string is read from the divider's
 schematic (fine units 1.5 um by 9 um, the end ones doubled) and r_f / r_u from the kit's rhigh at the corner. The bench prints model_trim_step_mv for each of
 the 15 steps from code -8 up, the VOUT step, positive as the code rises.
 

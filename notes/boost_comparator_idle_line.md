@@ -27,3 +27,8 @@ schematic. The comparator itself is unchanged.
 A larger idle margin for the release comparator (larger matched devices, or a load ratio with more room and the
 skew moved to keep the trip point) needs the boost path redrawn, and is left to the next redraw of the core; the
 load_release row bounds what such a change may cost.
+
+## Later
+
+The idle margin was widened when the core was redrawn (notes/boost_comparator_rest_loop.md); the tester still trims
+at 1.2 V.

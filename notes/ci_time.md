@@ -40,3 +40,11 @@ The new trim benches cost about 620 s (trim_change, 12 transients) and 540 s (tr
 With the split, `.ci/run` on a clean clone of commit a31ad05 (with the lock beside it and an empty HOME) exited 0
 in 24.2 minutes: the spec check of signoff/gulvo.toml 827 s, its planted faults 477 s, the core's configuration
 about 2.3 minutes, the rest the builds, the flow and the project's tests.
+
+## With the loop at rest over mismatch
+
+The rows phase_margin_mismatch (30 samples at 1.14 and 1.32 V, 60 Tian runs) and ring_rest (2 samples at each
+supply, a 201 us transient of the extracted core with a 10 ns maximum step) were added to signoff/gulvo.toml; the
+100-sample runs stay in `make boost-rest`. On the netlists of commit b64682f the spec check of signoff/gulvo.toml
+took 2609 s and its planted faults 1283 s on 8 cores, and the core's configuration 354 s for its spec check on 2
+cores while `make boost-rest` held the others. A ring run took about 2 minutes at slow_cold with 8 of them at once.

@@ -34,3 +34,9 @@ extracted) the loop gain at 100 Hz with BOOST_EN high is 31.0 to 32.3 dB at fast
 slow_cold, against 65.8 to 70.3 dB with BOOST_EN low; at tt it is 55.8 to 57.9 dB against 61.4 to 70.1 dB. The
 slow_cold loss has not been traced to a device. The accuracy and dropout rows hold with it (0.8965 to 0.9003 V,
 0.8964 V at dropout), and the loss is listed in the datasheet's known limitations.
+
+## Later
+
+The comparator was redrawn for the same cause at 0 C (notes/boost_comparator_rest_loop.md): its output copy became
+two diode-width fingers under a cascode from VOUT. In the whole run with the core extracted the loop gain at 100 Hz
+with BOOST_EN high is 61.2 dB at fast_hot and 70.3 dB at slow_cold, against 66.0 and 70.3 dB with it low.
