@@ -240,8 +240,8 @@ fast_hot unless a corner is named.
        where it lists the tools.
      - reading; .ci/run on a clean clone
      - done in the README, section Building and checking; clean clone:
-       .ci/run with an empty HOME exited 0 in 24.2 minutes on 8 cores
-       (commit a31ad05): SIGNOFF OPEN on gulvo.toml, its one open row
+       .ci/run with an empty HOME exited 0 in 26.9 minutes on 8 cores
+       (commit 844ffdf): SIGNOFF OPEN on gulvo.toml, its one open row
        load_undershoot_light in signoff/pending, and SIGNOFF PASS on
        gulvo_core.toml
    * - D3
@@ -517,9 +517,9 @@ fast_hot unless a corner is named.
        sample.
      - CI time
      - done for the rows built: 30 samples of phase_margin_mismatch and two of
-       ring_rest a supply in CI, 100 in ``make boost-rest``; notes/ci_time.md
-       records the spec check of gulvo.toml at 2609 s and its planted faults
-       at 1283 s on 8 cores
+       ring_rest a supply in CI, 100 in ``make boost-rest``; .ci/run took
+       26.9 minutes on 8 cores (commit 844ffdf, notes/ci_time.md) against
+       24.2 before these rows
    * - BS4
      - A local loop designed to stay below 0 dB could never pass a rule that
        refuses 180 deg.

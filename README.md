@@ -52,8 +52,8 @@ both read FBIN, so the probe breaks every path from FB at once.
 
 ## Results
 
-In the column "extracted", figures from the whole `signoff run` of both configurations in signoff/ on the
-netlists, layout and benches of commit b64682f (the run that the datasheet quotes). There the core (error amplifier,
+In the column "extracted", figures from the whole `signoff run` of both configurations in signoff/, made by
+`.ci/run` on a clean clone of commit 844ffdf (the run that the datasheet quotes). There the core (error amplifier,
 pass device, Miller capacitor, divider with its trim string, trim selector and boost path) is simulated from its
 drawn layout, extracted with wire resistance and capacitance; where a row's bench holds other blocks too (bias,
 window, sink, test mux, the logic through d_cosim), those are schematics, as signoff's status "met on the
@@ -292,7 +292,7 @@ failed is listed in signoff/pending.
 |---|---|
 | `make` | builds the Verilator libraries of the sequencer and the trim decoder and runs the whole circuit at typical: the function bench (VOUT at 0.1 and 5 mA) and the selftest bench (decoded frame, sink codes, VOUT over the test) |
 | `make layout` | draws the core with Magic in batch (build/layout/gulvo_core.gds) |
-| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (over an hour on 8 cores: in the run of commit b64682f's netlists the spec check of signoff/gulvo.toml took 2609 s and its planted faults 1283 s) |
+| `make test` | what CI runs: builds everything, runs the project's own tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending (26.9 minutes on 8 cores in the last clean-clone run, with an empty HOME) |
 | `make flow` | the logic (sequencer and trim decoder) through the stock OpenROAD flow on ihp-sg13g2 (doc/flow.md), about 70 s on 2 cores; the flow bench runs the same script |
 | `make logic-gates` | the logic benches on the flow's routed netlist with the kit's cell models, outside CI |
 | `make model-maps` | the model's phase margin and crossover over 0.05 to 5 mA and 10 to 150 pF at each corner (doc/model_maps.md), outside CI |

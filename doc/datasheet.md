@@ -15,8 +15,8 @@ comes from its extracted layout unless it says otherwise.
 Sources of the figures. Each figure names its run and its source:
 
 - **extracted**: the drawn core, extracted with wire resistance and capacitance, in `signoff run
-  signoff/gulvo.toml` and `signoff run signoff/gulvo_core.toml` on the netlists, layout and benches of commit
-  b64682f (on 8 cores: 2609 s for the spec check of gulvo.toml and 1283 s for its planted faults). Where the bench holds other blocks too (bias,
+  signoff/gulvo.toml` and `signoff run signoff/gulvo_core.toml` as run by `.ci/run` on a clean clone of commit
+  844ffdf (26.9 minutes on 8 cores, with an empty HOME; its netlists, layout and benches are those of b64682f). Where the bench holds other blocks too (bias,
   window, sink, test mux, the sequencer through d_cosim), those are schematics.
 - **core's schematic**: the same run's benches of the boost path's own loops (boost_stability, boost_trip,
   boost_main_loop), which probe nodes inside the core and so build it from the schematics of its blocks.

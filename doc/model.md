@@ -102,7 +102,7 @@ the bench counts as a failed run.
 ## Figures
 
 The model bench in the whole `signoff run` of signoff/gulvo.toml made by `.ci/run` on a clean clone of commit
-b64682f: the model against the drawn core extracted (with the divider's trim string, the trim selector with its FB
+844ffdf (the netlists of b64682f): the model against the drawn core extracted (with the divider's trim string, the trim selector with its FB
 filter, and the boost path with BOOST_EN high; the boost path is in the transistors, not in the model, and idle in
 steady state), trim code 0. Block parameters are from the block schematics at the same corner.
 
@@ -229,7 +229,7 @@ its schematic), the shunt's fine units among them, and leaves out the dummies, w
 
 ## Trim prediction
 
-The same runs as the Figures above (the whole run of commit b64682f): the string is read from the divider's
+The same runs as the Figures above (the whole run of commit 844ffdf): the string is read from the divider's
 schematic (fine units 1.5 um by 9 um, the end ones doubled) and r_f / r_u from the kit's rhigh at the corner. The bench prints model_trim_step_mv for each of
 the 15 steps from code -8 up, the VOUT step, positive as the code rises.
 

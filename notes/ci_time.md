@@ -45,6 +45,7 @@ about 2.3 minutes, the rest the builds, the flow and the project's tests.
 
 The rows phase_margin_mismatch (30 samples at 1.14 and 1.32 V, 60 Tian runs) and ring_rest (2 samples at each
 supply, a 201 us transient of the extracted core with a 10 ns maximum step) were added to signoff/gulvo.toml; the
-100-sample runs stay in `make boost-rest`. On the netlists of commit b64682f the spec check of signoff/gulvo.toml
-took 2609 s and its planted faults 1283 s on 8 cores, and the core's configuration 354 s for its spec check on 2
-cores while `make boost-rest` held the others. A ring run took about 2 minutes at slow_cold with 8 of them at once.
+100-sample runs stay in `make boost-rest`. `.ci/run` on a clean clone of commit 844ffdf (with the lock beside it and
+an empty HOME) exited 0 in 26.9 minutes: the spec check of signoff/gulvo.toml 948 s, its planted faults 510 s, the
+core's configuration 127 s for its spec check. A ring run took about 2 minutes at slow_cold with 8 of them at once
+(`make boost-rest`, whose two parts took 53 and 9 minutes).
