@@ -30,9 +30,11 @@ part and 9 for the second.
 | VOUT peak to peak 150 to 200 us after a 0.1 mA, 0.3 us kick (ring_rest) | 0 to 0.0001 mV | 0 to 0.0001 mV | at most 1 mV |
 | VOUT's level there | 0.8905 to 0.9070 V | 0.8906 to 0.9070 V | |
 
-The wave of the first ring sample (1.14 V) swings by 45 mV from 1 to 2 us, the kick at 1 us, then by 1.75 mV from 2
-to 5 us, 0.02 mV from 5 to 20 us and less than 0.01 uV from 150 to 200 us. Without mismatch the locked points at
-slow_cold read 75.94 to 86.92 deg with BOOST_EN high and 76.01 to 87.13 deg with it low.
+Read from the 200 waves of the ring bench in this run (VOUT against time): the kick at 1 us moves VOUT by 20.4 mV up
+and 25.0 mV down at most, every sample is back within 0.1 mV of its final level at 2.83 us, 1.83 us after the kick's
+start (sample 54 at 1.14 V the latest), swings by at most 0.021 mV from 5 to 20 us, and comes back to its level
+before the kick within 0.1 uV. Without mismatch the locked points at slow_cold read 75.94 to 86.92 deg with BOOST_EN
+high and 76.01 to 87.13 deg with it low.
 
 Before the comparator's redraw, on commit 38e078d (the comparator already on FBIN, its output copy one 1 um finger),
 the stability bench over the same 100 samples read 30 under 45 deg at 1.32 V, the lowest -0.54 deg (sample 54), and
@@ -65,6 +67,7 @@ nominal points (-58.36 deg at slow_cold).
 ## What this run does not cover
 
 The ring bench runs only at slow_cold here. The release side's operating point at rest (its output's distance from
-VIN, the switch's current) is not printed by any of these benches; the datasheet's figures for it come from DC runs
-of the core's schematic outside the project's benches (notes/boost_comparator_rest_loop.md). The trip offset is
-measured on the core's schematic, since the extracted core has no port that offsets the comparator alone.
+VIN, the switch's current) is not printed by any of these benches; notes/boost_comparator_rest_loop.md gives it from
+DC runs of the core's schematic outside the project's benches, and signoff/pending (boost_rest_shift) its effect on
+VOUT. The trip offset is measured on the core's schematic, since the extracted core has no port that offsets the
+comparator alone.

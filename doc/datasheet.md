@@ -179,12 +179,12 @@ gulvo_boost sits inside the drawn core and drives GATE only during large load ch
 
 The release side is a level detector referred to VREF, not to VOUT's recent past, because the release's early rise
 (0.05 to 0.1 V/us) is no faster than the start-up ramp, which a capacitive detector would fight. The step side is a
-slope detector because an undershoot is always fast and the start-up ramp only moves it the other way. At rest,
-in every one of 30 mismatch samples at every process corner at 0 and 100 C and both supplies, the step side's
-output sits within 42 mV of VSS and the release side's within 0.15 V of VIN, where its switch carries under 1 nA but
-for leakage at 100 C (3.7 nA at tt and up to 17 nA at ff, which lowers VOUT by up to 0.7 mV; DC runs of the core's schematic outside the project's benches,
-notes/boost_comparator_rest_loop.md).
-The loop at rest is the amplifier's alone (section Known limitations). The path costs about 0.4 uA and about 30
+slope detector because an undershoot is always fast and the start-up ramp only moves it the other way. At rest
+the release comparator sits at least 2.76 mV at FB below its trip point in every one of 30 mismatch samples at each
+process corner at 0 and 100 C and at tt, at both supplies (boost_trip bench, core's schematic, `make boost-rest`;
+doc/boost_rest.md), and the loop is the amplifier's alone (section Known limitations). At 100 C its switch leaks
+into GATE: at fast_hot the loop gain at 100 Hz is 4.3 to 5.4 dB lower with BOOST_EN high than low (stability
+bench, extracted). The path costs about 0.4 uA and about 30
 devices with the coupling capacitor in the core. With BOOST_EN low both sides' bias is cut, the comparator's output
 is held at VIN and the detector's at VSS. Earlier cuts of the path, with the causes of their failures, are in
 notes/ (slope detectors that rang at 100 pF, a capacitive level detector that held the start-up, comparator trip
